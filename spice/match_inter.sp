@@ -1,5 +1,12 @@
 * intercell match
 .subckt match_inter in out vcc vss
-xchoke vcc in coil l=1n
-xcblock in out cap_cmim w=20u l=20u
+
+* driver collector feed
+* 0.256 nH resonates the driver's 50 fF output together with the capacitive
+* susceptance of the series branch, leaving about 250 ohm of load line.
+xchoke vcc in coil l=0.256n
+
+* series capacitor, also the dc block
+* 86 fF takes the output stack's base (about 21 - j3.5 ohm) up to 250 ohm in parallel.
+xcseries in out cap_cmim w=7.55u l=7.55u
 .ends match_inter

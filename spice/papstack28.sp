@@ -7,7 +7,7 @@ xbias vcc vss iref en trim2 trim1 trim0 drv_b1 drv_t2 drv_t3 out_b1 out_t2 out_t
 * driver stage
 xmatch_in rfin drv_b1 vss match_in
 xdrv drv_b1 drv_e1 drv_c3 drv_t2 drv_t3 vss stack_driver
-xle_drv drv_e1 vss coil l=40p
+xle_drv drv_e1 vss coil l=70p
 
 * output stage
 xmatch_inter drv_c3 out_b1 vcc vss match_inter

@@ -32,8 +32,8 @@ xq3g c3 b3 c2 vss npn13G2 Nx=2
 xq3h c3 b3 c2 vss npn13G2 Nx=2
 
 * base terminations
-xck2 b2 vss cap_cmim w=3u l=3u
-xck3 b3 vss cap_cmim w=2.2u l=2.2u
+xck2 b2 vss cap_cmim w=6u l=6u
+xck3 b3 vss cap_cmim w=3u l=3u
 xrfeed2 t2 b2 vss rppd w=0.5u l=4u
 xrfeed3 t3 b3 vss rppd w=0.5u l=4u
 

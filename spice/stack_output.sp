@@ -32,8 +32,8 @@ xq3g c3 b3 c2 vss npn13G2 Nx=4
 xq3h c3 b3 c2 vss npn13G2 Nx=4
 
 * base terminations
-xck2 b2 vss cap_cmim w=4u l=4u
-xck3 b3 vss cap_cmim w=3u l=3u
+xck2 b2 vss cap_cmim w=8u l=8u
+xck3 b3 vss cap_cmim w=4u l=4u
 xrfeed2 t2 b2 vss rppd w=1u l=4u
 xrfeed3 t3 b3 vss rppd w=1u l=4u
 
