@@ -1,7 +1,9 @@
-* stack driver
+* driver stack
 .subckt stack_driver b1 e1 c3 t2 t3 vss
 
-* common-emitter position, eight instances so the area draws average
+* common-emitter position
+* Eight separate Nx=2 instances at 0.75 mA each (0.375 mA per Nx, fT near 240 GHz), so that
+* their area draws average; copies made with m would share one draw.
 xq1a c1 b1 e1 vss npn13G2 Nx=2
 xq1b c1 b1 e1 vss npn13G2 Nx=2
 xq1c c1 b1 e1 vss npn13G2 Nx=2
@@ -32,9 +34,9 @@ xq3g c3 b3 c2 vss npn13G2 Nx=2
 xq3h c3 b3 c2 vss npn13G2 Nx=2
 
 * base terminations
-xck2 b2 vss cap_cmim w=6u l=6u
-xck3 b3 vss cap_cmim w=3u l=3u
-xrfeed2 t2 b2 vss rppd w=0.5u l=4u
+xck2 b2 vss cap_cmim w=5.01u l=5.01u   ; 38 fF, stacked-cell plot point "driver Q2 at -8.5 dBm"
+xck3 b3 vss cap_cmim w=3.36u l=3.36u   ; 17.5 fF, stacked-cell plot point "driver Q3 at -5.7 dBm"
+xrfeed2 t2 b2 vss rppd w=0.5u l=4u   ; 2.15 kohm, a third of the base current of the output stack
 xrfeed3 t3 b3 vss rppd w=0.5u l=4u
 
 * wire loads (estimate, dropped once drawn)

@@ -1,7 +1,9 @@
-* stack output
+* output stack
 .subckt stack_output b1 e1 c3 t2 t3 vss
 
-* common-emitter position, eight instances so the area draws average
+* common-emitter position
+* Eight separate Nx=4 instances at 2 mA each (0.5 mA per Nx, fT near 260 GHz), so that
+* their area draws average; copies made with m would share one draw.
 xq1a c1 b1 e1 vss npn13G2 Nx=4
 xq1b c1 b1 e1 vss npn13G2 Nx=4
 xq1c c1 b1 e1 vss npn13G2 Nx=4
@@ -32,9 +34,9 @@ xq3g c3 b3 c2 vss npn13G2 Nx=4
 xq3h c3 b3 c2 vss npn13G2 Nx=4
 
 * base terminations
-xck2 b2 vss cap_cmim w=8u l=8u
-xck3 b3 vss cap_cmim w=4u l=4u
-xrfeed2 t2 b2 vss rppd w=1u l=4u
+xck2 b2 vss cap_cmim w=6.97u l=6.97u   ; 74 fF, stacked-cell plot point "output Q2 at +5.5 dBm"
+xck3 b3 vss cap_cmim w=4.78u l=4.78u   ; 35 fF, stacked-cell plot point "output Q3 at +8.3 dBm"
+xrfeed2 t2 b2 vss rppd w=1u l=4u   ; 1.07 kohm keeps Ib*R near 30 mV, because the top tap sits within 0.1 V of the rail at slow_cold
 xrfeed3 t3 b3 vss rppd w=1u l=4u
 
 * wire loads (estimate, dropped once drawn)
