@@ -1,0 +1,85 @@
+* dcop: papstack28 DC operating point, enabled, no drive, trim code 100, read at the end of a transient
+.include ../spice/papstack28.sp
+
+xpa rfin rfout vcc 0 iref en trim2 trim1 trim0 papstack28
+
+* rail, and the RF ports with no drive
+vvcc vcc 0 {vdd}
+vrf rfsrc 0 0
+rrfin rfsrc rfin 50
+rrfout rfout 0 50
+
+* reference current: 100 uA into the pin from a high-impedance source
+iiref 0 iref 100u
+rirefsh iref 0 100meg
+
+* logic pins through 1 kohm: enabled, trim code 100 (static in this bench)
+ven ensrc 0 pwl(0 {vlogic} 1 {vlogic})
+ren ensrc en 1k
+vtrim2 t2src 0 pwl(0 {vlogic} 1 {vlogic})
+rtrim2 t2src trim2 1k
+vtrim1 t1src 0 0
+rtrim1 t1src trim1 1k
+vtrim0 t0src 0 0
+rtrim0 t0src trim0 1k
+
+.control
+save v(vcc) i(vvcc) v(iref)
+save v(xpa.drv_e1) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3)
+save v(xpa.out_e1) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3)
+save l.xpa.xle_drv.lcoil#branch l.xpa.xle_out.lcoil#branch
+save @q.xpa.xbias.xqroa.qnpn13g2[ie] @q.xpa.xbias.xqrob.qnpn13g2[ie] @q.xpa.xbias.xqroc.qnpn13g2[ie] @q.xpa.xbias.xqrod.qnpn13g2[ie] @q.xpa.xbias.xqroe.qnpn13g2[ie] @q.xpa.xbias.xqrof.qnpn13g2[ie] @q.xpa.xbias.xqrog.qnpn13g2[ie] @q.xpa.xbias.xqroh.qnpn13g2[ie]
+save @q.xpa.xbias.xqrda.qnpn13g2[ie] @q.xpa.xbias.xqrdb.qnpn13g2[ie] @q.xpa.xbias.xqrdc.qnpn13g2[ie] @q.xpa.xbias.xqrdd.qnpn13g2[ie] @q.xpa.xbias.xqrde.qnpn13g2[ie] @q.xpa.xbias.xqrdf.qnpn13g2[ie] @q.xpa.xbias.xqrdg.qnpn13g2[ie] @q.xpa.xbias.xqrdh.qnpn13g2[ie]
+* 40 ns from the operating point: every value below is read at the END of the run, never from .op
+tran 50p 40n
+rusage time
+let n = length(time) - 1
+* steadiness: the output stack's current may not move by more than 0.1 % over the last 10 ns (it would, had the
+* operating point failed and the run started from a transient one)
+let w30 = (time ge 29e-9) * (time le 31e-9)
+let drift = abs(l.xpa.xle_out.lcoil#branch[n] - mean(l.xpa.xle_out.lcoil#branch * w30) / mean(w30))
+if time[n] < 39.9e-9
+  echo "dcop: the transient stopped before 40 ns, so no figure is printed"
+else
+if drift gt (1e-3 * abs(l.xpa.xle_out.lcoil#branch[n]))
+  echo "dcop: the output stack current still moves at 40 ns, so no figure is printed"
+else
+* Vce of the six stacked positions, and a third of each stack's span (top collector to bottom emitter)
+  let vce1_drv = v(xpa.xdrv.c1)[n] - v(xpa.drv_e1)[n]
+  let vce2_drv = v(xpa.xdrv.c2)[n] - v(xpa.xdrv.c1)[n]
+  let vce3_drv = v(xpa.drv_c3)[n] - v(xpa.xdrv.c2)[n]
+  let vce1_out = v(xpa.xout.c1)[n] - v(xpa.out_e1)[n]
+  let vce2_out = v(xpa.xout.c2)[n] - v(xpa.xout.c1)[n]
+  let vce3_out = v(xpa.out_c3)[n] - v(xpa.xout.c2)[n]
+  let third_drv = (v(xpa.drv_c3)[n] - v(xpa.drv_e1)[n]) / 3
+  let third_out = (v(xpa.out_c3)[n] - v(xpa.out_e1)[n]) / 3
+  let errs = vector(6)
+  let errs[0] = abs(vce1_drv - third_drv) / third_drv
+  let errs[1] = abs(vce2_drv - third_drv) / third_drv
+  let errs[2] = abs(vce3_drv - third_drv) / third_drv
+  let errs[3] = abs(vce1_out - third_out) / third_out
+  let errs[4] = abs(vce2_out - third_out) / third_out
+  let errs[5] = abs(vce3_out - third_out) / third_out
+  let vce_error_pct = 100 * vecmax(errs)
+* stack currents from the emitter coils; 8 x Nx=2 (driver) and 8 x Nx=4 (output) common-emitter devices
+  let idrv_ma = 1e3 * l.xpa.xle_drv.lcoil#branch[n]
+  let iout_ma = 1e3 * l.xpa.xle_out.lcoil#branch[n]
+  let ce_density_drv = idrv_ma / 16
+  let ce_density_out = iout_ma / 32
+* reference emitter currents, 8 x Nx=1 each
+  let iref_drv_ma = -1e3 * (@q.xpa.xbias.xqrda.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdb.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdc.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdd.qnpn13g2[ie][n] + @q.xpa.xbias.xqrde.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdf.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdg.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdh.qnpn13g2[ie][n])
+  let iref_out_ma = -1e3 * (@q.xpa.xbias.xqroa.qnpn13g2[ie][n] + @q.xpa.xbias.xqrob.qnpn13g2[ie][n] + @q.xpa.xbias.xqroc.qnpn13g2[ie][n] + @q.xpa.xbias.xqrod.qnpn13g2[ie][n] + @q.xpa.xbias.xqroe.qnpn13g2[ie][n] + @q.xpa.xbias.xqrof.qnpn13g2[ie][n] + @q.xpa.xbias.xqrog.qnpn13g2[ie][n] + @q.xpa.xbias.xqroh.qnpn13g2[ie][n])
+  let ref_density_drv = iref_drv_ma / 8
+  let ref_density_out = iref_out_ma / 8
+  let ref_density_ratio_drv = ref_density_drv / ce_density_drv
+  let ref_density_ratio_out = ref_density_out / ce_density_out
+* DC power from the rail and the reference pin; the bias block's share is what the stacks' emitters do not carry
+  let pdc_mw = 1e3 * (-i(vvcc)[n] * v(vcc)[n] + v(iref)[n] * 100e-6)
+  let pbias_mw = pdc_mw - v(vcc)[n] * (idrv_ma + iout_ma)
+  print vce_error_pct pdc_mw pbias_mw
+  print idrv_ma iout_ma ce_density_drv ce_density_out ref_density_drv ref_density_out
+  print ref_density_ratio_drv ref_density_ratio_out iref_drv_ma iref_out_ma
+  print vce1_drv vce2_drv vce3_drv vce1_out vce2_out vce3_out third_drv third_out
+end
+end
+.endc
