@@ -106,7 +106,7 @@ F_SWEEP = (20e9, 40e9, 41)  # ngspice AC sweep: start, stop, points
 FIT_HALF_SPAN = 2e9        # least squares over F0 +- this
 TEMP_C = 27.0
 VCE_DC = 1.1               # DC Vce of each stacked device, V (about VCC/3)
-N_PAR = 8                  # npn13G2 instances in parallel at each stack position
+N_PAR = 16                 # npn13G2 instances in parallel at each stack position
 DESIGN_COMPRESSION_DB = 1.0  # gm0 compression of every output-stack device at its OP1dB
 RAPP_P = 2.0               # smoothness of the Rapp limiter used for the gm0 compression
 OP1DB_TARGET_DBM = 10.0    # output stack's target OP1dB at typical
@@ -121,8 +121,8 @@ R_LOAD = 50.0
 # driver's 1 dB point delivers sqrt(1.7 x 2.5) mW, at most (Vce - Vknee)/Ic so that the
 # current, not the knee, limits.
 BIAS = {
-    "output": dict(ic_inst=2.0e-3, ropt=45.0),
-    "driver": dict(ic_inst=0.75e-3, ropt=None),
+    "output": dict(ic_inst=1.0e-3, ropt=45.0),
+    "driver": dict(ic_inst=0.375e-3, ropt=None),
 }
 VKNEE = VCE_DC - BIAS["output"]["ropt"] * N_PAR * BIAS["output"]["ic_inst"]
 

@@ -2,40 +2,64 @@
 .subckt stack_output b1 e1 c3 t2 t3 vss
 
 * common-emitter position
-* Eight separate Nx=4 instances at 2 mA each (0.5 mA per Nx, fT near 260 GHz), so that
+* Sixteen separate Nx=2 instances at 1 mA each (0.5 mA per Nx, fT near 260 GHz), so that
 * their area draws average; copies made with m would share one draw.
-xq1a c1 b1 e1 vss npn13G2 Nx=4
-xq1b c1 b1 e1 vss npn13G2 Nx=4
-xq1c c1 b1 e1 vss npn13G2 Nx=4
-xq1d c1 b1 e1 vss npn13G2 Nx=4
-xq1e c1 b1 e1 vss npn13G2 Nx=4
-xq1f c1 b1 e1 vss npn13G2 Nx=4
-xq1g c1 b1 e1 vss npn13G2 Nx=4
-xq1h c1 b1 e1 vss npn13G2 Nx=4
+xq1a c1 b1 e1 vss npn13G2 Nx=2
+xq1b c1 b1 e1 vss npn13G2 Nx=2
+xq1c c1 b1 e1 vss npn13G2 Nx=2
+xq1d c1 b1 e1 vss npn13G2 Nx=2
+xq1e c1 b1 e1 vss npn13G2 Nx=2
+xq1f c1 b1 e1 vss npn13G2 Nx=2
+xq1g c1 b1 e1 vss npn13G2 Nx=2
+xq1h c1 b1 e1 vss npn13G2 Nx=2
+xq1i c1 b1 e1 vss npn13G2 Nx=2
+xq1j c1 b1 e1 vss npn13G2 Nx=2
+xq1k c1 b1 e1 vss npn13G2 Nx=2
+xq1l c1 b1 e1 vss npn13G2 Nx=2
+xq1m c1 b1 e1 vss npn13G2 Nx=2
+xq1n c1 b1 e1 vss npn13G2 Nx=2
+xq1o c1 b1 e1 vss npn13G2 Nx=2
+xq1p c1 b1 e1 vss npn13G2 Nx=2
 
 * first common-base position
-xq2a c2 b2 c1 vss npn13G2 Nx=4
-xq2b c2 b2 c1 vss npn13G2 Nx=4
-xq2c c2 b2 c1 vss npn13G2 Nx=4
-xq2d c2 b2 c1 vss npn13G2 Nx=4
-xq2e c2 b2 c1 vss npn13G2 Nx=4
-xq2f c2 b2 c1 vss npn13G2 Nx=4
-xq2g c2 b2 c1 vss npn13G2 Nx=4
-xq2h c2 b2 c1 vss npn13G2 Nx=4
+xq2a c2 b2 c1 vss npn13G2 Nx=2
+xq2b c2 b2 c1 vss npn13G2 Nx=2
+xq2c c2 b2 c1 vss npn13G2 Nx=2
+xq2d c2 b2 c1 vss npn13G2 Nx=2
+xq2e c2 b2 c1 vss npn13G2 Nx=2
+xq2f c2 b2 c1 vss npn13G2 Nx=2
+xq2g c2 b2 c1 vss npn13G2 Nx=2
+xq2h c2 b2 c1 vss npn13G2 Nx=2
+xq2i c2 b2 c1 vss npn13G2 Nx=2
+xq2j c2 b2 c1 vss npn13G2 Nx=2
+xq2k c2 b2 c1 vss npn13G2 Nx=2
+xq2l c2 b2 c1 vss npn13G2 Nx=2
+xq2m c2 b2 c1 vss npn13G2 Nx=2
+xq2n c2 b2 c1 vss npn13G2 Nx=2
+xq2o c2 b2 c1 vss npn13G2 Nx=2
+xq2p c2 b2 c1 vss npn13G2 Nx=2
 
 * second common-base position
-xq3a c3 b3 c2 vss npn13G2 Nx=4
-xq3b c3 b3 c2 vss npn13G2 Nx=4
-xq3c c3 b3 c2 vss npn13G2 Nx=4
-xq3d c3 b3 c2 vss npn13G2 Nx=4
-xq3e c3 b3 c2 vss npn13G2 Nx=4
-xq3f c3 b3 c2 vss npn13G2 Nx=4
-xq3g c3 b3 c2 vss npn13G2 Nx=4
-xq3h c3 b3 c2 vss npn13G2 Nx=4
+xq3a c3 b3 c2 vss npn13G2 Nx=2
+xq3b c3 b3 c2 vss npn13G2 Nx=2
+xq3c c3 b3 c2 vss npn13G2 Nx=2
+xq3d c3 b3 c2 vss npn13G2 Nx=2
+xq3e c3 b3 c2 vss npn13G2 Nx=2
+xq3f c3 b3 c2 vss npn13G2 Nx=2
+xq3g c3 b3 c2 vss npn13G2 Nx=2
+xq3h c3 b3 c2 vss npn13G2 Nx=2
+xq3i c3 b3 c2 vss npn13G2 Nx=2
+xq3j c3 b3 c2 vss npn13G2 Nx=2
+xq3k c3 b3 c2 vss npn13G2 Nx=2
+xq3l c3 b3 c2 vss npn13G2 Nx=2
+xq3m c3 b3 c2 vss npn13G2 Nx=2
+xq3n c3 b3 c2 vss npn13G2 Nx=2
+xq3o c3 b3 c2 vss npn13G2 Nx=2
+xq3p c3 b3 c2 vss npn13G2 Nx=2
 
 * base terminations
-xck2 b2 vss cap_cmim w=6.97u l=6.97u   ; 74 fF, stacked-cell plot point "output Q2 at +5.5 dBm"
-xck3 b3 vss cap_cmim w=4.78u l=4.78u   ; 35 fF, stacked-cell plot point "output Q3 at +8.3 dBm"
+xck2 b2 vss cap_cmim w=6.975u l=6.975u   ; 74 fF, stacked-cell plot point "output Q2 at +5.5 dBm"
+xck3 b3 vss cap_cmim w=4.785u l=4.785u   ; 35 fF, stacked-cell plot point "output Q3 at +8.3 dBm"
 xrfeed2 t2 b2 vss rppd w=1u l=4u   ; 1.07 kohm keeps Ib*R near 30 mV, because the top tap sits within 0.1 V of the rail at slow_cold
 xrfeed3 t3 b3 vss rppd w=1u l=4u
 

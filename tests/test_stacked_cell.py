@@ -296,7 +296,7 @@ def test_spice_value():
         sc.spice_value("w=4u")
 
 
-def _write_design(d: Path, per_position=8):
+def _write_design(d: Path, per_position=sc.N_PAR):
     d.mkdir()
     (d / "papstack28.sp").write_text(
         "* top\n.subckt papstack28 a b\nxle_drv drv_e1 vss coil l=70p\n"

@@ -17,3 +17,19 @@ The first chain had both ports nearly lossless below a few GHz (S11 -0.5 dB, S22
 ## Input match short of 50 ohm
 
 With 40 pH under the driver, the driver base showed only 26 to 34 ohm from 27 to 29 GHz and S11 stayed near -9.5 dB at 27 GHz whatever the series coil (scratch sweep). Cause: the real part that the emitter coil adds, about wT*Le, was too small. Fixed by raising the driver's emitter coil to 70 pH, which also adds degeneration against area mismatch. S11 then stayed under -13 dB over 27 to 29 GHz.
+
+## Reference current far above the planned multiplier
+
+A reference of eight Nx=1 instances run at its stack's common-emitter density needs 4 mA (output, 0.5 mA per Nx) and 3 mA (driver, 0.375 mA per Nx). A x10 to x15 multiplier gives only 1 to 1.5 mA, which would put the references at a quarter of the stacks' density. Their Vbe and self-heating would then no longer track (an Nx=1 instance has about 11 K/mW of thermal resistance), and the mirror ratio would follow temperature. Fix: the multiplier runs at x70 (x4 in lv nmos, then x10 and x7.5 in hv pmos), and the bias block takes 26 mW at tt (dcop, tt, schematic: pdc_mw 99.6 in all, against 115).
+
+## Base current loading moved the chains over process
+
+Beta of npn13G2 runs from about 400 to 1300 over process and temperature, so the base currents that load the divider chains change by about three times. Without a correction the chains met the three sign-off corners only because they pair ss with cold and ff with hot. At ss and 27 C the output stack's Vce error was 6.5% and the taps drifted by -0.71 mV/K (dcop-style scratch runs of the bias block). Fix: each beta helper's drain current, which is the stack's and the reference's base current, is mirrored into its t2 tap (x2.4 output, x3.45 driver), and the taps follow Vbe through three Vbe multipliers a chain. The worst Vce error over nine supply, temperature and process conditions was then 2.5%.
+
+## npn emitter follower over its rating
+
+An npn beta helper from vcc would hold about 2.4 V of Vce, over the 1.6 V of npn13G2. The beta helper is an hv nmos source follower instead.
+
+## Disabled state
+
+Grounding the common-emitter bases with a switch would leave every device of a stack at zero current and the stack's inner nodes floating, which stalls the kit's self-heating model (review finding 8). en low instead stops the multiplier and leaves a small trickle into each reference, so the loop holds the common-emitter bases at 0.6 to 0.76 V and every npn13G2 of the stacks keeps 3 to 10 uA. The chains stay powered through 10 kohm. enable at tt (schematic): 0.89 mW disabled, largest disabled Vce 1.33 V.
