@@ -307,7 +307,7 @@ def _write_design(d: Path, per_position=sc.N_PAR):
         for pos, (c, b, e) in enumerate((("c1", "b1", "e1"), ("c2", "b2", "c1"),
                                          ("c3", "b3", "c2")), 1):
             for i in range(per_position):
-                lines.append(f"xq{pos}{'abcdefgh'[i]} {c} {b} {e} vss npn13G2 Nx={nx}")
+                lines.append(f"xq{pos}{'abcdefghijklmnop'[i]} {c} {b} {e} vss npn13G2 Nx={nx}")
         lines += [f"xck2 b2 vss cap_cmim w={ck} l={ck}   ; a comment",
                   "xck3 b3 vss cap_cmim w=3u l=3u",
                   f"xrfeed2 t2 b2 vss rppd w={w} l=4u", f"xrfeed3 t3 b3 vss rppd w={w} l=4u",
