@@ -61,7 +61,7 @@ else
   let errs[4] = abs(vce2_out - third_out) / third_out
   let errs[5] = abs(vce3_out - third_out) / third_out
   let vce_error_pct = 100 * vecmax(errs)
-* stack currents from the emitter coils; 8 x Nx=2 (driver) and 8 x Nx=4 (output) common-emitter devices
+* stack currents from the emitter coils; 16 x Nx=1 (driver) and 16 x Nx=2 (output) common-emitter devices
   let idrv_ma = 1e3 * l.xpa.xle_drv.lcoil#branch[n]
   let iout_ma = 1e3 * l.xpa.xle_out.lcoil#branch[n]
   let ce_density_drv = idrv_ma / 16

@@ -46,7 +46,7 @@ xmpu pd en2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68
 xmpo co pd vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 m=40 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmpr cd pd vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-*** output stack loop (reference 8 x Nx=1 at 4 mA = 0.5 mA per Nx, as the output stack's 8 x Nx=4 at 16 mA)
+*** output stack loop (reference 8 x Nx=1 at 4 mA = 0.5 mA per Nx, as the output stack's 16 x Nx=2 at 16 mA)
 * trickle: 160 kohm from vcc, about 11 uA (6 uA at ss -40 C, 20 uA at ff 85 C); when disabled it keeps the loop
 * alive, so the output stack runs at about 45 uA (25 to 82 uA: 3 to 10 uA per instance); enabled it adds 0.3 %
 xtro vcc co vss rhigh w=0.5u l=54u
@@ -94,7 +94,7 @@ xrbfo4 rbfo3 bro vss rppd w=1u l=6u
 * 50 MHz, under the follower and reference poles; enable settles to 2 % in 45 to 56 ns, no overshoot
 xcmo co bro cap_cmim w=18u l=18u
 
-*** driver stack loop (reference 8 x Nx=1 at 3 mA = 0.375 mA per Nx, as the driver stack's 8 x Nx=2 at 6 mA)
+*** driver stack loop (reference 8 x Nx=1 at 3 mA = 0.375 mA per Nx, as the driver stack's 16 x Nx=1 at 6 mA)
 * trickle: 80 kohm, about 22 uA (12 to 40 uA): keeps the driver stack near 44 uA (3 to 10 uA per instance) when
 * disabled; +0.7 % to the reference when enabled
 xtrd vcc cd vss rhigh w=0.5u l=27u
