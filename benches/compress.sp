@@ -1,0 +1,133 @@
+* papstack28 compress: one transient at 28 GHz, drive stepped in dB, gain read cycle by cycle
+* A 50 ohm source (a behavioural sine behind 50 ohm: the bench's source, not the IP) drives rfin;
+* its available power in dBm is the PWL v(dbm). The plan is set around cx_ip1, the input 1 dB
+* compression drive expected at typical: three small-signal steps at cx_ip1-25, -20 and -15 dB,
+* then fifteen 1 dB steps from cx_ip1-8 to cx_ip1+6 (6 dB past P1dB at typical, where psat is
+* judged; at least 3 dB past at a corner whose P1dB is up to 3 dB above typical's: measure.compress
+* prints the reach as drive_past_p1db_db and refuses psat under 3 dB). Each step dwells a whole
+* number of cycles and ramps to the next over its last half cycle (the last level holds to the
+* end, with no breakpoint there). Dwell: 30 ns at cx_ip1-1 to +1 (the kit's thermal node is
+* about 5 ns), 20 and 15 ns at -2 and -3, 10 ns at +2 and +6, 7 ns at +3 to +5, 5 ns at -8 to -4,
+* 5.4 and 2.7 ns for the small steps: 5648 cycles, 201.7 ns. measure.compress judges every
+* step settled or not (last two 10-cycle windows within 0.02 dB) and prints no figure that rests
+* on an unsettled or missing step.
+* Simulator: trapezoidal, reltol 1e-4, time step at most 1/50 of a period. Gear-2 at T/56
+* damps the 28 GHz matches and read the small-signal gain 0.14 dB under a T/200 run; trapezoidal
+* reads it within 0.04 dB (and within 0.04 dB of the sparam bench's S21) with fewer points.
+* Writes compress.raw (time, drive, source, output, stack nodes) and compress_plan.txt into the
+* run folder; the post script (python3 -m measure.compress) prints the figures.
+.include ../spice/papstack28.sp
+
+* the whole driver: enabled, trim 100 (trim2 high)
+xpa rfin rfout vcc 0 iref en trim2 trim1 trim0 papstack28
+
+* supply and reference: 100 uA into iref, with a high shunt resistance
+vvcc vcc 0 dc {vdd}
+iiref 0 iref dc 100u
+riref iref 0 100meg
+
+* logic pins through 1 kohm; the levels stand from before t=0 (the en edge is the enable bench's)
+ven en_s 0 dc {vlogic}
+vtrim2 trim2_s 0 dc {vlogic}
+vtrim1 trim1_s 0 dc 0
+vtrim0 trim0_s 0 dc 0
+ren en_s en 1k
+rtrim2 trim2_s trim2 1k
+rtrim1 trim1_s trim1 1k
+rtrim0 trim0_s trim0 1k
+
+* drive plan. cx_ip1: the input P1dB (dBm available) of the design at typical, from its first
+* tt run with the real bias (gain 24.5 dB, OP1dB 10.3 dBm, input P1dB -13.2 dBm), rounded.
+* If the design's gain moves, move this with it (the plan covers a P1dB from cx_ip1-7 to +3).
+.param cx_ip1 = -13
+.param cx_f0 = 28e9
+.param cx_tc = {1/cx_f0}
+.param cx_rs = 50
+.param cx_rl = 50
+.param cx_p1 = {cx_ip1-25} cx_n1 = 150
+.param cx_p2 = {cx_ip1-20} cx_n2 = 75
+.param cx_p3 = {cx_ip1-15} cx_n3 = 75
+.param cx_p4 = {cx_ip1-8} cx_n4 = 140
+.param cx_p5 = {cx_ip1-7} cx_n5 = 140
+.param cx_p6 = {cx_ip1-6} cx_n6 = 140
+.param cx_p7 = {cx_ip1-5} cx_n7 = 140
+.param cx_p8 = {cx_ip1-4} cx_n8 = 140
+.param cx_p9 = {cx_ip1-3} cx_n9 = 420
+.param cx_p10 = {cx_ip1-2} cx_n10 = 560
+.param cx_p11 = {cx_ip1-1} cx_n11 = 840
+.param cx_p12 = {cx_ip1} cx_n12 = 840
+.param cx_p13 = {cx_ip1+1} cx_n13 = 840
+.param cx_p14 = {cx_ip1+2} cx_n14 = 280
+.param cx_p15 = {cx_ip1+3} cx_n15 = 196
+.param cx_p16 = {cx_ip1+4} cx_n16 = 196
+.param cx_p17 = {cx_ip1+5} cx_n17 = 196
+.param cx_p18 = {cx_ip1+6} cx_n18 = 280
+.param cx_e1 = {cx_n1}
+.param cx_e2 = {cx_e1+cx_n2}
+.param cx_e3 = {cx_e2+cx_n3}
+.param cx_e4 = {cx_e3+cx_n4}
+.param cx_e5 = {cx_e4+cx_n5}
+.param cx_e6 = {cx_e5+cx_n6}
+.param cx_e7 = {cx_e6+cx_n7}
+.param cx_e8 = {cx_e7+cx_n8}
+.param cx_e9 = {cx_e8+cx_n9}
+.param cx_e10 = {cx_e9+cx_n10}
+.param cx_e11 = {cx_e10+cx_n11}
+.param cx_e12 = {cx_e11+cx_n12}
+.param cx_e13 = {cx_e12+cx_n13}
+.param cx_e14 = {cx_e13+cx_n14}
+.param cx_e15 = {cx_e14+cx_n15}
+.param cx_e16 = {cx_e15+cx_n16}
+.param cx_e17 = {cx_e16+cx_n17}
+.param cx_e18 = {cx_e17+cx_n18}
+vdbm dbm 0 pwl(
++ 0 {cx_p1}
++ {(cx_e1-0.5)*cx_tc} {cx_p1} {cx_e1*cx_tc} {cx_p2}
++ {(cx_e2-0.5)*cx_tc} {cx_p2} {cx_e2*cx_tc} {cx_p3}
++ {(cx_e3-0.5)*cx_tc} {cx_p3} {cx_e3*cx_tc} {cx_p4}
++ {(cx_e4-0.5)*cx_tc} {cx_p4} {cx_e4*cx_tc} {cx_p5}
++ {(cx_e5-0.5)*cx_tc} {cx_p5} {cx_e5*cx_tc} {cx_p6}
++ {(cx_e6-0.5)*cx_tc} {cx_p6} {cx_e6*cx_tc} {cx_p7}
++ {(cx_e7-0.5)*cx_tc} {cx_p7} {cx_e7*cx_tc} {cx_p8}
++ {(cx_e8-0.5)*cx_tc} {cx_p8} {cx_e8*cx_tc} {cx_p9}
++ {(cx_e9-0.5)*cx_tc} {cx_p9} {cx_e9*cx_tc} {cx_p10}
++ {(cx_e10-0.5)*cx_tc} {cx_p10} {cx_e10*cx_tc} {cx_p11}
++ {(cx_e11-0.5)*cx_tc} {cx_p11} {cx_e11*cx_tc} {cx_p12}
++ {(cx_e12-0.5)*cx_tc} {cx_p12} {cx_e12*cx_tc} {cx_p13}
++ {(cx_e13-0.5)*cx_tc} {cx_p13} {cx_e13*cx_tc} {cx_p14}
++ {(cx_e14-0.5)*cx_tc} {cx_p14} {cx_e14*cx_tc} {cx_p15}
++ {(cx_e15-0.5)*cx_tc} {cx_p15} {cx_e15*cx_tc} {cx_p16}
++ {(cx_e16-0.5)*cx_tc} {cx_p16} {cx_e16*cx_tc} {cx_p17}
++ {(cx_e17-0.5)*cx_tc} {cx_p17} {cx_e17*cx_tc} {cx_p18}
++ )
+.csparam cx_f0 = {cx_f0}
+.csparam cx_rs = {cx_rs}
+.csparam cx_rl = {cx_rl}
+.csparam cx_cycles = {cx_e18}
+* one spare cycle past the plan: the stop time passes through text
+.csparam cx_tstop = {(cx_e18+1)*cx_tc}
+.csparam cx_tmax = {cx_tc/50}
+
+* the source: open-circuit amplitude sqrt(8 Rs Pavs), behind Rs; the load: 50 ohm
+bsrc src 0 v = sqrt(8*{cx_rs}*1e-3*exp(0.2302585092994046*v(dbm)))*sin(6.283185307179586*{cx_f0}*time)
+rsrc src rfin {cx_rs}
+rload rfout 0 {cx_rl}
+
+.options method=trap reltol=1e-4
+
+.control
+save time v(dbm) v(src) v(rfout)
++ v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3) v(xpa.drv_e1) v(xpa.xdrv.b2) v(xpa.xdrv.b3)
++ v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3) v(xpa.out_e1) v(xpa.xout.b2) v(xpa.xout.b3)
+echo "f0_hz $&cx_f0" > compress_plan.txt
+echo "rsrc_ohm $&cx_rs" >> compress_plan.txt
+echo "rload_ohm $&cx_rl" >> compress_plan.txt
+echo "cycles $&cx_cycles" >> compress_plan.txt
+echo "steps 18" >> compress_plan.txt
+echo "small_steps 3" >> compress_plan.txt
+tran $&cx_tmax $&cx_tstop 0 $&cx_tmax
+set filetype=binary
+write compress.raw
+rusage time tranpoints traniter
+.endc
+.end

@@ -1,0 +1,285 @@
+"""Tests of measure/compress.py on synthetic transients with known answers.
+
+The synthetic bench: a 28 GHz source behind 50 ohm, its available power stepped by v(dbm)
+as the deck does; the output is a Rapp AM-AM of the linear output amplitude (known analytic
+1 dB point) with AM-PM, harmonics, a DC offset and a thermal-like gain drift after each step.
+The stack nodes swing with the output so that their peaks depend on the step chosen.
+"""
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import compress
+from measure.common import MeasureError
+from measure.rawfile import read_raw, write_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+F0 = 28e9
+T = 1 / F0
+RS = RL = 50.0
+G_DB = 14.0
+P = 2.0                      # Rapp smoothness
+OP1_DBM = 9.37               # chosen 1 dB output compression point
+SMALL = [-30.0, -25.0, -20.0]
+BIG = [-13.0 + i for i in range(15)]   # 1 dB steps, -13 to +1 dBm available
+VCE_DC = 1.0                 # every position's DC Vce
+SWING_DRV = [1.0, 0.5, 0.2]  # each position's Vce swing per volt of output swing
+SWING_OUT = [0.6, 0.6, 0.6]
+
+
+def rapp_vsat():
+    """Vsat of the Rapp curve whose 1 dB point is OP1_DBM (analytic)."""
+    x = (10 ** (P / 10) - 1) ** (1 / (2 * P))           # (Vlin/Vsat) at 1 dB compression
+    vlin = math.sqrt(2 * RL * 1e-3 * 10 ** ((OP1_DBM + 1) / 10))
+    return vlin / x
+
+
+def ip1_dbm():
+    return OP1_DBM + 1 - G_DB
+
+
+def synth(folder, dwell_small=40, dwell_big=60, tau_cycles=5.0, drift_db=0.3,
+          drv_swing=SWING_DRV, out_swing=SWING_OUT, per_cycle=50, levels=None):
+    """Write compress.raw and compress_plan.txt; return the step levels."""
+    levels = levels or SMALL + BIG
+    dwells = [dwell_small] * len(SMALL) + [dwell_big] * (len(levels) - len(SMALL))
+    ncyc = sum(dwells)
+    # time: nonuniform around T/per_cycle so that the resampling is exercised
+    n = ncyc * per_cycle
+    rng = np.random.default_rng(1)
+    h = T / per_cycle * (1 + 0.3 * rng.uniform(-1, 1, n))
+    t = np.concatenate([[0.0], np.cumsum(h)])
+    t *= ncyc * T / t[-1]
+    # v(dbm): each level holds, then ramps to the next over the last half cycle of its step
+    tb, lv = [0.0], [levels[0]]
+    c = 0
+    for i, (lvl, d) in enumerate(zip(levels, dwells)):
+        c += d
+        if i + 1 < len(levels):
+            tb += [(c - 0.5) * T, c * T]
+            lv += [lvl, levels[i + 1]]
+    tb.append(ncyc * T)
+    lv.append(levels[-1])
+    dbm = np.interp(t, tb, lv)
+    # step start times, for the drift
+    starts = np.cumsum([0] + dwells[:-1]) * T
+    since = t - starts[np.searchsorted(starts, t, side="right") - 1]
+    w = 2 * np.pi * F0
+    pav = 1e-3 * 10 ** (dbm / 10)
+    vs = np.sqrt(8 * RS * pav)
+    src = vs * np.sin(w * t)
+    vlin = np.sqrt(2 * RL * pav * 10 ** (G_DB / 10))
+    vsat = rapp_vsat()
+    x = vlin / vsat
+    vo = vlin / (1 + x ** (2 * P)) ** (1 / (2 * P))
+    vo = vo * 10 ** (drift_db * np.exp(-since / (tau_cycles * T)) / 20)  # settles to 0 dB
+    phi = 0.4 * x ** 2                                                     # AM-PM
+    rfout = (vo * np.sin(w * t + 1.0 + phi) + 0.3 * vo * np.sin(2 * w * t + 0.2)
+             + 0.1 * vo * np.sin(3 * w * t) + 0.01)
+    vec = {"time": t, "v(dbm)": dbm, "v(src)": src, "v(rfout)": rfout}
+    # stacks: Vce_i = VCE_DC + a_i * vo * sin: the peaks, and their spread, follow the drive
+    for name, swing, e in (("drv", drv_swing, "drv_e1"), ("out", out_swing, "out_e1")):
+        e1 = 0.02 * np.sin(w * t)
+        acc = e1.copy()
+        nodes = [e1]
+        for a in swing:
+            vce = VCE_DC + a * vo * np.sin(w * t - 0.5)
+            acc = acc + vce
+            nodes.append(acc.copy())
+        stage = "xdrv" if name == "drv" else "xout"
+        vec[f"v(xpa.{e})"] = nodes[0]
+        vec[f"v(xpa.{stage}.c1)"] = nodes[1]
+        vec[f"v(xpa.{stage}.c2)"] = nodes[2]
+        vec[f"v(xpa.{name}_c3)"] = nodes[3]
+        vec[f"v(xpa.{stage}.b2)"] = 1.6 + 0.01 * vo
+        vec[f"v(xpa.{stage}.b3)"] = 2.4 - 0.02 * vo
+    write_raw(folder / "compress.raw", vec)
+    (folder / "compress_plan.txt").write_text(
+        f"f0_hz {F0:.10e}\nrsrc_ohm {RS}\nrload_ohm {RL}\ncycles {ncyc}\n"
+        f"steps {len(levels)}\nsmall_steps {len(SMALL)}\n")
+    return levels, dwells
+
+
+def vo_at(pin_dbm):
+    """Settled output amplitude at an available drive (the Rapp curve)."""
+    vlin = math.sqrt(2 * RL * 1e-3 * 10 ** (pin_dbm / 10) * 10 ** (G_DB / 10))
+    x = vlin / rapp_vsat()
+    return vlin / (1 + x ** (2 * P)) ** (1 / (2 * P))
+
+
+def spread_of(peaks_by_stack):
+    out = 0.0
+    for p in peaks_by_stack:
+        m = sum(p) / 3
+        out = max(out, max(abs(v - m) / m * 100 for v in p))
+    return out
+
+
+def expected_vce(swing, pin):
+    vo = vo_at(pin)
+    return [VCE_DC + a * vo for a in swing]
+
+
+def test_rapp_op1db(tmp_path):
+    synth(tmp_path)
+    figs, notes = compress.measure(tmp_path, plot=False)
+    assert figs["gain_db"] == pytest.approx(G_DB, abs=0.01)
+    assert figs["op1db_dbm"] == pytest.approx(OP1_DBM, abs=0.05)
+    assert figs["ip1db_dbm"] == pytest.approx(ip1_dbm(), abs=0.05)
+    # psat: the top step (+1 dBm available) of the Rapp curve
+    assert figs["psat_dbm"] == pytest.approx(10 * math.log10(vo_at(1.0) ** 2 / (2 * RL)) + 30, abs=0.02)
+    assert figs["drive_past_p1db_db"] == pytest.approx(1.0 - ip1_dbm(), abs=0.05)
+    # base DC shift, lowest to top step: the synthetic b3 falls 20 mV a volt of output swing
+    assert figs["out_b3_shift_mv"] == pytest.approx(-20 * (vo_at(1.0) - vo_at(-30.0)), rel=0.01)
+
+
+def test_vce_spread_at_the_step_next_above_op1db(tmp_path):
+    synth(tmp_path)
+    figs, _ = compress.measure(tmp_path, plot=False)
+    step = math.ceil(ip1_dbm())          # the step at or next above the 1 dB drive
+    assert step - ip1_dbm() > 0.1        # (the test's crossing is not on a step)
+    drv = expected_vce(SWING_DRV, step)
+    out = expected_vce(SWING_OUT, step)
+    want = spread_of([drv, out])
+    assert figs["vce_peak_spread_pct"] == pytest.approx(want, abs=0.2)
+    # the steps either side give answers apart by more than the tolerance: edges told apart
+    for other in (step - 1, step + 1):
+        assert abs(spread_of([expected_vce(SWING_DRV, other), out]) - want) > 1.0
+    for i in range(3):
+        assert figs[f"vce_peak_drv{i + 1}_v"] == pytest.approx(drv[i], rel=3e-3)
+        assert figs[f"vce_peak_out{i + 1}_v"] == pytest.approx(out[i], rel=3e-3)
+
+
+@pytest.mark.parametrize("drv,out,where", [
+    ([2.0, 1.6, 1.4], [1.5, 1.5, 1.5], 0),
+    ([1.4, 1.6, 2.0], [1.5, 1.5, 1.5], 2),
+    ([1.5, 1.5, 1.5], [1.2, 1.3, 1.9], 2),
+    ([1.5, 1.5, 1.5], [1.9, 1.3, 1.2], 0),
+])
+def test_vce_spread_picks_the_worst_in_either_order(drv, out, where):
+    got, at = compress.vce_spread({"drv": drv, "out": out})
+    assert got == pytest.approx(spread_of([drv, out]), abs=1e-9)
+    bad = drv if drv[0] != drv[1] else out
+    stack = "drv" if bad is drv else "out"
+    assert at == f"{stack}{where + 1}"
+
+
+def test_vce_spread_end_to_end_both_orders(tmp_path):
+    a, b = tmp_path / "a", tmp_path / "b"
+    a.mkdir(), b.mkdir()
+    synth(a, drv_swing=[0.6, 0.6, 0.6], out_swing=[1.2, 0.5, 0.3])
+    synth(b, drv_swing=[0.3, 0.5, 1.2], out_swing=[0.6, 0.6, 0.6])
+    fa, na = compress.measure(a, plot=False)
+    fb, nb = compress.measure(b, plot=False)
+    step = math.ceil(ip1_dbm())
+    want = spread_of([expected_vce([1.2, 0.5, 0.3], step)])
+    assert fa["vce_peak_spread_pct"] == pytest.approx(want, abs=0.2)
+    assert fb["vce_peak_spread_pct"] == pytest.approx(want, abs=0.2)
+    assert any("worst at out1" in n for n in na)
+    assert any("worst at drv3" in n for n in nb)
+
+
+def run_cli(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), MEASURE_PLOT="0")
+    return subprocess.run([sys.executable, "-m", "measure.compress"], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def figure_names(stdout):
+    return [l.split(" = ")[0] for l in stdout.splitlines() if " = " in l]
+
+
+def test_cli_prints_figures(tmp_path):
+    synth(tmp_path)
+    r = run_cli(tmp_path)
+    assert r.returncode == 0, r.stderr
+    names = figure_names(r.stdout)
+    for n in ("gain_db", "op1db_dbm", "psat_dbm", "vce_peak_spread_pct",
+              "out_b2_shift_mv", "out_b3_shift_mv", "drv_comp_db", "out_comp_db"):
+        assert n in names
+
+
+def test_truncated_waveform_refused(tmp_path):
+    synth(tmp_path)
+    # the simulation stopped early: a whole file, but shorter than the plan
+    vec = read_raw(tmp_path / "compress.raw")
+    keep = vec["time"] < 0.8 * vec["time"][-1]
+    write_raw(tmp_path / "compress.raw", {k: v[keep] for k, v in vec.items()})
+    with pytest.raises(MeasureError, match="truncated"):
+        compress.measure(tmp_path, plot=False)
+    r = run_cli(tmp_path)
+    assert r.returncode != 0 and figure_names(r.stdout) == []
+
+
+def test_cut_raw_file_refused(tmp_path):
+    synth(tmp_path)
+    p = tmp_path / "compress.raw"
+    data = p.read_bytes()
+    p.write_bytes(data[: len(data) * 2 // 3])
+    with pytest.raises(MeasureError, match="truncated"):
+        compress.measure(tmp_path, plot=False)
+    r = run_cli(tmp_path)
+    assert r.returncode != 0 and figure_names(r.stdout) == []
+
+
+def test_unsettled_steps_not_printed(tmp_path):
+    # the large steps drift slowly (tau 60 cycles, 1 dB): the last two windows disagree
+    synth(tmp_path, tau_cycles=60.0, drift_db=1.0)
+    figs, notes = compress.measure(tmp_path, plot=False)
+    assert "op1db_dbm" not in figs and "psat_dbm" not in figs
+    assert "vce_peak_spread_pct" not in figs
+    r = run_cli(tmp_path)
+    assert r.returncode == 0
+    names = figure_names(r.stdout)
+    assert "op1db_dbm" not in names and "psat_dbm" not in names
+
+
+def test_unsettled_small_signal_prints_nothing(tmp_path):
+    synth(tmp_path, dwell_small=40, tau_cycles=40.0, drift_db=1.0)
+    figs, _ = compress.measure(tmp_path, plot=False)
+    assert figs == {}
+
+
+def test_steps_short_of_compression(tmp_path):
+    # the plan stops before 1 dB compression: no OP1dB, no psat, no spread
+    synth(tmp_path, levels=SMALL + BIG[:6])
+    figs, notes = compress.measure(tmp_path, plot=False)
+    assert figs["gain_db"] == pytest.approx(G_DB, abs=0.01)
+    assert "op1db_dbm" not in figs and "psat_dbm" not in figs
+
+
+def test_not_far_enough_past_p1db_no_psat(tmp_path):
+    top = math.ceil(ip1_dbm()) + 1       # < 3 dB past the 1 dB drive
+    synth(tmp_path, levels=SMALL + [l for l in BIG if l <= top])
+    figs, _ = compress.measure(tmp_path, plot=False)
+    assert figs["op1db_dbm"] == pytest.approx(OP1_DBM, abs=0.05)
+    assert "psat_dbm" not in figs
+
+
+def test_source_off_by_a_factor_refused(tmp_path):
+    synth(tmp_path)
+    vec = read_raw(tmp_path / "compress.raw")
+    vec["v(src)"] = vec["v(src)"] / 2          # e.g. a deck that forgot the 50 ohm divider
+    write_raw(tmp_path / "compress.raw", vec)
+    with pytest.raises(MeasureError, match="available"):
+        compress.measure(tmp_path, plot=False)
+
+
+def test_plan_starting_too_high_refused(tmp_path):
+    # a design 15 dB hotter: the small steps already compress and 1 dB compression falls
+    # between the last small step and the first 1 dB step: no gain_db, no OP1dB
+    synth(tmp_path, levels=[l + 15 for l in SMALL + BIG])
+    figs, notes = compress.measure(tmp_path, plot=False)
+    assert "gain_db" not in figs and "op1db_dbm" not in figs
+    a = tmp_path / "a"
+    a.mkdir()
+    # small steps still linear, but the first 1 dB step is already past 1 dB compression
+    synth(a, levels=SMALL + [l + 10 for l in BIG])
+    figs, notes = compress.measure(a, plot=False)
+    assert figs["gain_db"] == pytest.approx(G_DB, abs=0.01)
+    assert "op1db_dbm" not in figs and "psat_dbm" not in figs
