@@ -16,7 +16,7 @@ check: setup
 setup: build/setup.stamp
 
 build/setup.stamp: requirements.txt
-	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
 	mkdir -p build && touch $@
 
 test: setup

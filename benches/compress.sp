@@ -1,21 +1,10 @@
 * papstack28 compress: one transient at 28 GHz, drive stepped in dB, gain read cycle by cycle
-* A 50 ohm source (a behavioural sine behind 50 ohm: the bench's source, not the IP) drives rfin;
-* its available power in dBm is the PWL v(dbm). The plan is set around cx_ip1, the input 1 dB
-* compression drive expected at typical: three small-signal steps at cx_ip1-25, -20 and -15 dB,
-* then fifteen 1 dB steps from cx_ip1-8 to cx_ip1+6 (6 dB past P1dB at typical, where psat is
-* judged; at least 3 dB past at a corner whose P1dB is up to 3 dB above typical's: measure.compress
-* prints the reach as drive_past_p1db_db and refuses psat under 3 dB). Each step dwells a whole
-* number of cycles and ramps to the next over its last half cycle (the last level holds to the
-* end, with no breakpoint there). Dwell: 30 ns at cx_ip1-1 to +1 (the kit's thermal node is
-* about 5 ns), 20 and 15 ns at -2 and -3, 10 ns at +2 and +6, 7 ns at +3 to +5, 5 ns at -8 to -4,
-* 5.4 and 2.7 ns for the small steps: 5648 cycles, 201.7 ns. measure.compress judges every
-* step settled or not (last two 10-cycle windows within 0.02 dB) and prints no figure that rests
-* on an unsettled or missing step.
-* Simulator: trapezoidal, reltol 1e-4, time step at most 1/50 of a period. Gear-2 at T/56
-* damps the 28 GHz matches and read the small-signal gain 0.14 dB under a T/200 run; trapezoidal
-* reads it within 0.04 dB (and within 0.04 dB of the sparam bench's S21) with fewer points.
-* Writes compress.raw (time, drive, source, output, stack nodes) and compress_plan.txt into the
-* run folder; the post script (python3 -m measure.compress) prints the figures.
+* The drive plan hangs on cx_ip1, the input 1 dB point at typical: three small-signal steps, then
+* fifteen 1 dB steps from cx_ip1-8 to cx_ip1+6. The three steps around cx_ip1 dwell 30 ns, since
+* the kit's thermal node is about 5 ns; the others dwell 3 to 20 ns, and measure.compress judges
+* every step settled or not.
+* Trapezoidal at T/50: gear-2 at T/56 damped the matches and read the small-signal gain 0.14 dB
+* under a T/200 run, where trapezoidal read it within 0.04 dB. KLU takes about 20% less CPU here.
 .include ../spice/papstack28.sp
 
 * the whole driver: enabled, trim 100 (trim2 high)
@@ -36,10 +25,10 @@ rtrim2 trim2_s trim2 1k
 rtrim1 trim1_s trim1 1k
 rtrim0 trim0_s trim0 1k
 
-* drive plan. cx_ip1: the input P1dB (dBm available) of the design at typical, from its first
-* tt run with the real bias (gain 24.5 dB, OP1dB 10.3 dBm, input P1dB -13.2 dBm), rounded.
-* If the design's gain moves, move this with it (the plan covers a P1dB from cx_ip1-7 to +3).
-.param cx_ip1 = -13
+* drive plan
+* cx_ip1 follows the design's input P1dB at typical (-12.5 dBm available with sixteen
+* instances a position), so that the top step is 6 dB past it; move it when the gain moves.
+.param cx_ip1 = -12
 .param cx_f0 = 28e9
 .param cx_tc = {1/cx_f0}
 .param cx_rs = 50
@@ -113,7 +102,7 @@ bsrc src 0 v = sqrt(8*{cx_rs}*1e-3*exp(0.2302585092994046*v(dbm)))*sin(6.2831853
 rsrc src rfin {cx_rs}
 rload rfout 0 {cx_rl}
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 klu
 
 .control
 save time v(dbm) v(src) v(rfout)

@@ -30,7 +30,7 @@ The plan was reviewed against the specification before design work started. Each
    * - 4
      - Area mismatch behind a matched input of Q near 5 turns S21 by about 1.4 deg per 1% of area.
      - high
-     - Emitter coils (70 pH driver, 20 pH output) in papstack28.sp, eight separate instances at every position and in each reference.
+     - Emitter coils (70 pH driver, 20 pH output) in papstack28.sp, sixteen separate instances at every stack position and eight in each reference. Gain sigma 0.18 dB and phase sigma 1.74 deg at worst (signoff run, schematic).
      - phase_sigma row (sparam, 30 samples at slow_cold and fast_hot); the 30-seed sparam run at typical recorded in runs/sparam_tt_30.log.
    * - 5
      - A coil written as L with series R = wL/Q drops 0.43 V of the rail on the top device.

@@ -33,3 +33,11 @@ An npn beta helper from vcc would hold about 2.4 V of Vce, over the 1.6 V of npn
 ## Disabled state
 
 Grounding the common-emitter bases with a switch would leave every device of a stack at zero current and the stack's inner nodes floating, which stalls the kit's self-heating model (review finding 8). en low instead stops the multiplier and leaves a small trickle into each reference, so the loop holds the common-emitter bases at 0.6 to 0.76 V and every npn13G2 of the stacks keeps 3 to 10 uA. The chains stay powered through 10 kohm. enable at tt (schematic): 0.89 mW disabled, largest disabled Vce 1.33 V.
+
+## Gain sigma at its limit with eight instances a position
+
+With eight instances a position (Nx=4 output, Nx=2 driver), the 30-seed S-parameter runs gave a gain sigma of 0.294 dB at slow_cold against the 0.3 dB limit, 0.263 dB at tt and 0.214 dB at fast_hot, with phase sigma 1.46, 1.74 and 2.00 deg (signoff sim sparam --samples 30 at each corner, schematic). A scratch sweep of the bias currents showed that a 5% change of a stack's current moves S21 by only 0.1 dB, so most of the spread came from the area draw of the devices themselves. Fix: sixteen instances a position at half the Nx (Nx=2 output, Nx=1 driver), the same density and the same Ck from the stacked-cell fit. The same runs then gave 0.180, 0.167 and 0.150 dB and 1.13, 1.43 and 1.74 deg. The cost is twice the npn13G2 count in the stacks, which slows the compression transient (see below).
+
+## Compression transient over its CPU budget
+
+With sixteen instances a position the compression transient took 1022 s of CPU at tt (310,477 time points, SPARSE solver), over the plan's 15 minutes, where the eight-instance design had taken 722 s. The cost of a time point doubled with the npn13G2 count, and the point count is set by the T/50 step and the 30 ns dwell near compression. Tried: reltol 1e-3 (968 s), a T/40 step (992 s) and the KLU solver, which took about 20% less on an 8 ns cut of the run. With KLU and the plan moved 1 dB up, so that the top step is 6 dB past the 1 dB point at typical, the run takes 960 s (320,062 points). That is still over the budget, and the miss stays in signoff/pending.
