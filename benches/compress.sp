@@ -1,10 +1,11 @@
 * papstack28 compress: one transient at 28 GHz, drive stepped in dB, gain read cycle by cycle
 * The drive plan hangs on cx_ip1, the input 1 dB point at typical: three small-signal steps, then
 * fifteen 1 dB steps from cx_ip1-8 to cx_ip1+6. The three steps around cx_ip1 dwell 30 ns, since
-* the kit's thermal node is about 5 ns; the others dwell 3 to 20 ns, and measure.compress judges
+* the kit's thermal node is about 5 ns; the others dwell 3 to 10 ns, and measure.compress judges
 * every step settled or not.
-* Trapezoidal at T/50: gear-2 at T/56 damped the matches and read the small-signal gain 0.14 dB
-* under a T/200 run, where trapezoidal read it within 0.04 dB. KLU takes about 20% less CPU here.
+* Trapezoidal at T/45: gear-2 at T/56 damped the matches and read the small-signal gain 0.14 dB
+* under a T/200 run, where trapezoidal at T/50 read it within 0.04 dB. KLU takes about 20% less
+* CPU here.
 .include ../spice/papstack28.sp
 
 * the whole driver: enabled, trim 100 (trim2 high)
@@ -41,8 +42,8 @@ rtrim0 trim0_s trim0 1k
 .param cx_p6 = {cx_ip1-6} cx_n6 = 140
 .param cx_p7 = {cx_ip1-5} cx_n7 = 140
 .param cx_p8 = {cx_ip1-4} cx_n8 = 140
-.param cx_p9 = {cx_ip1-3} cx_n9 = 420
-.param cx_p10 = {cx_ip1-2} cx_n10 = 560
+.param cx_p9 = {cx_ip1-3} cx_n9 = 280
+.param cx_p10 = {cx_ip1-2} cx_n10 = 280
 .param cx_p11 = {cx_ip1-1} cx_n11 = 840
 .param cx_p12 = {cx_ip1} cx_n12 = 840
 .param cx_p13 = {cx_ip1+1} cx_n13 = 840
@@ -95,7 +96,7 @@ vdbm dbm 0 pwl(
 .csparam cx_cycles = {cx_e18}
 * one spare cycle past the plan: the stop time passes through text
 .csparam cx_tstop = {(cx_e18+1)*cx_tc}
-.csparam cx_tmax = {cx_tc/50}
+.csparam cx_tmax = {cx_tc/45}
 
 * the source: open-circuit amplitude sqrt(8 Rs Pavs), behind Rs; the load: 50 ohm
 bsrc src 0 v = sqrt(8*{cx_rs}*1e-3*exp(0.2302585092994046*v(dbm)))*sin(6.283185307179586*{cx_f0}*time)

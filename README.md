@@ -44,7 +44,7 @@ The 30-seed S-parameter run at typical is kept in runs/sparam_tt_30.log (`make m
 On a fresh machine of the project's kind (ngspice, signoff and the IHP SG13G2 kit under $PDK_ROOT installed), these two commands install the Python packages themselves and run the work:
 
 ```
-make typical    # the whole driver at typical: the compression transient, about 16 CPU minutes
+make typical    # the whole driver at typical: the compression transient, about 14 CPU minutes
 make check      # the tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
@@ -81,7 +81,7 @@ The bias block multiplies iref by 4 in lv nmos under an hv cascode (28 fixed uni
 | Bench | Analysis | Figures | CPU at tt |
 |---|---|---|---|
 | sparam | S-parameters 1 to 100 GHz, 50 ohm ports | s21_db, s21_deg, mu_min, s11_max_db | 4 s |
-| compress | one transient at 28 GHz, 18 steps in dB, gain read cycle by cycle | gain_db, op1db_dbm, psat_dbm, vce_peak_spread_pct | 960 s, 320,062 time points |
+| compress | one transient at 28 GHz, 18 steps in dB, gain read cycle by cycle | gain_db, op1db_dbm, psat_dbm, vce_peak_spread_pct | 832 s, 280,727 time points |
 | dcop | 40 ns transient, enabled, no drive, read at the end | vce_error_pct, pdc_mw | 1.4 s |
 | enable | en rising through 1 kohm after the circuit sat disabled | overshoot_pct | 5.8 s |
 
@@ -89,7 +89,7 @@ The measurement code in `measure/` turns the benches' Touchstone and raw files i
 
 ## Open items
 
-signoff/pending lists everything that is not built yet: the drawn core and its extraction, the envelope model with its bench and IM3 records, the datasheet, the planted faults and the crossing runs. The compression transient takes about 16 CPU minutes a corner, over the plan's 15 minutes, since the stacks have sixteen instances a position (design notes).
+signoff/pending lists everything that is not built yet: the drawn core and its extraction, the envelope model with its bench and IM3 records, the datasheet, the planted faults and the crossing runs. The compression transient takes about 14 CPU minutes a corner, just inside the plan's 15 minutes (design notes).
 
 ## Repository
 

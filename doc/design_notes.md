@@ -40,4 +40,4 @@ With eight instances a position (Nx=4 output, Nx=2 driver), the 30-seed S-parame
 
 ## Compression transient over its CPU budget
 
-With sixteen instances a position the compression transient took 1022 s of CPU at tt (310,477 time points, SPARSE solver), over the plan's 15 minutes, where the eight-instance design had taken 722 s. The cost of a time point doubled with the npn13G2 count, and the point count is set by the T/50 step and the 30 ns dwell near compression. Tried: reltol 1e-3 (968 s), a T/40 step (992 s) and the KLU solver, which took about 20% less on an 8 ns cut of the run. With KLU and the plan moved 1 dB up, so that the top step is 6 dB past the 1 dB point at typical, the run takes 960 s (320,062 points). That is still over the budget, and the miss stays in signoff/pending.
+With sixteen instances a position the compression transient took 1022 s of CPU at tt (310,477 time points, SPARSE solver), over the plan's 15 minutes, where the eight-instance design had taken 722 s. The cost of a time point doubled with the npn13G2 count, and the point count is set by the T/50 step and the 30 ns dwell near compression. Tried: reltol 1e-3 (968 s), a T/40 step (992 s) and the KLU solver, which took about 20% less on an 8 ns cut of the run. With KLU and the plan moved 1 dB up, so that the top step is 6 dB past the 1 dB point at typical, the run took 960 s (320,062 points), and 929 to 950 s at the three corners in a whole signoff run. Fix: the two steps below the three 30 ns steps now dwell 10 ns instead of 15 and 20 ns, and the time step is T/45. The run at tt then took 832 s with the same figures within 0.01 dB (op1db_dbm 10.609 against 10.617, gain_db 24.086 against 24.095). Every step still passed the settling test.
