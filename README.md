@@ -16,23 +16,23 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below comes from `signoff run signoff/papstack28.toml` on the schematic (kit models, estimated wire loads, no layout yet), at the commit that carries this README, the run that CI makes. Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot; the other rows are the nominal run at each corner.
+Every figure below comes from `signoff run signoff/papstack28.toml`, run by `.ci/run` in a fresh clone of the design as committed here, on the schematic (kit models, estimated wire loads, no layout yet). The run ended SIGNOFF OPEN, with only model_agreement open. Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot; the other rows are the nominal run at each corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
 | s21 (dB) | at least 10 | 24.15 | 23.07 | 25.30 | met, every corner | schematic |
-| op1db (dBm) | at least 7 | 10.62 | 10.01 | 11.75 | met, every corner | schematic |
-| vce_peak_spread (%) | at most 20 | 2.88 | 3.93 | 2.21 | met, every corner | schematic |
+| op1db (dBm) | at least 7 | 10.61 | 10.01 | 11.74 | met, every corner | schematic |
+| vce_peak_spread (%) | at most 20 | 2.88 | 3.89 | 2.19 | met, every corner | schematic |
 | mu | above 1 | 1.153 | 1.152 | 1.156 | met, every corner | schematic |
 | vce_dc_mismatch (%), worst of 30 | at most 8 | | 2.59 | 3.04 | met | schematic |
 | gain_sigma (dB), 30 samples | at most 0.3 | | 0.180 | 0.150 | met | schematic |
 | phase_sigma (deg), 30 samples | at most 3 | | 1.13 | 1.74 | met | schematic |
 | pdc (mW) | at most 115 | 99.3 | | | met | schematic |
-| gain_tt (dB) | at least 10 | 24.10 | | | met | schematic |
-| gain (dB) | at least 10 | 24.10 | 23.01 | 25.27 | met, every corner | schematic |
+| gain_tt (dB) | at least 10 | 24.09 | | | met | schematic |
+| gain (dB) | at least 10 | 24.09 | 23.00 | 25.26 | met, every corner | schematic |
 | bias_overshoot (%) | at most 10 | 0.002 | 0.006 | 0.0003 | met, every corner | schematic |
 | model_agreement (dB) | at most 0.5 | | | | pending: no model yet | |
-| psat (dBm), stretch | at least 12 | 13.27 | | | met | schematic |
+| psat (dBm), stretch | at least 12 | 13.44 | | | met | schematic |
 | s11 (dB), stretch | at most -10 | -14.77 | | | met | schematic |
 
 The specification asks for s21, op1db, vce_peak_spread and mu on extracted transistors. The core is not drawn yet, so these are schematic figures, and the layout, the extraction and the model stand in signoff/pending.
@@ -44,7 +44,7 @@ The 30-seed S-parameter run at typical is kept in runs/sparam_tt_30.log (`make m
 On a fresh machine of the project's kind (ngspice, signoff and the IHP SG13G2 kit under $PDK_ROOT installed), these two commands install the Python packages themselves and run the work:
 
 ```
-make typical    # the whole driver at typical: the compression transient, about 14 CPU minutes
+make typical    # the whole driver at typical: the compression transient, about 14 minutes
 make check      # the tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
@@ -80,16 +80,16 @@ The bias block multiplies iref by 4 in lv nmos under an hv cascode (28 fixed uni
 
 | Bench | Analysis | Figures | CPU at tt |
 |---|---|---|---|
-| sparam | S-parameters 1 to 100 GHz, 50 ohm ports | s21_db, s21_deg, mu_min, s11_max_db | 4 s |
-| compress | one transient at 28 GHz, 18 steps in dB, gain read cycle by cycle | gain_db, op1db_dbm, psat_dbm, vce_peak_spread_pct | 832 s, 280,727 time points |
-| dcop | 40 ns transient, enabled, no drive, read at the end | vce_error_pct, pdc_mw | 1.4 s |
-| enable | en rising through 1 kohm after the circuit sat disabled | overshoot_pct | 5.8 s |
+| sparam | S-parameters 1 to 100 GHz, 50 ohm ports | s21_db, s21_deg, mu_min, s11_max_db | 2.2 s |
+| compress | one transient at 28 GHz, 18 steps in dB, gain read cycle by cycle | gain_db, op1db_dbm, psat_dbm, vce_peak_spread_pct | 787 s, 280,727 time points |
+| dcop | 40 ns transient, enabled, no drive, read at the end | vce_error_pct, pdc_mw | 2.8 s |
+| enable | en rising through 1 kohm after the circuit sat disabled | overshoot_pct | 7.9 s |
 
-The measurement code in `measure/` turns the benches' Touchstone and raw files into figures with numpy and scikit-rf. A compression step counts only when its last two 10-cycle windows agree within 0.02 dB, and a figure whose steps are missing or unsettled is not printed, so its row fails. The whole `signoff run` took 1122 s on 8 cores.
+The measurement code in `measure/` turns the benches' Touchstone and raw files into figures with numpy and scikit-rf. A compression step counts only when its last two 10-cycle windows agree within 0.02 dB, and a figure whose steps are missing or unsettled is not printed, so its row fails. CPU times are ngspice's analysis times at tt in that CI run, where up to eight runs shared the 8 cores, and the spec check of the whole `signoff run` took 800 s. The compression transient took 784 to 799 s at the three corners.
 
 ## Open items
 
-signoff/pending lists everything that is not built yet: the drawn core and its extraction, the envelope model with its bench and IM3 records, the datasheet, the planted faults and the crossing runs. The compression transient takes about 14 CPU minutes a corner, just inside the plan's 15 minutes (design notes).
+signoff/pending lists everything that is not built yet: the drawn core and its extraction, the envelope model with its bench and IM3 records, the datasheet, the planted faults and the crossing runs. The compression transient takes about 13 CPU minutes a corner, inside the plan's 15 minutes (design notes).
 
 ## Repository
 
