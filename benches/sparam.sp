@@ -1,7 +1,4 @@
 * papstack28 sparam: S-parameters from 1 to 100 GHz between 50 ohm ports
-* Writes sparam_wide.s2p (1-100 GHz, 200 points a decade, for mu) and sparam_band.s2p
-* (27-29 GHz every 10 MHz, 28 GHz on a point) into the run folder; the post script
-* (python3 -m measure.sparam) prints s21_db, s21_deg, mu_min and s11_max_db.
 .include ../spice/papstack28.sp
 
 * the whole driver: enabled, trim 100 (trim2 high)

@@ -25,7 +25,7 @@ The plan was reviewed against the specification before design work started. Each
    * - 3
      - A 3 mA driver compresses together with the output stack, and Q-15 matches lose about 1.4 dB each, so slow_cold falls to about 7 dBm.
      - high
-     - Driver at 6 mA and output stack at 16 mA; matches designed from the measured impedances with their coil loss in the simulation.
+     - Driver at 6 mA and output stack at 16 mA; matches designed from the measured impedances with their coil loss in the simulation. In the CI run (schematic) OP1dB is 10.01 dBm at slow_cold, and at tt the driver is 0.04 dB into compression at the output stack's 1 dB point.
      - compress at every corner (op1db_dbm, and the driver's own swing printed at the OP1dB step).
    * - 4
      - Area mismatch behind a matched input of Q near 5 turns S21 by about 1.4 deg per 1% of area.
@@ -45,12 +45,12 @@ The plan was reviewed against the specification before design work started. Each
    * - 7
      - The compression run was planned at about 1.8 million points, 27 minutes a corner.
      - medium
-     - Three small-signal steps, then 1 dB steps over the last 14 dB only.
+     - Three small-signal steps, then 1 dB steps over the last 14 dB only, with 30 ns only on the three steps around the 1 dB point. 280,727 points and 784 to 799 s a corner in the CI run (schematic).
      - CPU time of each bench recorded in the README.
    * - 8
      - Disabling with the chains cut floats the taps to vcc, puts 3.2 V on Q1 and stalls the self-heating model at zero current.
      - medium
-     - The divider chains stay powered; en grounds only the common-emitter bases.
+     - The divider chains stay powered. en low stops the multiplier and leaves a trickle into each reference, so the loop holds the common-emitter bases low and every npn13G2 keeps a few uA, instead of a switch to ground that would leave the stacks at zero current (design notes). enable at tt (signoff sim, schematic): 0.89 mW disabled, largest disabled Vce 1.33 V.
      - bias_overshoot row (enable) at every corner; enable also prints disabled power and the largest disabled Vce.
    * - 9
      - Past about 2 dB of compression at slow_cold the devices cut off for part of each cycle and the run can stop, leaving stale measures.
@@ -60,5 +60,5 @@ The plan was reviewed against the specification before design work started. Each
    * - 10
      - The plan's Vbe slope of -1.9 mV/K overstated the drift of untracked taps (11% instead of about 4.5%).
      - low
-     - DC sharing budget corrected to the kit's -0.8 mV/K.
+     - DC sharing budget corrected to the kit's -0.8 mV/K, and each divider chain carries three Vbe multipliers so that its taps follow Vbe. Worst DC Vce error 3.04% over 30 seeds at fast_hot in the CI run (schematic).
      - vce_dc_mismatch row (dcop, 30 samples at slow_cold and fast_hot).

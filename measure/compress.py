@@ -1,26 +1,8 @@
-"""Compression figures of papstack28 from the compress bench's transient.
+"""Compression figures of the compress bench, read cycle by cycle from its raw file.
 
-The deck (benches/compress.sp) drives rfin at F0 from a 50 ohm source whose open-circuit
-voltage is v(src), with its available power in dBm stepped by a PWL v(dbm), and writes:
-  compress.raw       binary raw file: time, v(dbm), v(src), v(rfout) and the stack nodes
-  compress_plan.txt  'key value' lines: f0_hz, rsrc_ohm, rload_ohm, cycles, steps, small_steps
-
-Gain is read cycle by cycle: one number a cycle, from the fundamental over that cycle of the
-source's open-circuit voltage (available power Vs^2/(8 Rs)) and of v(rfout) (power
-Vo^2/(2 RL) into the load). A step is the run of cycles where v(dbm) stands still; it is
-settled when the mean gains of its last two 10-cycle windows agree within SETTLE_DB.
-
-Figures, printed as 'name = number' (a figure whose steps are missing or unsettled is not
-printed; a truncated or mismatched waveform prints nothing and exits 1):
-  gain_db              small-signal gain: mean of the lowest `small_steps` steps
-  op1db_dbm            output power where gain is 1 dB under gain_db, interpolated
-  psat_dbm             largest output power of the settled steps (steps must reach 3 dB past)
-  vce_peak_spread_pct  at the step at or next above the OP1dB drive, last WINDOW cycles:
-                       largest distance of a position's peak Vce from its stack's mean of
-                       three, in % of that mean, over both stacks
-and hints: ip1db_dbm, drive_past_p1db_db, per-position peak Vce, each stage's voltage-gain
-compression and the driver swing at that step, and the DC shift of the common-base bases
-between the lowest and the top step.
+Each cycle gives one gain, from the fundamental of the source's open-circuit voltage and of the
+output into 50 ohm. A step counts only when the mean gains of its last two 10-cycle windows agree
+within SETTLE_DB, and a figure that rests on a missing or unsettled step is not printed.
 """
 import math
 from pathlib import Path

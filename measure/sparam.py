@@ -1,14 +1,7 @@
-"""S-parameter figures of papstack28 from the sparam bench's Touchstone files.
+"""S-parameter figures of the sparam bench, from its two Touchstone files.
 
-The deck (benches/sparam.sp) writes two files into the run folder with ngspice's wrs2p:
-  sparam_wide.s2p  1 to 100 GHz, log grid (stability)
-  sparam_band.s2p  27 to 29 GHz, fine linear grid with 28 GHz exactly on a point
-Figures, printed as 'name = number':
-  s21_db      |S21| at 28 GHz, dB
-  s21_deg     phase of S21 at 28 GHz, in the fixed window NOMINAL_S21_DEG +- 180 deg
-  mu_min      least mu-factor (Edwards-Sinsky, port 1) over 1 to 100 GHz, all points of both files
-  s11_max_db  largest |S11| from 27 to 29 GHz, dB
-A garbled or incomplete file is refused: nothing is printed and the exit code is 1.
+The wide file (1 to 100 GHz) gives mu_min, the band file (27 to 29 GHz, 28 GHz on a point) gives
+s21_db, s21_deg and s11_max_db. A garbled or incomplete file prints nothing and exits 1.
 """
 import math
 import sys

@@ -1,10 +1,4 @@
-"""Tests of measure/compress.py on synthetic transients with known answers.
-
-The synthetic bench: a 28 GHz source behind 50 ohm, its available power stepped by v(dbm)
-as the deck does; the output is a Rapp AM-AM of the linear output amplitude (known analytic
-1 dB point) with AM-PM, harmonics, a DC offset and a thermal-like gain drift after each step.
-The stack nodes swing with the output so that their peaks depend on the step chosen.
-"""
+"""Tests of measure/compress.py on synthetic transients with known answers."""
 import math
 import os
 import subprocess

@@ -66,11 +66,11 @@ make check      # the tests, then signoff run on every configuration in signoff/
 
 Each stack is three positions in series across the rail, a common-emitter position at the bottom and two common-base positions above it. Every position is sixteen separate npn13G2 instances (Nx=2 at 1 mA in the output stack, Nx=1 at 0.375 mA in the driver), so that the kit's 10% area draw of each instance averages out. The base of each common-base position is fed from a bypassed divider tap through an rppd feed resistor and terminated by a cap_cmim Ck to ground. A small emitter coil under each common-emitter position (70 pH driver, 20 pH output) adds an input resistance that does not scale with device area, which keeps the S21 phase steady under mismatch, and it sets the driver's input near 50 ohm.
 
-The base capacitors come from the stacked-cell method of the stacked-PA paper (section IV-A, equations (5) to (12), base read for gate). `design/stacked_cell.py` fits the equivalent circuit of one npn13G2 instance (Cbe, Rbe, Cbc, Rbc, Cce, Rce, Lce, gm0 and tau) to ngspice Y-parameters around 28 GHz, scales it to a position, and evaluates each cell's added power and optimum base termination against input power, with Zk as the feed resistor in parallel with Ck. Ck2 and Ck3 of each stack are read off doc/stacked_cell.png at the power each cell sees at the output stack's 1 dB point, and each netlist comment names its plot point. The method's Ck are 74 and 35 fF for the output stack and 38 and 17.5 fF for the driver. They divide the swing evenly: at OP1dB the peak Vce of the three output devices lie within 4% of their mean at every corner.
+The base capacitors come from the stacked-cell method of the stacked-PA paper (section IV-A, equations (5) to (12), base read for gate). `design/stacked_cell.py` fits the equivalent circuit of one npn13G2 instance (Cbe, Rbe, Cbc, Rbc, Cce, Rce, Lce, gm0 and tau) to ngspice Y-parameters around 28 GHz, scales it to a position, and evaluates each cell's added power and optimum base termination against input power, with Zk as the feed resistor in parallel with Ck. Ck2 and Ck3 of each stack are read off doc/stacked_cell.png at the power each cell sees at the output stack's 1 dB point, and each netlist comment names its plot point. The method gives Ck of 74 and 35 fF for the output stack and 38 and 17.5 fF for the driver (`make stacked-cell`, typical models). They divide the swing evenly: at OP1dB the peak Vce of the three output devices lie within 4% of their mean at every corner.
 
 ![Added power and optimum Ck against drive](doc/stacked_cell.png)
 
-The matches are lumped. The input match is a 1 pF DC block and a 0.05 nH series coil into the driver base, which the emitter coil already brings near 37 ohm. The intercell match feeds the driver collector through a 0.256 nH choke and reaches the output base through an 86 fF series capacitor, which presents about 250 ohm to the driver. The output match feeds the output collector through 1.15 nH and reaches 50 ohm through 0.4 nH and a 1 pF block, a load line of about 135 ohm. Each port has a low-frequency stabiliser, a coil in series with about 75 ohm to ground, which keeps mu above 1.15 from 1 to 100 GHz.
+The matches are lumped. The input match is a 1 pF DC block and a 0.05 nH series coil into the driver base, which the emitter coil already brings near 40 ohm (a scratch S-parameter run of the schematic). The intercell match feeds the driver collector through a 0.256 nH choke and reaches the output base through an 86 fF series capacitor, which presents about 250 ohm to the driver. The output match feeds the output collector through 1.15 nH and reaches 50 ohm through 0.4 nH and a 1 pF block, a load line of about 135 ohm. Each port has a low-frequency stabiliser, a coil in series with about 75 ohm to ground, which keeps mu above 1.15 from 1 to 100 GHz.
 
 Coils are `spice/coil.sp`, a lumped model that is not a kit device and stays outside the drawn core. It keeps only the top metal's DC resistance in series (0.8 ohm/nH) and sets Q to 15 at 28 GHz with a parallel resistor, so that a choke drops a few mV of the rail.
 

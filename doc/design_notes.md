@@ -20,7 +20,7 @@ With 40 pH under the driver, the driver base showed only 26 to 34 ohm from 27 to
 
 ## Reference current far above the planned multiplier
 
-A reference of eight Nx=1 instances run at its stack's common-emitter density needs 4 mA (output, 0.5 mA per Nx) and 3 mA (driver, 0.375 mA per Nx). A x10 to x15 multiplier gives only 1 to 1.5 mA, which would put the references at a quarter of the stacks' density. Their Vbe and self-heating would then no longer track (an Nx=1 instance has about 11 K/mW of thermal resistance), and the mirror ratio would follow temperature. Fix: the multiplier runs at x70 (x4 in lv nmos, then x10 and x7.5 in hv pmos), and the bias block takes 26 mW at tt (dcop, tt, schematic: pdc_mw 99.6 in all, against 115).
+A reference of eight Nx=1 instances run at its stack's common-emitter density needs 4 mA (output, 0.5 mA per Nx) and 3 mA (driver, 0.375 mA per Nx). A x10 to x15 multiplier gives only 1 to 1.5 mA, which would put the references at a quarter of the stacks' density. Their Vbe and self-heating would then no longer track (an Nx=1 instance has about 11 K/mW of thermal resistance), and the mirror ratio would follow temperature. Fix: the multiplier runs at x70 (x4 in lv nmos, then x10 and x7.5 in hv pmos), and the bias block takes 26 mW at tt (signoff run in CI, dcop at tt, schematic: pdc_mw 99.3 in all, against 115).
 
 ## Base current loading moved the chains over process
 
@@ -37,6 +37,10 @@ Grounding the common-emitter bases with a switch would leave every device of a s
 ## Gain sigma at its limit with eight instances a position
 
 With eight instances a position (Nx=4 output, Nx=2 driver), the 30-seed S-parameter runs gave a gain sigma of 0.294 dB at slow_cold against the 0.3 dB limit, 0.263 dB at tt and 0.214 dB at fast_hot, with phase sigma 1.46, 1.74 and 2.00 deg (signoff sim sparam --samples 30 at each corner, schematic). A scratch sweep of the bias currents showed that a 5% change of a stack's current moves S21 by only 0.1 dB, so most of the spread came from the area draw of the devices themselves. Fix: sixteen instances a position at half the Nx (Nx=2 output, Nx=1 driver), the same density and the same Ck from the stacked-cell fit. The same runs then gave 0.180, 0.167 and 0.150 dB and 1.13, 1.43 and 1.74 deg. The cost is twice the npn13G2 count in the stacks, which slows the compression transient (see below).
+
+## Compression transient stopped at signoff's 30-minute limit
+
+The first compression deck planned 1 dB steps from -13 to +1 dBm of drive with 20 to 30 ns of dwell on most steps, for an input 1 dB point near -5 dBm. The design's gain is about 24 dB, so its 1 dB point is near -12.5 dBm and the plan went 13 dB into compression. The run at tt (signoff sim compress, schematic, gear at T/56) had not finished after 30 minutes and gave no figure. Fix: the plan hangs on one parameter, cx_ip1, the input 1 dB point at typical, with 30 ns only on the three steps around it. The same bench also showed gear-2 at T/56 reading the small-signal gain 0.14 dB under a T/200 run, because it damps the 28 GHz matches, so the deck integrates with the trapezoidal rule.
 
 ## Compression transient over its CPU budget
 
