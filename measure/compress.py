@@ -1,8 +1,9 @@
 """Compression figures of the compress bench, read cycle by cycle from its raw file.
 
 Each cycle gives one gain, from the fundamental of the source's open-circuit voltage and of the
-output into 50 ohm. A step counts only when the mean gains of its last two 10-cycle windows agree
-within SETTLE_DB, and a figure that rests on a missing or unsettled step is not printed.
+output into 50 ohm. A step counts only when the drift of its last 10-cycle windows, extrapolated
+over the kit's thermal time constant, leaves under SETTLE_DB to go, and a figure that rests on a
+missing or unsettled step is not printed.
 """
 import math
 from pathlib import Path
@@ -14,7 +15,10 @@ from .rawfile import read_raw
 
 SAMPLES = 64          # uniform samples a cycle for the per-cycle DFT
 WINDOW = 10           # cycles in a settling window
-SETTLE_DB = 0.02      # last two windows must agree within this
+SETTLE_WINDOWS = 6    # last windows fitted for the settling test
+TAU = 5e-9            # s: the kit's thermal node (rth cth)
+SETTLE_DB = 0.02      # largest gain change still to come at the end of a step
+FREQ_TOL = 2e-4       # relative error of the source's frequency against the plan's f0_hz
 DRIVE_TOL_DB = 0.05   # measured available power against the plan's v(dbm)
 REACH_DB = 3.0        # steps must reach this far past the P1dB drive for psat
 SS_SPREAD_DB = 0.25   # the small-signal steps must agree within this
@@ -73,6 +77,46 @@ def find_steps(dbm_u):
     return steps
 
 
+def source_frequency(t, x):
+    """Frequency of x from its rising zero crossings, fitted as equally spaced.
+
+    Refuses a waveform whose crossings stray from that fit by more than a tenth of a period
+    (not one steady sine), so that the fit cannot count a missed or extra crossing.
+    """
+    below = x < 0
+    up = np.flatnonzero(below[:-1] & ~below[1:])
+    if len(up) < 3:
+        raise MeasureError(f"v(src) crosses zero upwards {len(up)} times: no frequency")
+    tc = t[up] - x[up] * (t[up + 1] - t[up]) / (x[up + 1] - x[up])
+    n = np.arange(len(tc)) - (len(tc) - 1) / 2
+    period, mid = np.polyfit(n, tc - tc.mean(), 1)
+    if not period > 0:
+        raise MeasureError("v(src) has no rising period")
+    stray = np.max(np.abs(tc - tc.mean() - mid - period * n))
+    if stray > 0.1 * period:
+        raise MeasureError(f"v(src) is not a steady sine: a crossing strays {stray / period:.2f} "
+                           "of a period from its place")
+    return 1.0 / period
+
+
+def settling(gain, spacing):
+    """(drift, rest) in dB from one step's gains, cycle by cycle.
+
+    drift is the last 10-cycle window's mean against the one before. rest is the change still
+    to come after the last window: an exponential of time constant TAU with free amplitude and
+    asymptote is fitted to the means of the last SETTLE_WINDOWS windows, spacing seconds apart.
+    """
+    n = len(gain) // WINDOW
+    if n < SETTLE_WINDOWS:
+        return float("nan"), float("nan")
+    means = gain[len(gain) - n * WINDOW:].reshape(n, WINDOW).mean(axis=1)[-SETTLE_WINDOWS:]
+    drift = float(means[-1] - means[-2])
+    tail = np.exp(np.arange(SETTLE_WINDOWS - 1, -1, -1) * spacing / TAU)
+    basis = np.column_stack([np.ones(SETTLE_WINDOWS), tail])
+    (_, amplitude), *_ = np.linalg.lstsq(basis, means, rcond=None)
+    return drift, float(-amplitude)
+
+
 def vce_spread(peaks):
     """peaks: {stack: [p1, p2, p3]} -> (largest % distance from its stack's mean, where)."""
     worst, where = -1.0, None
@@ -86,6 +130,16 @@ def vce_spread(peaks):
         if d[i] > worst:
             worst, where = float(d[i]), f"{stack}{i + 1}"
     return worst, where
+
+
+def vce_max(peaks):
+    """peaks: {stack: [p1, p2, p3]} -> (largest peak Vce, where)."""
+    best, where = -math.inf, None
+    for stack, p in peaks.items():
+        i = int(np.argmax(p))
+        if p[i] > best:
+            best, where = float(p[i]), f"{stack}{i + 1}"
+    return best, where
 
 
 def crossing(pin, comp, k):
@@ -126,6 +180,10 @@ def analyse(vec, plan):
     if t[0] > 0 or t[-1] < tend * (1 - 1e-9):
         raise MeasureError(f"truncated waveform: ends at {t[-1]:.9g} s of {tend:.9g} s planned")
 
+    fsrc = source_frequency(t, vec["v(src)"])
+    if abs(fsrc / f0 - 1) > FREQ_TOL:
+        raise MeasureError(f"v(src) runs at {fsrc:.7g} Hz, {(fsrc / f0 - 1) * 100:+.3f}% off "
+                           f"the plan's f0_hz {f0:.7g}")
     src, _, _ = per_cycle(t, vec["v(src)"], f0, ncyc)
     out, _, _ = per_cycle(t, vec["v(rfout)"], f0, ncyc)
     _, _, dbm_u = per_cycle(t, vec["v(dbm)"], f0, ncyc)
@@ -148,21 +206,20 @@ def analyse(vec, plan):
         st["gain"] = st["pout"] - st["pin"]
         if abs(st["pin"] - level) > DRIVE_TOL_DB:
             raise MeasureError(f"step at {level:g} dBm: the source delivers {st['pin']:.3f} dBm available")
-        if n >= 2 * WINDOW:
-            st["drift"] = float(np.mean(gain[last]) - np.mean(gain[stop - 2 * WINDOW:stop - WINDOW]))
-            st["settled"] = abs(st["drift"]) <= SETTLE_DB
-        else:
-            st["drift"], st["settled"] = float("nan"), False
+        st["drift"], st["rest"] = settling(gain[first:stop], WINDOW / f0)
+        st["settled"] = abs(st["rest"]) < SETTLE_DB
         steps.append(st)
     steps.sort(key=lambda s: s["pin"])
     pin = np.array([s["pin"] for s in steps])
     if np.any(np.diff(pin) < 0.1):
         raise MeasureError("two steps at one drive level")
 
-    notes = ["step  pin_dBm  pout_dBm  gain_dB  drift_dB  cycles  settled"]
+    notes = [f"source at {fsrc:.7g} Hz, {(fsrc / f0 - 1) * 1e6:+.1f} ppm of the plan",
+             "step  pin_dBm  pout_dBm  gain_dB  drift_dB  rest_dB  cycles  settled"]
     for s in steps:
         notes.append(f"step {s['pin']:8.3f} {s['pout']:9.3f} {s['gain']:8.3f} "
-                     f"{s['drift']:9.4f} {s['cycles']:7d}  {'yes' if s['settled'] else 'NO'}")
+                     f"{s['drift']:9.4f} {s['rest']:8.4f} {s['cycles']:7d}  "
+                     f"{'yes' if s['settled'] else 'NO'}")
     figs = {}
 
     nsmall = int(plan["small_steps"])
@@ -217,11 +274,14 @@ def analyse(vec, plan):
             vce = [vec[c1] - vec[e1], vec[c2] - vec[c1], vec[c3] - vec[c2]]
             peaks[stack] = [float(np.max(v[win])) for v in vce]
         spread, where = vce_spread(peaks)
+        highest, at = vce_max(peaks)
         figs["vce_peak_spread_pct"] = spread
+        figs["vce_peak_max_v"] = highest
         for stack, p in peaks.items():
             for i, v in enumerate(p):
                 figs[f"vce_peak_{stack}{i + 1}_v"] = v
-        notes.append(f"vce spread worst at {where}, step at {sj['pin']:.3f} dBm")
+        notes.append(f"vce spread worst at {where}, highest peak at {at}, "
+                     f"step at {sj['pin']:.3f} dBm")
         # stage compression hint: each stage's fundamental voltage gain against small signal
         drv, _, _ = per_cycle(t, vec["v(xpa.drv_c3)"], f0, ncyc)
         def vg(num, den, s):
@@ -234,14 +294,20 @@ def analyse(vec, plan):
     else:
         notes.append("vce_peak_spread_pct not printed: stack nodes not in the waveform")
 
+    # common-base bases: DC shift from the lowest step, at the top step and at the OP1dB drive
     low = steps[0]
-    if low["settled"] and top["settled"] and all(b in vec for b in BASES):
+    if low["settled"] and all(b in vec for b in BASES):
         for b in BASES:
             _, mean, _ = per_cycle(t, vec[b], f0, ncyc)
-            shift = np.mean(mean[top["stop"] - WINDOW:top["stop"]]) - \
-                np.mean(mean[low["stop"] - WINDOW:low["stop"]])
             name = b[len("v(xpa.x"):-1].replace(".", "_")
-            figs[f"{name}_shift_mv"] = float(shift * 1e3)
+            base = np.mean(mean[low["stop"] - WINDOW:low["stop"]])
+            for step, suffix in ((top, ""), (sj, "_p1db")):
+                if step["settled"]:
+                    shift = np.mean(mean[step["stop"] - WINDOW:step["stop"]]) - base
+                    figs[f"{name}_shift{suffix}_mv"] = float(shift * 1e3)
+    else:
+        notes.append("base shifts not printed: base nodes not in the waveform or the lowest "
+                     "step unsettled")
     return figs, notes
 
 

@@ -24,6 +24,7 @@ BIG = [-13.0 + i for i in range(15)]   # 1 dB steps, -13 to +1 dBm available
 VCE_DC = 1.0                 # every position's DC Vce
 SWING_DRV = [1.0, 0.5, 0.2]  # each position's Vce swing per volt of output swing
 SWING_OUT = [0.6, 0.6, 0.6]
+BASE_MV = {"drv": (10.0, -20.0), "out": (10.0, -20.0)}   # b2, b3 DC shift, mV a volt of output
 
 
 def rapp_vsat():
@@ -37,9 +38,13 @@ def ip1_dbm():
     return OP1_DBM + 1 - G_DB
 
 
-def synth(folder, dwell_small=40, dwell_big=60, tau_cycles=5.0, drift_db=0.3,
-          drv_swing=SWING_DRV, out_swing=SWING_OUT, per_cycle=50, levels=None):
-    """Write compress.raw and compress_plan.txt; return the step levels."""
+def synth(folder, dwell_small=90, dwell_big=90, tau_cycles=5.0, drift_db=0.3,
+          drv_swing=SWING_DRV, out_swing=SWING_OUT, per_cycle=50, levels=None,
+          base_mv=BASE_MV, freq_error=0.0):
+    """Write compress.raw and compress_plan.txt; return the step levels.
+
+    freq_error moves every waveform off the plan's F0 (the plan still says F0).
+    """
     levels = levels or SMALL + BIG
     dwells = [dwell_small] * len(SMALL) + [dwell_big] * (len(levels) - len(SMALL))
     ncyc = sum(dwells)
@@ -63,7 +68,7 @@ def synth(folder, dwell_small=40, dwell_big=60, tau_cycles=5.0, drift_db=0.3,
     # step start times, for the drift
     starts = np.cumsum([0] + dwells[:-1]) * T
     since = t - starts[np.searchsorted(starts, t, side="right") - 1]
-    w = 2 * np.pi * F0
+    w = 2 * np.pi * F0 * (1 + freq_error)
     pav = 1e-3 * 10 ** (dbm / 10)
     vs = np.sqrt(8 * RS * pav)
     src = vs * np.sin(w * t)
@@ -90,8 +95,8 @@ def synth(folder, dwell_small=40, dwell_big=60, tau_cycles=5.0, drift_db=0.3,
         vec[f"v(xpa.{stage}.c1)"] = nodes[1]
         vec[f"v(xpa.{stage}.c2)"] = nodes[2]
         vec[f"v(xpa.{name}_c3)"] = nodes[3]
-        vec[f"v(xpa.{stage}.b2)"] = 1.6 + 0.01 * vo
-        vec[f"v(xpa.{stage}.b3)"] = 2.4 - 0.02 * vo
+        vec[f"v(xpa.{stage}.b2)"] = 1.6 + base_mv[name][0] * 1e-3 * vo
+        vec[f"v(xpa.{stage}.b3)"] = 2.4 + base_mv[name][1] * 1e-3 * vo
     write_raw(folder / "compress.raw", vec)
     (folder / "compress_plan.txt").write_text(
         f"f0_hz {F0:.10e}\nrsrc_ohm {RS}\nrload_ohm {RL}\ncycles {ncyc}\n"
@@ -193,8 +198,10 @@ def test_cli_prints_figures(tmp_path):
     r = run_cli(tmp_path)
     assert r.returncode == 0, r.stderr
     names = figure_names(r.stdout)
-    for n in ("gain_db", "op1db_dbm", "psat_dbm", "vce_peak_spread_pct",
-              "out_b2_shift_mv", "out_b3_shift_mv", "drv_comp_db", "out_comp_db"):
+    for n in ("gain_db", "op1db_dbm", "psat_dbm", "vce_peak_spread_pct", "vce_peak_max_v",
+              "out_b2_shift_mv", "out_b3_shift_mv", "drv_comp_db", "out_comp_db",
+              "drv_b2_shift_p1db_mv", "drv_b3_shift_p1db_mv",
+              "out_b2_shift_p1db_mv", "out_b3_shift_p1db_mv"):
         assert n in names
 
 
@@ -277,3 +284,171 @@ def test_plan_starting_too_high_refused(tmp_path):
     figs, notes = compress.measure(a, plot=False)
     assert figs["gain_db"] == pytest.approx(G_DB, abs=0.01)
     assert "op1db_dbm" not in figs and "psat_dbm" not in figs
+
+
+@pytest.mark.parametrize("error", [+2e-3, -2e-3, 1.0, -0.5])
+def test_source_off_the_plan_frequency_refused(tmp_path, error):
+    synth(tmp_path, freq_error=error)
+    with pytest.raises(MeasureError, match="off the plan's f0_hz"):
+        compress.measure(tmp_path, plot=False)
+    r = run_cli(tmp_path)
+    assert r.returncode == 1 and figure_names(r.stdout) == []
+
+
+def test_source_frequency_known_answer(tmp_path):
+    for error in (0.0, 2e-3, -2e-3, 2e-5):
+        synth(tmp_path, freq_error=error)
+        vec = read_raw(tmp_path / "compress.raw")
+        got = compress.source_frequency(vec["time"], vec["v(src)"])
+        assert got == pytest.approx(F0 * (1 + error), rel=1e-7)
+    # 20 ppm off passes, and the figures stand
+    figs, notes = compress.measure(tmp_path, plot=False)
+    assert figs["op1db_dbm"] == pytest.approx(OP1_DBM, abs=0.05)
+    assert any("+20.0 ppm" in n for n in notes)
+
+
+def test_source_without_a_steady_sine_refused(tmp_path):
+    synth(tmp_path)
+    vec = read_raw(tmp_path / "compress.raw")
+    flat = dict(vec, **{"v(src)": np.zeros_like(vec["time"])})
+    write_raw(tmp_path / "compress.raw", flat)
+    with pytest.raises(MeasureError, match="crosses zero"):
+        compress.measure(tmp_path, plot=False)
+    # a sine that jumps half a period part way
+    t = vec["time"]
+    half = t > t[-1] / 2
+    vec["v(src)"] = np.where(half, -vec["v(src)"], vec["v(src)"])
+    write_raw(tmp_path / "compress.raw", vec)
+    with pytest.raises(MeasureError, match="steady sine"):
+        compress.measure(tmp_path, plot=False)
+
+
+TAU_CYCLES = compress.TAU * F0          # the thermal node in cycles (140)
+
+
+def thermal_step(dwell, step_db=0.3, sign=1.0):
+    """Gain a cycle (dB) of one step whose thermal tail starts at step_db and decays with TAU,
+    each cycle's value the tail's mean over that cycle; and the tail's mean over the last
+    window, which is the change still to come after it."""
+    c = np.arange(dwell + 1)
+    edge = np.exp(-c / TAU_CYCLES)
+    mean = sign * step_db * TAU_CYCLES * (edge[:-1] - edge[1:])
+    last = sign * step_db * TAU_CYCLES * (edge[-compress.WINDOW - 1] - edge[-1]) / compress.WINDOW
+    return G_DB + mean, last
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_remainder_known_answer(sign):
+    gain, last = thermal_step(200, sign=sign)
+    drift, rest = compress.settling(gain, compress.WINDOW * T)
+    assert rest == pytest.approx(-last, rel=1e-6)          # gain falling: the rest is negative
+    assert np.sign(rest) == -sign
+    assert drift == pytest.approx(np.mean(gain[-10:]) - np.mean(gain[-20:-10]), abs=1e-12)
+
+
+def test_thermal_tail_old_test_passes_new_one_refuses():
+    # tau 5 ns, a 0.3 dB step, 60 cycles (2.1 ns) of dwell
+    gain, last = thermal_step(60)
+    drift, rest = compress.settling(gain, compress.WINDOW * T)
+    assert abs(drift) <= 0.02                               # the two-window test passes
+    assert rest == pytest.approx(-last, rel=1e-6)
+    assert abs(rest) > 0.2 and abs(rest) > compress.SETTLE_DB
+    # 30 ns of dwell, as the steps near compression: settled
+    gain, last = thermal_step(840)
+    drift, rest = compress.settling(gain, compress.WINDOW * T)
+    assert abs(rest) < compress.SETTLE_DB / 10
+    assert rest == pytest.approx(-last, rel=1e-6)
+    # too few windows to fit: never settled
+    drift, rest = compress.settling(gain[:3 * compress.WINDOW + 9], compress.WINDOW * T)
+    assert math.isnan(rest)
+
+
+def step_rows(notes):
+    rows = [n.split() for n in notes if n.startswith("step ") and "pin_dBm" not in n]
+    return [(float(r[4]), float(r[5]), r[7]) for r in rows]       # drift, rest, settled
+
+
+def test_thermal_tail_end_to_end(tmp_path):
+    short, long = tmp_path / "short", tmp_path / "long"
+    short.mkdir(), long.mkdir()
+    # short dwell: every step's two windows agree within 0.02 dB, yet 0.18 dB is still to come
+    synth(short, dwell_small=80, dwell_big=80, tau_cycles=TAU_CYCLES, drift_db=0.3)
+    figs, notes = compress.measure(short, plot=False)
+    assert figs == {}
+    rows = step_rows(notes)
+    assert len(rows) == len(SMALL + BIG)
+    for drift, rest, settled in rows:
+        assert abs(drift) <= 0.02 and rest < -0.1 and settled == "NO"
+    r = run_cli(short)
+    assert r.returncode == 0 and figure_names(r.stdout) == []
+    # long dwell (25 ns): settled, and OP1dB as without the tail
+    levels = SMALL + [l for l in BIG if -8 <= l <= 0]
+    synth(long, dwell_small=700, dwell_big=700, tau_cycles=TAU_CYCLES, drift_db=0.3,
+          per_cycle=40, levels=levels)
+    figs, notes = compress.measure(long, plot=False)
+    assert all(settled == "yes" and abs(rest) < 0.01 for _, rest, settled in step_rows(notes))
+    assert figs["op1db_dbm"] == pytest.approx(OP1_DBM, abs=0.05)
+
+
+@pytest.mark.parametrize("peaks,want,where", [
+    ({"drv": [1.2, 1.5, 1.9], "out": [1.7, 1.8, 1.6]}, 1.9, "drv3"),
+    ({"drv": [1.9, 1.5, 1.2], "out": [1.6, 1.8, 1.7]}, 1.9, "drv1"),
+    ({"drv": [1.7, 1.8, 1.6], "out": [1.2, 1.95, 1.5]}, 1.95, "out2"),
+    ({"drv": [1.6, 1.8, 1.7], "out": [1.5, 1.2, 1.95]}, 1.95, "out3"),
+])
+def test_vce_max_picks_the_highest_in_either_order(peaks, want, where):
+    assert compress.vce_max(peaks) == (pytest.approx(want), where)
+
+
+@pytest.mark.parametrize("drv,out,want", [
+    ([1.0, 0.5, 0.2], [0.6, 0.6, 0.6], ("drv", 0)),
+    ([0.2, 0.5, 1.0], [0.6, 0.6, 0.6], ("drv", 2)),
+    ([0.6, 0.6, 0.6], [0.3, 1.3, 0.5], ("out", 1)),
+    ([0.6, 0.6, 0.6], [0.5, 0.3, 1.3], ("out", 2)),
+])
+def test_vce_peak_max_at_the_p1db_step(tmp_path, drv, out, want):
+    synth(tmp_path, drv_swing=drv, out_swing=out)
+    figs, notes = compress.measure(tmp_path, plot=False)
+    step = math.ceil(ip1_dbm())          # the step that vce_peak_spread_pct uses
+    stack, i = want
+    swing = drv if stack == "drv" else out
+    assert figs["vce_peak_max_v"] == pytest.approx(VCE_DC + swing[i] * vo_at(step), rel=3e-3)
+    assert figs["vce_peak_max_v"] == max(figs[f"vce_peak_{s}{k}_v"] for s in ("drv", "out")
+                                         for k in (1, 2, 3))
+    assert any(f"highest peak at {stack}{i + 1}," in n for n in notes)
+    # the steps either side would read apart by more than the tolerance
+    for other in (step - 1, step + 1):
+        assert abs(swing[i] * (vo_at(other) - vo_at(step))) > 0.02 * (1 + swing[i] * vo_at(step))
+
+
+@pytest.mark.parametrize("base_mv", [
+    {"drv": (30.0, -5.0), "out": (-12.0, 45.0)},
+    {"drv": (-12.0, 45.0), "out": (30.0, -5.0)},
+])
+def test_base_shift_at_p1db_and_top_step(tmp_path, base_mv):
+    synth(tmp_path, base_mv=base_mv)
+    figs, _ = compress.measure(tmp_path, plot=False)
+    step = math.ceil(ip1_dbm())
+    for stack in ("drv", "out"):
+        for k, name in enumerate(("b2", "b3")):
+            a = base_mv[stack][k]
+            assert figs[f"{stack}_{name}_shift_p1db_mv"] == pytest.approx(
+                a * (vo_at(step) - vo_at(SMALL[0])), rel=0.01)
+            assert figs[f"{stack}_{name}_shift_mv"] == pytest.approx(
+                a * (vo_at(BIG[-1]) - vo_at(SMALL[0])), rel=0.01)
+
+
+def test_base_shift_at_p1db_without_a_settled_top_step(tmp_path):
+    # the top step cut to 30 cycles: too short to judge, so only the top-step shifts go
+    levels = SMALL + BIG
+    synth(tmp_path, levels=levels)
+    vec = read_raw(tmp_path / "compress.raw")
+    plan = (tmp_path / "compress_plan.txt").read_text()
+    ncyc = 90 * len(levels) - 60
+    keep = np.searchsorted(vec["time"], ncyc * T) + 1
+    write_raw(tmp_path / "compress.raw", {k: v[:keep] for k, v in vec.items()})
+    (tmp_path / "compress_plan.txt").write_text(plan.replace(f"cycles {90 * len(levels)}",
+                                                             f"cycles {ncyc}"))
+    figs, _ = compress.measure(tmp_path, plot=False)
+    assert "op1db_dbm" in figs and "psat_dbm" not in figs
+    assert "out_b3_shift_p1db_mv" in figs and "out_b3_shift_mv" not in figs

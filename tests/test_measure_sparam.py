@@ -21,9 +21,11 @@ def grids():
     return wide, band
 
 
-def write_s2p(path, f, s, fmt="RI", unit="Hz"):
+def write_s2p(path, f, s, fmt="RI", unit="Hz", option=True):
+    """Touchstone v1 in fixed-form numbers; option=False leaves the option line out, so that
+    the defaults (GHz S MA R 50) hold and unit and fmt must be GHz and MA."""
     scale = {"Hz": 1.0, "GHz": 1e9}[unit]
-    lines = ["! synthetic 2-port", f"# {unit} S {fmt} R 50"]
+    lines = ["! synthetic 2-port"] + ([f"# {unit} S {fmt} R 50"] if option else [])
     for fi, si in zip(f, s):
         row = [fi / scale]
         for x in (si[0, 0], si[1, 0], si[0, 1], si[1, 1]):   # Touchstone order: 11 21 12 22
@@ -143,6 +145,150 @@ def run_cli(folder):
                           capture_output=True, text=True)
 
 
+def test_no_option_line_takes_the_defaults(tmp_path):
+    write_pair(tmp_path, amp, fmt="MA", unit="GHz", option=False)
+    assert "#" not in (tmp_path / "sparam_band.s2p").read_text()
+    figs, _ = sparam.measure(tmp_path)
+    assert figs["s21_db"] == pytest.approx(20 * math.log10(4), abs=0.001)
+    assert figs["s21_deg"] == pytest.approx(sparam.wrap_deg(100.0), abs=0.01)
+
+
+def test_kept_case_without_option_line():
+    f, s = sparam.load(CASES / "no_option_line.s2p")
+    assert f == pytest.approx([27e9, 28e9, 29e9])
+    polar = lambda m, d: m * np.exp(1j * np.radians(d))
+    assert s[1, 0, 0] == pytest.approx(polar(0.31, -61.0))
+    assert s[1, 1, 0] == pytest.approx(polar(4.1, 99.0))
+    assert s[1, 0, 1] == pytest.approx(polar(0.02, 31.0))
+    assert s[1, 1, 1] == pytest.approx(polar(0.26, -121.0))
+
+
+@pytest.mark.parametrize("option", ["# GHz", "# MHz RI", "# RI GHz S", "# GHz S MA R 50"])
+def test_partial_option_lines_take_the_defaults(tmp_path, option):
+    text = (CASES / "no_option_line.s2p").read_text()
+    scale = 1e3 if "MHz" in option else 1.0
+    lines = [l for l in text.splitlines() if l.startswith("!")]
+    for l in text.splitlines():
+        if l.startswith("!"):
+            continue
+        v = [float(x) for x in l.split()]
+        v[0] *= scale
+        if "RI" in option:
+            row = [v[0]]
+            for m, d in zip(v[1::2], v[2::2]):
+                row += [m * math.cos(math.radians(d)), m * math.sin(math.radians(d))]
+            v = row
+        lines.append(" ".join(f"{x:.9g}" for x in v))
+    p = tmp_path / "x.s2p"
+    p.write_text(option + "\n" + "\n".join(lines) + "\n")
+    f, s = sparam.load(p)
+    want_f, want_s = sparam.load(CASES / "no_option_line.s2p")
+    assert f == pytest.approx(want_f)
+    assert np.allclose(s, want_s, rtol=1e-7, atol=1e-9)
+
+
+def test_scikit_rf_two_port_read_back(tmp_path):
+    # a bundled two-port, written by scikit-rf's own writer at run time, with and without
+    # its option line
+    import skrf
+    net = skrf.data.ring_slot
+    net.write_touchstone(str(tmp_path / "ring"), form="ma")
+    f, s = sparam.load(tmp_path / "ring.s2p")
+    assert np.allclose(f, net.f) and np.allclose(s, net.s, rtol=1e-9, atol=1e-12)
+    text = (tmp_path / "ring.s2p").read_text()
+    bare = "\n".join(l for l in text.splitlines() if not l.startswith("#")) + "\n"
+    (tmp_path / "bare.s2p").write_text(bare)
+    f, s = sparam.load(tmp_path / "bare.s2p")
+    assert np.allclose(f, net.f) and np.allclose(s, net.s, rtol=1e-9, atol=1e-12)
+    # the same data cut inside its last number
+    (tmp_path / "cut.s2p").write_text(bare.rstrip("\n")[:-3])
+    with pytest.raises(MeasureError, match="line end"):
+        sparam.load(tmp_path / "cut.s2p")
+
+
+@pytest.mark.parametrize("option", ["# GHz Y MA R 50", "# GHz Z RI", "# GHz S MA R 75",
+                                    "# GHz S MA R", "# GHz S MA R 50 RI", "# GHz S XY R 50"])
+def test_option_line_not_s_at_50_ohm_refused(tmp_path, option):
+    text = (CASES / "no_option_line.s2p").read_text()
+    p = tmp_path / "x.s2p"
+    p.write_text(option + "\n" + text)
+    with pytest.raises(MeasureError):
+        sparam.load(p)
+
+
+def test_kept_option_line_of_y_parameters_refused():
+    with pytest.raises(MeasureError, match="not S-parameters"):
+        sparam.load(CASES / "y_parameters.s2p")
+
+
+def test_cut_inside_the_last_number_refused(tmp_path):
+    # the wide file's last number 4.290520e-01 cut to 4.290520e-0: without the refusal mu_min
+    # reads far off (the S22 at 100 GHz grows tenfold)
+    write_pair(tmp_path, amp)
+    p = tmp_path / "sparam_wide.s2p"
+    whole = p.read_text()
+    p.write_text(whole.rstrip("\n")[:-1])
+    assert p.read_text().split()[-1].endswith("e-0")
+    with pytest.raises(MeasureError, match="line end"):
+        sparam.measure(tmp_path)
+    r = run_cli(tmp_path)
+    assert r.returncode != 0 and " = " not in r.stdout
+    # the same cut with a line end after it: the number is not whole
+    p.write_text(whole.rstrip("\n")[:-1] + "\n")
+    with pytest.raises(MeasureError, match="not whole"):
+        sparam.measure(tmp_path)
+    r = run_cli(tmp_path)
+    assert r.returncode != 0 and " = " not in r.stdout
+
+
+@pytest.mark.parametrize("case,match", [("cut_last_number.s2p", "line end"),
+                                        ("cut_exponent.s2p", "not whole")])
+def test_kept_cut_cases_refused(case, match):
+    with pytest.raises(MeasureError, match=match):
+        sparam.load(CASES / case)
+
+
+def test_band_file_with_ports_swapped_refused(tmp_path):
+    wide, band = grids()
+    write_s2p(tmp_path / "sparam_wide.s2p", wide, amp(wide))
+    write_s2p(tmp_path / "sparam_band.s2p", band, swapped(amp)(band))
+    with pytest.raises(MeasureError, match="disagree"):
+        sparam.measure(tmp_path)
+    r = run_cli(tmp_path)
+    assert r.returncode != 0 and " = " not in r.stdout
+
+
+def test_band_and_wide_files_agree_where_grids_meet(tmp_path):
+    wide, band = grids()
+    # the wide grid meets the band grid at no common frequency: nearest points 0.1 to 5 MHz apart
+    inside = wide[(wide > band[0]) & (wide < band[-1])]
+    assert len(inside) >= sparam.MIN_MEETING
+    assert np.min(np.abs(inside[:, None] - band[None, :]), axis=1).max() > 1e6
+    # a sharp S11 bump near 28.5 GHz: the interpolation allowance holds it
+    write_pair(tmp_path, amp)
+    _, notes = sparam.measure(tmp_path)
+    assert any(f"agree at {len(inside)} points" in n for n in notes)
+    # a band file 0.1 dB off in S21 alone, or at 1 degree of S21, is refused
+    for change in (10 ** (0.1 / 20), np.exp(1j * np.radians(1.0))):
+        def off(f, change=change):
+            s = amp(f)
+            s[:, 1, 0] *= change
+            return s
+        write_s2p(tmp_path / "sparam_band.s2p", band, off(band))
+        with pytest.raises(MeasureError, match="disagree at .* S21"):
+            sparam.measure(tmp_path)
+
+
+def test_grids_that_never_meet_refused(tmp_path):
+    wide = np.logspace(9, 11, 401)
+    wide = wide[(wide < 26.9e9) | (wide > 29.1e9)]
+    band = np.linspace(27e9, 29e9, 201)
+    write_s2p(tmp_path / "sparam_wide.s2p", wide, pad(wide))
+    write_s2p(tmp_path / "sparam_band.s2p", band, pad(band))
+    with pytest.raises(MeasureError, match="meet"):
+        sparam.measure(tmp_path)
+
+
 def test_cli_prints_figures(tmp_path):
     write_pair(tmp_path, pad)
     r = run_cli(tmp_path)
@@ -151,7 +297,9 @@ def test_cli_prints_figures(tmp_path):
     assert names == ["s21_db", "s21_deg", "mu_min", "s11_max_db"]
 
 
-@pytest.mark.parametrize("case", ["short_line", "word", "no_option", "empty", "ohm75"])
+@pytest.mark.parametrize("case", ["short_line", "word", "no_option_hz", "empty", "ohm75",
+                                  "nan", "underscore", "cut_mantissa", "y_params",
+                                  "option_after_data"])
 def test_garbled_touchstone_refused(tmp_path, case):
     write_pair(tmp_path, pad)
     p = tmp_path / "sparam_band.s2p"
@@ -160,8 +308,20 @@ def test_garbled_touchstone_refused(tmp_path, case):
         lines[40] = " ".join(lines[40].split()[:8])
     elif case == "word":
         lines[40] = lines[40].replace(lines[40].split()[3], "nan?", 1)
-    elif case == "no_option":
+    elif case == "no_option_hz":
+        # Hz data with no option line reads as GHz: the grid then misses 1 to 100 GHz
         lines = [l for l in lines if not l.startswith("#")]
+    elif case == "nan":
+        lines[40] = lines[40].replace(lines[40].split()[3], "nan", 1)
+    elif case == "underscore":
+        lines[40] = lines[40].replace(lines[40].split()[3], "1_0", 1)
+    elif case == "cut_mantissa":
+        tok = lines[40].split()[3]
+        lines[40] = lines[40].replace(tok, tok[:5], 1)
+    elif case == "y_params":
+        lines[1] = lines[1].replace(" S ", " Y ")
+    elif case == "option_after_data":
+        lines.insert(10, lines.pop(1))
     elif case == "empty":
         lines = []
     elif case == "ohm75":
