@@ -2,13 +2,16 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG  := signoff/papstack28.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(filter-out layout/common.py,$(wildcard layout/*.py))
 
-.PHONY: setup check test signoff typical sparam dcop enable mismatch-tt stacked-cell clean
+.PHONY: setup check gds test signoff typical sparam dcop enable mismatch-tt stacked-cell clean
 
 # tests and sign-off, as CI runs them
 check: setup
+	$(MAKE) gds
 	$(MAKE) test
 	$(MAKE) signoff
 
@@ -18,6 +21,10 @@ setup: build/setup.stamp
 build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
 	mkdir -p build && touch $@
+
+# GDS of each drawn block into build/gds/ and its PNG into doc/, by a python with the klayout module
+gds:
+	@for script in $(LAYOUTS); do echo "$(PYTHON_EXE) $$script"; $(PYTHON_EXE) $$script || exit 1; done
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,12 +1,9 @@
 * papstack28 compress: one transient at 28 GHz, drive stepped in dB, gain read cycle by cycle
-* The drive plan hangs on cx_ip1, the input 1 dB point at typical: three small-signal steps, then
-* fifteen 1 dB steps from cx_ip1-8 to cx_ip1+6. The three steps around cx_ip1 dwell 30 ns, since
-* the kit's thermal node is about 5 ns; the others dwell 3 to 10 ns, and measure.compress judges
-* every step settled or not.
-* Trapezoidal at T/45: gear-2 at T/56 damped the matches and read the small-signal gain 0.14 dB
-* under a T/200 run, where trapezoidal at T/50 read it within 0.04 dB. KLU takes about 20% less
-* CPU here.
 .include ../spice/papstack28.sp
+.include ../spice/match_in.sp
+.include ../spice/match_inter.sp
+.include ../spice/match_out.sp
+.include ../spice/coil.sp
 
 * the whole driver: enabled, trim 100 (trim2 high)
 xpa rfin rfout vcc 0 iref en trim2 trim1 trim0 papstack28
@@ -27,31 +24,32 @@ rtrim1 trim1_s trim1 1k
 rtrim0 trim0_s trim0 1k
 
 * drive plan
-* cx_ip1 follows the design's input P1dB at typical (-12.5 dBm available with sixteen
-* instances a position), so that the top step is 6 dB past it; move it when the gain moves.
+* Three small-signal steps, then 1 dB steps from cx_ip1-8 to cx_ip1+6, where cx_ip1 is the input
+* 1 dB point at typical; move it when the gain moves. The three steps around it dwell 13 ns, over
+* two of the thermal node's 5 ns, and measure.compress judges every step settled or not.
 .param cx_ip1 = -12
 .param cx_f0 = 28e9
 .param cx_tc = {1/cx_f0}
 .param cx_rs = 50
 .param cx_rl = 50
 .param cx_p1 = {cx_ip1-25} cx_n1 = 150
-.param cx_p2 = {cx_ip1-20} cx_n2 = 75
-.param cx_p3 = {cx_ip1-15} cx_n3 = 75
-.param cx_p4 = {cx_ip1-8} cx_n4 = 140
-.param cx_p5 = {cx_ip1-7} cx_n5 = 140
-.param cx_p6 = {cx_ip1-6} cx_n6 = 140
-.param cx_p7 = {cx_ip1-5} cx_n7 = 140
-.param cx_p8 = {cx_ip1-4} cx_n8 = 140
-.param cx_p9 = {cx_ip1-3} cx_n9 = 280
-.param cx_p10 = {cx_ip1-2} cx_n10 = 280
-.param cx_p11 = {cx_ip1-1} cx_n11 = 840
-.param cx_p12 = {cx_ip1} cx_n12 = 840
-.param cx_p13 = {cx_ip1+1} cx_n13 = 840
-.param cx_p14 = {cx_ip1+2} cx_n14 = 280
-.param cx_p15 = {cx_ip1+3} cx_n15 = 196
-.param cx_p16 = {cx_ip1+4} cx_n16 = 196
-.param cx_p17 = {cx_ip1+5} cx_n17 = 196
-.param cx_p18 = {cx_ip1+6} cx_n18 = 280
+.param cx_p2 = {cx_ip1-20} cx_n2 = 70
+.param cx_p3 = {cx_ip1-15} cx_n3 = 70
+.param cx_p4 = {cx_ip1-8} cx_n4 = 160
+.param cx_p5 = {cx_ip1-7} cx_n5 = 160
+.param cx_p6 = {cx_ip1-6} cx_n6 = 160
+.param cx_p7 = {cx_ip1-5} cx_n7 = 160
+.param cx_p8 = {cx_ip1-4} cx_n8 = 160
+.param cx_p9 = {cx_ip1-3} cx_n9 = 240
+.param cx_p10 = {cx_ip1-2} cx_n10 = 240
+.param cx_p11 = {cx_ip1-1} cx_n11 = 360
+.param cx_p12 = {cx_ip1} cx_n12 = 360
+.param cx_p13 = {cx_ip1+1} cx_n13 = 360
+.param cx_p14 = {cx_ip1+2} cx_n14 = 240
+.param cx_p15 = {cx_ip1+3} cx_n15 = 160
+.param cx_p16 = {cx_ip1+4} cx_n16 = 160
+.param cx_p17 = {cx_ip1+5} cx_n17 = 160
+.param cx_p18 = {cx_ip1+6} cx_n18 = 240
 .param cx_e1 = {cx_n1}
 .param cx_e2 = {cx_e1+cx_n2}
 .param cx_e3 = {cx_e2+cx_n3}
@@ -103,6 +101,7 @@ bsrc src 0 v = sqrt(8*{cx_rs}*1e-3*exp(0.2302585092994046*v(dbm)))*sin(6.2831853
 rsrc src rfin {cx_rs}
 rload rfout 0 {cx_rl}
 
+* trapezoidal, because gear damps the 28 GHz matches; T/45 reads the gain within 0.04 dB of T/200
 .options method=trap reltol=1e-4 klu
 
 .control

@@ -1,5 +1,9 @@
 * dcop: papstack28 DC operating point, enabled, no drive, trim code 100, read at the end of a transient
 .include ../spice/papstack28.sp
+.include ../spice/match_in.sp
+.include ../spice/match_inter.sp
+.include ../spice/match_out.sp
+.include ../spice/coil.sp
 
 xpa rfin rfout vcc 0 iref en trim2 trim1 trim0 papstack28
 
@@ -28,15 +32,6 @@ save v(vcc) i(vvcc) v(iref)
 save v(xpa.drv_e1) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3)
 save v(xpa.out_e1) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3)
 save l.xpa.xle_drv.lcoil#branch l.xpa.xle_out.lcoil#branch
-save @q.xpa.xbias.xqroa.qnpn13g2[ie] @q.xpa.xbias.xqrob.qnpn13g2[ie] @q.xpa.xbias.xqroc.qnpn13g2[ie] @q.xpa.xbias.xqrod.qnpn13g2[ie] @q.xpa.xbias.xqroe.qnpn13g2[ie] @q.xpa.xbias.xqrof.qnpn13g2[ie] @q.xpa.xbias.xqrog.qnpn13g2[ie] @q.xpa.xbias.xqroh.qnpn13g2[ie]
-save @q.xpa.xbias.xqrda.qnpn13g2[ie] @q.xpa.xbias.xqrdb.qnpn13g2[ie] @q.xpa.xbias.xqrdc.qnpn13g2[ie] @q.xpa.xbias.xqrdd.qnpn13g2[ie] @q.xpa.xbias.xqrde.qnpn13g2[ie] @q.xpa.xbias.xqrdf.qnpn13g2[ie] @q.xpa.xbias.xqrdg.qnpn13g2[ie] @q.xpa.xbias.xqrdh.qnpn13g2[ie]
-* thermal nodes: node t of the npn13G2 model holds each device's rise above ambient, in K
-foreach q a b c d e f g h i j k l m n o p
-  save v(xpa.xdrv.xq1{$q}.t) v(xpa.xout.xq1{$q}.t)
-end
-foreach q a b c d e f g h
-  save v(xpa.xbias.xqro{$q}.t) v(xpa.xbias.xqrd{$q}.t)
-end
 * 40 ns from the operating point: every value below is read at the END of the run, never from .op
 tran 50p 40n
 rusage time
@@ -75,33 +70,11 @@ else
   let iout_ma = 1e3 * l.xpa.xle_out.lcoil#branch[n]
   let ce_density_drv = idrv_ma / 16
   let ce_density_out = iout_ma / 32
-* reference emitter currents, 8 x Nx=1 each
-  let iref_drv_ma = -1e3 * (@q.xpa.xbias.xqrda.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdb.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdc.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdd.qnpn13g2[ie][n] + @q.xpa.xbias.xqrde.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdf.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdg.qnpn13g2[ie][n] + @q.xpa.xbias.xqrdh.qnpn13g2[ie][n])
-  let iref_out_ma = -1e3 * (@q.xpa.xbias.xqroa.qnpn13g2[ie][n] + @q.xpa.xbias.xqrob.qnpn13g2[ie][n] + @q.xpa.xbias.xqroc.qnpn13g2[ie][n] + @q.xpa.xbias.xqrod.qnpn13g2[ie][n] + @q.xpa.xbias.xqroe.qnpn13g2[ie][n] + @q.xpa.xbias.xqrof.qnpn13g2[ie][n] + @q.xpa.xbias.xqrog.qnpn13g2[ie][n] + @q.xpa.xbias.xqroh.qnpn13g2[ie][n])
-  let ref_density_drv = iref_drv_ma / 8
-  let ref_density_out = iref_out_ma / 8
-  let ref_density_ratio_drv = ref_density_drv / ce_density_drv
-  let ref_density_ratio_out = ref_density_out / ce_density_out
 * DC power from the rail and the reference pin; the bias block's share is what the stacks' emitters do not carry
   let pdc_mw = 1e3 * (-i(vvcc)[n] * v(vcc)[n] + v(iref)[n] * 100e-6)
   let pbias_mw = pdc_mw - v(vcc)[n] * (idrv_ma + iout_ma)
-* self-heating: hottest common-emitter instance of each stack, and hottest instance of each reference
-  let rise_ce_drv_k = 0
-  let rise_ce_out_k = 0
-  foreach q a b c d e f g h i j k l m n o p
-    let rise_ce_drv_k = rise_ce_drv_k + (v(xpa.xdrv.xq1{$q}.t)[n] - rise_ce_drv_k) * (v(xpa.xdrv.xq1{$q}.t)[n] gt rise_ce_drv_k)
-    let rise_ce_out_k = rise_ce_out_k + (v(xpa.xout.xq1{$q}.t)[n] - rise_ce_out_k) * (v(xpa.xout.xq1{$q}.t)[n] gt rise_ce_out_k)
-  end
-  let rise_ref_drv_k = 0
-  let rise_ref_out_k = 0
-  foreach q a b c d e f g h
-    let rise_ref_drv_k = rise_ref_drv_k + (v(xpa.xbias.xqrd{$q}.t)[n] - rise_ref_drv_k) * (v(xpa.xbias.xqrd{$q}.t)[n] gt rise_ref_drv_k)
-    let rise_ref_out_k = rise_ref_out_k + (v(xpa.xbias.xqro{$q}.t)[n] - rise_ref_out_k) * (v(xpa.xbias.xqro{$q}.t)[n] gt rise_ref_out_k)
-  end
   print vce_error_pct vce_error_drv_pct vce_error_out_pct pdc_mw pbias_mw
-  print rise_ce_drv_k rise_ce_out_k rise_ref_drv_k rise_ref_out_k
-  print idrv_ma iout_ma ce_density_drv ce_density_out ref_density_drv ref_density_out
-  print ref_density_ratio_drv ref_density_ratio_out iref_drv_ma iref_out_ma
+  print idrv_ma iout_ma ce_density_drv ce_density_out
   print vce1_drv vce2_drv vce3_drv vce1_out vce2_out vce3_out third_drv third_out
 end
 end

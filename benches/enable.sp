@@ -1,5 +1,9 @@
 * enable: papstack28 sits disabled, en rises through 1 kohm with a 100 ps edge, then falls again; bias loop turn-on and turn-off
 .include ../spice/papstack28.sp
+.include ../spice/match_in.sp
+.include ../spice/match_inter.sp
+.include ../spice/match_out.sp
+.include ../spice/coil.sp
 
 xpa rfin rfout vcc 0 iref en trim2 trim1 trim0 papstack28
 

@@ -1,41 +1,15 @@
 """Loop gain of the two beta-helper loops, each opened at its follower's gate."""
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path.cwd()
+from netlist_bench import FIXTURE, ROOT, BenchError, inputs, simulate
+
 LOOPS = {
     # name: (follower drain, follower gate); both nets keep their names through extraction
     "out": ("dfo", "co"),
     "drv": ("dfd", "cd"),
 }
-
-FIXTURE = """
-* the whole driver, enabled, trim 100, no drive, 50 ohm ports
-.include {root}/spice/papstack28.sp
-.include {root}/spice/match_in.sp
-.include {root}/spice/match_inter.sp
-.include {root}/spice/match_out.sp
-.include {root}/spice/coil.sp
-xpa rfin rfout vcc 0 iref en trim2 trim1 trim0 papstack28
-vvcc vcc 0 dc {{vdd}}
-iiref 0 iref dc 100u
-riref iref 0 100meg
-ven en_s 0 dc {{vlogic}}
-vtrim2 trim2_s 0 dc {{vlogic}}
-vtrim1 trim1_s 0 dc 0
-vtrim0 trim0_s 0 dc 0
-ren en_s en 1k
-rtrim2 trim2_s trim2 1k
-rtrim1 trim1_s trim1 1k
-rtrim0 trim0_s trim0 1k
-rrfin rfin 0 50
-rrfout rfout 0 50
-"""
 
 CONTROL = """
 .options klu
@@ -49,10 +23,6 @@ wrdata loop_{name}.txt lg_re lg_im
 .endc
 .end
 """
-
-
-class LoopError(Exception):
-    pass
 
 
 def open_loop(netlist, drain, gate):
@@ -77,7 +47,7 @@ def open_loop(netlist, drain, gate):
             hits += 1
         out.append(line)
     if hits == 0:
-        raise LoopError(f"no device with drain {drain} and gate {gate} in the bias subcircuit")
+        raise BenchError(f"no device with drain {drain} and gate {gate} in the bias subcircuit")
     return "\n".join(out) + "\n"
 
 
@@ -85,9 +55,9 @@ def read_loop(path):
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as e:
-        raise LoopError(f"cannot read {path}: {e}")
+        raise BenchError(f"cannot read {path}: {e}")
     if data.ndim != 2 or data.shape[1] != 4 or len(data) < 10:
-        raise LoopError(f"{path}: unexpected shape {data.shape}")
+        raise BenchError(f"{path}: unexpected shape {data.shape}")
     freq = data[:, 0]
     return freq, data[:, 1] + 1j * data[:, 3]
 
@@ -99,12 +69,12 @@ def margins(freq, loop):
     """
     mag = np.abs(loop)
     if not mag[0] > 1:
-        raise LoopError(f"loop gain {mag[0]:.3g} at {freq[0]:.3g} Hz: the loop has no gain")
+        raise BenchError(f"loop gain {mag[0]:.3g} at {freq[0]:.3g} Hz: the loop has no gain")
     down = np.flatnonzero((mag[:-1] >= 1) & (mag[1:] < 1)) + 1
     if len(down) == 0:
-        raise LoopError("the loop gain never falls below 1 in the swept band")
+        raise BenchError("the loop gain never falls below 1 in the swept band")
     if mag[-1] >= 1:
-        raise LoopError("the loop gain is above 1 at the top of the swept band")
+        raise BenchError("the loop gain is above 1 at the top of the swept band")
     phase = np.degrees(np.unwrap(np.angle(loop)))
     phase -= 360 * np.round(phase[0] / 360)
     worst = None
@@ -120,21 +90,12 @@ def margins(freq, loop):
 
 
 def main():
-    work = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    work, header, netlist = inputs()
     figures = {}
     for name, (drain, gate) in LOOPS.items():
-        deck = work / f"loop_{name}.sp"
-        deck.write_text(f"* loopgain: {name} loop opened at {gate}\n" + header
-                        + open_loop(netlist, drain, gate) + FIXTURE.format(root=ROOT)
-                        + CONTROL.format(gate=gate, name=name))
-        log = work / f"loop_{name}.log"
-        with open(log, "w") as f:
-            run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=f, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if run.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
-            raise LoopError(f"ngspice failed on {deck.name}, see {log.name}")
+        simulate(work, f"loop_{name}", f"* loopgain: {name} loop opened at {gate}\n" + header
+                 + open_loop(netlist, drain, gate) + FIXTURE.format(root=ROOT)
+                 + CONTROL.format(gate=gate, name=name))
         gain_db, fu, pm = margins(*read_loop(work / f"loop_{name}.txt"))
         figures[f"pm_{name}_deg"] = pm
         figures[f"fu_{name}_mhz"] = fu / 1e6
@@ -146,6 +107,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except LoopError as e:
+    except BenchError as e:
         print(f"loopgain: {e}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,9 @@
 * papstack28 sparam: S-parameters from 1 to 100 GHz between 50 ohm ports
 .include ../spice/papstack28.sp
+.include ../spice/match_in.sp
+.include ../spice/match_inter.sp
+.include ../spice/match_out.sp
+.include ../spice/coil.sp
 
 * the whole driver: enabled, trim 100 (trim2 high)
 xpa p1 p2 vcc 0 iref en trim2 trim1 trim0 papstack28

@@ -44,20 +44,30 @@ DRIVER_TARGET_MW = (1.7, 2.5)  # power the driver stack is meant to deliver
 R_LOAD = 50.0
 
 # Bias, which the netlists do not show: instance currents (0.5 mA per Nx in the output stack,
-# 0.375 mA per Nx in the driver) and the output stack's load line of about 135 ohm for the
-# stack, 45 ohm a cell, at 16 mA.  That load line fixes the knee the class-A swing may
-# reach: Vknee = Vce - Ropt Ic = 1.1 V - 0.72 V.  The driver keeps the same DC Vce and knee;
-# its load line is derived in design() (Ropt None here): the Ropt a cell at which the
-# driver's 1 dB point delivers sqrt(1.7 x 2.5) mW, at most (Vce - Vknee)/Ic so that the
-# current, not the knee, limits.
+# 0.375 mA per Nx in the driver) and the output stack's load line of 100 ohm for the stack,
+# 33.3 ohm a cell, at 16 mA.  The knee is where the first cut's 135 ohm line put it,
+# Vknee = 1.1 V - 0.72 V, so the 100 ohm line limits on current with about 0.53 V of swing a
+# cell, which keeps the peak Vce under the model's measured 2.0 V.  The driver keeps the same
+# DC Vce and knee; its load line is derived in design() (Ropt None here): the Ropt a cell at
+# which the driver's 1 dB point delivers sqrt(1.7 x 2.5) mW, at most (Vce - Vknee)/Ic so that
+# the current, not the knee, limits.
 BIAS = {
-    "output": dict(ic_inst=1.0e-3, ropt=45.0),
+    "output": dict(ic_inst=1.0e-3, ropt=100.0 / 3),
     "driver": dict(ic_inst=0.375e-3, ropt=None),
 }
-VKNEE = VCE_DC - BIAS["output"]["ropt"] * N_PAR * BIAS["output"]["ic_inst"]
+VKNEE = 0.38
+
+# Wiring of the drawn stacks: capacitance to AC ground (vss and the bypassed t2 and t3 taps) of
+# the base buses b2 and b3 and of the inner collector nodes c1 and c2, from `signoff extract` of
+# build/gds/stack_output.gds and stack_driver.gds (C only).  Ck is solved beside it, so the
+# netlists' Ck is the drawn capacitor itself.  Re-read these after a layout change.
+WIRING = {
+    "output": dict(b=(14.22e-15, 14.40e-15), c=(19.94e-15, 21.68e-15)),
+    "driver": dict(b=(12.38e-15, 12.59e-15), c=(15.21e-15, 16.36e-15)),
+}
 
 # Everything else is read from the netlists at run time (read_netlists): Nx and the count
-# of instances at each position, the feed resistors, the present Ck, the wire estimates,
+# of instances at each position, the feed resistors, the present Ck,
 # Le of each stack, and the elements of match_inter and match_out.
 SPICE = ROOT / "spice"
 
@@ -508,13 +518,12 @@ def read_netlists(spice_dir: Path = SPICE) -> dict:
         if sorted(counts) != [1, 2, 3] or set(counts.values()) != {N_PAR} or len(sizes) != 1:
             sys.exit(f"{fname}: expected {N_PAR} equal npn13G2 at each of three positions, "
                      f"found {counts} with Nx {sorted(sizes)}")
-        cwire = {k: spice_value(v[0][-1]) for k, v in inst.items() if k.startswith("cwire_")}
         design_in[name] = dict(
             nx=sizes.pop(),
             rfeed=[_wl_um(_need(inst, f"xrfeed{k}", path)[1]) for k in (2, 3)],
             ck_now=[_wl_um(_need(inst, f"xck{k}", path)[1]) for k in (2, 3)],
-            cwire_b=[cwire.get(f"cwire_b{k}", 0.0) for k in (2, 3)],
-            cwire_c=[cwire.get(f"cwire_c{k}", 0.0) for k in (1, 2)],
+            cwire_b=list(WIRING[name]["b"]),
+            cwire_c=list(WIRING[name]["c"]),
             le=spice_value(_need(top, le_inst, top_path)[1]["l"]),
         )
     p_in = spice_dir / "match_inter.sp"
@@ -970,7 +979,7 @@ def report(res: dict) -> list:
     cmin = cmim_min_side()
     print(f"\nChosen base capacitors (cap_cmim squares on the {GRID * 1e3:.0f} nm grid; "
           f"smallest legal {cmin:.3f} um = {cmim_capacitance(cmin, cmin) * 1e15:.2f} fF;"
-          " Ck is in parallel with the feed resistor and the wire estimate)")
+          " Ck is in parallel with the feed resistor and the extracted wiring)")
     print(f"{'stack':7} {'cell':4} {'Pin dBm':>8} {'Ck fF':>7} {'w=l um':>9} {'drawn fF':>8} "
           f"{'Padd mW':>8}  {'label':26} netlist now")
     for r in rows:

@@ -2,9 +2,9 @@
 .subckt match_inter in out vcc vss
 
 * driver collector feed
-* 0.256 nH resonates the driver's 50 fF output together with the capacitive
-* susceptance of the series branch, leaving about 250 ohm of load line.
-xchoke vcc in coil l=0.256n
+* 0.2 nH resonates the driver's 50 fF output and 19 fF of extracted wiring on its c3 together with
+* the capacitive susceptance of the series branch, leaving about 250 ohm of load line.
+xchoke vcc in coil l=0.2n
 
 * series capacitor, also the dc block
 * 86 fF takes the output stack's base (about 21 - j3.5 ohm) up to 250 ohm in parallel.

@@ -2,12 +2,15 @@
 .subckt match_out in rfout vcc vss
 
 * output collector feed
-* 1.15 nH takes up the part of the stack's 83 fF output that the series branch leaves.
-xchoke vcc in coil l=1.15n
+* 0.6 nH takes up the part of the stack's output capacitance (83 fF of devices and 34 fF of
+* extracted wiring on c3) that the series branch leaves; S21 is flat within 0.3 dB from 0.5 to 0.9 nH.
+xchoke vcc in coil l=0.6n
 
 * series branch to 50 ohm
-* +j65 ohm in series with the 50 ohm load is 135 ohm in parallel, the output load line.
-xlseries in mid coil l=0.4n
+* +j50 ohm in series with the 50 ohm load is 100 ohm in parallel, the output load line. The stack
+* then limits on its 16 mA of current with about 0.5 V of swing a device, so peak Vce stays near
+* 1.75 V at fast_hot instead of reaching 1.9 V with 135 ohm.
+xlseries in mid coil l=0.317n
 xcblock mid rfout cap_cmim w=26u l=26u
 
 * low-frequency stabiliser

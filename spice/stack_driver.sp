@@ -58,14 +58,10 @@ xq3o c3 b3 c2 vss npn13G2 Nx=1
 xq3p c3 b3 c2 vss npn13G2 Nx=1
 
 * base terminations
-xck2 b2 vss cap_cmim w=5.015u l=5.015u   ; 38 fF, stacked-cell plot point "driver Q2 at -8.5 dBm"
-xck3 b3 vss cap_cmim w=3.36u l=3.36u   ; 17.5 fF, stacked-cell plot point "driver Q3 at -5.7 dBm"
+* Ck is solved beside the extracted wiring of its base bus (about 13 fF), so it is the drawn capacitor
+xck2 b2 vss cap_cmim w=4.35u l=4.35u   ; 29.1 fF, stacked-cell plot point "driver Q2 at -9.3 dBm"
+xck3 b3 vss cap_cmim w=2.24u l=2.24u   ; 7.9 fF, stacked-cell plot point "driver Q3 at -6.5 dBm"
 xrfeed2 t2 b2 vss rppd w=0.5u l=4u   ; 2.15 kohm, a third of the base current of the output stack
 xrfeed3 t3 b3 vss rppd w=0.5u l=4u
 
-* wire loads (estimate, dropped once drawn)
-cwire_c1 c1 vss 6f
-cwire_c2 c2 vss 6f
-cwire_b2 b2 vss 3f
-cwire_b3 b3 vss 3f
 .ends stack_driver

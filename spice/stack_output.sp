@@ -58,14 +58,10 @@ xq3o c3 b3 c2 vss npn13G2 Nx=2
 xq3p c3 b3 c2 vss npn13G2 Nx=2
 
 * base terminations
-xck2 b2 vss cap_cmim w=6.975u l=6.975u   ; 74 fF, stacked-cell plot point "output Q2 at +5.5 dBm"
-xck3 b3 vss cap_cmim w=4.785u l=4.785u   ; 35 fF, stacked-cell plot point "output Q3 at +8.3 dBm"
+* Ck is solved beside the extracted wiring of its base bus (about 13 fF), so it is the drawn capacitor
+xck2 b2 vss cap_cmim w=6.805u l=6.805u   ; 70.5 fF, stacked-cell plot point "output Q2 at +4.2 dBm"
+xck3 b3 vss cap_cmim w=4.18u l=4.18u   ; 26.9 fF, stacked-cell plot point "output Q3 at +7.1 dBm"
 xrfeed2 t2 b2 vss rppd w=1u l=4u   ; 1.07 kohm keeps Ib*R near 30 mV, because the top tap sits within 0.1 V of the rail at slow_cold
 xrfeed3 t3 b3 vss rppd w=1u l=4u
 
-* wire loads (estimate, dropped once drawn)
-cwire_c1 c1 vss 6f
-cwire_c2 c2 vss 6f
-cwire_b2 b2 vss 3f
-cwire_b3 b3 vss 3f
 .ends stack_output

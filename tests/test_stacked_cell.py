@@ -311,7 +311,7 @@ def _write_design(d: Path, per_position=sc.N_PAR):
         lines += [f"xck2 b2 vss cap_cmim w={ck} l={ck}   ; a comment",
                   "xck3 b3 vss cap_cmim w=3u l=3u",
                   f"xrfeed2 t2 b2 vss rppd w={w} l=4u", f"xrfeed3 t3 b3 vss rppd w={w} l=4u",
-                  "cwire_c1 c1 vss 6f", "cwire_b2 b2 vss 3f", ".ends"]
+                  ".ends"]
         (d / fname).write_text("\n".join(lines) + "\n")
     (d / "match_inter.sp").write_text(
         ".subckt match_inter in out vcc vss\nxchoke vcc in coil l=0.256n\n"
@@ -329,8 +329,8 @@ def test_read_netlists(tmp_path):
     assert net["driver"]["le"] == pytest.approx(70e-12)
     assert net["driver"]["rfeed"] == [(0.5, 4.0), (0.5, 4.0)]
     assert net["output"]["ck_now"] == [(8.0, 8.0), (3.0, 3.0)]
-    assert net["output"]["cwire_b"] == [pytest.approx(3e-15), 0.0]
-    assert net["output"]["cwire_c"] == [pytest.approx(6e-15), 0.0]
+    assert net["output"]["cwire_b"] == [pytest.approx(c) for c in sc.WIRING["output"]["b"]]
+    assert net["driver"]["cwire_c"] == [pytest.approx(c) for c in sc.WIRING["driver"]["c"]]
     assert net["inter"]["choke_l"] == pytest.approx(0.256e-9)
     assert net["inter"]["cap_wl"] == (pytest.approx(7.55), pytest.approx(7.55))
     assert net["out"]["stab_l"] is None and net["out"]["stab_r"] is None

@@ -6,9 +6,11 @@ It needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, numpy, scipy (a dependency
 
 ## Inputs
 The design as it stands is read from spice/*.sp at run time (read_netlists): Nx and count of
-the npn13G2 at each position, the feed resistors, the present Ck, the wire estimates, Le of
-each stack, match_inter and match_out.  The bias currents, Vce and the output load line are
-constants at the top of the script (BIAS), since the netlists do not show them.
+the npn13G2 at each position, the feed resistors, the present Ck, Le of each stack,
+match_inter and match_out.  The bias currents, Vce and the output load line are constants at
+the top of the script (BIAS), since the netlists do not show them, and so is the extracted
+wiring capacitance of the drawn stacks' base buses and inner collector nodes (WIRING), read
+off `signoff extract`.
 
 ## Method
 
@@ -22,7 +24,7 @@ The method is that of the stacked-PA paper ("A 200-GHz Power Amplifier With 18.7
    hangs from the collector to ground, not to the emitter, so it belongs to the intercell
    node and not to Cce.  The Fig. 1 topology (Cbe||Rbe, Cbc||Rbc, Cce||(Rce + Lce) and
    gm = gm0 exp(-j w tau)) is then fitted by least squares over 26 to 30 GHz, and the
-   instance is scaled by eight to a stack position.
+   instance is scaled by sixteen to a stack position.
 2. Section III-B: only gm0 is lowered with compression.  The compression is modelled by a
    Rapp soft limiter (smoothness p = 2) on the intrinsic current phasor, saturating at the
    class-A clipping current Imax = min(Ic, (Vce - Vknee)/Ropt); at a compression of c dB
@@ -33,7 +35,7 @@ The method is that of the stacked-PA paper ("A 200-GHz Power Amplifier With 18.7
 3. Section IV-A, (5) to (12) with Appendix A (13) to (16): for that (Vm, Ropt, gm) the cell's
    Ik and Iin do not depend on Zk, and (7) gives Zk for each input power.  The base of a
    common-base position here is not a pure reactance: the feed resistor (rppd, its 28 GHz
-   admittance taken from ngspice) and the wire estimate cwire_b sit in parallel with Ck, so
+   admittance taken from ngspice) and the extracted wiring of the base bus sit in parallel with Ck, so
    (7) is solved in its general form Re(Zk Ik Iin*) = 2 Pin - (Vm/Ropt) Re(Iin*/gm) with
    Zk = 1/(Yfeed + j w Ck), a quadratic in the susceptance; of its roots the one with the
    least loss in the termination (largest added power) is kept.  The added power is (12)
@@ -49,8 +51,8 @@ The method is that of the stacked-PA paper ("A 200-GHz Power Amplifier With 18.7
    (7) to (10); it is solved by nodal analysis of the same equivalent circuit at the same
    (Vm, Ropt, gm), including the emitter inductance Le as the coil of spice/coil.sp (Q 15;
    it moves Q1's input power and impedances, and its small loss comes off Q1's added power).
-   Load lines: the output stack's 45 ohm a cell (135 ohm a stack) is taken as drawn and
-   fixes the knee, Vknee = 1.1 V - 45 ohm x 16 mA.  The driver's load line is derived: the
+   Load lines: the output stack's 33.3 ohm a cell (100 ohm a stack) is taken as drawn, with
+   the knee at 0.38 V, so the output stack limits on its 16 mA of current.  The driver's load line is derived: the
    Ropt a cell at which its own 1 dB point delivers sqrt(1.7 x 2.5) mW, current-limited (at
    most the knee limit (Vce - Vknee)/Ic).  The driver is then run at the drive at which it
    delivers, through match_inter as drawn, what the output stack's Q1 takes at the output
