@@ -24,10 +24,10 @@ rtrim1 trim1_s trim1 1k
 rtrim0 trim0_s trim0 1k
 
 * drive plan
-* Three small-signal steps, then 1 dB steps from cx_ip1-8 to cx_ip1+6, where cx_ip1 is the input
-* 1 dB point at typical; move it when the gain moves. The three steps around it dwell 13 ns, over
-* two of the thermal node's 5 ns, and measure.compress judges every step settled or not.
-.param cx_ip1 = -12
+* Three small-signal steps, then 1 dB steps from cx_ip1-4 to cx_ip1+6, where cx_ip1 is the input
+* 1 dB point at typical; move it when the gain moves. Each step near and past it dwells 15 to 18 ns,
+* three or more of the thermal node's 5 ns, and measure.compress judges every step settled or not.
+.param cx_ip1 = -12.5
 .param cx_f0 = 28e9
 .param cx_tc = {1/cx_f0}
 .param cx_rs = 50
@@ -35,21 +35,17 @@ rtrim0 trim0_s trim0 1k
 .param cx_p1 = {cx_ip1-25} cx_n1 = 150
 .param cx_p2 = {cx_ip1-20} cx_n2 = 70
 .param cx_p3 = {cx_ip1-15} cx_n3 = 70
-.param cx_p4 = {cx_ip1-8} cx_n4 = 160
-.param cx_p5 = {cx_ip1-7} cx_n5 = 160
-.param cx_p6 = {cx_ip1-6} cx_n6 = 160
-.param cx_p7 = {cx_ip1-5} cx_n7 = 160
-.param cx_p8 = {cx_ip1-4} cx_n8 = 160
-.param cx_p9 = {cx_ip1-3} cx_n9 = 240
-.param cx_p10 = {cx_ip1-2} cx_n10 = 240
-.param cx_p11 = {cx_ip1-1} cx_n11 = 360
-.param cx_p12 = {cx_ip1} cx_n12 = 360
-.param cx_p13 = {cx_ip1+1} cx_n13 = 360
-.param cx_p14 = {cx_ip1+2} cx_n14 = 240
-.param cx_p15 = {cx_ip1+3} cx_n15 = 160
-.param cx_p16 = {cx_ip1+4} cx_n16 = 160
-.param cx_p17 = {cx_ip1+5} cx_n17 = 160
-.param cx_p18 = {cx_ip1+6} cx_n18 = 240
+.param cx_p4 = {cx_ip1-4} cx_n4 = 300
+.param cx_p5 = {cx_ip1-3} cx_n5 = 240
+.param cx_p6 = {cx_ip1-2} cx_n6 = 240
+.param cx_p7 = {cx_ip1-1} cx_n7 = 500
+.param cx_p8 = {cx_ip1} cx_n8 = 500
+.param cx_p9 = {cx_ip1+1} cx_n9 = 500
+.param cx_p10 = {cx_ip1+2} cx_n10 = 420
+.param cx_p11 = {cx_ip1+3} cx_n11 = 420
+.param cx_p12 = {cx_ip1+4} cx_n12 = 420
+.param cx_p13 = {cx_ip1+5} cx_n13 = 420
+.param cx_p14 = {cx_ip1+6} cx_n14 = 420
 .param cx_e1 = {cx_n1}
 .param cx_e2 = {cx_e1+cx_n2}
 .param cx_e3 = {cx_e2+cx_n3}
@@ -64,10 +60,6 @@ rtrim0 trim0_s trim0 1k
 .param cx_e12 = {cx_e11+cx_n12}
 .param cx_e13 = {cx_e12+cx_n13}
 .param cx_e14 = {cx_e13+cx_n14}
-.param cx_e15 = {cx_e14+cx_n15}
-.param cx_e16 = {cx_e15+cx_n16}
-.param cx_e17 = {cx_e16+cx_n17}
-.param cx_e18 = {cx_e17+cx_n18}
 vdbm dbm 0 pwl(
 + 0 {cx_p1}
 + {(cx_e1-0.5)*cx_tc} {cx_p1} {cx_e1*cx_tc} {cx_p2}
@@ -83,17 +75,13 @@ vdbm dbm 0 pwl(
 + {(cx_e11-0.5)*cx_tc} {cx_p11} {cx_e11*cx_tc} {cx_p12}
 + {(cx_e12-0.5)*cx_tc} {cx_p12} {cx_e12*cx_tc} {cx_p13}
 + {(cx_e13-0.5)*cx_tc} {cx_p13} {cx_e13*cx_tc} {cx_p14}
-+ {(cx_e14-0.5)*cx_tc} {cx_p14} {cx_e14*cx_tc} {cx_p15}
-+ {(cx_e15-0.5)*cx_tc} {cx_p15} {cx_e15*cx_tc} {cx_p16}
-+ {(cx_e16-0.5)*cx_tc} {cx_p16} {cx_e16*cx_tc} {cx_p17}
-+ {(cx_e17-0.5)*cx_tc} {cx_p17} {cx_e17*cx_tc} {cx_p18}
 + )
 .csparam cx_f0 = {cx_f0}
 .csparam cx_rs = {cx_rs}
 .csparam cx_rl = {cx_rl}
-.csparam cx_cycles = {cx_e18}
+.csparam cx_cycles = {cx_e14}
 * one spare cycle past the plan: the stop time passes through text
-.csparam cx_tstop = {(cx_e18+1)*cx_tc}
+.csparam cx_tstop = {(cx_e14+1)*cx_tc}
 .csparam cx_tmax = {cx_tc/45}
 
 * the source: open-circuit amplitude sqrt(8 Rs Pavs), behind Rs; the load: 50 ohm
@@ -112,7 +100,7 @@ echo "f0_hz $&cx_f0" > compress_plan.txt
 echo "rsrc_ohm $&cx_rs" >> compress_plan.txt
 echo "rload_ohm $&cx_rl" >> compress_plan.txt
 echo "cycles $&cx_cycles" >> compress_plan.txt
-echo "steps 18" >> compress_plan.txt
+echo "steps 14" >> compress_plan.txt
 echo "small_steps 3" >> compress_plan.txt
 tran $&cx_tmax $&cx_tstop 0 $&cx_tmax
 set filetype=binary

@@ -1,125 +1,16 @@
-"""Driver stack layout: three rows of sixteen npn13G2, Ck and feed resistors at the base buses."""
-from common import Block, vias_fitting, width_for
+"""Driver stack layout: the stack column with this stack's sizes."""
+from stack_column import draw
 
 # device sizes, as in spice/stack_driver.sp
 NX = 1
-INSTANCES = 16
 CK2_SIDE = 4.35
 CK3_SIDE = 2.24
 RFEED_W = 0.5
 RFEED_L = 4.0
 
-# DC current density at 85 C: SG13G2 Process Specification, section 2.15 Maximum Current Densities,
-# Metal1 1 mA/um above 0.36 um, Metal2 to Metal5 2 mA/um above 0.3 um, Via1 to Via4 0.4 mA a cut.
-# The document gives them for 11 years at 105 C, which covers 85 C.
-JMAX_M1 = 1.0
-JMAX_MN = 2.0
-IMAX_VIA = 0.4
-STACK_MA = 6 * 1.2                             # 6 mA and 20% more
-INSTANCE_MA = STACK_MA / INSTANCES
-BUS_W = width_for(STACK_MA / 2, JMAX_MN, 0.3)   # e1 and c3 buses, fed from the middle: 1.8 um of Metal2
-TAB_W = width_for(STACK_MA / 2, JMAX_MN, 0.3)   # e1 leaves by two tabs, c3 by one of twice the width
-
-# npn13G2 PCell, relative to its first emitter
-STRETCH = (NX - 1) * 1.85
-FRAME = (-3.35, -3.33, 3.35 + STRETCH, 3.78)
-EMITTER = (-0.925, 0.925 + STRETCH)            # Metal2 emitter and the collector cuts above it
-COLLECTOR = (-0.925, 1.02, 0.925 + STRETCH, 2.45)
-CUTS_Y = (1.5, 2.45)                           # Metal2 held 0.7 um off the emitter below, for less Cce
-NECK = 0.6                                     # Metal2 strap where it crosses a base bus: 1.2 mA
-BASE_BUS = (-2.02, -1.02)                      # Metal1 under the B strips
-
-# rows and columns
-PIN = (RFEED_L - 0.76, RFEED_L - 0.46)         # feed resistor's upper contact, relative to its row
-PAD = (PIN[0] - 0.05, PIN[1] + 0.05)
-BAR = (PAD[1] + 0.3, PAD[1] + 1.1)             # c1 and c2 ties, Metal2
-ROW = max(FRAME[3] - FRAME[1], BAR[1] + 0.3 - BASE_BUS[0])
-PITCH = FRAME[2] - FRAME[0]
-GAP = RFEED_W + 2.0                            # middle gap that holds the feed resistor
-CAP_X = -4.2                                   # right edge of both MIMs
-STRAP_X = (-3.0, -1.0)                         # via stack from a base bus to its Ck
-
-collector_cuts = vias_fitting("Via1", EMITTER[1] - EMITTER[0]) * vias_fitting("Via1", CUTS_Y[1] - CUTS_Y[0])
-assert NECK * JMAX_MN >= INSTANCE_MA and collector_cuts * IMAX_VIA >= INSTANCE_MA
-assert (EMITTER[1] - EMITTER[0]) * JMAX_M1 >= INSTANCE_MA
-
-
-def main():
-    block = Block("stack_driver")
-    xs = [-FRAME[0] + i * PITCH + (GAP if i >= INSTANCES // 2 else 0) for i in range(INSTANCES)]
-    ys = [k * ROW for k in range(3)]
-    middle = (xs[INSTANCES // 2 - 1] + FRAME[2] + xs[INSTANCES // 2] + FRAME[0]) / 2
-    right = xs[-1] + FRAME[2]
-    necks = [x + STRETCH / 2 for x in xs]
-
-    # devices, collector cuts and the Metal2 over them
-    for y in ys:
-        for x in xs:
-            block.device("npn13G2", x, y, Nx=NX)
-            block.rect("Metal1", x + COLLECTOR[0], y + COLLECTOR[1], x + COLLECTOR[2], y + COLLECTOR[3])
-            block.rect("Metal2", x + EMITTER[0], y + CUTS_Y[0], x + EMITTER[1], y + CUTS_Y[1])
-            block.vias("Via1", x + EMITTER[0], y + CUTS_Y[0], x + EMITTER[1], y + CUTS_Y[1])
-
-    # base buses, each fed from its middle
-    for k, y in enumerate(ys):
-        left = STRAP_X[0] if k else 0.0
-        block.rect("Metal1", left, y + BASE_BUS[0], right, y + BASE_BUS[1])
-
-    # c1 and c2 straps: a neck from each collector to the emitter above, tied by a bar
-    for k in (0, 1):
-        for x in necks:
-            block.rect("Metal2", x - NECK / 2, ys[k] + CUTS_Y[0], x + NECK / 2, ys[k + 1] - 0.5)
-        block.rect("Metal2", necks[0] - NECK / 2, ys[k] + BAR[0], necks[-1] + NECK / 2, ys[k] + BAR[1])
-        block.label("Metal2", ("c1", "c2")[k], necks[0], ys[k] + (BAR[0] + BAR[1]) / 2)
-
-    # e1 at the bottom edge, b1 fed from the middle between its two tabs
-    e1_top = ys[0] + BASE_BUS[0] - 0.55
-    for x in necks:
-        block.rect("Metal2", x - NECK / 2, e1_top, x + NECK / 2, ys[0] - 0.5)
-    block.rect("Metal2", 0.0, e1_top - BUS_W, right, e1_top)
-    bottom = e1_top - BUS_W - 2.0
-    for x1 in (middle - 1.0 - TAB_W, middle + 1.0):
-        block.rect("Metal2", x1, bottom, x1 + TAB_W, e1_top - BUS_W)
-    block.label("Metal2", "e1", middle - 1.0 - TAB_W / 2, bottom + 0.5)
-    block.rect("Metal1", middle - 0.5, bottom, middle + 0.5, ys[0] + BASE_BUS[0])
-    block.label("Metal1", "b1", middle, bottom + 0.5)
-
-    # c3 at the top edge
-    c3_bottom = ys[2] + BAR[0]
-    for x in xs:
-        block.rect("Metal2", x + EMITTER[0], ys[2] + CUTS_Y[0], x + EMITTER[1], c3_bottom)
-    block.rect("Metal2", 0.0, c3_bottom, right, c3_bottom + BUS_W)
-    block.rect("Metal2", middle - TAB_W, c3_bottom + BUS_W, middle + TAB_W, c3_bottom + BUS_W + 2.0)
-    block.label("Metal2", "c3", middle, c3_bottom + BUS_W + 1.5)
-
-    # feed resistors from t2 and t3 to the middle of their base bus
-    for k, (net, port) in ((1, ("b2", "t2")), (2, ("b3", "t3"))):
-        y = ys[k]
-        block.device("rppd", middle - RFEED_W / 2, y + BASE_BUS[1] + 0.13, w=f"{RFEED_W}u", l=f"{RFEED_L}u")
-        pad = (middle - RFEED_W / 2 + 0.02, y + PAD[0], middle + RFEED_W / 2 - 0.02, y + PAD[1])
-        block.stack("Metal1", "Metal3", *pad)
-        block.vias("Via3", *pad)
-        block.rect("Metal4", pad[0], y + PAD[0] - 0.05, right + 1.0, y + PAD[1] + 0.05)
-        block.label("Metal4", port, right + 0.5, y + (PAD[0] + PAD[1]) / 2)
-        block.label("Metal1", net, 1.0, y + (BASE_BUS[0] + BASE_BUS[1]) / 2)
-
-    # Ck2 and Ck3 at the left ends of their base buses, bottom plates on the vss plane
-    plane_left = CAP_X - max(CK2_SIDE, CK3_SIDE) - 0.6 - 3.0
-    plane = []
-    for k, side in ((1, CK2_SIDE), (2, CK3_SIDE)):
-        yc = ys[k] + (BASE_BUS[0] + BASE_BUS[1]) / 2
-        block.stack("Metal1", "TopMetal1", STRAP_X[0], yc - 1.0, STRAP_X[1], yc + 1.0)
-        cap = block.device("cmim", CAP_X - side, yc - side / 2, w=f"{side}u", l=f"{side}u")
-        block.rect("TopMetal1", block.extent(cap, "TopMetal1").left, yc - 1.0, STRAP_X[1], yc + 1.0)
-        block.device("ptap1", plane_left + 1.0, yc - 0.5, w="1u", l="1u")
-        block.stack("Metal1", "Metal5", plane_left + 0.7, yc - 0.8, plane_left + 2.3, yc + 0.8)
-        block.label("Metal1", "vss", plane_left + 1.5, yc)
-        plane.append((yc - side / 2 - 0.6, yc + side / 2 + 0.6))
-    block.rect("Metal5", plane_left, plane[0][0], CAP_X + 0.6, plane[1][1])
-    block.label("Metal5", "vss", plane_left + 1.5, plane[0][0] + 1.0)
-
-    block.write("layout/stack_driver.py")
-
+# DC current with 20% margin, and the Metal2 strap from each instance (2 mA/um)
+STACK_MA = 6 * 1.2
+NECK = 0.6
 
 if __name__ == "__main__":
-    main()
+    draw("stack_driver", "layout/stack_driver.py", NX, CK2_SIDE, CK3_SIDE, RFEED_W, RFEED_L, STACK_MA, NECK)

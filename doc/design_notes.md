@@ -45,3 +45,17 @@ The first compression deck planned 1 dB steps from -13 to +1 dBm of drive with 2
 ## Compression transient over its CPU budget
 
 With sixteen instances a position the compression transient took 1022 s of CPU at tt (310,477 time points, SPARSE solver), over the plan's 15 minutes, where the eight-instance design had taken 722 s. The cost of a time point doubled with the npn13G2 count, and the point count is set by the T/50 step and the 30 ns dwell near compression. Tried: reltol 1e-3 (968 s), a T/40 step (992 s) and the KLU solver, which took about 20% less on an 8 ns cut of the run. With KLU and the plan moved 1 dB up, so that the top step is 6 dB past the 1 dB point at typical, the run took 960 s (320,062 points), and 929 to 950 s at the three corners in a whole signoff run. Fix: the two steps below the three 30 ns steps now dwell 10 ns instead of 15 and 20 ns, and the time step is T/45. The run at tt then took 832 s with the same figures within 0.01 dB (op1db_dbm 10.609 against 10.617, gain_db 24.086 against 24.095). Every step still passed the settling test.
+
+## Peak Vce over the model's measured range
+
+The first cut's 135 ohm output load line let the output stack reach its current and its knee together, and the CI run's waveforms gave peak Vce of 1.72 to 1.82 V at the OP1dB drive at tt and 1.86 to 1.92 V at fast_hot, against the model card's 1.6 V rating and 2.0 V measured range. vce_peak_spread passed only because the overstress was even. Fix: a 100 ohm load line (match_out's series coil 0.4 to 0.317 nH), so that the stack limits on its 16 mA of current with about 0.53 V of swing a device. Scratch stepped transients of the schematic (5 ns steps, first-cut matches, so not thermally settled) read the peak Vce at 1 dB of compression as 1.63 V at tt, 1.75 V at fast_hot and 1.55 V at slow_cold, against 1.79, 1.92 and 1.7 V with the 135 ohm line, for about 1 dB less OP1dB (9.6 dBm at tt and 9.0 dBm at slow_cold in the same runs). compress now prints vce_peak_max_v, and the project's row holds it at 2.0 V.
+
+The common-base bases rise by a few mV at the OP1dB drive at fast_hot, and by tens of mV at the top step, because avalanche in the common-base devices turns their base current around. This is benign here. Each common-base device is fed at its emitter by the device below, so its emitter current is forced and the reverse base current, (M - 1) Ie, cannot raise its own emitter current as it would in a common-emitter device with a resistive base. Such a device breaks down near BVcbo, not BVceo. The reverse current only lifts the base by its IR drop in the 1.1 kohm (output) or 2.2 kohm (driver) feed, and the 3 pF tap bypass and Ck hold the base at RF. compress prints the shift of each base at the OP1dB drive and at the top step.
+
+## Extracted wiring cost 4 dB of gain
+
+With the stacks drawn and extracted, S21 at tt fell from 24.1 dB (schematic with 6 fF and 3 fF wire estimates) to 20.3 dB (signoff sim sparam, stacks extracted, first-cut matches). The extraction puts 34 fF on the output stack's c3, 19 fF on the driver's c3, 20 to 22 fF on each inner collector node and 13 to 14 fF on each base bus, three to seven times the estimates, so both chokes were off resonance. Fix: output choke 1.15 to 0.6 nH and intercell choke 0.256 to 0.2 nH, from S-parameter sweeps of the extracted stacks (S21 is flat within 0.3 dB for an output choke from 0.5 to 0.9 nH), and Ck solved again by the stacked-cell script beside the extracted wiring. S21 at tt came back to 22.2 dB with the 100 ohm load line, and the phase to -186.8 deg.
+
+## Device probes lost in the extraction
+
+The extraction renumbers every device of a drawn block (X0 to X51), so dcop's reference-current probes (@q...[ie]) and the thermal-node probes failed once the stacks were drawn. Net names survive. Fix: dcop keeps only node voltages and the emitter coils' currents, and a command bench, thermal, finds the common-emitter and reference devices in $SIGNOFF_NETLIST by the nets on their collector, base and emitter, then reads their thermal nodes and emitter currents. loopgain finds the beta helpers' followers the same way.
