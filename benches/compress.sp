@@ -35,7 +35,7 @@ rtrim0 trim0_s trim0 1k
 .param cx_p1 = {cx_ip1-25} cx_n1 = 150
 .param cx_p2 = {cx_ip1-20} cx_n2 = 70
 .param cx_p3 = {cx_ip1-15} cx_n3 = 70
-.param cx_p4 = {cx_ip1-4} cx_n4 = 300
+.param cx_p4 = {cx_ip1-4} cx_n4 = 360
 .param cx_p5 = {cx_ip1-3} cx_n5 = 240
 .param cx_p6 = {cx_ip1-2} cx_n6 = 240
 .param cx_p7 = {cx_ip1-1} cx_n7 = 500

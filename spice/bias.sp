@@ -2,8 +2,8 @@
 .subckt bias vcc vss iref en trim2 trim1 trim0 drv_b1 drv_t2 drv_t3 out_b1 out_t2 out_t3
 
 *** enable logic, vcc domain (en is a 1.08 to 1.32 V level, so the first stage has a resistor load)
-* enb1: high when disabled. hv nmos because the node swings to vcc; 4u/0.45u sinks far more than the 11 uA of the
-* 296 kohm pull-up at en = 1.08 V (ss, -40 C); the pull-up only loads enb1 when enabled (vcc/296k = 11 uA)
+* enb1: high when disabled. hv nmos because the node swings to vcc; 4u/0.45u sinks far more than the 10 uA of the
+* 324 kohm pull-up (tt) at en = 1.08 V (ss, -40 C); the pull-up only loads enb1 when enabled (vcc/324k = 10 uA)
 xinv1 enb1 en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrinv1 vcc enb1 vss rhigh w=0.5u l=100u
 * en2 = not enb1 (high when enabled), hv cmos, no standing current
@@ -47,7 +47,7 @@ xmpo co pd vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 m=40 as=3.4p ad=3.4p ps=20.68u
 xmpr cd pd vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 *** output stack loop (reference 8 x Nx=1 at 4 mA = 0.5 mA per Nx, as the output stack's 16 x Nx=2 at 16 mA)
-* trickle: 160 kohm from vcc, about 11 uA (6 uA at ss -40 C, 20 uA at ff 85 C); when disabled it keeps the loop
+* trickle: 175 kohm (tt) from vcc, about 10 uA (6 uA at ss -40 C, 20 uA at ff 85 C); when disabled it keeps the loop
 * alive, so the output stack runs at about 45 uA (25 to 82 uA: 3 to 10 uA per instance); enabled it adds 0.3 %
 xtro vcc co vss rhigh w=0.5u l=54u
 * reference: 8 separate Nx=1 so the area draws average, Vce held equal to the stack's Q1 by the cascode below
@@ -77,12 +77,12 @@ xrcfo4 rcfo3 bco vss rppd w=1u l=4u
 * It carries only the base currents of the stack's Q1 and of the reference (20 mA/beta, about 28 uA); 20u/1u gives
 * Vgs of about 0.9 to 1.1 V, which puts co at 1.7 to 2.0 V: 0.55 to 0.95 V of Vce for the cascode, over 1.1 V for the pmos
 xmfo dfo co bus_o vss sg13_hv_nmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* base-current injection: the follower's drain current is mirrored 2.4x into out_t2 (about 64 uA at tt), so the
+* base-current injection: the follower's drain current is mirrored 3.5x into out_t2 (about 93 uA at tt), so the
 * tap carries a current that follows the base currents that load the chain; 2u/2u units for matching at low current,
 * the injector's Vsd (vcc - t2, 1.1 to 1.5 V) stays close to the diode's Vsg. Ratio fitted over tt, -40/85 C,
 * 3.135/3.465 V, ss/ff at 27 C and the two corners.
 xpfo dfo dfo vcc vcc sg13_hv_pmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpio out_t2 dfo vcc vcc sg13_hv_pmos w=19.1u l=2u ng=1 m=1 as=6.494p ad=6.494p ps=38.88u pd=38.88u
+xpio out_t2 dfo vcc vcc sg13_hv_pmos w=27.9u l=2u ng=1 m=1 as=9.486p ad=9.486p ps=56.48u pd=56.48u
 * common-emitter feed: 1u/6u rppd, 1.59 kohm (enough not to load the RF base node); the reference's feed is four of
 * them in series (6.3 kohm), so at 1/4 of the current its Ib*R drop is the same, about 35 mV
 xrfo bus_o out_b1 vss rppd w=1u l=6u
@@ -91,11 +91,11 @@ xrbfo2 rbfo1 rbfo2 vss rppd w=1u l=6u
 xrbfo3 rbfo2 rbfo3 vss rppd w=1u l=6u
 xrbfo4 rbfo3 bro vss rppd w=1u l=6u
 * Miller compensation, co to the reference base: 0.49 pF with the 6.3 kohm feed puts the loop's crossing near
-* 50 MHz, under the follower and reference poles; enable settles to 2 % in 45 to 56 ns, no overshoot
+* 18 MHz, under the follower and reference poles, with about 89 deg of phase margin (loopgain)
 xcmo co bro cap_cmim w=18u l=18u
 
 *** driver stack loop (reference 8 x Nx=1 at 3 mA = 0.375 mA per Nx, as the driver stack's 16 x Nx=1 at 6 mA)
-* trickle: 80 kohm, about 22 uA (12 to 40 uA): keeps the driver stack near 44 uA (3 to 10 uA per instance) when
+* trickle: 88 kohm (tt), about 20 uA (12 to 40 uA): keeps the driver stack near 44 uA (3 to 10 uA per instance) when
 * disabled; +0.7 % to the reference when enabled
 xtrd vcc cd vss rhigh w=0.5u l=27u
 xqrda ed brd vss vss npn13G2 Nx=1
@@ -119,9 +119,9 @@ xrcfd1 drv_t2 rcfd1 vss rppd w=0.5u l=4u
 xrcfd2 rcfd1 bcd vss rppd w=0.5u l=4u
 * beta helper as for the output loop; it carries 9 mA/beta, about 12 uA
 xmfd dfd cd bus_d vss sg13_hv_nmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* base-current injection into drv_t2, 3.45x the follower's current (about 40 uA at tt)
+* base-current injection into drv_t2, 3.1x the follower's current (about 36 uA at tt)
 xpfd dfd dfd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpid drv_t2 dfd vcc vcc sg13_hv_pmos w=27.6u l=2u ng=1 m=1 as=9.384p ad=9.384p ps=55.88u pd=55.88u
+xpid drv_t2 dfd vcc vcc sg13_hv_pmos w=25.1u l=2u ng=1 m=1 as=8.534p ad=8.534p ps=50.88u pd=50.88u
 * common-emitter feed 0.5u/4u rppd, 2.1 kohm; the reference's feed is two in series (half the current)
 xrfd bus_d drv_b1 vss rppd w=0.5u l=4u
 xrbfd1 bus_d rbfd1 vss rppd w=0.5u l=4u
@@ -131,52 +131,130 @@ xcmd cd brd cap_cmim w=22u l=22u
 
 *** output divider chain: vcc - [switch] - ra - t3 - rb - M - t2 - rc - M - M - vss, M = Vbe multiplier
 * Three Vbe elements make both taps move with Vbe as the stack's bases do (review finding 10), and the resistors
-* carry the rail's share. ra/rb/rc = 1330/1345/818 ohm rppd, fitted with the multipliers' ratio (k = 1.109) and the
+* carry the rail's share. ra/rb/rc = 612/588/380 ohm, fitted with the multipliers' ratio (k = 16/15) and the
 * t2 injection over tt, -40/85 C, 3.135/3.465 V, ss/ff at 27 C and the two corners. The chain draws about
-* 0.58 mW at tt and 1.0 mW at ff 85 C 3.465 V; at ss -40 C its top resistor carries only 0.12 V.
-* disabled: 10 kohm in series (the hv pmos opens), so the chain drops to 20 to 100 uA and the taps stay defined
-xrxo vcc notop vss rhigh w=0.5u l=3.3u
-* hv pmos 8 x 20u/0.45u, 29 to 39 ohm on over the corners (under 1 % of ra, fitted in with it)
+* 1.2 mW at tt and 2.7 mW at ff 85 C 3.465 V.
+* disabled: 6.5 kohm in series (the hv pmos opens), so the taps stay defined. 10 kohm would leave t3 low enough
+* to put 1.63 V on the output stack's top device at ff 85 C 3.465 V; 6.5 kohm gives 1.56 V and 1.94 mW disabled.
+xrxo vcc notop vss rhigh w=0.5u l=2.09u
+* hv pmos 8 x 20u/0.45u, 29 to 39 ohm on over the corners, fitted in with ra
 xswo notop enb vcc vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xrao notop out_t3 vss rppd w=1u l=5.01u
-xrbo out_t3 no1 vss rppd w=1u l=5.07u
-* Vbe multiplier: npn13G2 Nx=1 (Vce = k*Vbe, about 0.95 V) with r1 18.6k / r2 170k rhigh (5 uA in r2)
+* ratio resistors in rhigh like the multipliers, so that the taps follow ratios alone; one width, 4u, carries the
+* 0.79 mA of ff 85 C 3.465 V at a third of the kit's 0.6 mA/um and keeps rc above the 0.96u minimum length.
+* Low ohms: the stack's Q3 base current loads t3 through ra and rb, and rhigh spreads by 25 % over the corners
+xrao notop out_t3 vss rhigh w=4u l=1.65u
+xrbo out_t3 no1 vss rhigh w=4u l=1.58u
+* Vbe multiplier: npn13G2 Nx=1 (Vce = k*Vbe, about 0.9 V) with r1 12.7k rhigh and r2 as 15 units of r1 in series
+* (191k, 4.5 uA), so that k = 16/15 holds over process and temperature
 xmo1 no1 no1b out_t2 vss npn13G2 Nx=1
-xr1o1 no1 no1b vss rhigh w=0.5u l=6.23u
-xr2o1 no1b out_t2 vss rhigh w=0.5u l=57.40u
-xrco out_t2 no2 vss rppd w=1u l=3.03u
+xr1o1 no1 no1b vss rhigh w=0.5u l=3.83u
+xr2o1_1 no1b r2o1_1 vss rhigh w=0.5u l=3.83u
+xr2o1_2 r2o1_1 r2o1_2 vss rhigh w=0.5u l=3.83u
+xr2o1_3 r2o1_2 r2o1_3 vss rhigh w=0.5u l=3.83u
+xr2o1_4 r2o1_3 r2o1_4 vss rhigh w=0.5u l=3.83u
+xr2o1_5 r2o1_4 r2o1_5 vss rhigh w=0.5u l=3.83u
+xr2o1_6 r2o1_5 r2o1_6 vss rhigh w=0.5u l=3.83u
+xr2o1_7 r2o1_6 r2o1_7 vss rhigh w=0.5u l=3.83u
+xr2o1_8 r2o1_7 r2o1_8 vss rhigh w=0.5u l=3.83u
+xr2o1_9 r2o1_8 r2o1_9 vss rhigh w=0.5u l=3.83u
+xr2o1_10 r2o1_9 r2o1_10 vss rhigh w=0.5u l=3.83u
+xr2o1_11 r2o1_10 r2o1_11 vss rhigh w=0.5u l=3.83u
+xr2o1_12 r2o1_11 r2o1_12 vss rhigh w=0.5u l=3.83u
+xr2o1_13 r2o1_12 r2o1_13 vss rhigh w=0.5u l=3.83u
+xr2o1_14 r2o1_13 r2o1_14 vss rhigh w=0.5u l=3.83u
+xr2o1_15 r2o1_14 out_t2 vss rhigh w=0.5u l=3.83u
+xrco out_t2 no2 vss rhigh w=4u l=0.98u
 xmo2 no2 no2b no3 vss npn13G2 Nx=1
-xr1o2 no2 no2b vss rhigh w=0.5u l=6.23u
-xr2o2 no2b no3 vss rhigh w=0.5u l=57.40u
+xr1o2 no2 no2b vss rhigh w=0.5u l=3.83u
+xr2o2_1 no2b r2o2_1 vss rhigh w=0.5u l=3.83u
+xr2o2_2 r2o2_1 r2o2_2 vss rhigh w=0.5u l=3.83u
+xr2o2_3 r2o2_2 r2o2_3 vss rhigh w=0.5u l=3.83u
+xr2o2_4 r2o2_3 r2o2_4 vss rhigh w=0.5u l=3.83u
+xr2o2_5 r2o2_4 r2o2_5 vss rhigh w=0.5u l=3.83u
+xr2o2_6 r2o2_5 r2o2_6 vss rhigh w=0.5u l=3.83u
+xr2o2_7 r2o2_6 r2o2_7 vss rhigh w=0.5u l=3.83u
+xr2o2_8 r2o2_7 r2o2_8 vss rhigh w=0.5u l=3.83u
+xr2o2_9 r2o2_8 r2o2_9 vss rhigh w=0.5u l=3.83u
+xr2o2_10 r2o2_9 r2o2_10 vss rhigh w=0.5u l=3.83u
+xr2o2_11 r2o2_10 r2o2_11 vss rhigh w=0.5u l=3.83u
+xr2o2_12 r2o2_11 r2o2_12 vss rhigh w=0.5u l=3.83u
+xr2o2_13 r2o2_12 r2o2_13 vss rhigh w=0.5u l=3.83u
+xr2o2_14 r2o2_13 r2o2_14 vss rhigh w=0.5u l=3.83u
+xr2o2_15 r2o2_14 no3 vss rhigh w=0.5u l=3.83u
 xmo3 no3 no3b vss vss npn13G2 Nx=1
-xr1o3 no3 no3b vss rhigh w=0.5u l=6.23u
-xr2o3 no3b vss vss rhigh w=0.5u l=57.40u
+xr1o3 no3 no3b vss rhigh w=0.5u l=3.83u
+xr2o3_1 no3b r2o3_1 vss rhigh w=0.5u l=3.83u
+xr2o3_2 r2o3_1 r2o3_2 vss rhigh w=0.5u l=3.83u
+xr2o3_3 r2o3_2 r2o3_3 vss rhigh w=0.5u l=3.83u
+xr2o3_4 r2o3_3 r2o3_4 vss rhigh w=0.5u l=3.83u
+xr2o3_5 r2o3_4 r2o3_5 vss rhigh w=0.5u l=3.83u
+xr2o3_6 r2o3_5 r2o3_6 vss rhigh w=0.5u l=3.83u
+xr2o3_7 r2o3_6 r2o3_7 vss rhigh w=0.5u l=3.83u
+xr2o3_8 r2o3_7 r2o3_8 vss rhigh w=0.5u l=3.83u
+xr2o3_9 r2o3_8 r2o3_9 vss rhigh w=0.5u l=3.83u
+xr2o3_10 r2o3_9 r2o3_10 vss rhigh w=0.5u l=3.83u
+xr2o3_11 r2o3_10 r2o3_11 vss rhigh w=0.5u l=3.83u
+xr2o3_12 r2o3_11 r2o3_12 vss rhigh w=0.5u l=3.83u
+xr2o3_13 r2o3_12 r2o3_13 vss rhigh w=0.5u l=3.83u
+xr2o3_14 r2o3_13 r2o3_14 vss rhigh w=0.5u l=3.83u
+xr2o3_15 r2o3_14 vss vss rhigh w=0.5u l=3.83u
 * tap bypass: 3 pF cmim (1.9 ohm at 28 GHz), a solid RF ground for the stacks' Q3/Q2 base feeds
 xct3o out_t3 vss cap_cmim w=45u l=45u
 xct2o out_t2 vss cap_cmim w=45u l=45u
 
 *** driver divider chain: vcc - [switch] - ra - t3 - rb - M - t2 - rc - M - M - vss, M = Vbe multiplier
 * Three Vbe elements make both taps move with Vbe as the stack's bases do (review finding 10), and the resistors
-* carry the rail's share. ra/rb/rc = 1898/2007/1407 ohm rppd, fitted with the multipliers' ratio (k = 1.082) and the
+* carry the rail's share. ra/rb/rc = 1380/1345/944 ohm, fitted with the multipliers' ratio (k = 12/11) and the
 * t2 injection over tt, -40/85 C, 3.135/3.465 V, ss/ff at 27 C and the two corners. The chain draws about
-* 0.42 mW at tt and 0.73 mW at ff 85 C 3.465 V.
+* 0.57 mW at tt and 1.3 mW at ff 85 C 3.465 V.
 * disabled: 10 kohm in series (the hv pmos opens), so the chain drops to 20 to 100 uA and the taps stay defined
 xrxd vcc ndtop vss rhigh w=0.5u l=3.3u
-* hv pmos 8 x 20u/0.45u, 29 to 39 ohm on over the corners (under 1 % of ra, fitted in with it)
+* hv pmos 8 x 20u/0.45u, 29 to 39 ohm on over the corners, fitted in with ra
 xswd ndtop enb vcc vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xrad ndtop drv_t3 vss rppd w=1u l=7.21u
-xrbd drv_t3 nd1 vss rppd w=1u l=7.63u
-* Vbe multiplier: npn13G2 Nx=1 with r1 13.9k / r2 170k rhigh
+* ratio resistors in rhigh at the output chain's 4u width
+xrad ndtop drv_t3 vss rhigh w=4u l=3.86u
+xrbd drv_t3 nd1 vss rhigh w=4u l=3.76u
+* Vbe multiplier: npn13G2 Nx=1 with r1 16.7k rhigh and r2 as 11 units of r1 in series (184k), k = 12/11
 xmd1 nd1 nd1b drv_t2 vss npn13G2 Nx=1
-xr1d1 nd1 nd1b vss rhigh w=0.5u l=4.64u
-xr2d1 nd1b drv_t2 vss rhigh w=0.5u l=57.40u
-xrcd drv_t2 nd2 vss rppd w=1u l=5.31u
+xr1d1 nd1 nd1b vss rhigh w=0.5u l=5.07u
+xr2d1_1 nd1b r2d1_1 vss rhigh w=0.5u l=5.07u
+xr2d1_2 r2d1_1 r2d1_2 vss rhigh w=0.5u l=5.07u
+xr2d1_3 r2d1_2 r2d1_3 vss rhigh w=0.5u l=5.07u
+xr2d1_4 r2d1_3 r2d1_4 vss rhigh w=0.5u l=5.07u
+xr2d1_5 r2d1_4 r2d1_5 vss rhigh w=0.5u l=5.07u
+xr2d1_6 r2d1_5 r2d1_6 vss rhigh w=0.5u l=5.07u
+xr2d1_7 r2d1_6 r2d1_7 vss rhigh w=0.5u l=5.07u
+xr2d1_8 r2d1_7 r2d1_8 vss rhigh w=0.5u l=5.07u
+xr2d1_9 r2d1_8 r2d1_9 vss rhigh w=0.5u l=5.07u
+xr2d1_10 r2d1_9 r2d1_10 vss rhigh w=0.5u l=5.07u
+xr2d1_11 r2d1_10 drv_t2 vss rhigh w=0.5u l=5.07u
+xrcd drv_t2 nd2 vss rhigh w=4u l=2.61u
 xmd2 nd2 nd2b nd3 vss npn13G2 Nx=1
-xr1d2 nd2 nd2b vss rhigh w=0.5u l=4.64u
-xr2d2 nd2b nd3 vss rhigh w=0.5u l=57.40u
+xr1d2 nd2 nd2b vss rhigh w=0.5u l=5.07u
+xr2d2_1 nd2b r2d2_1 vss rhigh w=0.5u l=5.07u
+xr2d2_2 r2d2_1 r2d2_2 vss rhigh w=0.5u l=5.07u
+xr2d2_3 r2d2_2 r2d2_3 vss rhigh w=0.5u l=5.07u
+xr2d2_4 r2d2_3 r2d2_4 vss rhigh w=0.5u l=5.07u
+xr2d2_5 r2d2_4 r2d2_5 vss rhigh w=0.5u l=5.07u
+xr2d2_6 r2d2_5 r2d2_6 vss rhigh w=0.5u l=5.07u
+xr2d2_7 r2d2_6 r2d2_7 vss rhigh w=0.5u l=5.07u
+xr2d2_8 r2d2_7 r2d2_8 vss rhigh w=0.5u l=5.07u
+xr2d2_9 r2d2_8 r2d2_9 vss rhigh w=0.5u l=5.07u
+xr2d2_10 r2d2_9 r2d2_10 vss rhigh w=0.5u l=5.07u
+xr2d2_11 r2d2_10 nd3 vss rhigh w=0.5u l=5.07u
 xmd3 nd3 nd3b vss vss npn13G2 Nx=1
-xr1d3 nd3 nd3b vss rhigh w=0.5u l=4.64u
-xr2d3 nd3b vss vss rhigh w=0.5u l=57.40u
+xr1d3 nd3 nd3b vss rhigh w=0.5u l=5.07u
+xr2d3_1 nd3b r2d3_1 vss rhigh w=0.5u l=5.07u
+xr2d3_2 r2d3_1 r2d3_2 vss rhigh w=0.5u l=5.07u
+xr2d3_3 r2d3_2 r2d3_3 vss rhigh w=0.5u l=5.07u
+xr2d3_4 r2d3_3 r2d3_4 vss rhigh w=0.5u l=5.07u
+xr2d3_5 r2d3_4 r2d3_5 vss rhigh w=0.5u l=5.07u
+xr2d3_6 r2d3_5 r2d3_6 vss rhigh w=0.5u l=5.07u
+xr2d3_7 r2d3_6 r2d3_7 vss rhigh w=0.5u l=5.07u
+xr2d3_8 r2d3_7 r2d3_8 vss rhigh w=0.5u l=5.07u
+xr2d3_9 r2d3_8 r2d3_9 vss rhigh w=0.5u l=5.07u
+xr2d3_10 r2d3_9 r2d3_10 vss rhigh w=0.5u l=5.07u
+xr2d3_11 r2d3_10 vss vss rhigh w=0.5u l=5.07u
 * tap bypass: 3 pF cmim
 xct3d drv_t3 vss cap_cmim w=45u l=45u
 xct2d drv_t2 vss cap_cmim w=45u l=45u

@@ -1,0 +1,498 @@
+"""Bias block layout: multiplier and mirror in the middle, one reference loop at each side, chains along the top."""
+import pya
+
+from common import Block, vias_fitting, snap
+
+# Floor plan, bottom to top: the reference npn row, the hv nmos row, the hv pmos row, the resistor row, the
+# chains' Vbe multipliers, the capacitors. The left edge faces the output stack and holds its loop, the right edge
+# faces the driver stack and holds the driver's loop. Each reference takes the bottom corner of its edge, level with
+# its stack's common-emitter row; the divider chains and their bypass capacitors run along the top edge, towards the
+# common-base bases they feed. The multiplier and the pmos mirror fill the middle.
+#
+# Wiring: each pin rises on a via stack to a vertical Metal3 strap that ends on its net's Metal4 rail, in the
+# channel above the row (drains, sources, collectors, upper resistor ends) or below it (gates, bases, emitters,
+# lower resistor ends, capacitor plates). Rails of one net in different channels meet on a vertical Metal3 trunk
+# beside the rows.
+
+# DC current density at 85 C: SG13G2 Process Specification, section 2.15 Maximum Current Densities,
+# Metal1 1 mA/um above 0.36 um, Metal2 to Metal5 2 mA/um above 0.3 um, Via1 to Via4 0.4 mA a cut.
+JMAX_M1 = 1.0
+JMAX_MN = 2.0
+IMAX_VIA = 0.4
+
+# largest DC current of each net (mA) at ff 85 C 3.465 V with 20 % more; the rest carry under 0.3 mA
+NET_MA = {
+    "vcc": 10.0, "vss": 10.0, "co": 4.8, "eo": 4.8, "cd": 3.6, "ed": 3.6, "pd": 0.5, "x": 0.5, "ni": 0.2,
+    "notop": 1.0, "ndtop": 0.5, "out_t3": 1.0, "out_t2": 1.0, "drv_t3": 0.5, "drv_t2": 0.5,
+    "no1": 1.0, "no2": 1.0, "no3": 1.0, "nd1": 0.5, "nd2": 0.5, "nd3": 0.5,
+}
+PORTS = ["vcc", "vss", "iref", "en", "trim2", "trim1", "trim0", "drv_b1", "drv_t2", "drv_t3",
+         "out_b1", "out_t2", "out_t3", "eo", "co", "ed", "cd"]
+
+STRAP = 0.3          # Metal3 strap, 0.6 mA
+STRAP_NPN = 0.8      # collector and emitter straps of an npn13G2, 1.6 mA
+# largest DC current of one pin (mA), with 20 % more: a reference npn13G2's collector and emitter, a chain
+# resistor's ends at ff 85 C 3.465 V, and every other pin
+PIN_MA = {"npn": 0.6, "chain": 1.0, "other": 0.3}
+RAIL_SPACE = 0.5
+UNIT_SPACE = 0.6     # between placed units of a row
+GROUP_SPACE = 4.0
+TRUNK_SPACE = 0.6
+
+
+def rail_width(net):
+    return max(0.5, round(NET_MA.get(net, 0.3) / JMAX_MN + 0.05, 1))
+
+
+# devices: (name, pcell, parameters, pins); m=N devices of the schematic are drawn as N units named NAME_k
+def mos(name, kind, w, l, d, g, s, m=1):
+    pcell = {"lv": "nmos", "hvn": "nmosHV", "hvp": "pmosHV"}[kind]
+    units = []
+    for k in range(m):
+        unit = name if m == 1 else f"{name}_{k + 1}"
+        units.append((unit, pcell, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, {"s": s, "d": d, "g": g}))
+    return units
+
+
+def dummy(kind, w, l, count=1):
+    rail = "vcc" if kind == "hvp" else "vss"
+    return [u for _ in range(count) for u in mos("dummy", kind, w, l, rail, rail, rail)]
+
+
+def npn(name, c, b, e):
+    return [(name, "npn13G2", {"Nx": 1}, {"c": c, "b": b, "e": e})]
+
+
+def res(name, kind, w, l, lower, upper):
+    return [(name, kind, {"w": f"{w}u", "l": f"{l}u"}, {"lower": lower, "upper": upper})]
+
+
+def cap(name, side, top, bottom):
+    return [(name, "cmim", {"w": f"{side}u", "l": f"{side}u"}, {"top": top, "bottom": bottom})]
+
+
+def tap(kind="ptap1"):
+    net = "vcc" if kind == "ntap1" else "vss"
+    return [("tap", kind, {"w": "1u", "l": "1u"}, {"tap": net})]
+
+
+def common_centroid(groups):
+    """Units of several devices in one row, mirrored about its middle; a device of odd count takes the centre."""
+    half = []
+    centre = []
+    for name, count, unit in groups:
+        if count % 2:
+            centre.append(unit(name, 0))
+        half += [(k / (count // 2) if count > 1 else 0, name, unit) for k in range(count // 2)]
+    half.sort(key=lambda item: (item[0], item[1]))
+    left = [item[2](item[1], k + 1) for k, item in enumerate(half)]
+    right = [item[2](item[1], len(half) + k + 1) for k, item in enumerate(reversed(half))]
+    return left + centre + right
+
+
+# lv multiplier units: 8 in, 28 + 4 + 2 + 1 out
+LV_NETS = {"xmi": ("ni", "ni", "vss"), "xmm": ("x", "ni", "vss"), "xmt2": ("x", "ni", "st2"),
+           "xmt1": ("x", "ni", "st1"), "xmt0": ("x", "ni", "st0")}
+
+
+def lv_unit(name, k):
+    d, g, s = LV_NETS[name]
+    return (f"{name}_{k}", "nmos", {"w": "1u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g})
+
+
+# pmos mirror units: 4 in, 40 and 30 out
+PMOS_NETS = {"xmpd": "pd", "xmpo": "co", "xmpr": "cd"}
+
+
+def pmos_unit(name, k):
+    return (f"{name}_{k}", "pmosHV", {"w": "10u", "l": "0.5u", "ng": 1},
+            {"s": "vcc", "d": PMOS_NETS[name], "g": "pd"})
+
+
+def reference(tag, c, bc, e, b):
+    cascodes = [f"xqc{tag}{letter}" for letter in "abcdefgh"]
+    refs = [f"xqr{tag}{letter}" for letter in "abcdefgh"]
+    row = []
+    for name in cascodes[:4]:
+        row += npn(name, c, bc, e)
+    for name in refs:
+        row += npn(name, e, b, "vss")
+    for name in cascodes[4:]:
+        row += npn(name, c, bc, e)
+    return row
+
+
+def ratio_chain(tag, top, t3, n1, t2, n2, lengths):
+    row = res("dummy", "rhigh", 4, lengths[0], "vss", "vss")
+    row += res(f"xra{tag}", "rhigh", 4, lengths[0], t3, top)
+    row += res(f"xrb{tag}", "rhigh", 4, lengths[1], n1, t3)
+    row += res(f"xrc{tag}", "rhigh", 4, lengths[2], n2, t2)
+    row += res("dummy", "rhigh", 4, lengths[2], "vss", "vss")
+    return row
+
+
+def series(name, kind, w, l, count, first, last):
+    """One resistor as a serpentine of equal units, joined end to end by Metal1 links."""
+    units = []
+    for k in range(count):
+        entry = first if k == 0 else f"~{name}_{k}"
+        exit_ = last if k == count - 1 else f"~{name}_{k + 1}"
+        lower, upper = (exit_, entry) if k % 2 == 0 else (entry, exit_)
+        units += res(name if count == 1 else f"{name}_{k + 1}", kind, w, l, lower, upper)
+    return units
+
+
+def multiplier_pairs(tag, r1_length, units, nodes):
+    """r1 and r2 of each Vbe multiplier in equal 0.5u units, so that k = 1 + 1/units holds over process and
+    temperature; a dummy strip at each end."""
+    row = res("dummy", "rhigh", 0.5, r1_length, "vss", "vss")
+    for k, (top, base, bottom) in enumerate(nodes, 1):
+        row += res(f"xr1{tag}{k}", "rhigh", 0.5, r1_length, top, base)
+        row += series(f"xr2{tag}{k}", "rhigh", 0.5, r1_length, units, base, bottom)
+    row += res("dummy", "rhigh", 0.5, r1_length, "vss", "vss")
+    return row
+
+
+OUT_NODES = [("no1", "no1b", "out_t2"), ("no2", "no2b", "no3"), ("no3", "no3b", "vss")]
+DRV_NODES = [("nd1", "nd1b", "drv_t2"), ("nd2", "nd2b", "nd3"), ("nd3", "nd3b", "vss")]
+
+
+def with_taps(units, every, kind="ptap1"):
+    """A tap between every few units, counted out from the middle so that a mirrored row stays mirrored."""
+    middle = len(units) // 2
+    out = []
+    for k, unit in enumerate(units):
+        out.append(unit)
+        edge = k + 1 - middle
+        if k + 1 < len(units) and abs(edge) % every == 0:
+            out += tap(kind)
+    return out
+
+
+def rows():
+    """Each row: groups at the left edge, in the middle and at the right edge."""
+    cascode = mos("xmc", "hvn", 10, 1, "pd", "g2", "x", 4)
+    multiplier = common_centroid([("xmi", 8, lv_unit), ("xmm", 28, lv_unit), ("xmt2", 4, lv_unit),
+                                  ("xmt1", 2, lv_unit), ("xmt0", 1, lv_unit)])
+    mirror = common_centroid([("xmpd", 4, pmos_unit), ("xmpo", 40, pmos_unit), ("xmpr", 30, pmos_unit)])
+    references = [
+        ("left", tap() + reference("o", "co", "bco", "eo", "bro") + tap()),
+        ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 6) + tap()),
+        ("middle", tap() + mos("xst2", "lv", 2, 0.13, "st2", "trim2", "vss", 4)
+         + mos("xst1", "lv", 2, 0.13, "st1", "trim1", "vss", 2)
+         + mos("xst0", "lv", 2, 0.13, "st0", "trim0", "vss") + tap()),
+        ("right", tap() + reference("d", "cd", "bcd", "ed", "brd") + tap()),
+    ]
+    nmos_hv = [
+        ("left", tap() + mos("xmfo", "hvn", 20, 1, "dfo", "co", "bus_o") + tap()),
+        ("middle", tap() + dummy("hvn", 10, 1) + cascode[:2] + mos("xmic", "hvn", 10, 1, "iref", "iref", "ni")
+         + cascode[2:] + dummy("hvn", 10, 1) + tap()),
+        ("middle", tap() + mos("xmgs", "hvn", 1, 0.45, "g2", "enb", "vss")
+         + mos("xinv1", "hvn", 4, 0.45, "enb1", "en", "vss") + mos("xinv2n", "hvn", 1, 0.45, "en2", "enb1", "vss")
+         + mos("xinv3n", "hvn", 4, 0.45, "enb", "en2", "vss") + tap()),
+        ("right", tap() + mos("xmfd", "hvn", 20, 1, "dfd", "cd", "bus_d") + tap()),
+    ]
+    pmos_hv = [
+        ("left", tap("ntap1") + mos("xpfo", "hvp", 2, 2, "dfo", "dfo", "vcc", 4)
+         + mos("xpio", "hvp", 27.9, 2, "out_t2", "dfo", "vcc") + tap("ntap1")
+         + with_taps(mos("xswo", "hvp", 20, 0.45, "notop", "enb", "vcc", 8), 4, "ntap1") + tap("ntap1")),
+        ("middle", tap("ntap1") + with_taps(dummy("hvp", 10, 0.5, 2) + mirror + dummy("hvp", 10, 0.5, 2), 6, "ntap1")
+         + tap("ntap1")),
+        ("middle", tap("ntap1") + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
+         + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
+         + tap("ntap1")),
+        ("right", tap("ntap1") + with_taps(mos("xswd", "hvp", 20, 0.45, "ndtop", "enb", "vcc", 8), 4, "ntap1")
+         + tap("ntap1") + mos("xpfd", "hvp", 2, 2, "dfd", "dfd", "vcc", 4)
+         + mos("xpid", "hvp", 25.1, 2, "drv_t2", "dfd", "vcc") + tap("ntap1")),
+    ]
+    resistors = [
+        ("left", tap() + res("xrfo", "rppd", 1, 6, "out_b1", "bus_o") + res("xrbfo1", "rppd", 1, 6, "rbfo1", "bus_o")
+         + res("xrbfo2", "rppd", 1, 6, "rbfo1", "rbfo2") + res("xrbfo3", "rppd", 1, 6, "rbfo3", "rbfo2")
+         + res("xrbfo4", "rppd", 1, 6, "rbfo3", "bro")
+         + res("xrcfo1", "rppd", 1, 4, "rcfo1", "out_t2") + res("xrcfo2", "rppd", 1, 4, "rcfo1", "rcfo2")
+         + res("xrcfo3", "rppd", 1, 4, "rcfo3", "rcfo2") + res("xrcfo4", "rppd", 1, 4, "rcfo3", "bco")
+         + series("xtro", "rhigh", 0.5, 27, 2, "vcc", "co") + tap()),
+        ("left", tap() + res("xrxo", "rhigh", 0.5, 2.09, "notop", "vcc")
+         + ratio_chain("o", "notop", "out_t3", "no1", "out_t2", "no2", (1.65, 1.58, 0.98))
+         + multiplier_pairs("o", 3.83, 15, OUT_NODES) + tap()),
+        ("middle", tap() + res("xrg", "rhigh", 0.5, 10, "g2", "iref")
+         + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
+        ("right", tap() + multiplier_pairs("d", 5.07, 11, DRV_NODES)
+         + ratio_chain("d", "ndtop", "drv_t3", "nd1", "drv_t2", "nd2", (3.86, 3.76, 2.61))
+         + res("xrxd", "rhigh", 0.5, 3.3, "ndtop", "vcc") + tap()),
+        ("right", tap() + res("xtrd", "rhigh", 0.5, 27, "cd", "vcc")
+         + res("xrcfd1", "rppd", 0.5, 4, "rcfd1", "drv_t2") + res("xrcfd2", "rppd", 0.5, 4, "rcfd1", "bcd")
+         + res("xrfd", "rppd", 0.5, 4, "drv_b1", "bus_d") + res("xrbfd1", "rppd", 0.5, 4, "rbfd1", "bus_d")
+         + res("xrbfd2", "rppd", 0.5, 4, "rbfd1", "brd") + tap()),
+    ]
+    multipliers = [
+        ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
+         + npn("xmo3", "no3", "no3b", "vss") + tap()),
+        ("right", tap() + npn("xmd1", "nd1", "nd1b", "drv_t2") + npn("xmd2", "nd2", "nd2b", "nd3")
+         + npn("xmd3", "nd3", "nd3b", "vss") + tap()),
+    ]
+    capacitors = [
+        ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss") + cap("xcmo", 18, "co", "bro")),
+        ("right", cap("xcmd", 22, "cd", "brd") + cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
+    ]
+    return [("npn", references), ("nmos", nmos_hv), ("pmos", pmos_hv), ("res", resistors), ("npn", multipliers),
+            ("cap", capacitors)]
+
+
+class Pin:
+    """Where a device terminal leaves: its pad box (relative to the device), layer of the pin, direction, strap."""
+    def __init__(self, net, side, pad, strap, source, current=PIN_MA["other"]):
+        self.net, self.side, self.pad, self.strap, self.source = net, side, pad, strap, source
+        self.current = current
+
+
+def pins_of(block, cell, pcell, nets):
+    """Pads and straps of each terminal, relative to the PCell's origin, from the PCell's own pin shapes."""
+    def boxes(layer, purpose=2):
+        return sorted((s.dbbox() for s in cell.shapes(block.layout.layer(layer, purpose)).each()),
+                      key=lambda b: (b.left, b.bottom))
+    pins = []
+    if pcell == "npn13G2":
+        collector = boxes(8)[0] if boxes(8)[0].bottom > 0 else boxes(8)[1]
+        pins.append(Pin(nets["c"], "up", (-0.4, collector.top + 0.1, 0.4, collector.top + 0.9), STRAP_NPN, "Metal1",
+                        PIN_MA["npn"]))
+        pins.append(Pin(nets["b"], "down", (0.35, -2.26, 0.75, -1.46), 0.4, "Metal1"))
+        pins.append(Pin(nets["e"], "down", (-0.85, -0.7, -0.05, 0.7), STRAP_NPN, "Metal2", PIN_MA["npn"]))
+    elif pcell in ("nmos", "nmosHV", "pmosHV"):
+        strips = boxes(8)
+        gate = boxes(5)[0]
+        for strip, terminal, shift in ((strips[0], "s", -0.05), (strips[-1], "d", 0.05)):
+            cx = strip.center().x + shift
+            pad = (cx - 0.15, strip.top + 0.2, cx + 0.15, strip.top + 1.0)
+            pins.append(Pin(nets[terminal], "up", pad, STRAP, "Metal1"))
+        cx = gate.center().x
+        pad = (cx - 0.15, gate.bottom - 1.62, cx + 0.15, gate.bottom - 0.82)
+        pins.append(Pin(nets["g"], "down", pad, STRAP, "GatPoly"))
+    elif pcell in ("rhigh", "rppd"):
+        lower, upper = sorted(boxes(8), key=lambda b: b.bottom)
+        cx = lower.center().x
+        width = min(1.6, lower.width() - 0.1) if lower.width() > 0.5 else STRAP
+        current = PIN_MA["chain"] if lower.width() > 3 else PIN_MA["other"]
+        for net, side, pin in ((nets["lower"], "down", lower), (nets["upper"], "up", upper)):
+            if net.startswith("~"):
+                pins.append(Pin(net, "link", (pin.left, pin.bottom, pin.right, pin.top), 0, "Metal1"))
+            elif side == "down":
+                pad = (cx - width / 2, pin.bottom - 1.0, cx + width / 2, pin.bottom - 0.2)
+                pins.append(Pin(net, side, pad, width, "Metal1", current))
+            else:
+                pad = (cx - width / 2, pin.top + 0.2, cx + width / 2, pin.top + 1.0)
+                pins.append(Pin(net, side, pad, width, "Metal1", current))
+    elif pcell in ("ptap1", "ntap1"):
+        pin = boxes(8)[0]
+        cx = pin.center().x
+        pins.append(Pin(nets["tap"], "up", (cx - 0.15, pin.top + 0.2, cx + 0.15, pin.top + 1.0), STRAP, "Metal1"))
+    elif pcell == "cmim":
+        side = cell.dbbox_per_layer(block.layout.layer(36, 0)).width()
+        pins.append(Pin(nets["bottom"], "down", (1.0, -2.6, 2.0, -1.6), 1.0, "Metal5"))
+        pins.append(Pin(nets["top"], "down", (side - 3.0, -4.2, side - 1.0, -2.2), 2.0, "TopMetal1"))
+    return pins
+
+
+def draw_riser(block, pin, x, y):
+    """Metal from the pin up to a Metal3 pad, with the tab that joins the pad to the pin."""
+    x1, y1, x2, y2 = pin.pad[0] + x, pin.pad[1] + y, pin.pad[2] + x, pin.pad[3] + y
+    cuts = vias_fitting("Via2", x2 - x1) * vias_fitting("Via2", y2 - y1)
+    assert pin.strap * JMAX_MN + 1e-9 >= pin.current and cuts * IMAX_VIA >= pin.current
+    if pin.source == "Metal1":
+        assert (x2 - x1) * JMAX_M1 + 1e-9 >= pin.current
+        # tab from the pin to the pad
+        if pin.side == "up":
+            block.rect("Metal1", x1, y1 - 0.3, x2, y2)
+        else:
+            block.rect("Metal1", x1, y1, x2, y2 + 0.3)
+        block.stack("Metal1", "Metal3", x1, y1, x2, y2)
+    elif pin.source == "Metal2":
+        block.stack("Metal2", "Metal3", x1, y1, x2, y2)
+    elif pin.source == "GatPoly":
+        cx = (x1 + x2) / 2
+        poly = block.layout.layer(5, 0)
+        contact = block.layout.layer(6, 0)
+        # poly from the gate's end down to a contact
+        block.top.shapes(poly).insert(pyadbox(cx - 0.2, y2 + 0.1, cx + 0.2, y2 + 0.82))
+        block.top.shapes(contact).insert(pyadbox(cx - 0.08, y2 + 0.38, cx + 0.08, y2 + 0.54))
+        block.rect("Metal1", x1, y1, x2, y2 + 0.64)
+        block.stack("Metal1", "Metal3", x1, y1, x2, y2)
+    elif pin.source == "Metal5":
+        block.rect("Metal5", x1, y1, x2, y2 + 1.1)
+        block.stack("Metal3", "Metal5", x1, y1, x2, y2)
+    elif pin.source == "TopMetal1":
+        block.rect("TopMetal1", x1, y1, x2, y2 + 2.8)
+        block.stack("Metal3", "TopMetal1", x1, y1, x2, y2)
+    return x1, y1, x2, y2
+
+
+def pyadbox(x1, y1, x2, y2):
+    return pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+
+
+def main():
+    block = Block("bias")
+    layout_rows = []     # per row: its kind, and its groups of units with their pins and extents over the row base
+    for kind, groups in rows():
+        units = []
+        for align, group in groups:
+            group_units = []
+            widths = [float(params["w"][:-1]) for _, pcell, params, _ in group if pcell in ("nmosHV", "pmosHV")]
+            tallest = max(widths) if kind in ("nmos", "pmos") else 1.0
+            for name, pcell, params, nets in group:
+                if pcell in ("ptap1", "ntap1"):
+                    params = dict(params, l=f"{max(1.0, tallest):g}u")
+                cell = block.layout.create_cell(pcell, "SG13_dev", params)
+                box = cell.dbbox()
+                pins = pins_of(block, cell, pcell, nets)
+                low = min([0.0] + [p.pad[1] - box.bottom for p in pins])
+                high = max([box.height()] + [p.pad[3] - box.bottom for p in pins])
+                group_units.append((name, pcell, cell, box, pins, low, high))
+            units.append((align, group_units))
+        layout_rows.append((kind, units))
+
+    # row heights, and x of every unit
+    def span_of(kind, group):
+        space = 3.0 if kind == "cap" else UNIT_SPACE
+        return sum(unit[3].width() for unit in group) + space * (len(group) - 1)
+
+    width = 0.0
+    for kind, units in layout_rows:
+        sides = {"left": 0.0, "middle": 0.0, "right": 0.0}
+        for align, group in units:
+            sides[align] += span_of(kind, group) + GROUP_SPACE
+        width = max(width, 2 * max(sides["left"], sides["right"]) + sides["middle"] + GROUP_SPACE)
+    x_of = {}
+    row_extent = []
+    for r, (kind, units) in enumerate(layout_rows):
+        space = 3.0 if kind == "cap" else UNIT_SPACE
+        middle = sum(span_of(kind, group) + GROUP_SPACE for align, group in units if align == "middle") - GROUP_SPACE
+        cursor = {"left": 0.0, "middle": (width - middle) / 2, "right": None}
+        right_groups = [group for align, group in units if align == "right"]
+        cursor["right"] = width - sum(span_of(kind, group) + GROUP_SPACE for group in right_groups) + GROUP_SPACE
+        for g, (align, group) in enumerate(units):
+            x = cursor[align]
+            for u, unit in enumerate(group):
+                box = unit[3]
+                x_of[(r, g, u)] = snap(x - box.left)
+                x += box.width() + space
+            cursor[align] = x - space + GROUP_SPACE
+        low = min(unit[5] for align, group in units for unit in group)
+        high = max(unit[6] for align, group in units for unit in group)
+        row_extent.append((low, high))
+
+    # rails: channel k lies under row k; its lower half takes the up pins of row k-1, its upper half the down
+    # pins of row k
+    def nets_of(row, side):
+        units = [unit for _, group in layout_rows[row][1] for unit in group]
+        return sorted({p.net for unit in units for p in unit[4] if p.side == side})
+
+    rail_nets = []
+    for r in range(len(layout_rows) + 1):
+        below = nets_of(r - 1, "up") if r else []
+        above = nets_of(r, "down") if r < len(layout_rows) else []
+        rail_nets.append((below, above))
+
+    rail_y = {}          # (channel, half, net) -> (y1, y2)
+    row_base = []
+    y = 0.0
+    for r in range(len(layout_rows) + 1):
+        for half, nets in enumerate(rail_nets[r]):
+            for net in nets:
+                y += RAIL_SPACE
+                rail_y[(r, half, net)] = (snap(y), snap(y + rail_width(net)))
+                y += rail_width(net)
+        y += 1.0
+        if r < len(layout_rows):
+            low, high = row_extent[r]
+            row_base.append(snap(y - low))
+            y += high - low + 1.0
+
+    # devices, risers and straps
+    spans = {}           # (channel, half, net) -> [x1, x2] of the straps on it
+    links = {}           # series links between neighbouring resistor units, in Metal1
+    for r, (kind, units) in enumerate(layout_rows):
+        base = row_base[r]
+        for g, (_, group) in enumerate(units):
+            for u, (name, pcell, cell, box, pins, low, high) in enumerate(group):
+                x = x_of[(r, g, u)]
+                y = base - box.bottom
+                block.top.insert(pya_inst(cell, x, y))
+                for pin in pins:
+                    if pin.side == "link":
+                        links.setdefault(pin.net, []).append(
+                            (pin.pad[0] + x, pin.pad[1] + y, pin.pad[2] + x, pin.pad[3] + y))
+                        continue
+                    x1, y1, x2, y2 = draw_riser(block, pin, x, y)
+                    cx = (x1 + x2) / 2
+                    if pin.side == "up":
+                        key = (r + 1, 0, pin.net)
+                        ry = rail_y[key]
+                        sy1, sy2 = y1, ry[1]
+                    else:
+                        key = (r, 1, pin.net)
+                        ry = rail_y[key]
+                        sy1, sy2 = ry[0], y2
+                    block.rect("Metal3", cx - pin.strap / 2, sy1, cx + pin.strap / 2, sy2)
+                    block.vias("Via3", cx - pin.strap / 2, ry[0], cx + pin.strap / 2, ry[1])
+                    span = spans.setdefault(key, [cx - pin.strap / 2, cx + pin.strap / 2])
+                    span[0] = min(span[0], cx - pin.strap / 2)
+                    span[1] = max(span[1], cx + pin.strap / 2)
+
+        # one NWell over each pmos group and one thick-oxide layer over each hv group, so that no gap between
+        # units falls under the wells' and the oxide's spacing rules
+        if kind in ("nmos", "pmos"):
+            for g, (_, group) in enumerate(units):
+                first, last = x_of[(r, g, 0)] + group[0][3].left, x_of[(r, g, len(group) - 1)] + group[-1][3].right
+                tall = max(unit[3].height() for unit in group)
+                block.top.shapes(block.layout.layer(44, 0)).insert(
+                    pyadbox(first - 0.3, base - 0.3, last + 0.3, base + tall + 0.3))
+                if kind == "pmos":
+                    block.top.shapes(block.layout.layer(31, 0)).insert(
+                        pyadbox(first - 0.8, base - 0.8, last + 0.8, base + tall + 0.8))
+
+    for net, ends in links.items():
+        assert len(ends) == 2 and abs(ends[0][1] - ends[1][1]) < 1e-6, net
+        block.rect("Metal1", min(e[0] for e in ends), ends[0][1], max(e[2] for e in ends), ends[0][3])
+
+    # trunks: a net with rails in more than one channel half is joined beside the rows, on the side where most of
+    # its straps lie
+    by_net = {}
+    for key, span in spans.items():
+        by_net.setdefault(key[2], []).append((key, span))
+    left_x, right_x = -2.0, width + 2.0
+    for net in sorted(by_net):
+        entries = by_net[net]
+        if len(entries) > 1:
+            middle = sum((s[0] + s[1]) / 2 for _, s in entries) / len(entries)
+            w = rail_width(net)
+            if middle < width / 2:
+                tx1, tx2 = left_x - w, left_x
+                left_x -= w + TRUNK_SPACE
+            else:
+                tx1, tx2 = right_x, right_x + w
+                right_x += w + TRUNK_SPACE
+            ys = [rail_y[key] for key, _ in entries]
+            block.rect("Metal3", tx1, min(y[0] for y in ys), tx2, max(y[1] for y in ys))
+            for (key, span), ry in zip(entries, ys):
+                span[0], span[1] = min(span[0], tx1), max(span[1], tx2)
+                block.vias("Via3", tx1, ry[0], tx2, ry[1])
+        for key, span in entries:
+            ry = rail_y[key]
+            block.rect("Metal4", span[0], ry[0], span[1], ry[1])
+
+    # port and probe labels on the first rail of each net
+    for net in PORTS:
+        key, span = sorted(by_net[net])[0]
+        ry = rail_y[key]
+        block.label("Metal4", net, (span[0] + span[1]) / 2, (ry[0] + ry[1]) / 2)
+
+    block.write("layout/bias.py")
+
+
+def pya_inst(cell, x, y):
+    return pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y)))
+
+
+if __name__ == "__main__":
+    main()
