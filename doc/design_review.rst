@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started. Each finding is kept here with its failing case, its severity, the fix that went into the design (or the reason for none) and the bench, row, test or recorded run that covers it. Rows, benches and tests are the project's own names (signoff/papstack28.toml, tests/).
+The plan was reviewed against the specification before design work started. Each finding is kept here with its failing case, its severity, the fix that went into the design (or the reason for none) and the bench, row, test or recorded run that covers it. Rows, benches and tests are the project's own names (signoff/papstack28.toml, tests/). Findings 1 to 10 come from the review of the plan, 11 to 22 from a review of the first cut and of the plan for the drawn core, and 23 and 24 from a second review of the plan, whose cases the design already handled.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ The plan was reviewed against the specification before design work started. Each
    * - 3
      - A 3 mA driver compresses together with the output stack, and Q-15 matches lose about 1.4 dB each, so slow_cold falls to about 7 dBm.
      - high
-     - Driver at 6 mA and output stack at 16 mA; matches designed from the measured impedances with their coil loss in the simulation. In the CI run (schematic) OP1dB is 10.01 dBm at slow_cold, and at tt the driver is 0.04 dB into compression at the output stack's 1 dB point.
+     - Driver at 6 mA and output stack at 16 mA; matches designed from the measured impedances with their coil loss in the simulation. compress prints each stage's compression at the OP1dB step (drv_comp_db, out_comp_db); the README quotes the CI run's figures on the extracted core.
      - compress at every corner (op1db_dbm, and the driver's own swing printed at the OP1dB step).
    * - 4
      - Area mismatch behind a matched input of Q near 5 turns S21 by about 1.4 deg per 1% of area.
      - high
-     - Emitter coils (70 pH driver, 20 pH output) in papstack28.sp, sixteen separate instances at every stack position and eight in each reference. Gain sigma 0.18 dB and phase sigma 1.74 deg at worst (signoff run, schematic).
-     - phase_sigma row (sparam, 30 samples at slow_cold and fast_hot); the 30-seed sparam run at typical recorded in runs/sparam_tt_30.log.
+     - Emitter coils (70 pH driver, 20 pH output) in papstack28.sp, sixteen separate instances at every stack position and eight in each reference.
+     - phase_sigma and gain_sigma rows (sparam, 30 samples at slow_cold and fast_hot, drawn blocks extracted); the 30-seed sparam run at typical in runs/sparam_tt_30.log.
    * - 5
      - A coil written as L with series R = wL/Q drops 0.43 V of the rail on the top device.
      - high
@@ -40,18 +40,18 @@ The plan was reviewed against the specification before design work started. Each
    * - 6
      - 60-cycle compression steps settle to only one time constant, so OP1dB reads about 0.25 dB optimistic.
      - medium
-     - 30 ns dwell near compression; a step counts only when its last two 10-cycle windows agree within 0.02 dB, and figures of unsettled steps are withheld.
-     - compress; tests/test_measure_compress.py (unsettled waveform refused).
+     - 15 to 18 ns dwell on the steps near and past compression; a step counts only when the drift of its last 10-cycle windows, extrapolated over the 5 ns thermal time constant, leaves under 0.02 dB to go (finding 13), and figures of unsettled steps are withheld.
+     - compress; tests/test_measure_compress.py (unsettled waveform and thermal tail refused).
    * - 7
      - The compression run was planned at about 1.8 million points, 27 minutes a corner.
      - medium
-     - Three small-signal steps, then 1 dB steps over the last 14 dB only, with 30 ns only on the three steps around the 1 dB point. 280,727 points and 784 to 799 s a corner in the CI run (schematic).
+     - Three small-signal steps, then eleven 1 dB steps from 4 dB below the input 1 dB point to 6 dB above it (finding 16).
      - CPU time of each bench recorded in the README.
    * - 8
      - Disabling with the chains cut floats the taps to vcc, puts 3.2 V on Q1 and stalls the self-heating model at zero current.
      - medium
-     - The divider chains stay powered. en low stops the multiplier and leaves a trickle into each reference, so the loop holds the common-emitter bases low and every npn13G2 keeps a few uA, instead of a switch to ground that would leave the stacks at zero current (design notes). enable at tt (signoff sim, schematic): 0.89 mW disabled, largest disabled Vce 1.33 V.
-     - bias_overshoot row (enable) at every corner; enable also prints disabled power and the largest disabled Vce.
+     - The divider chains stay powered. en low stops the multiplier and leaves a trickle into each reference, so the loop holds the common-emitter bases low and every npn13G2 keeps a few uA, instead of a switch to ground that would leave the stacks at zero current (design notes).
+     - bias_overshoot row (enable) at every corner; the project's rows pdis (at most 2 mW) and vce_disabled (at most 1.6 V) on enable.
    * - 9
      - Past about 2 dB of compression at slow_cold the devices cut off for part of each cycle and the run can stop, leaving stale measures.
      - medium
@@ -60,5 +60,75 @@ The plan was reviewed against the specification before design work started. Each
    * - 10
      - The plan's Vbe slope of -1.9 mV/K overstated the drift of untracked taps (11% instead of about 4.5%).
      - low
-     - DC sharing budget corrected to the kit's -0.8 mV/K, and each divider chain carries three Vbe multipliers so that its taps follow Vbe. Worst DC Vce error 3.04% over 30 seeds at fast_hot in the CI run (schematic).
+     - DC sharing budget corrected to the kit's -0.8 mV/K, and each divider chain carries three Vbe multipliers so that its taps follow Vbe.
      - vce_dc_mismatch row (dcop, 30 samples at slow_cold and fast_hot).
+   * - 11
+     - At the OP1dB drive the first cut's output stack reached 1.72 to 1.92 V of peak Vce (2.24 V at the top step), over the model card's 1.6 V rating and near its 2.0 V measured range, and its common-base base currents reversed.
+     - high
+     - Output load line lowered from 135 to 100 ohm (match_out), so the stack limits on current with about 0.53 V of swing a device. The common-base devices are current-fed at the emitter from the device below and their bases sit on bypassed taps, so a reversed base current only lifts each base by its IR drop in the feed (design notes).
+     - The project's vce_peak_max row (compress.vce_peak_max_v, at most 2.0 V, every corner, extracted); compress prints each base's shift at the OP1dB step and at the top step.
+   * - 12
+     - A Touchstone file cut inside its last number read mu 0.23; the wide and band files were never compared, so swapped ports gave s21_db -49.9; a 0.2 % frequency error read OP1dB 0.05 dB low; a file with no option line was refused.
+     - high
+     - A last data line without a line end and incomplete numbers are refused; the files are compared where their grids meet; v(src)'s frequency is fitted from its zero crossings and held to 200 ppm of the plan; Touchstone's defaults are taken.
+     - tests/test_measure_sparam.py and tests/test_measure_compress.py with the cases in tests/cases/measure/.
+   * - 13
+     - Two adjacent 10-cycle windows are 0.36 ns apart, so a 0.02 dB agreement could leave 0.29 dB of a 5 ns thermal tail.
+     - medium
+     - The last six windows are fitted with an exponential of 5 ns, and a step counts only when under 0.02 dB is still to come. Dwell was lengthened where runs showed steps unsettled.
+     - tests/test_measure_compress.py (exponential tail: the old test passes, the new one refuses); compress's step table prints rest_dB.
+   * - 14
+     - A dead bias loop read 0 % overshoot; the driver loop's overshoot was judged by nothing; no loop gain was run; every bench ran trim code 100; no bench had an en falling edge.
+     - medium
+     - enable withholds each overshoot unless its stack settled within 20 % of its design current, and has a falling edge. A command bench, loopgain, opens each beta-helper loop at its follower's gate in a copy of the extracted netlist. A kick bench pulses every common-base base. The trim steps come with the model's bench.
+     - Rows bias_overshoot_drv, loop_pm_out and loop_pm_drv (at least 45 deg), vce_en_rise and vce_en_fall (at most 1.6 V), every corner, extracted; kick run in CI. The trim bench stands in signoff/pending.
+   * - 15
+     - Thermal tracking was not measured, and the model leaves out heating between instances.
+     - medium
+     - A command bench, thermal, finds the common-emitter and reference devices by their nets in the extracted netlist and reads their thermal nodes. Each reference sits in the corner of the bias block that faces its stack. The design notes estimate the mutual heating.
+     - Rows self_heating_out and self_heating_ref_out (at most 20 K, every corner); design notes.
+   * - 16
+     - The compression transient took 1,448 to 1,542 s a corner in CI, near signoff's 30-minute limit, before extraction.
+     - medium
+     - A plan of 14 steps and 4,730 cycles in place of 18 steps and 5,228, with the dwell set by the thermal tail. The time is recorded, and the plan's 600 s on an idle machine stands in signoff/pending while it is missed.
+     - CPU times in the README, from the CI run and an idle run.
+   * - 17
+     - The model bench's budget could not hold a settled run.
+     - high
+     - The model's transient keeps compress's dwell rule; a short model_ss bench carries the trim and enable gains.
+     - Not built yet: the model and its benches stand in signoff/pending.
+   * - 18
+     - Repairs that move a block would break LVS if they landed while it was drawn.
+     - high
+     - The load line, Ck and chain repairs landed before the final drawing, and `signoff extract` ran after every change to a drawn block.
+     - DRC and LVS of signoff/papstack28_core.toml in CI.
+   * - 19
+     - Rapp's AM-AM has no cubic term, so IM3 records would rest on the AM-PM term alone.
+     - medium
+     - The model will use Saleh's forms.
+     - Not built yet: the model and the IM3 records stand in signoff/pending.
+   * - 20
+     - A fault in spice/bias.sp alone leaves the extracted loop unchanged, and a layout-script patch with no build step leaves the old GDS.
+     - high
+     - Both planted faults patch the layout script (the bias fault the schematic too) and carry build = "make gds". Leaving the Miller capacitor out is not caught, because the loop keeps its phase margin without it (design notes), so the bias fault grounds the capacitor's top plate instead.
+     - Faults check of signoff/papstack28_core.toml: stack_emitter_open (lvs) and bias_miller_grounded (bias_loop_overshoot).
+   * - 21
+     - The chains' ratio resistors were rppd where the specification asks for rhigh.
+     - low
+     - rhigh ratio resistors of one width, at lower ohms so that the Q3 base current's load on the top tap matters less against rhigh's spread, refitted over the corners and crossings.
+     - vce_dc_mismatch row (dcop, 30 samples), output_stack_vce_dc and driver_stack_vce_dc rows of the core configuration, runs/crossings.log.
+   * - 22
+     - `--at` cannot cross passives against transistors.
+     - low
+     - Corners of their own in crossings/papstack28.toml, which CI does not run.
+     - `make crossings`, recorded in runs/crossings.log.
+   * - 23
+     - Plain rhigh dividers cannot hold the DC Vce within 8 %: Vbe moves by -0.8 mV/K and the supply by 5 %, which gives about 9 % at slow_cold and 8 % at fast_hot before mismatch.
+     - high
+     - Already in the design: each chain has three Vbe multipliers, so its taps follow VCC/3 + Vbe and 2 VCC/3 + Vbe as the stack's bases do, and the base currents are mirrored into the t2 tap.
+     - vce_dc_mismatch row (dcop, 30 samples at slow_cold and fast_hot); runs/crossings.log (supply crossed against process).
+   * - 24
+     - An emitter coil that cuts the phase slope 3.5 times raises the input resistance 3.5 times and would cost about 5.4 dB a stage, leaving about 8.5 dB of gain and a driver that compresses first.
+     - high
+     - Already in the design: sixteen instances a position, which average the area draw, and small emitter coils (20 pH output, 70 pH driver); the driver stays far from its own compression at the output stack's 1 dB point.
+     - s21 and gain rows, phase_sigma row, drv_comp_db printed by compress.

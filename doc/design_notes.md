@@ -59,3 +59,35 @@ With the stacks drawn and extracted, S21 at tt fell from 24.1 dB (schematic with
 ## Device probes lost in the extraction
 
 The extraction renumbers every device of a drawn block (X0 to X51), so dcop's reference-current probes (@q...[ie]) and the thermal-node probes failed once the stacks were drawn. Net names survive. Fix: dcop keeps only node voltages and the emitter coils' currents, and a command bench, thermal, finds the common-emitter and reference devices in $SIGNOFF_NETLIST by the nets on their collector, base and emitter, then reads their thermal nodes and emitter currents. loopgain finds the beta helpers' followers the same way.
+
+## rhigh ratio resistors in the divider chains
+
+The specification asks for rhigh base dividers, and the first chains used rppd ratio resistors. With rhigh at the same ohms (2 um wide) the worst DC Vce error over nine supply, temperature and process conditions rose from 2.51 % to 3.10 % (dcop at each condition, schematic), because the output stack's Q3 base current loads t3 through ra and rb, and rhigh spreads by about 25 % over the corners against about 10 % for rppd. Fix: lower ohms at 4 um width (output 612, 588 and 380 ohm, driver 1380, 1345 and 944 ohm) with the t2 injection and the Vbe multipliers refitted, which gave 2.19 % over the nine conditions and 3.75 % at the worst crossing (6.08 % before). The chains now draw 1.8 mW at tt, and pdc is 100.2 mW at tt (dcop, all drawn blocks extracted).
+
+## Top device over its rating when disabled
+
+After the chains went to lower ohms, the 10 kohm disable resistor of the output chain left out_t3 low enough that enable at fast_hot (schematic) put 1.631 V on the output stack's top device while disabled, over the 1.6 V rating. Fix: that resistor is 6.5 kohm, which gives 1.561 V (extracted) for 1.94 mW of disabled power against the 2 mW budget. A 4.5 kohm trial gave 1.49 V but 2.24 mW. The driver's chain keeps 10 kohm, and its top device sees 1.54 V.
+
+## Vbe multiplier resistors and LVS
+
+A multiplier's r2 drawn as eleven rhigh units of 5.07 um (55.77 um in all) failed LVS against a single 57.4 um device in the schematic. Fix: the schematic writes r2 as its units in series, so both views agree and the ratio k is exactly 16/15 (output) and 12/11 (driver).
+
+## First drawn bias failed DRC
+
+The first bias layout broke TGO.e (0.6 um gaps of thick oxide between hv units), LU.a and LU.b (substrate taps only at the ends of long groups), M1.b (a collector tab 0.08 um from the emitter's Metal1) and NW.e1 (an ntap with too little NWell inside thick oxide). Fix: one thick-oxide layer and NWell over each hv group, a tap every six units counted from the middle, tabs that start inside the pin, and 0.8 um of NWell margin.
+
+## The Miller capacitor left out is no fault
+
+The planned circuit fault left the output loop's Miller capacitor out. On the extracted bias the loop stayed stable, and enable's overshoot stayed under 0.76 % at every corner (0.27 % at tt), so the bias_loop_overshoot row would not catch it. The loop's phase margin is about 89 deg with the capacitor, and its second pole is far above the crossing. The planted fault instead puts the capacitor's top plate on vss, which leaves a 6.3 kohm and 0.49 pF pole inside the loop, and enable then overshoots by 479 to 573 % (scratch copies, extracted, every corner).
+
+## What the capacitance-only extraction leaves out
+
+Magic extracts capacitance only, so the strap and bus inductance and the wire resistance of the drawn stacks are not simulated. Estimates from the drawn geometry: each Metal2 neck from an instance to its bus is about 2.5 pH; the output stack's e1 bus carries each half of the row about 50 pH end to end, so the end instances see more emitter degeneration than the middle ones against the 20 pH Le; the Metal1 base buses are 13 to 17 ohm end to end, so the far instances see a more resistive base termination. These would turn the phase of the end instances and lower the stack's gain a little, and an EM run of the stack would be the check. Mutual heating is not in the kit's model either. The output stack's instances sit 8.55 um apart in rows 7.11 um apart (driver 6.7 um); a point-source estimate puts the middle of the output row about 0.8 K above its ends, about 2.4 % more current in the middle at the same Vbe. Each reference sits in the corner of the bias block that faces its stack, level with the stack's common-emitter row.
+
+## Compression steps unsettled under the thermal test
+
+With the settling test that extrapolates over the 5 ns thermal node, the first cut's plan left the steps past the 1 dB point unsettled (rest 0.036 to 0.046 dB at 7 ns of dwell), so psat was withheld, and a 13 ns dwell on the three steps around the 1 dB point read OP1dB 0.11 dB below the 30 ns dwell (8.94 against 9.05 dBm, tt, stacks extracted). The first 1 dB step, 11 dB above the last small-signal step, also needed more than 10 ns. Fix: 18 ns on the three steps around the 1 dB point, 15 ns on the steps past it and 13 ns on the first 1 dB step; the steps below the input 1 dB point by more than 4 dB were dropped, since the small-signal steps already give the gain. A time step of T/40 instead of T/45 moved the gain by under 0.01 dB but saved only 6 % of the points, so T/45 stays.
+
+## Compression transient past 30 minutes on the extracted bias
+
+With all three drawn blocks simulated from Magic's extraction, the compression transient at tt had not finished after signoff's 30 minutes on an otherwise idle machine (signoff sim compress --corner tt). Magic extracts each mirror unit as its own instance, so the bias block's 30 MOS lines of the schematic (written with m) became 174 PSP instances, and a time point cost several times as much as on the schematic bias. Fix: `make extract` merges the parallel MOS units of the bias block's extraction back into one instance with m (extract/merge_parallel.py), and the models configuration simulates that netlist through its extracted key. The wiring capacitance (1,161 capacitors) and every npn13G2 stay as extracted. dcop gave the same figures on both netlists (vce_error_pct 0.65156, pdc_mw 100.23 at tt). As in the schematic, units merged into m share one mismatch draw, which overstates the mirrors' spread.
