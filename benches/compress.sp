@@ -24,9 +24,10 @@ rtrim1 trim1_s trim1 1k
 rtrim0 trim0_s trim0 1k
 
 * drive plan
-* Three small-signal steps, then 1 dB steps from cx_ip1-4 to cx_ip1+6, where cx_ip1 is the input
-* 1 dB point at typical; move it when the gain moves. Each step near and past it dwells 15 to 18 ns,
-* three or more of the thermal node's 5 ns, and measure.compress judges every step settled or not.
+* Three small-signal steps, then 1 dB steps from cx_ip1-2 to cx_ip1+3 and one step at cx_ip1+6 for
+* psat, where cx_ip1 is the input 1 dB point at typical; move it when the gain moves. Each large step
+* dwells 15 to 20 ns, three to four of the thermal node's 5 ns, and measure.compress judges every step
+* settled or not.
 .param cx_ip1 = -12.5
 .param cx_f0 = 28e9
 .param cx_tc = {1/cx_f0}
@@ -35,17 +36,13 @@ rtrim0 trim0_s trim0 1k
 .param cx_p1 = {cx_ip1-25} cx_n1 = 150
 .param cx_p2 = {cx_ip1-20} cx_n2 = 70
 .param cx_p3 = {cx_ip1-15} cx_n3 = 70
-.param cx_p4 = {cx_ip1-4} cx_n4 = 360
-.param cx_p5 = {cx_ip1-3} cx_n5 = 240
-.param cx_p6 = {cx_ip1-2} cx_n6 = 240
-.param cx_p7 = {cx_ip1-1} cx_n7 = 500
-.param cx_p8 = {cx_ip1} cx_n8 = 500
-.param cx_p9 = {cx_ip1+1} cx_n9 = 500
-.param cx_p10 = {cx_ip1+2} cx_n10 = 420
-.param cx_p11 = {cx_ip1+3} cx_n11 = 420
-.param cx_p12 = {cx_ip1+4} cx_n12 = 420
-.param cx_p13 = {cx_ip1+5} cx_n13 = 420
-.param cx_p14 = {cx_ip1+6} cx_n14 = 420
+.param cx_p4 = {cx_ip1-2} cx_n4 = 500
+.param cx_p5 = {cx_ip1-1} cx_n5 = 500
+.param cx_p6 = {cx_ip1} cx_n6 = 500
+.param cx_p7 = {cx_ip1+1} cx_n7 = 500
+.param cx_p8 = {cx_ip1+2} cx_n8 = 420
+.param cx_p9 = {cx_ip1+3} cx_n9 = 420
+.param cx_p10 = {cx_ip1+6} cx_n10 = 560
 .param cx_e1 = {cx_n1}
 .param cx_e2 = {cx_e1+cx_n2}
 .param cx_e3 = {cx_e2+cx_n3}
@@ -56,10 +53,6 @@ rtrim0 trim0_s trim0 1k
 .param cx_e8 = {cx_e7+cx_n8}
 .param cx_e9 = {cx_e8+cx_n9}
 .param cx_e10 = {cx_e9+cx_n10}
-.param cx_e11 = {cx_e10+cx_n11}
-.param cx_e12 = {cx_e11+cx_n12}
-.param cx_e13 = {cx_e12+cx_n13}
-.param cx_e14 = {cx_e13+cx_n14}
 vdbm dbm 0 pwl(
 + 0 {cx_p1}
 + {(cx_e1-0.5)*cx_tc} {cx_p1} {cx_e1*cx_tc} {cx_p2}
@@ -71,17 +64,13 @@ vdbm dbm 0 pwl(
 + {(cx_e7-0.5)*cx_tc} {cx_p7} {cx_e7*cx_tc} {cx_p8}
 + {(cx_e8-0.5)*cx_tc} {cx_p8} {cx_e8*cx_tc} {cx_p9}
 + {(cx_e9-0.5)*cx_tc} {cx_p9} {cx_e9*cx_tc} {cx_p10}
-+ {(cx_e10-0.5)*cx_tc} {cx_p10} {cx_e10*cx_tc} {cx_p11}
-+ {(cx_e11-0.5)*cx_tc} {cx_p11} {cx_e11*cx_tc} {cx_p12}
-+ {(cx_e12-0.5)*cx_tc} {cx_p12} {cx_e12*cx_tc} {cx_p13}
-+ {(cx_e13-0.5)*cx_tc} {cx_p13} {cx_e13*cx_tc} {cx_p14}
 + )
 .csparam cx_f0 = {cx_f0}
 .csparam cx_rs = {cx_rs}
 .csparam cx_rl = {cx_rl}
-.csparam cx_cycles = {cx_e14}
+.csparam cx_cycles = {cx_e10}
 * one spare cycle past the plan: the stop time passes through text
-.csparam cx_tstop = {(cx_e14+1)*cx_tc}
+.csparam cx_tstop = {(cx_e10+1)*cx_tc}
 .csparam cx_tmax = {cx_tc/45}
 
 * the source: open-circuit amplitude sqrt(8 Rs Pavs), behind Rs; the load: 50 ohm
@@ -100,7 +89,7 @@ echo "f0_hz $&cx_f0" > compress_plan.txt
 echo "rsrc_ohm $&cx_rs" >> compress_plan.txt
 echo "rload_ohm $&cx_rl" >> compress_plan.txt
 echo "cycles $&cx_cycles" >> compress_plan.txt
-echo "steps 14" >> compress_plan.txt
+echo "steps 10" >> compress_plan.txt
 echo "small_steps 3" >> compress_plan.txt
 tran $&cx_tmax $&cx_tstop 0 $&cx_tmax
 set filetype=binary
