@@ -26,7 +26,7 @@ rtrim0 trim0_s trim0 1k
 * drive plan
 * Three small-signal steps, then 1 dB steps from cx_ip1-2 to cx_ip1+3 and one step at cx_ip1+6 for
 * psat, where cx_ip1 is the input 1 dB point at typical; move it when the gain moves. Each large step
-* dwells 15 to 20 ns, three to four of the thermal node's 5 ns, and measure.compress judges every step
+* dwells 15 to 25 ns, three to five of the thermal node's 5 ns, and measure.compress judges every step
 * settled or not.
 .param cx_ip1 = -12.5
 .param cx_f0 = 28e9
@@ -42,7 +42,7 @@ rtrim0 trim0_s trim0 1k
 .param cx_p7 = {cx_ip1+1} cx_n7 = 500
 .param cx_p8 = {cx_ip1+2} cx_n8 = 420
 .param cx_p9 = {cx_ip1+3} cx_n9 = 420
-.param cx_p10 = {cx_ip1+6} cx_n10 = 560
+.param cx_p10 = {cx_ip1+6} cx_n10 = 700
 .param cx_e1 = {cx_n1}
 .param cx_e2 = {cx_e1+cx_n2}
 .param cx_e3 = {cx_e2+cx_n3}
