@@ -1,13 +1,20 @@
 """Plain helpers for the block layout scripts: layers, rectangles, via arrays, kit PCells."""
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 os.environ.setdefault("KLAYOUT_PATH", KIT)
 
 import pya  # noqa: E402
 
+# The kit's PCell library writes preprocessed modules under fixed names in the temp folder and removes them,
+# so two layout runs at once (the fault checks start them side by side) break each other: each run gets its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="papstack28_pycell_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 

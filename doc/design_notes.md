@@ -91,3 +91,7 @@ With the settling test that extrapolates over the 5 ns thermal node, the first c
 ## Compression transient past 30 minutes on the extracted bias
 
 With all three drawn blocks simulated from Magic's extraction, the compression transient at tt had not finished after signoff's 30 minutes on an otherwise idle machine (signoff sim compress --corner tt). Magic extracts each mirror unit as its own instance, so the bias block's 30 MOS lines of the schematic (written with m) became 174 PSP instances, and a time point cost several times as much as on the schematic bias. Fix: `make extract` merges the parallel MOS units of the bias block's extraction back into one instance with m (extract/merge_parallel.py), and the models configuration simulates that netlist through its extracted key. The wiring capacitance (1,161 capacitors) and every npn13G2 stay as extracted. dcop gave the same figures on both netlists (vce_error_pct 0.65156, pdc_mw 100.23 at tt). As in the schematic, units merged into m share one mismatch draw, which overstates the mirrors' spread.
+
+## Two layout runs at once broke each other
+
+In the CI run the faults check built its two patched copies side by side, and one `make gds` failed: the kit's PCell library writes preprocessed modules under fixed names in the temp folder (via_stack_code_pre.py) and removes them after loading, so the second run found its file gone. Fix: layout/common.py gives each run its own temp folder before the library loads. Three bias scripts started together then all finished.
