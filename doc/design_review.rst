@@ -40,12 +40,12 @@ The plan was reviewed against the specification before design work started. Each
    * - 6
      - 60-cycle compression steps settle to only one time constant, so OP1dB reads about 0.25 dB optimistic.
      - medium
-     - 15 to 18 ns dwell on the steps near and past compression; a step counts only when the drift of its last 10-cycle windows, extrapolated over the 5 ns thermal time constant, leaves under 0.02 dB to go (finding 13), and figures of unsettled steps are withheld.
+     - 15 to 25 ns dwell on the steps near and past compression; a step counts only when the drift of its last 10-cycle windows, extrapolated over the 5 ns thermal time constant, leaves under 0.02 dB to go (finding 13), and figures of unsettled steps are withheld.
      - compress; tests/test_measure_compress.py (unsettled waveform and thermal tail refused).
    * - 7
      - The compression run was planned at about 1.8 million points, 27 minutes a corner.
      - medium
-     - Three small-signal steps, then eleven 1 dB steps from 4 dB below the input 1 dB point to 6 dB above it (finding 16).
+     - Three small-signal steps, then 1 dB steps from 2 dB below the input 1 dB point to 3 dB above it and one step at 6 dB above it (finding 16).
      - CPU time of each bench recorded in the README.
    * - 8
      - Disabling with the chains cut floats the taps to vcc, puts 3.2 V on Q1 and stalls the self-heating model at zero current.
@@ -90,7 +90,7 @@ The plan was reviewed against the specification before design work started. Each
    * - 16
      - The compression transient took 1,448 to 1,542 s a corner in CI, near signoff's 30-minute limit, before extraction.
      - medium
-     - A plan of 14 steps and 4,730 cycles in place of 18 steps and 5,228, with the dwell set by the thermal tail. The time is recorded, and the plan's 600 s on an idle machine stands in signoff/pending while it is missed.
+     - A plan of 10 steps and 3,830 cycles in place of 18 steps and 5,228, with the dwell set by the thermal tail, and the bias block's extraction simulated with its parallel MOS units merged (design notes). The time is recorded, and the plan's 600 s on an idle machine stands in signoff/pending while it is missed.
      - CPU times in the README, from the CI run and an idle run.
    * - 17
      - The model bench's budget could not hold a settled run.

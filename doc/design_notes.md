@@ -86,7 +86,7 @@ Magic extracts capacitance only, so the strap and bus inductance and the wire re
 
 ## Compression steps unsettled under the thermal test
 
-With the settling test that extrapolates over the 5 ns thermal node, the first cut's plan left the steps past the 1 dB point unsettled (rest 0.036 to 0.046 dB at 7 ns of dwell), so psat was withheld, and a 13 ns dwell on the three steps around the 1 dB point read OP1dB 0.11 dB below the 30 ns dwell (8.94 against 9.05 dBm, tt, stacks extracted). The first 1 dB step, 11 dB above the last small-signal step, also needed more than 10 ns. Fix: 18 ns on the three steps around the 1 dB point, 15 ns on the steps past it and 13 ns on the first 1 dB step; the steps below the input 1 dB point by more than 4 dB were dropped, since the small-signal steps already give the gain. A time step of T/40 instead of T/45 moved the gain by under 0.01 dB but saved only 6 % of the points, so T/45 stays.
+With the settling test that extrapolates over the 5 ns thermal node, the first cut's plan left the steps past the 1 dB point unsettled (rest 0.036 to 0.046 dB at 7 ns of dwell), so psat was withheld, and a 13 ns dwell on the three steps around the 1 dB point read OP1dB 0.11 dB below the 30 ns dwell (8.94 against 9.05 dBm, tt, stacks extracted). The first 1 dB step, 11 dB above the last small-signal step, also needed more than 10 ns. Fix: 18 ns on the first 1 dB step and on the three around the 1 dB point, 15 ns on the two above them and 25 ns on one step 6 dB past the 1 dB point for psat; the 1 dB steps from 8 to 3 dB below the input 1 dB point and from 4 to 5 dB above it were dropped, since the small-signal steps already give the gain and psat needs only the top step. The plan has 3,830 cycles instead of 5,228. A time step of T/40 instead of T/45 moved the gain by under 0.01 dB but saved only 6 % of the points, so T/45 stays.
 
 ## Compression transient past 30 minutes on the extracted bias
 
