@@ -95,3 +95,7 @@ With all three drawn blocks simulated from Magic's extraction, the compression t
 ## Two layout runs at once broke each other
 
 In the CI run the faults check built its two patched copies side by side, and one `make gds` failed: the kit's PCell library writes preprocessed modules under fixed names in the temp folder (via_stack_code_pre.py) and removes them after loading, so the second run found its file gone. Fix: layout/common.py gives each run its own temp folder before the library loads. Three bias scripts started together then all finished.
+
+## Compression transient over the plan's 600 s
+
+With every drawn block extracted and every step settled under the thermal-tail test, the compression transient at tt took 1352 s of analysis on an otherwise idle machine (signoff sim compress --corner tt, 206,867 time points for 3,830 cycles), against the plan's 600 s; in the CI run, beside the other benches, it took about as long. Tried: the ten-step plan (3,830 cycles against the first cut's 5,228), the bias block's parallel MOS units merged back into m (without it the run passed signoff's 30 minutes), wiring capacitors under 0.5 fF left out of the bias netlist (a time point cost about 20 % less without the bias wiring in a 400-cycle trial), and a T/40 time step (6 % fewer points, not kept). A time point now costs about 6.5 ms, against 4.1 ms with every block as schematic in the same trial. The time stays open in signoff/pending; the run is inside signoff's 30 minutes with about a quarter to spare.
