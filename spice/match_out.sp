@@ -9,7 +9,7 @@ xchoke vcc in coil l=0.6n
 * series branch to 50 ohm
 * +j50 ohm in series with the 50 ohm load is 100 ohm in parallel, the output load line. The stack
 * then limits on its 16 mA of current with about 0.5 V of swing a device, so peak Vce stays near
-* 1.75 V at fast_hot instead of reaching 1.9 V with 135 ohm.
+* 1.74 V at fast_hot (compress, extracted core) instead of the 1.92 V of the 135 ohm line.
 xlseries in mid coil l=0.317n
 xcblock mid rfout cap_cmim w=26u l=26u
 

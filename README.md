@@ -110,15 +110,17 @@ The base capacitors come from the stacked-cell method of the stacked-PA paper (s
 
 ![Added power and optimum Ck against drive](doc/stacked_cell.png)
 
-The matches are lumped. The input match is a 1 pF DC block and a 0.05 nH series coil into the driver base, which the emitter coil already brings near 40 ohm. The intercell match feeds the driver collector through a 0.2 nH choke and reaches the output base through an 86 fF series capacitor, which presents about 250 ohm to the driver. The output match feeds the output collector through 0.6 nH and reaches 50 ohm through 0.317 nH and a 1 pF block. Both chokes resonate the stacks' output capacitance together with the extracted wiring on c3 (34 fF output, 19 fF driver). Each port has a low-frequency stabiliser, a coil in series with about 78 ohm to ground, which keeps mu above 1.15 from 1 to 100 GHz.
+The matches are lumped. The input match is a 1 pF DC block and a 0.05 nH series coil into the driver base, which the emitter coil already brings near 40 ohm (a scratch S-parameter run of the first-cut schematic). The intercell match feeds the driver collector through a 0.2 nH choke and reaches the output base through an 86 fF series capacitor, which presents about 250 ohm to the driver. The output match feeds the output collector through 0.6 nH and reaches 50 ohm through 0.317 nH and a 1 pF block. Both chokes resonate the stacks' output capacitance together with the extracted wiring on c3 (34 fF output, 19 fF driver). Each port has a low-frequency stabiliser, a coil in series with about 78 ohm to ground, which keeps mu above 1.15 from 1 to 100 GHz.
 
 Coils are `spice/coil.sp`, a lumped model that is not a kit device and stays outside the drawn core. It keeps only the top metal's DC resistance in series (0.8 ohm/nH) and sets Q to 15 at 28 GHz with a parallel resistor, so that a choke drops a few mV of the rail.
 
-The bias block multiplies iref by 4 in lv nmos under an hv cascode (28 fixed units and 4, 2 and 1 switched units for the trim), then by 10 and 7.5 in an hv pmos mirror. That feeds one reference loop per stack: eight Nx=1 npn13G2 at the stack's common-emitter density (4 mA and 3 mA), held at the stack's Q1 Vce by a cascode from the stack's own t2 tap, so that density, Vce and self-heating track. An hv nmos source follower is the beta helper, and it drives the reference base and the common-emitter base through rppd feeds whose Ib*R drops are equal. Each loop crosses unity near 15 to 20 MHz with over 80 degrees of phase margin (loopgain). Each stack has a divider chain of rhigh ratio resistors and three Vbe multipliers, so the taps follow Vbe as the stack's bases do, and each helper's current, which is the base current of its loop, is mirrored into the chain's t2 tap so that beta's spread over process does not move the taps. en low stops the multiplier and leaves a trickle into each reference, so every npn13G2 keeps a few uA and the chains stay powered.
+The bias block multiplies iref by 4 in lv nmos under an hv cascode (28 fixed units and 4, 2 and 1 switched units for the trim), then by 10 and 7.5 in an hv pmos mirror. That feeds one reference loop per stack: eight Nx=1 npn13G2 at the stack's common-emitter density (4 mA and 3 mA), held at the stack's Q1 Vce by a cascode from the stack's own t2 tap, so that density, Vce and self-heating track. An hv nmos source follower is the beta helper, and it drives the reference base and the common-emitter base through rppd feeds whose Ib*R drops are equal. Each loop crosses unity near 15 to 20 MHz with over 80 degrees of phase margin (loopgain in the CI run, extracted core). Each stack has a divider chain of rhigh ratio resistors and three Vbe multipliers, so the taps follow Vbe as the stack's bases do, and each helper's current, which is the base current of its loop, is mirrored into the chain's t2 tap so that beta's spread over process does not move the taps. en low stops the multiplier and leaves a trickle into each reference, so every npn13G2 keeps a few uA and the chains stay powered.
 
 ## Layout
 
 The drawn core is three leaf cells, each drawn by a short KLayout script that places the kit's PCells and joins them with straight metal (`layout/`, run by `make gds`; the GDS stays in build/gds/). Both stacks come from one column script, `layout/stack_column.py`, with each stack's sizes in its own script. Each position's sixteen instances sit in one row, the three rows one above the other, so each link between positions is a short vertical strap, and each base bus is fed from its middle. Ck2 and Ck3 sit at the left ends of their buses on a Metal5 vss plane. The stack-current wires are sized to the kit's DC current density at 85 C (SG13G2 Process Specification, section 2.15) for 20% over the stack current. The bias block puts the output loop's reference at the edge that faces the output stack and the driver's at the opposite edge, the multiplier and pmos mirror in the middle in common-centroid and interdigitated rows with dummies, and the chains with their bypass capacitors along the top.
+
+Sizes are the GDS's bounding boxes, and the device counts and wiring come from LVS and extraction in the CI run that the tables above quote.
 
 | Block | Size (um) | Devices | Extracted wiring |
 |---|---|---|---|
