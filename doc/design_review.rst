@@ -80,8 +80,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 14
      - A dead bias loop read 0 % overshoot; the driver loop's overshoot was judged by nothing; no loop gain was run; every bench ran trim code 100; no bench had an en falling edge.
      - medium
-     - enable withholds each overshoot unless its stack settled within 20 % of its design current, and has a falling edge. A command bench, loopgain, opens each beta-helper loop at its follower's gate in a copy of the extracted netlist. A kick bench pulses every common-base base. The trim steps come with the model's bench.
-     - Rows bias_overshoot_drv, loop_pm_out and loop_pm_drv (at least 45 deg), vce_en_rise and vce_en_fall (at most 1.6 V), every corner, extracted; kick run in CI. The trim bench stands in signoff/pending.
+     - enable withholds each overshoot unless its stack settled within 20 % of its design current, and has a falling edge. A command bench, loopgain, opens each beta-helper loop at its follower's gate in a copy of the extracted netlist. A kick bench pulses every common-base base. A trim bench steps all eight codes.
+     - Rows bias_overshoot_drv, loop_pm_out and loop_pm_drv (at least 45 deg), vce_en_rise and vce_en_fall (at most 1.6 V), every corner, extracted; kick run in CI; trim_step_min, trim_low and trim_high (trim bench, every corner, extracted bias).
    * - 15
      - Thermal tracking was not measured, and the model leaves out heating between instances.
      - medium
@@ -95,8 +95,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 17
      - The model bench's budget could not hold a settled run.
      - high
-     - The model's transient keeps compress's dwell rule; a short model_ss bench carries the trim and enable gains.
-     - Not built yet: the model and its benches stand in signoff/pending.
+     - The model's transient keeps compress's settling test and dwells up to 400 cycles a step near the 1 dB point (2,790 cycles, design notes); a short model_ss bench carries the trim and enable gains and the model's gain, and the model fault aims at it.
+     - Row model_agreement (model bench, every corner) and the project's row model_gain (model_ss); both benches print their CPU time, and the model bench's time over the plan's 10 minutes stands in signoff/pending.
    * - 18
      - Repairs that move a block would break LVS if they landed while it was drawn.
      - high
@@ -105,13 +105,13 @@ The plan was reviewed against the specification before design work started. Each
    * - 19
      - Rapp's AM-AM has no cubic term, so IM3 records would rest on the AM-PM term alone.
      - medium
-     - The model will use Saleh's forms.
-     - Not built yet: the model and the IM3 records stand in signoff/pending.
+     - Saleh's AM-AM (a fourth-order term in the denominator held at zero unless the fit needs it) and Saleh's AM-PM, and two transistor two-tone points at typical, 10 and 3 dB below the input 1 dB point, with the model's error at each.
+     - runs/im3_model.txt and runs/im3_transistor.txt (`make im3`); tests/test_im3.py (IM3 slope 3 on a cubic device, 5 on a fifth-order one).
    * - 20
      - A fault in spice/bias.sp alone leaves the extracted loop unchanged, and a layout-script patch with no build step leaves the old GDS.
      - high
-     - Both planted faults patch the layout script (the bias fault the schematic too) and carry build = "make gds". Leaving the Miller capacitor out is not caught, because the loop keeps its phase margin without it (design notes), so the bias fault grounds the capacitor's top plate instead.
-     - Faults check of signoff/papstack28_core.toml: stack_emitter_open (lvs) and bias_miller_grounded (bias_loop_overshoot).
+     - Both planted faults patch the layout script (the bias fault the schematic too) and carry build = "make gds". Leaving the Miller capacitor out is not caught, because the loop keeps its phase margin without it (design notes), so the bias fault grounds the capacitor's top plate instead. The model fault, the intercell series capacitor a decade small, patches only spice/match_inter.sp, since the matches are not drawn.
+     - Faults check of signoff/papstack28_core.toml: stack_emitter_open (lvs) and bias_miller_grounded (bias_loop_overshoot); faults check of signoff/papstack28.toml: intercell_cap_small (model_gain).
    * - 21
      - The chains' ratio resistors were rppd where the specification asks for rhigh.
      - low

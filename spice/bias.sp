@@ -23,7 +23,10 @@ xmic iref iref ni vss sg13_hv_nmos w=10u l=1u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u
 * lv mirror units 1u/2u (12.5 uA each, Vov about 0.25 V for matching); all their terminals stay under 0.7 V
 xmi ni ni vss vss sg13_lv_nmos w=1u l=2u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * output legs: 28 units always on, 4/2/1 units switched by trim2/trim1/trim0: one step is 1/32 (3.1 %) of code 100,
-* code 000 gives 87.5 %, code 111 gives 109 %
+* code 000 gives 87.5 %, code 111 gives 109.4 %. The trim bench reads 88.2 to 108.8 % of code 100's output stack
+* current at all three corners, 2.9 % a step: about 6 % of each step does not reach the stack (not traced further).
+* Tolerance held by the project's trim rows: each step at least half the design step (1.56 %), and the two ends
+* within 1.5 % of code 100's current of 87.5 % and 109.4 %.
 xmm x ni vss vss sg13_lv_nmos w=1u l=2u ng=1 m=28 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt2 x ni st2 vss sg13_lv_nmos w=1u l=2u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt1 x ni st1 vss sg13_lv_nmos w=1u l=2u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u

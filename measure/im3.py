@@ -1,0 +1,173 @@
+"""Two-tone IM3 of the SystemVerilog envelope model, run in Icarus, at each corner's parameters."""
+import argparse
+import math
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import envelope
+from .common import MeasureError
+
+SAMPLES = 64            # envelope samples over one period of the two-tone envelope
+PLAN_IP1_DBM = -12.5    # input 1 dB point of the plan at typical, available from 50 ohm
+CODE = 4                # trim 100
+BELOW_DB = 30           # the sweep runs from this far below the plan's input 1 dB point
+ABOVE_DB = 1            # to this far above it, in 1 dB steps of the total drive
+FIT_BELOW_DB = 20       # total drives at least this far below it fit the 3:1 slope
+SLOPE = 3.0
+SLOPE_TOL = 0.2         # dB/dB
+R0 = 50.0
+TWO_TONES_DB = 10 * math.log10(2)
+COLUMNS = ("corner", "pin_total_dbm", "pin_tone_dbm", "pout_tone_dbm", "im3_dbc")
+
+
+def tone_amplitude(pin_tone_dbm):
+    """Envelope amplitude (V rms) of one tone of the given available power."""
+    return math.sqrt(R0 * 1e-3 * 10 ** (pin_tone_dbm / 10))
+
+
+def dbm(phasor):
+    power = abs(phasor) ** 2 / R0
+    if not power > 0 or not math.isfinite(power):
+        raise MeasureError(f"no power on a bin that needs it ({phasor})")
+    return 10 * math.log10(power) + 30
+
+
+def two_tone(params_path, pin_tone_dbm_list, workdir, code=CODE, model=None):
+    """IM3 of the model for each drive, from one model run over every envelope sample.
+
+    Each drive is a(t) = A (exp(-j pi df t) + exp(j pi df t)) over its period 2/df, so the tones
+    are DFT bins -1 and +1 and the third-order products bins -3 and +3. The model has no memory,
+    so df itself does not enter.
+    """
+    run = model or envelope.run_model
+    params_path = Path(params_path)
+    if not params_path.is_file():
+        raise MeasureError(f"no parameter file {params_path}")
+    theta = 2 * np.pi * np.arange(SAMPLES) / SAMPLES
+    envelopes = [tone_amplitude(p) * (np.exp(-1j * theta) + np.exp(1j * theta))
+                 for p in pin_tone_dbm_list]
+    rows = [(True, code, a) for env in envelopes for a in env]
+    try:
+        out = np.asarray(run(params_path, rows, workdir), dtype=complex)
+    except envelope.ModelError as e:
+        raise MeasureError(f"model run failed: {e}")
+    if out.shape != (len(rows),) or not np.all(np.isfinite(out)):
+        raise MeasureError(f"the model gave {out.shape} values, not {len(rows)} finite ones")
+
+    results = []
+    for k, (pin, response) in enumerate(zip(pin_tone_dbm_list, out.reshape(-1, SAMPLES))):
+        spectrum = np.fft.fft(response) / SAMPLES
+        lower, upper = dbm(spectrum[-1]), dbm(spectrum[1])
+        pout = 10 * math.log10((10 ** (lower / 10) + 10 ** (upper / 10)) / 2)
+        results.append({
+            "pin_tone": float(pin),
+            "pout_tone": pout,
+            "im3_low": dbm(spectrum[-3]) - pout,
+            "im3_high": dbm(spectrum[3]) - pout,
+        })
+    return results
+
+
+def oip3(points):
+    """(oip3_dbm, IM3 slope in dB/dB) from low-drive points.
+
+    The slope is the least-squares slope of the IM3 output power against the tone drive. OIP3 is
+    where the lines of slope 1 and 3 through the points' means cross, the mean of
+    pout_tone - im3_dbc / 2.
+    """
+    if len(points) < 3:
+        raise MeasureError(f"{len(points)} low-drive points: three or more are needed for the slope")
+    pin = np.array([p["pin_tone"] for p in points])
+    pout = np.array([p["pout_tone"] for p in points])
+    im3 = np.array([max(p["im3_low"], p["im3_high"]) for p in points])
+    slope = float(np.polyfit(pin, pout + im3, 1)[0])
+    return float(np.mean(pout - im3 / 2)), slope
+
+
+def sweep(corners, workdir, ip1_dbm=PLAN_IP1_DBM, code=CODE, model=None):
+    """Rows of the table and the OIP3 of each corner: (rows, fits).
+
+    corners: [(name, params_path)]. Every parameter file is checked before the first run.
+    """
+    for name, path in corners:
+        if not Path(path).is_file():
+            raise MeasureError(f"corner {name}: no parameter file {path}")
+    totals = [ip1_dbm + step for step in range(-BELOW_DB, ABOVE_DB + 1)]
+    rows, fits = [], []
+    for name, path in corners:
+        folder = Path(workdir) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        points = two_tone(path, [t - TWO_TONES_DB for t in totals], folder, code, model)
+        low = []
+        for total, p in zip(totals, points):
+            rows.append((name, total, p["pin_tone"], p["pout_tone"], max(p["im3_low"], p["im3_high"])))
+            if total <= ip1_dbm - FIT_BELOW_DB + 1e-9:
+                low.append(p)
+        value, slope = oip3(low)
+        fits.append({"corner": name, "oip3_dbm": value, "slope": slope,
+                     "from_dbm": totals[0], "to_dbm": totals[len(low) - 1], "points": len(low),
+                     "holds": abs(slope - SLOPE) <= SLOPE_TOL})
+    return rows, fits
+
+
+def format_table(rows, fits, command):
+    lines = [f"# generated by measure/im3.py: {command}",
+             "# two-tone IM3 of the SystemVerilog envelope model run in Icarus (model, not transistors),",
+             f"# enabled, trim code {CODE}; drive is available power from 50 ohm, the total of both tones",
+             " ".join(COLUMNS)]
+    for name, total, tone, pout, im3 in rows:
+        lines.append(f"{name} {total:.2f} {tone:.3f} {pout:.3f} {im3:.3f}")
+    lines += ["", "corner oip3_dbm im3_slope_db_per_db fit_from_dbm fit_to_dbm slope_check"]
+    for f in fits:
+        verdict = (f"holds: 3 within {SLOPE_TOL:g}" if f["holds"]
+                   else f"MISSES: off 3 by more than {SLOPE_TOL:g}, so oip3_dbm is not valid")
+        lines.append(f"{f['corner']} {f['oip3_dbm']:.3f} {f['slope']:.4f} {f['from_dbm']:.2f} "
+                     f"{f['to_dbm']:.2f} {verdict}")
+    return "\n".join(lines) + "\n"
+
+
+def corner_path(text):
+    name, sep, path = text.partition("=")
+    if not sep or not name or not path:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CORNER=PATH")
+    return name, path
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python3 -m measure.im3",
+                                     description="two-tone IM3 of the envelope model at each corner")
+    parser.add_argument("--params", nargs="+", action="extend", type=corner_path, required=True,
+                        metavar="CORNER=PATH")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--ip1", type=float, default=PLAN_IP1_DBM,
+                        help="input 1 dB point of the plan, dBm (default %(default)s)")
+    parser.add_argument("--workdir", help="folder for the model runs (default: a temporary one)")
+    args = parser.parse_args(argv)
+    names = [name for name, _ in args.params]
+    if len(set(names)) != len(names):
+        parser.error("a corner is named twice")
+    command = "python3 -m measure.im3 " + " ".join(argv)
+    try:
+        if args.workdir:
+            rows, fits = sweep(args.params, args.workdir, args.ip1)
+        else:
+            with tempfile.TemporaryDirectory(prefix="im3_") as workdir:
+                rows, fits = sweep(args.params, workdir, args.ip1)
+    except MeasureError as e:
+        print(f"measure.im3: refused: {e}", file=sys.stderr)
+        return 1
+    text = format_table(rows, fits, command)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text, end="")
+    # the table is kept either way, so that a miss stays on record
+    return 0 if all(f["holds"] for f in fits) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

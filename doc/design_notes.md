@@ -99,3 +99,19 @@ In the CI run the faults check built its two patched copies side by side, and on
 ## Compression transient over the plan's 600 s
 
 With every drawn block extracted and every step settled under the thermal-tail test, the compression transient at tt took 1352 s of analysis on an otherwise idle machine (signoff sim compress --corner tt, 206,867 time points for 3,830 cycles), against the plan's 600 s; in the CI run, beside the other benches, it took about as long. Tried: the ten-step plan (3,830 cycles against the first cut's 5,228), the bias block's parallel MOS units merged back into m (without it the run passed signoff's 30 minutes), wiring capacitors under 0.5 fF left out of the bias netlist (a time point cost about 20 % less without the bias wiring in a 400-cycle trial), and a T/40 time step (6 % fewer points, not kept). A time point now costs about 6.5 ms, against 4.1 ms with every block as schematic in the same trial. The time stays open in signoff/pending; the run is inside signoff's 30 minutes with about a quarter to spare.
+
+## Model bench steps unsettled at 200 to 300 cycles
+
+The model bench's first plan climbed to one step past the 1 dB point in 2,090 cycles, with 150 to 300 cycles a step above the small-signal steps (scratch run of benches/model.py's deck on the extracted core at tt, 558 s of analysis). The settling test left 0.023 dB still to come at the step 4 dB below the input 1 dB point (199 cycles), 0.027 dB at 2 dB below (249 cycles), and 0.021 and 0.024 dB at the two steps past it (300 cycles), against 0.02 dB. Cause: the bias loops' pole near 9 ns (an 18 MHz crossing, loopgain) adds to the 5 ns thermal node, so even a 1 dB step keeps a tail of about 0.02 dB for 10 ns. Fixed by dwelling 350 cycles at the step 4 dB below and 400 cycles at each step from 2 dB below up, 2,790 cycles in all.
+
+## Trim bits did nothing in the small-signal bench
+
+The first model_ss run gave the same S21 to 0.001 dB at all eight trim codes, and only the disabled state differed (signoff sim model_ss --corner tt). Cause: ngspice's alterparam takes one parameter a command, and the bench gave all four on one line, so only the first (en) changed. Fixed by one alterparam a parameter; the codes now span 21.89 to 22.96 dB at tt.
+
+## Trim bench slots too short for the bias loops
+
+The first trim bench held each code 40 ns and refused every figure: its steadiness check found the output stack's current still moving by up to 0.5 % in the last 10 ns of a slot (signoff sim trim --corner tt). Cause: the same 9 ns pole of the bias loops, with a tail that still had about 0.25 % to go 40 ns after a code's edge. Fixed by 100 ns slots, whose last 10 ns move by under 0.05 %.
+
+## Trim span short of the unit ratio
+
+The trim legs are 28 fixed units and 4, 2 and 1 switched units, so code 000 should give 87.5 % and code 111 109.4 % of code 100's stack current. The trim bench reads 88.2 to 108.8 % at tt, 88.3 to 108.7 % at slow_cold and 88.2 to 108.8 % at fast_hot, 2.88 to 2.96 % a step against 3.125 % (signoff sim trim at each corner, extracted bias). About 6 % of each step does not reach the stack, at every corner alike; where it goes between the multiplier and the stack was not traced. The code is monotonic with even steps, so the project's rows hold each step at least half the design step and the two ends within 1.5 % of the design, a tolerance stated beside the trim legs in spice/bias.sp.
