@@ -115,3 +115,7 @@ The first trim bench held each code 40 ns and refused every figure: its steadine
 ## Trim span short of the unit ratio
 
 The trim legs are 28 fixed units and 4, 2 and 1 switched units, so code 000 should give 87.5 % and code 111 109.4 % of code 100's stack current. The trim bench reads 88.2 to 108.8 % at tt, 88.3 to 108.7 % at slow_cold and 88.2 to 108.8 % at fast_hot, 2.88 to 2.96 % a step against 3.125 % (signoff sim trim at each corner, extracted bias). About 6 % of each step does not reach the stack, at every corner alike; where it goes between the multiplier and the stack was not traced. The code is monotonic with even steps, so the project's rows hold each step at least half the design step and the two ends within 1.5 % of the design, a tolerance stated beside the trim legs in spice/bias.sp.
+
+## Model bench over the plan's 10 minutes
+
+The model bench's transient takes 744 s of analysis at tt, 747 s at slow_cold and 690 s at fast_hot for 2,790 cycles (signoff sim model at each corner on the extracted core, with other runs beside it), against the plan's 10 minutes on an idle machine. The first plan of 2,090 cycles took 558 s but left four steps unsettled (above). Cause: the same 0.27 s a cycle that the compression transient costs, and dwells that the settling test cannot shorten. It is recorded and stands in signoff/pending. The fitted model meets its row by a wide margin (pout_error_db 0.020 to 0.025 dB in those runs), so fewer steps between 8 and 2 dB below the 1 dB point would save time at the cost of fewer points compared, and was not tried.
