@@ -1,9 +1,7 @@
 """Loop gain of the two beta-helper loops, each opened at its follower's gate."""
-import sys
-
 import numpy as np
 
-from netlist_bench import FIXTURE, ROOT, BenchError, inputs, simulate
+from netlist_bench import FIXTURE, ROOT, BenchError, inputs, print_figures, run, simulate
 
 LOOPS = {
     # name: (follower drain, follower gate); both nets keep their names through extraction
@@ -100,13 +98,8 @@ def main():
         figures[f"pm_{name}_deg"] = pm
         figures[f"fu_{name}_mhz"] = fu / 1e6
         figures[f"dc_gain_{name}_db"] = gain_db
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as e:
-        print(f"loopgain: {e}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "loopgain")

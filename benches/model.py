@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from netlist_bench import ROOT, BenchError, inputs, simulate
+from netlist_bench import DRIVER, ROOT, BenchError, inputs, print_figures, run, simulate
 from states import CODES, analysis_seconds, cpu_seconds, small_signal
 
 sys.path.insert(0, str(ROOT))
@@ -26,26 +26,6 @@ PLAN = [(-25, 150), (-20, 70), (-15, 70), (-8, 150), (-4, 350), (-2, 400), (-1, 
         (2, 400)]
 SMALL_STEPS = 3
 FINE_DB = 0.01   # drive step of the model's own 1 dB search
-
-FIXTURE = """
-.include {root}/spice/papstack28.sp
-.include {root}/spice/match_in.sp
-.include {root}/spice/match_inter.sp
-.include {root}/spice/match_out.sp
-.include {root}/spice/coil.sp
-xpa rfin rfout vcc 0 iref en trim2 trim1 trim0 papstack28
-vvcc vcc 0 dc {{vdd}}
-iiref 0 iref dc 100u
-riref iref 0 100meg
-ven en_s 0 dc {{vlogic}}
-vtrim2 trim2_s 0 dc {{vlogic}}
-vtrim1 trim1_s 0 dc 0
-vtrim0 trim0_s 0 dc 0
-ren en_s en 1k
-rtrim2 trim2_s trim2 1k
-rtrim1 trim1_s trim1 1k
-rtrim0 trim0_s trim0 1k
-"""
 
 # the source: open-circuit amplitude sqrt(8 Rs Pavs) behind Rs, as the compress bench
 DRIVE = """
@@ -81,7 +61,7 @@ def plan_text():
 def deck(header, netlist):
     plan, pwl, cycles = plan_text()
     tc = 1 / F0
-    text = ("* model: stepped-drive transient at 28 GHz, trim 100\n" + header + netlist + FIXTURE.format(root=ROOT)
+    text = ("* model: stepped-drive transient at 28 GHz, trim 100\n" + header + netlist + DRIVER.format(root=ROOT)
             + DRIVE.format(pwl=pwl, rs=RS, rl=RL, f0=F0, tmax=f"{tc / 45:.6e}", tstop=f"{(cycles + 1) * tc:.9e}"))
     return plan, text
 
@@ -158,10 +138,7 @@ def main():
     figures["analysis_s"] = analysis_seconds(log) + ss_s
     figures["cpu_s"] = cpu_seconds()
     print("\n".join(notes))
-    for key, value in figures.items():
-        if not np.isfinite(value):
-            raise BenchError(f"{key} is not a number")
-        print(f"{key} = {value:.6g}")
+    print_figures(figures)
 
 
 class Unmet(Exception):
@@ -265,8 +242,4 @@ def compare(work, s21):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as e:
-        print(f"model: {e}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "model")

@@ -1,10 +1,9 @@
 """model_ss: the envelope model's small-signal gains, fitted from one AC point at 28 GHz in each state."""
-import os
 import sys
 
 import numpy as np
 
-from netlist_bench import ROOT, BenchError, inputs
+from netlist_bench import ROOT, BenchError, inputs, print_figures, run
 from states import CODES, STATES, cpu_seconds, small_signal
 
 sys.path.insert(0, str(ROOT))
@@ -61,15 +60,8 @@ def main():
     figures["fit_error_db"] = max(abs(db(gains[s]) - db(s21[s])) for s in STATES)
     figures["analysis_s"] = analysis_s
     figures["cpu_s"] = cpu_seconds()
-    for key, value in figures.items():
-        if not np.isfinite(value):
-            raise BenchError(f"{key} is not a number")
-        print(f"{key} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as e:
-        print(f"model_ss: {e}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "model_ss")

@@ -1,19 +1,24 @@
 """Shared parts of the command benches that edit or search a copy of $SIGNOFF_NETLIST."""
+import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
 
-# the whole driver, enabled, trim 100, no drive, 50 ohm ports
-FIXTURE = """
+# the top level and the undrawn blocks
+INCLUDES = """
 .include {root}/spice/papstack28.sp
 .include {root}/spice/match_in.sp
 .include {root}/spice/match_inter.sp
 .include {root}/spice/match_out.sp
 .include {root}/spice/coil.sp
-xpa rfin rfout vcc 0 iref en trim2 trim1 trim0 papstack28
+"""
+
+# the whole driver, enabled, trim 100, from the rail and the reference
+DRIVER = INCLUDES + """xpa rfin rfout vcc 0 iref en trim2 trim1 trim0 papstack28
 vvcc vcc 0 dc {{vdd}}
 iiref 0 iref dc 100u
 riref iref 0 100meg
@@ -25,7 +30,10 @@ ren en_s en 1k
 rtrim2 trim2_s trim2 1k
 rtrim1 trim1_s trim1 1k
 rtrim0 trim0_s trim0 1k
-rrfin rfin 0 50
+"""
+
+# no drive, 50 ohm ports
+FIXTURE = DRIVER + """rrfin rfin 0 50
 rrfout rfout 0 50
 """
 
@@ -86,3 +94,21 @@ def simulate(work, name, text):
     if run.returncode != 0 or re.search(r"^\s*error", log.read_text(errors="replace"), re.I | re.M):
         raise BenchError(f"ngspice failed on {deck.name}, see {log.name}")
     return log
+
+
+def print_figures(figures):
+    """Print 'name = value' lines, once every value is known to be a finite number."""
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{key} is not a number")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+def run(main, name):
+    """Run a bench's main; a BenchError is printed and exits non-zero."""
+    try:
+        main()
+    except BenchError as e:
+        print(f"{name}: {e}", file=sys.stderr)
+        sys.exit(1)

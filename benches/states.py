@@ -4,20 +4,14 @@ import re
 
 import numpy as np
 
-from netlist_bench import ROOT, BenchError, simulate
+from netlist_bench import INCLUDES, ROOT, BenchError, simulate
 
 F0 = 28e9
 CODES = [f"c{c:03b}" for c in range(8)]
 STATES = CODES + ["dis"]
 
 # the whole driver with its logic pins set by parameters, so that alterparam and reset step the state
-FIXTURE = """
-.include {root}/spice/papstack28.sp
-.include {root}/spice/match_in.sp
-.include {root}/spice/match_inter.sp
-.include {root}/spice/match_out.sp
-.include {root}/spice/coil.sp
-.param st_en = 1 st_b2 = 1 st_b1 = 0 st_b0 = 0
+FIXTURE = INCLUDES + """.param st_en = 1 st_b2 = 1 st_b1 = 0 st_b0 = 0
 xpa rfin rfout vcc 0 iref en trim2 trim1 trim0 papstack28
 vvcc vcc 0 dc {{vdd}}
 iiref 0 iref dc 100u

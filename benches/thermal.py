@@ -1,9 +1,7 @@
 """Self-heating and reference density of the drawn devices, found by their nets in $SIGNOFF_NETLIST."""
-import sys
-
 import numpy as np
 
-from netlist_bench import FIXTURE, PATH, ROOT, BenchError, inputs, npn_with, simulate
+from netlist_bench import FIXTURE, PATH, ROOT, BenchError, inputs, npn_with, print_figures, run, simulate
 
 # (figure stem, cell, collector, base, emitter, instances expected, Nx of each)
 GROUPS = [
@@ -55,15 +53,8 @@ def main():
     for stem in ("out", "drv"):
         figures[f"ref_density_ratio_{stem}"] = np.mean(current[f"ref_{stem}"]) / np.mean(current[f"ce_{stem}"])
         figures[f"iref_{stem}_ma"] = 1e3 * sum(current[f"ref_{stem}"])
-    for key, value in figures.items():
-        if not np.isfinite(value):
-            raise BenchError(f"{key} is not a number")
-        print(f"{key} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as e:
-        print(f"thermal: {e}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "thermal")

@@ -66,3 +66,26 @@ def plot_safely(draw, path, notes):
         notes.append(f"plot: {path}")
     except Exception as e:  # the plot is a convenience: never costs a figure
         notes.append(f"plot skipped: {type(e).__name__}: {e}")
+
+
+def read_plan(path, keys):
+    """{name: number} of a plan file of 'name number' lines; every key in keys must be there."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}")
+    plan = {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"{path}: bad line {line!r}")
+        try:
+            plan[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}: bad line {line!r}")
+    for key in keys:
+        if key not in plan:
+            raise MeasureError(f"{path}: no {key}")
+    return plan

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .common import MeasureError, cli, plot_safely
+from .common import MeasureError, cli, plot_safely, read_plan as common_read_plan
 from .rawfile import read_raw
 
 SAMPLES = 64          # uniform samples a cycle for the per-cycle DFT
@@ -32,23 +32,11 @@ BASES = ("v(xpa.xdrv.b2)", "v(xpa.xdrv.b3)", "v(xpa.xout.b2)", "v(xpa.xout.b3)")
 NEEDED = ("time", "v(dbm)", "v(src)", "v(rfout)")
 
 
+PLAN_KEYS = ("f0_hz", "rsrc_ohm", "rload_ohm", "cycles", "steps", "small_steps")
+
+
 def read_plan(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e}")
-    plan = {}
-    for line in lines:
-        fields = line.split()
-        if len(fields) == 2:
-            try:
-                plan[fields[0]] = float(fields[1])
-            except ValueError:
-                raise MeasureError(f"{path}: bad line {line!r}")
-    for key in ("f0_hz", "rsrc_ohm", "rload_ohm", "cycles", "steps", "small_steps"):
-        if key not in plan:
-            raise MeasureError(f"{path}: no {key}")
-    return plan
+    return common_read_plan(path, PLAN_KEYS)
 
 
 def per_cycle(t, x, f0, ncyc):

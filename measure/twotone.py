@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .common import MeasureError, cli, plot_safely
+from .common import MeasureError, cli, plot_safely, read_plan as common_read_plan
 from .rawfile import read_raw
 
 SAMPLES = 64            # uniform samples a cycle of the upper tone
@@ -25,25 +25,7 @@ PLAN_KEYS = ("f1_hz", "f2_hz", "bin_hz", "period_s", "start_s", "periods",
 
 
 def read_plan(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e}")
-    plan = {}
-    for line in lines:
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasureError(f"{path}: bad line {line!r}")
-        try:
-            plan[fields[0]] = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}: bad line {line!r}")
-    for key in PLAN_KEYS:
-        if key not in plan:
-            raise MeasureError(f"{path}: no {key}")
-    return plan
+    return common_read_plan(path, PLAN_KEYS)
 
 
 def bins(plan):
