@@ -72,6 +72,17 @@ The 30-seed S-parameter run at typical on the extracted core is kept in runs/spa
 
 DRC found no violation in any of the three cells, LVS matched each, and all three planted faults were caught: a stack emitter left off its bus fails LVS and the output loop's Miller capacitor on vss instead of co fails bias_loop_overshoot (`PASS faults 2 of 2 items passed, 174 s`, core configuration), and the intercell series capacitor a decade small takes the model's gain from 21.9 to 23.1 dB down to -1.19 to -0.04 dB at the three corners and fails model_gain (`PASS faults 1 of 1 items passed, 23 s`, models configuration).
 
+### Release
+
+`signoff run --release` was run once on each configuration, in a fresh clone of commit e716867 (the design of the CI run above, with its documents), after `make extract`:
+
+```
+SIGNOFF PASS papstack28: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS papstack28_core: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+Every figure in both configurations' values.csv was the same as in the CI run. The two CPU budgets listed in signoff/pending (Open items) are the plan's, not rows of the specification, and the release run passed with them listed.
+
 ### Crossed corners
 
 `make crossings` ran sparam, dcop, enable, loopgain and thermal at slow_cold with 85 C, fast_hot with -40 C, slow_cold with 3.465 V and fast_hot with 3.135 V, and at two corners of their own with the passives at one extreme and the transistors at the other (crossings/papstack28.toml). All 66 rows were met (runs/crossings.log, extracted core). The worst figures there were S21 18.3 dB and a DC Vce error of 4.19 % (slow_cold at 85 C), and 1.591 V of disabled Vce (fast transistors, slow passives), against 10 dB, 8 % and 1.6 V.
