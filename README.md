@@ -85,7 +85,7 @@ Every figure in both configurations' values.csv was the same as in the CI run. T
 
 ### Crossed corners
 
-`make crossings` ran sparam, dcop, enable, loopgain and thermal at slow_cold with 85 C, fast_hot with -40 C, slow_cold with 3.465 V and fast_hot with 3.135 V, and at two corners of their own with the passives at one extreme and the transistors at the other (crossings/papstack28.toml). All 66 rows were met (runs/crossings.log, extracted core). The worst figures there were S21 18.3 dB and a DC Vce error of 4.19 % (slow_cold at 85 C), and 1.591 V of disabled Vce (fast transistors, slow passives), against 10 dB, 8 % and 1.6 V.
+`make crossings` ran sparam, dcop, enable, loopgain, thermal, trim and model_ss at slow_cold with 85 C, fast_hot with -40 C, slow_cold with 3.465 V and fast_hot with 3.135 V, and at two corners of their own with the passives at one extreme and the transistors at the other (crossings/papstack28.toml). All 90 rows were met (runs/crossings.log, extracted core). The worst figures there were S21 18.3 dB, a DC Vce error of 4.19 % and the model's gain at 18.3 dB (slow_cold at 85 C), and 1.591 V of disabled Vce (fast transistors, slow passives), against 10 dB, 8 %, 10 dB and 1.6 V. The trim steps stayed between 2.81 and 2.92 % at their smallest, and the ends between 88.20 and 88.42 % and between 108.52 and 108.80 %.
 
 ## Getting started
 
