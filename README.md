@@ -169,7 +169,7 @@ Magic's extraction is capacitance only, so strap and bus inductance and wire res
 | Bench | Analysis | Figures |
 |---|---|---|
 | sparam | S-parameters 1 to 100 GHz, 50 ohm ports | s21_db, s21_deg, mu_min, s11_max_db |
-| compress | one transient at 28 GHz, 14 steps in dB, gain read cycle by cycle | gain_db, op1db_dbm, psat_dbm, vce_peak_spread_pct, vce_peak_max_v, base shifts |
+| compress | one transient at 28 GHz, 10 steps in dB, gain read cycle by cycle | gain_db, op1db_dbm, psat_dbm, vce_peak_spread_pct, vce_peak_max_v, base shifts |
 | dcop | 40 ns transient, enabled, no drive, read at the end | vce_error_pct (and per stack), pdc_mw |
 | enable | en rising through 1 kohm after the circuit sat disabled, then falling | overshoot_pct, overshoot_drv_pct, disabled power, largest Vce disabled and on each edge |
 | loopgain | command bench: each beta-helper loop opened at its follower's gate in a copy of the extracted netlist, AC | pm_out_deg, pm_drv_deg, unity-gain frequencies |
