@@ -11,8 +11,8 @@ from states import CODES, analysis_seconds, cpu_seconds, small_signal
 sys.path.insert(0, str(ROOT))
 from measure import envelope  # noqa: E402
 from measure.common import MeasureError  # noqa: E402
-from measure.compress import (WINDOW, crossing, find_steps, per_cycle, read_plan, settling,  # noqa: E402
-                              source_frequency, FREQ_TOL, DRIVE_TOL_DB, SETTLE_DB, SS_SPREAD_DB)
+from measure.compress import (WINDOW, crossing, find_steps, per_cycle, read_plan, step_settling,  # noqa: E402
+                              source_frequency, FREQ_TOL, DRIVE_TOL_DB, SS_SPREAD_DB)
 from measure.rawfile import read_raw  # noqa: E402
 
 F0 = 28e9
@@ -80,7 +80,7 @@ def steps_of(vec, plan):
         raise BenchError(f"v(src) runs at {fsrc:.7g} Hz against {f0:.7g} Hz planned")
     src, _, _ = per_cycle(t, vec["v(src)"], f0, ncyc)
     out, _, _ = per_cycle(t, vec["v(rfout)"], f0, ncyc)
-    _, _, dbm_u = per_cycle(t, vec["v(dbm)"], f0, ncyc)
+    _, _, dbm_u = per_cycle(t, vec["v(dbm)"], f0, ncyc, linear=True)
     # incident wave at the input: half the open-circuit source; peak to rms
     a_in, a_out = src / 2 / math.sqrt(2), out / math.sqrt(2)
     if np.any(a_in == 0) or np.any(a_out == 0):
@@ -97,8 +97,8 @@ def steps_of(vec, plan):
         s["pout"] = 10 * math.log10(abs(s["a_out"]) ** 2 / 50) + 30
         if abs(s["pin"] - level) > DRIVE_TOL_DB:
             raise BenchError(f"step at {level:g} dBm: the source delivers {s['pin']:.3f} dBm available")
-        s["drift"], s["rest"] = settling(gain[first:stop], WINDOW / f0)
-        s["settled"] = abs(s["rest"]) < SETTLE_DB
+        test = step_settling(gain[first:stop], 1 / f0)
+        s.update(drift=test.drift, rest=test.rest, bound=test.bound, tau=test.tau, settled=test.settled)
         steps.append(s)
     return sorted(steps, key=lambda s: s["pin"]), fsrc
 
@@ -159,7 +159,8 @@ def compare(work, s21):
         steps, fsrc = steps_of(read_raw(work / "model.raw"), plan)
     except MeasureError as e:
         raise BenchError(str(e))
-    notes = [f"source at {fsrc:.7g} Hz", "step  pin_dBm  pout_dBm  gain_dB  phase_deg  drift_dB  rest_dB  cycles  settled"]
+    notes = [f"source at {fsrc:.7g} Hz",
+             "step  pin_dBm  pout_dBm  gain_dB  phase_deg  drift_dB  rest_dB  cycles  settled  bound_dB  tau_ns"]
 
     small = steps[:SMALL_STEPS]
     g = np.array([s["a_out"] / s["a_in"] for s in steps])
@@ -167,7 +168,8 @@ def compare(work, s21):
     phase = np.angle(g / g0)
     for s, ph in zip(steps, phase):
         notes.append(f"step {s['pin']:8.3f} {s['pout']:9.3f} {s['pout'] - s['pin']:8.3f} {math.degrees(ph):9.3f} "
-                     f"{s['drift']:9.4f} {s['rest']:8.4f} {s['cycles']:7d}  {'yes' if s['settled'] else 'NO'}")
+                     f"{s['drift']:9.4f} {s['rest']:8.4f} {s['cycles']:7d}  {'yes' if s['settled'] else 'NO':>3} "
+                     f"{s['bound']:9.4f} {s['tau'] * 1e9:7.2f}")
     if not all(s["settled"] for s in small):
         raise Unmet("a small-signal step is unsettled", notes)
     spread = float(np.ptp(20 * np.log10(np.abs(g[:SMALL_STEPS]))))

@@ -1,23 +1,31 @@
 """Compression figures of the compress bench, read cycle by cycle from its raw file.
 
 Each cycle gives one gain, from the fundamental of the source's open-circuit voltage and of the
-output into 50 ohm. A step counts only when the drift of its last 10-cycle windows, extrapolated
-over the kit's thermal time constant, leaves under SETTLE_DB to go, and a figure that rests on a
+output into 50 ohm. A step counts only when an exponential with a free time constant, fitted to
+the later part of its per-cycle gain, leaves under SETTLE_DB to go, and a figure that rests on a
 missing or unsettled step is not printed.
 """
 import math
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from .common import MeasureError, cli, plot_safely, read_plan as common_read_plan
 from .rawfile import read_raw
 
 SAMPLES = 64          # uniform samples a cycle for the per-cycle DFT
-WINDOW = 10           # cycles in a settling window
-SETTLE_WINDOWS = 6    # last windows fitted for the settling test
-TAU = 5e-9            # s: the kit's thermal node (rth cth)
+WINDOW = 10           # cycles a reading is averaged over, at the end of each step
 SETTLE_DB = 0.02      # largest gain change still to come at the end of a step
+TAIL_FRACTION = 0.5   # later part of a step that the settling fit sees
+MIN_TAIL = 30         # cycles: a shorter later part is not fitted, and the step is unsettled
+TAU_GRID = 121        # time constants tried, log-spaced
+TAU_MIN_CYCLES = 0.5
+TAU_MAX = 200e-9      # s: far past every tail seen (thermal node 5 ns, free fits 10 to 18 ns)
+GOLDEN_STEPS = 60
+F_PLAUSIBLE = 4.0     # a time constant is plausible while its residual stays within this F-ratio
+NOISE_FLOOR = 1e-6    # per-cycle reading noise assumed when the data fits exactly
 FREQ_TOL = 2e-4       # relative error of the source's frequency against the plan's f0_hz
 DRIVE_TOL_DB = 0.05   # measured available power against the plan's v(dbm)
 REACH_DB = 3.0        # steps must reach this far past the P1dB drive for psat
@@ -28,6 +36,12 @@ STACKS = {
     "drv": ("v(xpa.drv_e1)", "v(xpa.xdrv.c1)", "v(xpa.xdrv.c2)", "v(xpa.drv_c3)"),
     "out": ("v(xpa.out_e1)", "v(xpa.xout.c1)", "v(xpa.xout.c2)", "v(xpa.out_c3)"),
 }
+# emitter coils' branch currents, as ngspice names them in a raw file and in a save line
+CURRENTS = {
+    "iout": ("i(l.xpa.xle_out.lcoil)", "l.xpa.xle_out.lcoil#branch"),
+    "idrv": ("i(l.xpa.xle_drv.lcoil)", "l.xpa.xle_drv.lcoil#branch"),
+}
+CURRENT_SETTLE = 0.01  # a stack current's own distance still to go, relative to its value
 BASES = ("v(xpa.xdrv.b2)", "v(xpa.xdrv.b3)", "v(xpa.xout.b2)", "v(xpa.xout.b3)")
 NEEDED = ("time", "v(dbm)", "v(src)", "v(rfout)")
 
@@ -39,10 +53,19 @@ def read_plan(path):
     return common_read_plan(path, PLAN_KEYS)
 
 
-def per_cycle(t, x, f0, ncyc):
-    """Fundamental phasor (peak) and mean of x over each cycle, from uniform resampling."""
+def per_cycle(t, x, f0, ncyc, linear=False):
+    """Fundamental phasor (peak) and mean of x over each cycle, from uniform resampling.
+
+    The resampling is a cubic spline through the simulator's points: linear interpolation at
+    the transient's 45 points a cycle reads a sine's amplitude about 0.014 dB low. A piecewise
+    linear signal (the drive level) takes linear=True, where a spline would ring at its corners.
+    """
     tu = (np.arange(ncyc * SAMPLES) / SAMPLES) / f0
-    xu = np.interp(tu, t, x).reshape(ncyc, SAMPLES)
+    if linear:
+        xu = np.interp(tu, t, x)
+    else:
+        xu = CubicSpline(t, x)(tu)
+    xu = xu.reshape(ncyc, SAMPLES)
     e = np.exp(-2j * np.pi * np.arange(SAMPLES) / SAMPLES)
     return 2.0 / SAMPLES * (xu @ e), xu.mean(axis=1), xu
 
@@ -87,22 +110,99 @@ def source_frequency(t, x):
     return 1.0 / period
 
 
-def settling(gain, spacing):
-    """(drift, rest) in dB from one step's gains, cycle by cycle.
+Settling = namedtuple("Settling", "settled rest bound tau drift reason")
 
-    drift is the last 10-cycle window's mean against the one before. rest is the change still
-    to come after the last window: an exponential of time constant TAU with free amplitude and
-    asymptote is fitted to the means of the last SETTLE_WINDOWS windows, spacing seconds apart.
+
+def _tail_fit(u, y, tau):
+    """Constant plus exponential of time constant tau through (u, y): (residual sum, c, a)."""
+    decay = np.exp(-u / tau)
+    basis = np.column_stack([np.ones_like(u), decay])
+    (c, a), *_ = np.linalg.lstsq(basis, y, rcond=None)
+    residual = basis @ (c, a) - y
+    return float(residual @ residual), float(c), float(a)
+
+
+def step_settling(values, period, limit=SETTLE_DB):
+    """Settling test of one step's per-cycle readings (values, one a cycle, period seconds apart).
+
+    The later part of the step (TAIL_FRACTION of it, at least MIN_TAIL cycles) is fitted by least
+    squares with c + a exp(-t / tau), tau free from half a cycle to TAU_MAX. rest is the fitted
+    asymptote minus the fit's mean over the last WINDOW cycles, which is what a reading of the
+    step still has to move. Every tau whose residual lies within F_PLAUSIBLE of the best is also
+    plausible, and bound is the largest rest among them: a tail too slow for its window to show
+    its curvature leaves taus up to TAU_MAX plausible, so its bound is large. The step is settled
+    when |bound| < limit. Returns Settling(settled, rest, bound, tau, drift, reason); rest, bound
+    and tau are nan where the tail is too short or the values are not finite.
     """
-    n = len(gain) // WINDOW
-    if n < SETTLE_WINDOWS:
-        return float("nan"), float("nan")
-    means = gain[len(gain) - n * WINDOW:].reshape(n, WINDOW).mean(axis=1)[-SETTLE_WINDOWS:]
-    drift = float(means[-1] - means[-2])
-    tail = np.exp(np.arange(SETTLE_WINDOWS - 1, -1, -1) * spacing / TAU)
-    basis = np.column_stack([np.ones(SETTLE_WINDOWS), tail])
-    (_, amplitude), *_ = np.linalg.lstsq(basis, means, rcond=None)
-    return drift, float(-amplitude)
+    y = np.asarray(values, dtype=float).ravel()
+    n = len(y)
+    drift = float(y[-WINDOW:].mean() - y[-2 * WINDOW:-WINDOW].mean()) if n >= 2 * WINDOW else math.nan
+    start = int(n * (1 - TAIL_FRACTION))
+    tail = y[start:]
+    if len(tail) < MIN_TAIL:
+        return Settling(False, math.nan, math.nan, math.nan, drift,
+                        f"tail of {len(tail)} cycles, under {MIN_TAIL}: too short to fit")
+    if not np.all(np.isfinite(tail)):
+        return Settling(False, math.nan, math.nan, math.nan, drift, "non-finite readings")
+    if not period > 0:
+        raise MeasureError(f"settling: period {period} is not positive")
+    u = np.arange(len(tail), dtype=float)          # cycles from the tail's first
+    last = u[-WINDOW:]
+    offset = float(np.mean(tail))
+    tail = tail - offset
+
+    def rest_of(tau, c, a):
+        return c - (c + a * float(np.mean(np.exp(-last / tau))))
+
+    taus = np.geomspace(TAU_MIN_CYCLES, TAU_MAX / period, TAU_GRID)
+    fits = [_tail_fit(u, tail, tau) for tau in taus]
+    sums = np.array([f[0] for f in fits])
+    best = int(np.argmin(sums))
+
+    # golden section in log tau between the best grid point's neighbours
+    low = math.log(taus[max(best - 1, 0)])
+    high = math.log(taus[min(best + 1, len(taus) - 1)])
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    cost_left = _tail_fit(u, tail, math.exp(left))[0]
+    cost_right = _tail_fit(u, tail, math.exp(right))[0]
+    for _ in range(GOLDEN_STEPS):
+        if cost_left < cost_right:
+            high, right, cost_right = right, left, cost_left
+            left = high - ratio * (high - low)
+            cost_left = _tail_fit(u, tail, math.exp(left))[0]
+        else:
+            low, left, cost_left = left, right, cost_right
+            right = low + ratio * (high - low)
+            cost_right = _tail_fit(u, tail, math.exp(right))[0]
+    candidates = [(sums[best], taus[best])] + [(cost, math.exp(x)) for cost, x in
+                                               ((cost_left, left), (cost_right, right))]
+    best_sum, best_tau = min(candidates)
+    _, c, a = _tail_fit(u, tail, best_tau)
+    rest = rest_of(best_tau, c, a)
+
+    # plausible time constants: the residual within an F-ratio of the best, over a noise floor
+    dof = max(len(tail) - 3, 1)
+    allowed = max(best_sum, len(tail) * NOISE_FLOOR ** 2) * (1 + F_PLAUSIBLE / dof)
+    bound = rest
+    for tau, (total, c_tau, a_tau) in zip(taus, fits):
+        if total <= allowed:
+            r = rest_of(tau, c_tau, a_tau)
+            if abs(r) > abs(bound):
+                bound = r
+    if not math.isfinite(bound):
+        return Settling(False, rest, bound, best_tau * period, drift, "fit gives no finite rest")
+    settled = abs(bound) < limit
+    reason = "" if settled else (
+        f"{bound:+.4g} still to go" if abs(rest) >= limit
+        else f"ill-conditioned: best fit leaves {rest:+.4g}, a plausible time constant {bound:+.4g}")
+    return Settling(settled, rest, bound, best_tau * period, drift, reason)
+
+
+def settling(gain, spacing):
+    """(drift, bound) of step_settling, for callers that pass the 10-cycle window spacing."""
+    result = step_settling(gain, spacing / WINDOW)
+    return result.drift, result.bound
 
 
 def vce_spread(peaks):
@@ -174,7 +274,7 @@ def analyse(vec, plan):
                            f"the plan's f0_hz {f0:.7g}")
     src, _, _ = per_cycle(t, vec["v(src)"], f0, ncyc)
     out, _, _ = per_cycle(t, vec["v(rfout)"], f0, ncyc)
-    _, _, dbm_u = per_cycle(t, vec["v(dbm)"], f0, ncyc)
+    _, _, dbm_u = per_cycle(t, vec["v(dbm)"], f0, ncyc, linear=True)
     if np.any(np.abs(src) == 0) or np.any(np.abs(out) == 0):
         raise MeasureError("a cycle without drive or output")
     pavs = np.abs(src) ** 2 / (8 * rs)
@@ -194,8 +294,9 @@ def analyse(vec, plan):
         st["gain"] = st["pout"] - st["pin"]
         if abs(st["pin"] - level) > DRIVE_TOL_DB:
             raise MeasureError(f"step at {level:g} dBm: the source delivers {st['pin']:.3f} dBm available")
-        st["drift"], st["rest"] = settling(gain[first:stop], WINDOW / f0)
-        st["settled"] = abs(st["rest"]) < SETTLE_DB
+        test = step_settling(gain[first:stop], 1 / f0)
+        st.update(drift=test.drift, rest=test.rest, bound=test.bound, tau=test.tau,
+                  settled=test.settled, why=test.reason)
         steps.append(st)
     steps.sort(key=lambda s: s["pin"])
     pin = np.array([s["pin"] for s in steps])
@@ -203,11 +304,12 @@ def analyse(vec, plan):
         raise MeasureError("two steps at one drive level")
 
     notes = [f"source at {fsrc:.7g} Hz, {(fsrc / f0 - 1) * 1e6:+.1f} ppm of the plan",
-             "step  pin_dBm  pout_dBm  gain_dB  drift_dB  rest_dB  cycles  settled"]
+             "step  pin_dBm  pout_dBm  gain_dB  drift_dB  rest_dB  cycles  settled  bound_dB  tau_ns"]
     for s in steps:
         notes.append(f"step {s['pin']:8.3f} {s['pout']:9.3f} {s['gain']:8.3f} "
                      f"{s['drift']:9.4f} {s['rest']:8.4f} {s['cycles']:7d}  "
-                     f"{'yes' if s['settled'] else 'NO'}")
+                     f"{'yes' if s['settled'] else 'NO':>3} {s['bound']:9.4f} {s['tau'] * 1e9:7.2f}"
+                     + (f"  {s['why']}" if s['why'] else ""))
     figs = {}
 
     nsmall = int(plan["small_steps"])
@@ -296,6 +398,27 @@ def analyse(vec, plan):
     else:
         notes.append("base shifts not printed: base nodes not in the waveform or the lowest "
                      "step unsettled")
+
+    # stack currents at the OP1dB step and the top step, which size the current buses
+    for stack, names in CURRENTS.items():
+        found = [name for name in names if name in vec]
+        if not found:
+            notes.append(f"{stack}_op1db_ma and {stack}_top_ma not printed: no {names[0]} in the waveform")
+            continue
+        _, mean, _ = per_cycle(t, vec[found[0]], f0, ncyc)
+        for step, suffix in ((sj, "op1db"), (top, "top")):
+            name = f"{stack}_{suffix}_ma"
+            cycles = mean[step["first"]:step["stop"]] * 1e3
+            value = float(np.mean(cycles[-WINDOW:]))
+            if not value > 0:
+                raise MeasureError(f"{found[0]}: stack current {value:.4g} mA at the {suffix} step "
+                                   "is not positive")
+            test = step_settling(cycles, 1 / f0, limit=CURRENT_SETTLE * value)
+            if not step["settled"] or not test.settled:
+                notes.append(f"{name} not printed: the step is unsettled"
+                             + (f" ({test.reason})" if test.reason else ""))
+                continue
+            figs[name] = value
     return figs, notes
 
 

@@ -19,6 +19,12 @@ PARAM_NAMES = (
     + ("g_re_dis", "g_im_dis", "am_beta", "am_gamma", "pm_alpha", "pm_beta")
 )
 NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+NONZERO_DIGIT = re.compile(r"^[+-]?[0-9.]*[1-9]")
+SMALLEST_NORMAL = 2.2250738585072014e-308
+# The model's drive range: incident wave up to 0 dBm available from 50 ohm (|a|^2 = 0.05 V^2 rms),
+# 12.5 dB past the input 1 dB point at typical and above every drive that a bench or record uses.
+# Neither denominator may reach zero inside it; the model stops if one does beyond it.
+DRIVE_MAX_V2 = 0.05
 FAILURE = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
 
 DB = 20.0 / math.log(10.0)
@@ -37,6 +43,27 @@ class ModelError(Exception):
 
 # parameter files
 
+def lowest_denominator(beta, gamma, x_max=DRIVE_MAX_V2):
+    """Smallest value of 1 + beta x + gamma x^2 over 0 <= x <= x_max, and where it is."""
+    candidates = [0.0, x_max]
+    if gamma > 0 and 0 < -beta / (2 * gamma) < x_max:
+        candidates.append(-beta / (2 * gamma))
+    return min((1.0 + beta * x + gamma * x * x, x) for x in candidates)
+
+
+def check_denominators(params, where):
+    """Refuse parameters whose AM-AM or AM-PM denominator reaches zero within the drive range:
+    past that zero the output flips sign and then grows without bound."""
+    for label, beta, gamma in (("AM-AM", params["am_beta"], params["am_gamma"]),
+                               ("AM-PM", params["pm_beta"], 0.0)):
+        value, x = lowest_denominator(float(beta), float(gamma))
+        if not value > 0:
+            dbm = 10 * math.log10(x / 50) + 30 if x > 0 else -math.inf
+            raise ModelError(f"{where}: the {label} denominator reaches zero within the drive range "
+                             f"({value:.3g} at {dbm:.1f} dBm available; the range ends at "
+                             f"{10 * math.log10(DRIVE_MAX_V2 / 50) + 30:.1f} dBm)")
+
+
 def check_params(params, where):
     unknown = sorted(set(params) - set(PARAM_NAMES))
     if unknown:
@@ -46,6 +73,7 @@ def check_params(params, where):
             raise ModelError(f"{where}: no {name}")
         if not math.isfinite(float(params[name])):
             raise ModelError(f"{where}: {name} is not finite")
+    check_denominators(params, where)
 
 
 def write_params(path, params, comments=()):
@@ -56,16 +84,38 @@ def write_params(path, params, comments=()):
 
 
 def read_params(path):
+    """Parameters of a file of 'name value' lines; '#' starts a comment at a line's start or after a blank.
+
+    Refused with a ModelError: a byte other than printable ASCII, tab, CR and LF (a NUL cuts a
+    value in C's readers); a last line with no line end (a file cut short); a '#' inside a name or
+    value; a value that overflows or underflows to zero or below the smallest normal double; an
+    unknown, repeated or missing name; and denominators that reach zero within the drive range.
+    """
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as e:
+        data = Path(path).read_bytes()
+    except OSError as e:
         raise ModelError(f"cannot read parameter file {path}: {e}")
+    for offset, byte in enumerate(data):
+        if not (32 <= byte <= 126 or byte in (9, 10, 13)):
+            line = data[:offset].count(b"\n") + 1
+            what = "a NUL byte" if byte == 0 else f"byte 0x{byte:02x}"
+            raise ModelError(f"{path}:{line}: {what}, which is not text")
+    if data and not data.endswith(b"\n"):
+        last = data.count(b"\n") + 1
+        raise ModelError(f"{path}:{last}: the last line has no line end (file cut short?)")
     params = {}
-    for number, line in enumerate(text.split("\n"), 1):
-        fields = line.split("#", 1)[0].split()
+    for number, line in enumerate(data.decode("ascii").split("\n"), 1):
+        fields = []
+        for token in line.split():
+            if token.startswith("#"):
+                break
+            fields.append(token)
         if not fields:
             continue
         where = f"{path}:{number}"
+        hashed = [token for token in fields if "#" in token]
+        if hashed:
+            raise ModelError(f"{where}: '#' inside {hashed[0]}")
         if len(fields) == 1:
             raise ModelError(f"{where}: no value for {fields[0]}")
         if len(fields) > 2:
@@ -80,9 +130,12 @@ def read_params(path):
         params[name] = float(value)
         if not math.isfinite(params[name]):
             raise ModelError(f"{where}: {value} overflows")
+        if abs(params[name]) < SMALLEST_NORMAL and (params[name] != 0 or NONZERO_DIGIT.match(value)):
+            raise ModelError(f"{where}: {value} underflows")
     for name in PARAM_NAMES:
         if name not in params:
             raise ModelError(f"{path}: no {name}")
+    check_denominators(params, path)
     return params
 
 
@@ -173,13 +226,22 @@ def fit_amam(r_in, r_out, g_abs):
     # Gamma is kept at zero or above because a negative gamma puts a root in the denominator, past
     # which the output blows up. It goes negative only where the held fit misses POUT_LIMIT_DB, the
     # free fit meets it, and the root lies beyond ROOT_MARGIN times the largest drive.
-    if free is not None and free[1] >= 0 and free[2] @ free[2] <= held[2] @ held[2]:
+    # Every answer must also keep the denominator above zero over the model's drive range, and a
+    # fit that cannot is refused rather than written: past the zero the output turns over by 180 deg.
+    def admissible(beta, gamma):
+        return lowest_denominator(beta, gamma, max(DRIVE_MAX_V2, (ROOT_MARGIN * r_in.max()) ** 2))[0] > 0
+
+    if (free is not None and free[1] >= 0 and free[2] @ free[2] <= held[2] @ held[2]
+            and admissible(free[0], free[1])):
         return float(free[0]), float(free[1])
     if free is not None and free[1] < 0 and np.abs(held[2]).max() > POUT_LIMIT_DB >= np.abs(free[2]).max():
         beta, gamma = free[0], free[1]
         x_root = (-beta - math.sqrt(beta * beta - 4 * gamma)) / (2 * gamma)
-        if x_root > (ROOT_MARGIN * r_in.max()) ** 2:
+        if x_root > (ROOT_MARGIN * r_in.max()) ** 2 and admissible(beta, gamma):
             return float(beta), float(gamma)
+    if not admissible(held[0], 0.0):
+        raise ModelError(f"AM-AM fit: am_beta {held[0]:.4g} puts the denominator's zero within the drive range "
+                         "(the data expands with drive); no parameters written")
     return float(held[0]), 0.0
 
 
@@ -218,6 +280,8 @@ def fit_ampm(r_in, phase_rad):
             cost_right = ampm_cost(x, phase, right)[0]
     candidates = [(costs[best], betas[best]), (cost_left, left), (cost_right, right)]
     beta = min(candidates)[1]
+    if not lowest_denominator(beta, 0.0)[0] > 0:
+        raise ModelError(f"AM-PM fit: pm_beta {beta:.4g} puts the denominator's zero within the drive range")
     return ampm_cost(x, phase, beta)[1], float(beta)
 
 

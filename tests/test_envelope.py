@@ -147,6 +147,68 @@ def test_bad_params_stop_the_run(workdir, case, message):
         envelope.run_model(CASES / case, [(True, 4, 0.01)], workdir)
 
 
+@pytest.mark.parametrize("case, message", [
+    ("negative_am_beta.txt", "AM-AM denominator reaches zero within the drive range"),
+    ("am_root_in_drive_range.txt", "AM-AM denominator reaches zero within the drive range"),
+    ("negative_pm_beta.txt", "AM-PM denominator reaches zero within the drive range"),
+    ("cut_last_value.txt", "last line has no line end"),
+    ("underflow.txt", "1e-999 underflows"),
+    ("subnormal.txt", "3e-310 underflows"),
+    ("hash_in_number.txt", "'#' inside"),
+    ("nul_byte.txt", "a NUL byte"),
+])
+def test_params_that_break_the_model_are_refused_by_both_readers(workdir, case, message):
+    with pytest.raises(ModelError, match=message):
+        envelope.read_params(CASES / case)
+    with pytest.raises(ModelError, match=message):
+        envelope.run_model(CASES / case, [(True, 4, 0.01)], workdir)
+
+
+@pytest.mark.parametrize("case, am_beta, am_gamma, pm_beta", [
+    ("accepted_edges.txt", AM_BETA, -60.0, 0.0),
+    ("accepted_expanding.txt", -2.0, 0.0, PM_BETA),
+])
+def test_legal_edges_are_read_alike_by_both_readers(workdir, case, am_beta, am_gamma, pm_beta):
+    params = envelope.read_params(CASES / case)
+    assert (params["am_beta"], params["am_gamma"], params["pm_beta"]) == (am_beta, am_gamma, pm_beta)
+    a = np.sqrt(50 * 1e-3 * 10 ** (np.array([-30.0, -10.0, -3.0]) / 10)).astype(complex)
+    out = envelope.run_model(CASES / case, [(True, 4, x) for x in a], workdir)
+    assert np.all(np.abs(out - envelope.response(params, a)) <= 1e-9 * np.abs(out))
+
+
+def test_model_stops_past_a_denominator_zero_beyond_the_range(workdir):
+    # accepted_edges.txt's AM-AM denominator reaches zero near +6.2 dBm available
+    a = math.sqrt(50 * 1e-3 * 10 ** (7.0 / 10))
+    with pytest.raises(ModelError, match="reaches a denominator's zero"):
+        envelope.run_model(CASES / "accepted_edges.txt", [(True, 4, 0.01), (True, 4, a)], workdir)
+
+
+def test_writer_refuses_a_denominator_zero(tmp_path):
+    params = known_params()
+    params["am_beta"] = -43.8
+    with pytest.raises(ModelError, match="AM-AM denominator"):
+        envelope.write_params(tmp_path / "params.txt", params)
+    assert not (tmp_path / "params.txt").exists()
+
+
+def test_fit_refuses_expanding_data():
+    # a device that expands: am_beta -43.8 through -5 dBm; its denominator's zero is at -3.4 dBm
+    r = np.sqrt(50 * 1e-3 * 10 ** (np.arange(-30.0, -4.5, 1.0) / 10))
+    with pytest.raises(ModelError, match="within the drive range"):
+        envelope.fit_amam(r, amam(r, -43.8, 0.0), G_ABS)
+    # gentle expansion, zero far past the range: fitted and written
+    beta, gamma = envelope.fit_amam(r, amam(r, -2.0, 0.0), G_ABS)
+    assert beta == pytest.approx(-2.0, rel=1e-4) and gamma == pytest.approx(0.0, abs=1e-9)
+
+
+def test_fit_never_returns_a_root_inside_the_range():
+    # the free fit's negative am_gamma would put its zero at -0.2 dBm: Saleh's form is kept instead
+    r = np.sqrt(50 * 1e-3 * 10 ** (np.arange(-30.0, -3.0, 1.0) / 10))
+    beta, gamma = envelope.fit_amam(r, amam(r, AM_BETA, -600.0), G_ABS)
+    assert envelope.lowest_denominator(beta, gamma)[0] > 0
+    assert gamma == 0.0
+
+
 def test_missing_params_file_stops_the_run(workdir):
     path = workdir / "absent.txt"
     with pytest.raises(ModelError):

@@ -25,6 +25,7 @@ VCE_DC = 1.0                 # every position's DC Vce
 SWING_DRV = [1.0, 0.5, 0.2]  # each position's Vce swing per volt of output swing
 SWING_OUT = [0.6, 0.6, 0.6]
 BASE_MV = {"drv": (10.0, -20.0), "out": (10.0, -20.0)}   # b2, b3 DC shift, mV a volt of output
+CURRENTS = {"drv": (6.0, 1.5), "out": (16.0, 4.0)}   # emitter coil current: mA idle, mA a volt^2 of output
 
 
 def rapp_vsat():
@@ -40,7 +41,7 @@ def ip1_dbm():
 
 def synth(folder, dwell_small=90, dwell_big=90, tau_cycles=5.0, drift_db=0.3,
           drv_swing=SWING_DRV, out_swing=SWING_OUT, per_cycle=50, levels=None,
-          base_mv=BASE_MV, freq_error=0.0):
+          base_mv=BASE_MV, freq_error=0.0, currents=CURRENTS):
     """Write compress.raw and compress_plan.txt; return the step levels.
 
     freq_error moves every waveform off the plan's F0 (the plan still says F0).
@@ -97,6 +98,11 @@ def synth(folder, dwell_small=90, dwell_big=90, tau_cycles=5.0, drift_db=0.3,
         vec[f"v(xpa.{name}_c3)"] = nodes[3]
         vec[f"v(xpa.{stage}.b2)"] = 1.6 + base_mv[name][0] * 1e-3 * vo
         vec[f"v(xpa.{stage}.b3)"] = 2.4 + base_mv[name][1] * 1e-3 * vo
+    # stack currents through the emitter coils, with a 28 GHz ripple that the cycle mean removes
+    for name, stage in (("drv", "drv"), ("out", "out")):
+        if currents and name in currents:
+            idle, rise = currents[name]
+            vec[f"i(l.xpa.xle_{stage}.lcoil)"] = 1e-3 * (idle + rise * vo ** 2) * (1 + 0.3 * np.sin(w * t))
     write_raw(folder / "compress.raw", vec)
     (folder / "compress_plan.txt").write_text(
         f"f0_hz {F0:.10e}\nrsrc_ohm {RS}\nrload_ohm {RL}\ncycles {ncyc}\n"
@@ -201,8 +207,50 @@ def test_cli_prints_figures(tmp_path):
     for n in ("gain_db", "op1db_dbm", "psat_dbm", "vce_peak_spread_pct", "vce_peak_max_v",
               "out_b2_shift_mv", "out_b3_shift_mv", "drv_comp_db", "out_comp_db",
               "drv_b2_shift_p1db_mv", "drv_b3_shift_p1db_mv",
-              "out_b2_shift_p1db_mv", "out_b3_shift_p1db_mv"):
+              "out_b2_shift_p1db_mv", "out_b3_shift_p1db_mv",
+              "iout_op1db_ma", "iout_top_ma", "idrv_op1db_ma", "idrv_top_ma"):
         assert n in names
+
+
+@pytest.mark.parametrize("currents", [
+    {"drv": (6.0, 1.5), "out": (16.0, 4.0)},
+    {"drv": (16.0, 4.0), "out": (6.0, 1.5)},
+])
+def test_stack_currents_at_op1db_and_top_steps(tmp_path, currents):
+    synth(tmp_path, currents=currents)
+    figs, _ = compress.measure(tmp_path, plot=False)
+    step = math.ceil(ip1_dbm())
+    for stack, prefix in (("out", "iout"), ("drv", "idrv")):
+        idle, rise = currents[stack]
+        assert figs[f"{prefix}_op1db_ma"] == pytest.approx(idle + rise * vo_at(step) ** 2, rel=1e-3)
+        assert figs[f"{prefix}_top_ma"] == pytest.approx(idle + rise * vo_at(BIG[-1]) ** 2, rel=1e-3)
+    # the steps either side differ by more than the tolerance
+    idle, rise = currents["out"]
+    assert abs(rise * (vo_at(step + 1) ** 2 - vo_at(step) ** 2)) > 0.01 * figs["iout_op1db_ma"]
+
+
+def test_stack_currents_missing_or_wrong_sign(tmp_path):
+    synth(tmp_path, currents={"drv": (6.0, 1.5)})
+    figs, notes = compress.measure(tmp_path, plot=False)
+    assert "idrv_top_ma" in figs and "iout_top_ma" not in figs and "iout_op1db_ma" not in figs
+    assert any("iout_op1db_ma and iout_top_ma not printed" in n for n in notes)
+    synth(tmp_path, currents={"drv": (6.0, 1.5), "out": (-16.0, -4.0)})
+    with pytest.raises(MeasureError, match="not positive"):
+        compress.measure(tmp_path, plot=False)
+
+
+def test_stack_current_still_moving_is_not_printed(tmp_path):
+    synth(tmp_path)
+    vec = read_raw(tmp_path / "compress.raw")
+    # the output current creeps 3 % over the top step with no sign of levelling off
+    name = "i(l.xpa.xle_out.lcoil)"
+    top_start = vec["time"][-1] - 90 * T
+    creep = np.clip((vec["time"] - top_start) / (90 * T), 0, None)
+    vec[name] = vec[name] * (1 + 0.03 * creep)
+    write_raw(tmp_path / "compress.raw", vec)
+    figs, notes = compress.measure(tmp_path, plot=False)
+    assert "iout_top_ma" not in figs and "iout_op1db_ma" in figs
+    assert any(n.startswith("iout_top_ma not printed") for n in notes)
 
 
 def test_truncated_waveform_refused(tmp_path):
@@ -323,44 +371,113 @@ def test_source_without_a_steady_sine_refused(tmp_path):
         compress.measure(tmp_path, plot=False)
 
 
-TAU_CYCLES = compress.TAU * F0          # the thermal node in cycles (140)
+# per-cycle reading
+
+@pytest.mark.parametrize("points", [45, 30])
+def test_sine_amplitude_reads_within_two_millidecibels(points):
+    # a 0.731 V sine on the transient's uneven time steps, about 45 (and 30) points a cycle
+    cycles = 40
+    rng = np.random.default_rng(7)
+    h = T / points * (1 + 0.4 * rng.uniform(-1, 1, cycles * points))
+    t = np.concatenate([[0.0], np.cumsum(h)])
+    t *= (cycles + 0.5) * T / t[-1]
+    amplitude = 0.731
+    x = amplitude * np.sin(2 * np.pi * F0 * t + 0.9) + 0.2
+    phasor, mean, _ = compress.per_cycle(t, x, F0, cycles)
+    error_db = 20 * np.log10(np.abs(phasor) / amplitude)
+    assert np.abs(error_db).max() < 0.002
+    assert mean == pytest.approx(0.2, abs=1e-4)
+    # linear resampling, as before, reads low by more than the tolerance
+    tu = np.arange(cycles * compress.SAMPLES) / compress.SAMPLES / F0
+    xu = np.interp(tu, t, x).reshape(cycles, compress.SAMPLES)
+    linear = 2.0 / compress.SAMPLES * np.abs(xu @ np.exp(-2j * np.pi * np.arange(compress.SAMPLES)
+                                                       / compress.SAMPLES))
+    assert (20 * np.log10(linear / amplitude)).mean() < -0.005
 
 
-def thermal_step(dwell, step_db=0.3, sign=1.0):
-    """Gain a cycle (dB) of one step whose thermal tail starts at step_db and decays with TAU,
-    each cycle's value the tail's mean over that cycle; and the tail's mean over the last
-    window, which is the change still to come after it."""
+# settling: an exponential tail with a free time constant
+
+TAIL_TAU = 15e-9   # s: the slowest tails seen in the first version's model bench
+
+
+def tail_step(dwell, rest_db, tau=TAIL_TAU, sign=1.0, noise_db=0.0, seed=3):
+    """Gain a cycle (dB) of one step whose tail decays with tau and still has rest_db to go
+    after the step, each cycle's value the tail's mean over that cycle; and the tail's mean
+    over the last window, which is the change a reading of the step still has to make."""
+    tau_cycles = tau * F0
+    start_db = rest_db * math.exp(dwell / tau_cycles)
     c = np.arange(dwell + 1)
-    edge = np.exp(-c / TAU_CYCLES)
-    mean = sign * step_db * TAU_CYCLES * (edge[:-1] - edge[1:])
-    last = sign * step_db * TAU_CYCLES * (edge[-compress.WINDOW - 1] - edge[-1]) / compress.WINDOW
-    return G_DB + mean, last
+    edge = np.exp(-c / tau_cycles)
+    mean = sign * start_db * tau_cycles * (edge[:-1] - edge[1:])
+    last = sign * start_db * tau_cycles * (edge[-compress.WINDOW - 1] - edge[-1]) / compress.WINDOW
+    gain = G_DB + mean + np.random.default_rng(seed).normal(0, noise_db, dwell) if noise_db else G_DB + mean
+    return gain, last
+
+
+def old_rest(gain):
+    """The first version's test: the means of the last six 10-cycle windows, fitted by an
+    exponential with the thermal node's 5 ns held fixed."""
+    n = len(gain) // 10
+    means = gain[len(gain) - n * 10:].reshape(n, 10).mean(axis=1)[-6:]
+    tail = np.exp(np.arange(5, -1, -1) * 10 * T / 5e-9)
+    (_, amplitude), *_ = np.linalg.lstsq(np.column_stack([np.ones(6), tail]), means, rcond=None)
+    return -amplitude
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_settling_remainder_known_answer(sign):
-    gain, last = thermal_step(200, sign=sign)
-    drift, rest = compress.settling(gain, compress.WINDOW * T)
-    assert rest == pytest.approx(-last, rel=1e-6)          # gain falling: the rest is negative
-    assert np.sign(rest) == -sign
-    assert drift == pytest.approx(np.mean(gain[-10:]) - np.mean(gain[-20:-10]), abs=1e-12)
+def test_fifteen_nanosecond_tail_that_the_old_test_passed_is_unsettled(sign):
+    # 500 cycles (17.9 ns) of dwell, 0.05 dB still to go
+    gain, last = tail_step(500, 0.05, sign=sign)
+    assert abs(old_rest(gain)) < compress.SETTLE_DB
+    test = compress.step_settling(gain, T)
+    assert not test.settled
+    assert test.rest == pytest.approx(-last, rel=0.02)      # gain falling: the rest is negative
+    assert np.sign(test.rest) == -sign
+    assert test.tau == pytest.approx(TAIL_TAU, rel=0.02)
 
 
-def test_thermal_tail_old_test_passes_new_one_refuses():
-    # tau 5 ns, a 0.3 dB step, 60 cycles (2.1 ns) of dwell
-    gain, last = thermal_step(60)
-    drift, rest = compress.settling(gain, compress.WINDOW * T)
-    assert abs(drift) <= 0.02                               # the two-window test passes
-    assert rest == pytest.approx(-last, rel=1e-6)
-    assert abs(rest) > 0.2 and abs(rest) > compress.SETTLE_DB
-    # 30 ns of dwell, as the steps near compression: settled
-    gain, last = thermal_step(840)
-    drift, rest = compress.settling(gain, compress.WINDOW * T)
-    assert abs(rest) < compress.SETTLE_DB / 10
-    assert rest == pytest.approx(-last, rel=1e-6)
-    # too few windows to fit: never settled
-    drift, rest = compress.settling(gain[:3 * compress.WINDOW + 9], compress.WINDOW * T)
-    assert math.isnan(rest)
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settled_tail_passes(sign):
+    gain, last = tail_step(2000, 0.005, sign=sign)
+    test = compress.step_settling(gain, T)
+    assert test.settled, test.reason
+    assert test.rest == pytest.approx(-last, rel=0.02)
+    assert abs(test.bound) < compress.SETTLE_DB
+
+
+@pytest.mark.parametrize("rest_db, dwell, settled", [(0.05, 500, False), (0.005, 2000, True),
+                                                     (0.0, 300, True), (0.03, 1000, False)])
+def test_settling_with_reading_noise(rest_db, dwell, settled):
+    gain, last = tail_step(dwell, rest_db, noise_db=2e-4) if rest_db else (
+        G_DB + np.random.default_rng(5).normal(0, 2e-4, dwell), 0.0)
+    test = compress.step_settling(gain, T)
+    assert test.settled == settled, test
+    if not settled:
+        assert abs(test.bound) >= abs(last) * 0.8
+
+
+def test_straight_drift_is_ill_conditioned():
+    # a steady slope with no curvature: no time constant can be told, so nothing is settled
+    gain = G_DB - np.linspace(0, 0.004, 400)
+    test = compress.step_settling(gain, T)
+    assert not test.settled
+    assert abs(test.bound) > compress.SETTLE_DB
+
+
+def test_too_short_a_tail_is_never_settled():
+    gain = np.full(2 * compress.MIN_TAIL - 2, G_DB)
+    test = compress.step_settling(gain, T)
+    assert not test.settled and math.isnan(test.rest) and "too short" in test.reason
+    gain[5] = np.nan
+    assert not compress.step_settling(np.full(200, np.nan), T).settled
+
+
+def test_settling_limit_in_other_units():
+    # a current in mA with 1 % to go after 30 ns, against a 0.5 % and a 2 % limit
+    current, last = tail_step(840, 0.2, tau=10e-9)
+    current = current - G_DB + 20.0
+    assert not compress.step_settling(current, T, limit=0.1).settled
+    assert compress.step_settling(current, T, limit=0.4).settled
 
 
 def step_rows(notes):
@@ -369,25 +486,32 @@ def step_rows(notes):
 
 
 def test_thermal_tail_end_to_end(tmp_path):
-    short, long = tmp_path / "short", tmp_path / "long"
-    short.mkdir(), long.mkdir()
+    short, long, slow = tmp_path / "short", tmp_path / "long", tmp_path / "slow"
+    short.mkdir(), long.mkdir(), slow.mkdir()
+    tau_cycles = 5e-9 * F0
     # short dwell: every step's two windows agree within 0.02 dB, yet 0.18 dB is still to come
-    synth(short, dwell_small=80, dwell_big=80, tau_cycles=TAU_CYCLES, drift_db=0.3)
+    synth(short, dwell_small=80, dwell_big=80, tau_cycles=tau_cycles, drift_db=0.3)
     figs, notes = compress.measure(short, plot=False)
     assert figs == {}
     rows = step_rows(notes)
     assert len(rows) == len(SMALL + BIG)
     for drift, rest, settled in rows:
-        assert abs(drift) <= 0.02 and rest < -0.1 and settled == "NO"
+        assert abs(drift) <= 0.02 and settled == "NO"
     r = run_cli(short)
     assert r.returncode == 0 and figure_names(r.stdout) == []
     # long dwell (25 ns): settled, and OP1dB as without the tail
     levels = SMALL + [l for l in BIG if -8 <= l <= 0]
-    synth(long, dwell_small=700, dwell_big=700, tau_cycles=TAU_CYCLES, drift_db=0.3,
+    synth(long, dwell_small=700, dwell_big=700, tau_cycles=tau_cycles, drift_db=0.3,
           per_cycle=40, levels=levels)
     figs, notes = compress.measure(long, plot=False)
     assert all(settled == "yes" and abs(rest) < 0.01 for _, rest, settled in step_rows(notes))
     assert figs["op1db_dbm"] == pytest.approx(OP1_DBM, abs=0.05)
+    # a 15 ns tail with 0.16 dB to settle at each step: 500 cycles leave about 0.05 dB
+    synth(slow, dwell_small=500, dwell_big=500, tau_cycles=TAIL_TAU * F0, drift_db=0.16,
+          per_cycle=40, levels=levels)
+    figs, notes = compress.measure(slow, plot=False)
+    assert figs == {}
+    assert all(settled == "NO" and rest < -0.03 for _, rest, settled in step_rows(notes))
 
 
 @pytest.mark.parametrize("peaks,want,where", [
