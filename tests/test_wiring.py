@@ -1,0 +1,147 @@
+"""Tests of design/wiring.py: closed-form R and L with known answers, and the GDS reader on a synthetic stack."""
+import json
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from design import wiring
+from design.wiring import WiringError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "wiring"
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "python3")
+
+
+# closed forms
+
+def test_bar_against_grovers_value():
+    # Grover's straight bar, 1000 um of 10 um by 1 um: 2e-7 l (ln(2l/(w+t)) + 1/2 + 0.2235 (w+t)/l) = 1.1411 nH
+    assert wiring.grover_bar(1000.0, 10.0, 1.0) == pytest.approx(1.1411e-9, rel=1e-4)
+    assert wiring.bar_inductance(1000.0, 10.0, 1.0) == pytest.approx(1.1411e-9, rel=0.01)
+    # the drawn buses' proportions: a 1 um Metal1 bus cut at 8.55 um and whole
+    for length in (8.55, 140.0):
+        assert wiring.bar_inductance(length, 1.0, 0.42) == pytest.approx(
+            wiring.grover_bar(length, 1.0, 0.42), rel=0.01)
+    # twice as long is more than twice the inductance, and never four times
+    ratio = wiring.bar_inductance(200.0, 1.0, 0.42) / wiring.bar_inductance(100.0, 1.0, 0.42)
+    assert 2.0 < ratio < 2.5
+
+
+def test_mutual_of_two_parallel_bars():
+    # equal filaments 100 um long, 10 um apart: 2e-7 l (asinh(l/d) - sqrt(1 + (d/l)^2) + d/l) = 41.86 pH
+    assert wiring.mutual_parallel(0.0, 100.0, 0.0, 100.0, 10.0) == pytest.approx(41.86e-12, rel=1e-3)
+    # either order, and falling with distance
+    a = wiring.mutual_parallel(0.0, 30.0, 10.0, 70.0, 2.0)
+    assert a == pytest.approx(wiring.mutual_parallel(10.0, 70.0, 0.0, 30.0, 2.0), rel=1e-12)
+    assert wiring.mutual_parallel(0.0, 30.0, 10.0, 70.0, 4.0) < a
+    # partial inductances add: a bar is its two halves and twice their mutual
+    d = wiring.gmd_rectangle(1.0, 0.42)
+    whole = wiring.mutual_parallel(0.0, 80.0, 0.0, 80.0, d)
+    halves = (wiring.mutual_parallel(0.0, 40.0, 0.0, 40.0, d) + wiring.mutual_parallel(40.0, 80.0, 40.0, 80.0, d)
+              + 2 * wiring.mutual_parallel(0.0, 40.0, 40.0, 80.0, d))
+    assert halves == pytest.approx(whole, rel=1e-9)
+    with pytest.raises(WiringError):
+        wiring.mutual_parallel(0.0, 1.0, 0.0, 1.0, 0.0)
+
+
+def test_resistance_from_sheet_resistance():
+    # b1 of the first version: 139.8 um of 1 um Metal1 at 110 mohm/sq is 15.4 ohm
+    assert wiring.resistance("Metal1", 139.8, 1.0) == pytest.approx(15.378, rel=1e-4)
+    assert wiring.resistance("Metal2", 8.55, 4.8) == pytest.approx(0.088 * 8.55 / 4.8, rel=1e-12)
+    assert wiring.resistance("Metal2", 8.55, 4.8) < wiring.resistance("Metal1", 8.55, 4.8)
+    with pytest.raises(WiringError):
+        wiring.resistance("Metal9", 1.0, 1.0)
+    with pytest.raises(WiringError):
+        wiring.resistance("Metal1", 1.0, 0.0)
+
+
+def test_layer_heights_follow_the_stack():
+    # Metal1's middle 0.64 + 0.21 um up, Metal2's 0.64 + 0.42 + 0.54 + 0.245
+    assert wiring.centre_height("Metal1") == pytest.approx(0.85)
+    assert wiring.centre_height("Metal2") == pytest.approx(1.845)
+
+
+# the GDS reader, on a synthetic stack written for each test
+
+def reader_python():
+    assert shutil.which(PYTHON_EXE) or Path(PYTHON_EXE).is_file(), f"{PYTHON_EXE} not found"
+    probe = subprocess.run([PYTHON_EXE, "-c", "import klayout.db"], capture_output=True, text=True)
+    assert probe.returncode == 0, f"{PYTHON_EXE} has no klayout module: {probe.stderr}"
+    return PYTHON_EXE
+
+
+def synthetic(tmp_path, leave_out=""):
+    python = reader_python()
+    gds = tmp_path / "stack_test.gds"
+    subprocess.run([python, str(CASES / "synthetic_stack.py"), str(gds), leave_out], check=True)
+    return python, gds
+
+
+def read(python, gds, tmp_path, cell="stack_test"):
+    out = tmp_path / "wiring.json"
+    result = subprocess.run([python, str(ROOT / "design" / "wiring.py"), str(gds), cell, "--out", str(out)],
+                            capture_output=True, text=True, cwd=ROOT)
+    return result, out
+
+
+def test_synthetic_stack_read(tmp_path):
+    python, gds = synthetic(tmp_path)
+    result, out = read(python, gds, tmp_path)
+    assert result.returncode == 0, result.stderr
+    model = json.loads(out.read_text())
+    buses = model["buses"]
+    assert model["instances"] == 4
+    assert buses["b1"]["spine"] == pytest.approx([0.0, -2.0, 40.0, -1.0])
+    assert buses["e1"]["spine"] == pytest.approx([0.0, -6.0, 40.0, -2.5])
+    b1 = {link["tag"]: link for link in buses["b1"]["links"]}
+    assert [b1[f"q1_{i}"]["x"] for i in range(4)] == pytest.approx([5.0, 15.0, 25.0, 35.0])
+    assert b1["feed_b1_0"]["x"] == pytest.approx(20.0) and b1["feed_b1_0"]["link"] == pytest.approx([5.5, 1.0])
+    e1 = {link["tag"]: link for link in buses["e1"]["links"]}
+    assert e1["q1_2"]["link"] == pytest.approx([1.7, 1.0])     # neck from the bus to the emitter
+    ck = [link for link in buses["b2"]["links"] if link["tag"] == "ck_0"]
+    assert ck[0]["x"] == pytest.approx(1.0)
+    assert buses["b2"]["caps"][0]["w"] == pytest.approx(6.0)
+
+    # segments between taps and feeds: b1 cut at 5, 15, 20, 25 and 35 um
+    elements, couplings, nodes = wiring.network([buses["b1"], buses["e1"]], "q1_")
+    segments = {name: (r, l) for name, _, _, r, l in elements if name.startswith("b1_seg")}
+    assert sorted(round(r, 6) for r, _ in segments.values()) == pytest.approx(
+        sorted([0.11 * 10, 0.11 * 5, 0.11 * 5, 0.11 * 10]))
+    assert len(couplings) == 8 * 7 // 2
+    assert all(abs(k) < 1 for _, _, k in couplings)
+
+
+def test_missing_gds_fails(tmp_path):
+    python = reader_python()
+    result, out = read(python, tmp_path / "absent.gds", tmp_path)
+    assert result.returncode == 1 and "no GDS" in result.stderr and not out.exists()
+
+
+def test_missing_cell_fails(tmp_path):
+    python, gds = synthetic(tmp_path)
+    result, out = read(python, gds, tmp_path, cell="stack_output")
+    assert result.returncode == 1 and "no cell stack_output" in result.stderr
+
+
+@pytest.mark.parametrize("label, metal", [("b1", "Metal1"), ("e1", "Metal2"), ("b2", "Metal1"), ("c1", "Metal2")])
+def test_missing_label_fails(tmp_path, label, metal):
+    python, gds = synthetic(tmp_path, leave_out=label)
+    result, out = read(python, gds, tmp_path)
+    assert result.returncode == 1 and f"no {metal} label {label}" in result.stderr and not out.exists()
+
+
+def test_capacitor_without_its_cuts_fails(tmp_path):
+    python, gds = synthetic(tmp_path, leave_out="Via3")
+    result, _ = read(python, gds, tmp_path)
+    assert result.returncode == 1 and "has no cut from Metal4 down to Metal3" in result.stderr
+
+
+def test_non_definite_inductance_refused():
+    elements = [("a", "n1", "n2", 1.0, 1e-12), ("b", "n3", "n4", 1.0, 1e-12)]
+    wiring.check_definite(elements, [("a", "b", 0.5)])
+    with pytest.raises(WiringError, match="positive definite"):
+        wiring.check_definite(elements, [("a", "b", 1.2)])

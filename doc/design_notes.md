@@ -119,3 +119,7 @@ The trim legs are 28 fixed units and 4, 2 and 1 switched units, so code 000 shou
 ## Model bench over the plan's 10 minutes
 
 The model bench's transient takes 744 s of analysis at tt, 747 s at slow_cold and 690 s at fast_hot for 2,790 cycles (signoff sim model at each corner on the extracted core, with other runs beside it), against the plan's 10 minutes on an idle machine. The first plan of 2,090 cycles took 558 s but left four steps unsettled (above). Cause: the same 0.27 s a cycle that the compression transient costs, and dwells that the settling test cannot shorten. It is recorded and stands in signoff/pending. The fitted model meets its row by a wide margin (pout_error_db 0.020 to 0.025 dB in those runs), so fewer steps between 8 and 2 dB below the 1 dB point would save time at the cost of fewer points compared, and was not tried.
+
+## Output stack rows driven unevenly through their buses
+
+The row bench puts each bus segment's resistance and partial inductance, read from the drawn GDS by design/wiring.py, between the sixteen instances of a position. On the first version's output stack it gives a Q1 row spread of 1.00 dB in collector current and 15.4 deg in phase at tt (1.10 dB and 14.9 deg at fast_hot), against 0.5 dB and 3 deg (signoff sim row at each corner, extracted core's operating point, runs/row_first_version.log). The two middle instances, next to the b1 feed and the one labelled e1 tab, carry the most current and lead. With the e1 bus made ideal in a copy of the deck the spread falls to 0.97 dB and 2.9 deg, and with b1 ideal it rises to 2.55 dB and 33 deg: the emitter bus, 70 um of 4.8 um Metal2 between the far instances and the single tab (about 50 pH), sets the phase, and the base bus's 15.4 ohm the magnitude. Without the mutual coupling between b1 and e1 the phase spread would read 24 deg, because their currents run in opposite directions. The Q2 row, with Ck at the left end of b2, spreads by 0.04 dB and 6.2 deg. The rows stay pending until the stacks are redrawn as RF cells (base buses strapped or fed from several points, both e1 tabs used, Ck at both ends or the middle).
