@@ -142,6 +142,17 @@ def q2_deck(header, model, op):
     return "\n".join(lines) + "\n"
 
 
+def printed(log, name):
+    """The one value that a deck printed under name."""
+    hits = re.findall(rf"^{name}\s*=\s*(\S+)", log.read_text(errors="replace"), re.M)
+    if len(hits) != 1:
+        raise BenchError(f"{log.name}: {name} printed {len(hits)} times")
+    try:
+        return float(hits[0])
+    except ValueError:
+        raise BenchError(f"{log.name}: {name} = {hits[0]} is not a number")
+
+
 def read_ac(path, count):
     """Complex collector currents from a wrdata file of one AC point: frequency, then (re, im) a vector."""
     try:
@@ -162,6 +173,23 @@ def spread(currents):
     mean = np.mean(currents / np.abs(currents))
     phase = np.degrees(np.angle(currents / mean))
     return float(np.ptp(magnitude)), float(np.ptp(phase))
+
+
+def row_figures(rows):
+    """Each row's spreads and the worst of them, and a table of every instance against its row's mean."""
+    figures = {}
+    lines = ["# collector current of each instance at 28 GHz, relative to the row's mean, written by benches/row.py",
+             "row instance magnitude_db phase_deg"]
+    for name, currents in rows.items():
+        drive, phase = spread(currents)
+        figures[f"{name}_drive_spread_db"] = drive
+        figures[f"{name}_phase_spread_deg"] = phase
+        mean = np.mean(currents)
+        for i, c in enumerate(currents):
+            lines.append(f"{name} {i} {20 * math.log10(abs(c / mean)):.4f} {math.degrees(np.angle(c / mean)):.3f}")
+    figures["row_drive_spread_db"] = max(figures[f"{name}_drive_spread_db"] for name in rows)
+    figures["row_phase_spread_deg"] = max(figures[f"{name}_phase_spread_deg"] for name in rows)
+    return figures, lines
 
 
 def bias_for(work, target):
@@ -191,24 +219,19 @@ def main():
     target = op["stack_a"]
     simulate(work, "row_q1_dc", q1_deck(header, model, op))
     vb = bias_for(work, target)
-    simulate(work, "row_q1", q1_deck(header, model, op, vb))
+    log = simulate(work, "row_q1", q1_deck(header, model, op, vb))
+    held = printed(log, "itotal")
+    if abs(held / target - 1) > 0.01:
+        raise BenchError(f"the Q1 row carries {held * 1e3:.4f} mA at its bias, the stack {target * 1e3:.4f} mA")
     q1 = read_ac(work / "row_q1_ac.txt", model["instances"])
     log = simulate(work, "row_q2", q2_deck(header, model, op))
+    held = printed(log, "itotal")
+    if abs(held / target - 1) > 0.01:
+        raise BenchError(f"the Q2 row carries {held * 1e3:.4f} mA at its bias, the stack {target * 1e3:.4f} mA")
     q2 = read_ac(work / "row_q2_ac.txt", model["instances"])
 
-    figures = {}
-    lines = ["# collector current of each instance at 28 GHz, relative to the row's mean, written by benches/row.py",
-             "row instance magnitude_db phase_deg"]
-    for name, currents in (("q1", q1), ("q2", q2)):
-        drive, phase = spread(currents)
-        figures[f"{name}_drive_spread_db"] = drive
-        figures[f"{name}_phase_spread_deg"] = phase
-        mean = np.mean(currents)
-        for i, c in enumerate(currents):
-            lines.append(f"{name} {i} {20 * math.log10(abs(c / mean)):.4f} {math.degrees(np.angle(c / mean)):.3f}")
+    figures, lines = row_figures({"q1": q1, "q2": q2})
     (work / "row_currents.txt").write_text("\n".join(lines) + "\n")
-    figures["row_drive_spread_db"] = max(figures["q1_drive_spread_db"], figures["q2_drive_spread_db"])
-    figures["row_phase_spread_deg"] = max(figures["q1_phase_spread_deg"], figures["q2_phase_spread_deg"])
     figures["instance_ma"] = op["instance_a"] * 1e3
     figures["b1_bias_v"] = vb
     figures["cpu_s"] = cpu_seconds()

@@ -129,10 +129,11 @@ module papstack28_env (
     return position == text.len();
   endfunction
 
-  // One line of the parameter file: '#' starts a comment at the line's start or after a blank.
+  // values read so far
   real values[PARAM_COUNT];
   bit seen[PARAM_COUNT];
 
+  // One line of the parameter file: '#' starts a comment at the line's start or after a blank.
   function automatic void take_line(input string path, input int line_number, input string line);
     string name;
     string value;
@@ -237,7 +238,7 @@ module papstack28_env (
 
   // past the drive range a denominator may still reach zero, where the output would turn over
   always @(r2 or en) begin
-    if (en && (!(denominator > 0.0) || !(1.0 + pm_beta * r2 > 0.0)))
+    if (en && (!(1.0 + am_beta * r2 + am_gamma * r2 * r2 > 0.0) || !(1.0 + pm_beta * r2 > 0.0)))
       $fatal(1, "papstack28_env: input %g V rms^2 reaches a denominator's zero", r2);
   end
 
