@@ -26,8 +26,9 @@ rtrim0 trim0_s trim0 1k
 * drive plan
 * Three small-signal steps, then 1 dB steps from cx_ip1-2 to cx_ip1+3 and one step at cx_ip1+6 for
 * psat, where cx_ip1 is the input 1 dB point at typical; move it when the gain moves. Each large step
-* dwells 15 to 25 ns, three to five of the thermal node's 5 ns, and measure.compress judges every step
-* settled or not.
+* dwells 15 to 25 ns, and measure.compress judges every step by a free time-constant fit of its tail.
+* With the first version's bias loops that fit finds 8 to 14 ns tails and leaves 0.022 to 0.039 dB to go
+* on five of the seven large steps (tt, extracted core), so OP1dB is withheld until those tails are cut.
 .param cx_ip1 = -12.5
 .param cx_f0 = 28e9
 .param cx_tc = {1/cx_f0}

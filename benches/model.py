@@ -19,9 +19,9 @@ F0 = 28e9
 RS = RL = 50.0
 IP1 = -12.5   # dBm, the compress plan's input 1 dB point at typical
 # (dB from IP1, cycles). Three small-signal steps, then a climb to one step past the 1 dB point at the fastest
-# corner. A first plan of 200 to 300 cycles a step left 0.021 to 0.027 dB still to come on four steps from 4 dB
-# below the 1 dB point up (the bias loops' 9 ns pole adds to the 5 ns thermal node), so those steps dwell 350 to
-# 400 cycles; measure.compress's settling test judges every step.
+# corner. measure.compress's free time-constant fit judges every step: with the first version's bias loops it
+# finds 7 to 12 ns tails and 0.022 to 0.041 dB still to go on six of the seven large steps at 350 to 400 cycles
+# (tt, extracted core), so the figures are withheld until the loops' tail is cut.
 PLAN = [(-25, 150), (-20, 70), (-15, 70), (-8, 150), (-4, 350), (-2, 400), (-1, 400), (0, 400), (1, 400),
         (2, 400)]
 SMALL_STEPS = 3

@@ -22,7 +22,10 @@ TAIL_FRACTION = 0.5   # later part of a step that the settling fit sees
 MIN_TAIL = 30         # cycles: a shorter later part is not fitted, and the step is unsettled
 TAU_GRID = 121        # time constants tried, log-spaced
 TAU_MIN_CYCLES = 0.5
-TAU_MAX = 200e-9      # s: far past every tail seen (thermal node 5 ns, free fits 10 to 18 ns)
+# The longest tail a step may still have. A drift too straight to show its curvature is extrapolated over
+# it, so it bounds what the test can see: about three times the slowest tail found in the first version
+# (free fits of 8 to 18 ns, over the thermal node's 5 ns and the bias loops' 9 ns).
+TAU_MAX = 50e-9       # s
 GOLDEN_STEPS = 60
 F_PLAUSIBLE = 4.0     # a time constant is plausible while its residual stays within this F-ratio
 NOISE_FLOOR = 1e-6    # per-cycle reading noise assumed when the data fits exactly

@@ -456,12 +456,24 @@ def test_settling_with_reading_noise(rest_db, dwell, settled):
         assert abs(test.bound) >= abs(last) * 0.8
 
 
-def test_straight_drift_is_ill_conditioned():
-    # a steady slope with no curvature: no time constant can be told, so nothing is settled
-    gain = G_DB - np.linspace(0, 0.004, 400)
+@pytest.mark.parametrize("total_db, settled", [(0.01, False), (-0.01, False), (0.002, True)])
+def test_straight_drift_runs_on_over_the_longest_tail(total_db, settled):
+    # a steady slope with no curvature: no time constant can be told, so the drift is taken to run
+    # on over TAU_MAX, the longest tail allowed
+    gain = G_DB - np.linspace(0, total_db, 400)
     test = compress.step_settling(gain, T)
-    assert not test.settled
-    assert abs(test.bound) > compress.SETTLE_DB
+    slope = total_db / (399 * T)
+    assert test.settled == settled
+    assert test.bound == pytest.approx(-slope * compress.TAU_MAX, rel=0.1)
+
+
+def test_ill_conditioned_fit_is_unsettled():
+    # 200 cycles of a 15 ns tail with 0.01 dB to go, under reading noise: the best fit alone would pass,
+    # but longer time constants fit the noisy tail about as well and leave more than the limit to go
+    gain, last = tail_step(200, 0.01, noise_db=1e-4, seed=4)
+    test = compress.step_settling(gain, T)
+    assert abs(test.rest) < compress.SETTLE_DB < abs(test.bound)
+    assert not test.settled and "ill-conditioned" in test.reason
 
 
 def test_too_short_a_tail_is_never_settled():
