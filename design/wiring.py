@@ -100,7 +100,10 @@ class Drawing:
         try:
             import klayout.db as db
         except ImportError:
-            raise WiringError("the klayout module is not on this python; run it with $PYTHON_EXE")
+            try:
+                import pya as db
+            except ImportError:
+                raise WiringError("the klayout module is not on this python; run it with $PYTHON_EXE")
         self.db = db
         if not os.path.isfile(path):
             raise WiringError(f"no GDS {path} (make gds)")

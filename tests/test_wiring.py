@@ -70,6 +70,8 @@ def test_layer_heights_follow_the_stack():
 def reader_python():
     assert shutil.which(PYTHON_EXE) or Path(PYTHON_EXE).is_file(), f"{PYTHON_EXE} not found"
     probe = subprocess.run([PYTHON_EXE, "-c", "import klayout.db"], capture_output=True, text=True)
+    if probe.returncode != 0:
+        probe = subprocess.run([PYTHON_EXE, "-c", "import pya"], capture_output=True, text=True)
     assert probe.returncode == 0, f"{PYTHON_EXE} has no klayout module: {probe.stderr}"
     return PYTHON_EXE
 

@@ -7,7 +7,10 @@ Options leave out one label or the capacitor's cuts, for the tests that must fai
 """
 import sys
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError:
+    import pya as db
 
 PITCH = 10.0
 COLUMNS = 4

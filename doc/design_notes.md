@@ -122,7 +122,7 @@ The model bench's transient takes 744 s of analysis at tt, 747 s at slow_cold an
 
 ## Output stack rows driven unevenly through their buses
 
-The row bench puts each bus segment's resistance and partial inductance, read from the drawn GDS by design/wiring.py, between the sixteen instances of a position. On the first version's output stack it gives a Q1 row spread of 1.00 dB in collector current and 15.4 deg in phase at tt (1.10 dB and 14.9 deg at fast_hot), against 0.5 dB and 3 deg (signoff sim row at each corner, extracted core's operating point, runs/row_first_version.log). The two middle instances, next to the b1 feed and the one labelled e1 tab, carry the most current and lead. With the e1 bus made ideal in a copy of the deck the spread falls to 0.97 dB and 2.9 deg, and with b1 ideal it rises to 2.55 dB and 33 deg: the emitter bus, 70 um of 4.8 um Metal2 between the far instances and the single tab (about 50 pH), sets the phase, and the base bus's 15.4 ohm the magnitude. Without the mutual coupling between b1 and e1 the phase spread would read 24 deg, because their currents run in opposite directions. The Q2 row, with Ck at the left end of b2, spreads by 0.04 dB and 6.2 deg. The rows stay pending until the stacks are redrawn as RF cells (base buses strapped or fed from several points, both e1 tabs used, Ck at both ends or the middle).
+The row bench puts each bus segment's resistance and partial inductance, read from the drawn GDS by design/wiring.py, between the sixteen instances of a position. On the first version's output stack it gives a Q1 row spread of 1.00 dB in collector current and 15.4 deg in phase at tt (0.88 dB and 15.6 deg at slow_cold, 1.10 dB and 14.9 deg at fast_hot), against 0.5 dB and 3 deg (signoff sim row at each corner, extracted core's operating point, runs/row_first_version.log). The two middle instances, next to the b1 feed and the one labelled e1 tab, carry the most current and lead. With the e1 bus made ideal in a copy of the deck the spread falls to 0.97 dB and 2.9 deg, and with b1 ideal it rises to 2.55 dB and 33 deg: the emitter bus, 70 um of 4.8 um Metal2 between the far instances and the single tab (about 50 pH), sets the phase, and the base bus's 15.4 ohm the magnitude. Without the mutual coupling between b1 and e1 the phase spread would read 24 deg, because their currents run in opposite directions. The Q2 row, with Ck at the left end of b2, spreads by 0.04 dB and 6.2 deg. The rows stay pending until the stacks are redrawn as RF cells (base buses strapped or fed from several points, both e1 tabs used, Ck at both ends or the middle).
 
 ## Compression and model steps unsettled under the free time-constant fit
 
