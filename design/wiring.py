@@ -24,6 +24,12 @@ CUTS = {"Metal1": 19, "Metal2": 29, "Metal3": 49, "Metal4": 66, "Metal5": 125}  
 MIM = 36
 TEXT = 25
 
+# Resistance a cut, typical, ohm: the same document, section 2.14 (Contact & Via Resistances), RVIA1 to
+# RVIA4 and RTV1
+CUT_OHM = {"Metal1": 9.0, "Metal2": 9.0, "Metal3": 9.0, "Metal4": 9.0, "Metal5": 2.2}   # cut above each metal
+STRAP_SHARE = 0.5     # an upper bar over at least this share of a spine, joined to it by cuts, is its strap
+JOIN_GAP = 1.0        # um: cuts further apart than this along a spine are separate joins
+
 MU0_4PI = 1e-7            # H/m
 UM = 1e-6
 
@@ -254,7 +260,58 @@ def read_bus(drawing, name, metal, point, taps, feeds=()):
                 raise WiringError(f"{drawing.name}: {tag} is not on the {name} net")
             strip = vertical_link(drawing, net, spine, hits[0][0], hits[0][2], y, tag)
         links.append({"tag": tag, "x": x, "link": strip})
-    return {"name": name, "metal": metal, "spine": spine, "links": links}
+    return {"name": name, "metal": metal, "spine": spine, "links": links, "straps": straps_of(drawing, metal, spine)}
+
+
+def _clusters(boxes):
+    """Groups of cut boxes along x, split where the gap between neighbours passes JOIN_GAP."""
+    groups = []
+    for box in sorted(boxes):
+        if groups and box[0] - max(b[2] for b in groups[-1]) <= JOIN_GAP:
+            groups[-1].append(box)
+        else:
+            groups.append([box])
+    return groups
+
+
+def straps_of(drawing, metal, spine):
+    """Bars on upper metals that run along a spine and are joined to it by stacks of cuts.
+
+    Each is {"metal", "spine", "joins": [{"x", "r"}]}: a join's r is its via stack's resistance, each
+    level's cuts in parallel. A stack that stops short of a long bar joins nothing."""
+    straps = []
+    level = METALS.index(metal)
+    reach = drawing.box_region(*spine)
+    # [(x, r so far, region of the stack's top)] for each group of cuts standing on the spine
+    cuts = drawing.flat(CUTS[metal]) & reach if metal in CUTS else drawing.db.Region()
+    stacks = []
+    for group in _clusters([_box(p.bbox(), drawing.dbu) for p in cuts.each()]):
+        region = drawing.db.Region()
+        for box in group:
+            region.insert(drawing.box_region(*box))
+        x = sum((b[0] + b[2]) / 2 for b in group) / len(group)
+        stacks.append((x, CUT_OHM[metal] / len(group), region))
+    for upper in METALS[level + 1:]:
+        below = METALS[METALS.index(upper) - 1]
+        found, rising = {}, []
+        shapes = drawing.flat(GDS[upper])
+        for x, r, region in stacks:
+            for polygon in shapes.interacting(region).each():
+                slabs = drawing.db.Region(polygon).decompose_trapezoids_to_region(drawing.db.Polygon.TD_htrapezoids)
+                widest = max((_box(p.bbox(), drawing.dbu) for p in slabs.each()), key=lambda b: b[2] - b[0])
+                if widest[2] - widest[0] >= STRAP_SHARE * (spine[2] - spine[0]):
+                    found.setdefault(widest, []).append({"x": x, "r": r})
+                elif upper in CUTS:
+                    above = drawing.flat(CUTS[upper]) & drawing.db.Region(polygon)
+                    if not above.is_empty():
+                        rising.append((x, r + CUT_OHM[upper] / above.count(), above))
+        for bar, joins in found.items():
+            if len(joins) >= 1:
+                straps.append({"metal": upper, "spine": bar, "joins": sorted(joins, key=lambda j: j["x"])})
+        stacks = rising
+        if not stacks:
+            break
+    return straps
 
 
 def capacitor_landings(drawing, bus_metal="Metal1"):
@@ -337,7 +394,8 @@ def network(buses, prefix):
     for bus in buses:
         metal, (x1, y1, x2, y2) = bus["metal"], bus["spine"]
         width, thickness = y2 - y1, THICKNESS[metal]
-        xs = sorted({round(link["x"], 4) for link in bus["links"]})
+        joins = [join for strap in bus.get("straps", []) for join in strap["joins"]]
+        xs = sorted({round(link["x"], 4) for link in bus["links"]} | {round(j["x"], 4) for j in joins})
         spine_node = {x: f"{prefix}{bus['name']}_s{i}" for i, x in enumerate(xs)}
         for i, (a, b) in enumerate(zip(xs, xs[1:])):
             name = f"{bus['name']}_seg{i}"
@@ -356,6 +414,19 @@ def network(buses, prefix):
             elements.append((f"{bus['name']}_{link['tag']}", at, end, resistance(metal, length, width_link),
                              bar_inductance(length, width_link, thickness)))
             nodes[bus["name"]][link["tag"]] = end
+        for k, strap in enumerate(bus.get("straps", [])):
+            s_metal, (s1, t1, s2, t2) = strap["metal"], strap["spine"]
+            strap_xs = sorted({round(j["x"], 4) for j in strap["joins"]})
+            strap_node = {x: f"{prefix}{bus['name']}_strap{k}_s{i}" for i, x in enumerate(strap_xs)}
+            for i, (a, b) in enumerate(zip(strap_xs, strap_xs[1:])):
+                name = f"{bus['name']}_strap{k}_seg{i}"
+                elements.append((name, strap_node[a], strap_node[b], resistance(s_metal, b - a, t2 - t1),
+                                 bar_inductance(b - a, t2 - t1, THICKNESS[s_metal])))
+                lines.append((name, a, b, (t1 + t2) / 2, centre_height(s_metal), t2 - t1, THICKNESS[s_metal]))
+            for i, join in enumerate(strap["joins"]):
+                x = round(join["x"], 4)
+                # a via stack: its resistance, and an inductance too small to matter beside the bars
+                elements.append((f"{bus['name']}_strap{k}_join{i}", spine_node[x], strap_node[x], join["r"], 1e-15))
     couplings = []
     inductance = {e[0]: e[4] for e in elements}
     for i, (n1, a1, b1, y1, z1, w1, t1) in enumerate(lines):

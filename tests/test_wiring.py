@@ -117,6 +117,26 @@ def test_synthetic_stack_read(tmp_path):
     assert all(abs(k) < 1 for _, _, k in couplings)
 
 
+def test_strap_over_the_base_bus(tmp_path):
+    python, gds = synthetic(tmp_path, leave_out="strap")
+    result, out = read(python, gds, tmp_path)
+    assert result.returncode == 0, result.stderr
+    buses = json.loads(out.read_text())["buses"]
+    straps = buses["b1"]["straps"]
+    assert len(straps) == 1 and straps[0]["metal"] == "Metal3"
+    assert straps[0]["spine"] == pytest.approx([0.0, -2.5, 40.0, -0.5])
+    assert [j["x"] for j in straps[0]["joins"]] == pytest.approx([10.0, 20.0, 30.0])
+    # one Via1 (9 ohm) under two Via2 in parallel (4.5 ohm)
+    assert all(j["r"] == pytest.approx(13.5) for j in straps[0]["joins"])
+    assert all(bus["straps"] == [] for name, bus in buses.items() if name != "b1")
+    elements, couplings, nodes = wiring.network([buses["b1"], buses["e1"]], "q1_")
+    names = {e[0]: e for e in elements}
+    assert names["b1_strap0_seg0"][3] == pytest.approx(0.088 * 10 / 2.0)
+    assert names["b1_strap0_join1"][3] == pytest.approx(13.5)
+    # the strap's segments couple to the bus below them
+    assert any({a, b} == {"b1_strap0_seg0", "b1_seg1"} and k > 0.1 for a, b, k in couplings)
+
+
 def test_missing_gds_fails(tmp_path):
     python = reader_python()
     result, out = read(python, tmp_path / "absent.gds", tmp_path)

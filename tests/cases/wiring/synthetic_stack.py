@@ -3,7 +3,8 @@
 Four stand-in npn13G2 cells a row in two rows (emitter on Metal2, B and C strips on Metal1), a 1 um
 Metal1 base bus and a 4 um Metal2 emitter bus a row, a Metal2 tie with necks to the second row's
 emitters, and one cmim whose top plate comes down a via stack onto the second row's base bus at x = 1.
-Options leave out one label or the capacitor's cuts, for the tests that must fail.
+Options leave out one label or the capacitor's cuts, for the tests that must fail, or ("strap") add a
+2 um Metal3 strap over b1, joined to it at x = 10, 20 and 30 by one Via1 and two Via2 cuts.
 """
 import sys
 
@@ -49,6 +50,13 @@ def main(path, leave_out=""):
     for x in xs:
         box(top, "Metal2", x - 0.5, -2.5, x + 0.5, -0.8)
     label("e1", "Metal2", right / 2, -4.0)
+    if leave_out == "strap":
+        box(top, "Metal3", 0.0, -2.5, right, -0.5)
+        for x in (10.0, 20.0, 30.0):
+            box(top, "Via1", x - 0.1, -1.6, x + 0.1, -1.4)
+            box(top, "Metal2", x - 0.4, -1.9, x + 0.4, -1.1)
+            box(top, "Via2", x - 0.35, -1.6, x - 0.15, -1.4)
+            box(top, "Via2", x + 0.15, -1.6, x + 0.35, -1.4)
     # row 1: base bus from x = 0, and the c1 tie with necks up to the row's emitters
     box(top, "Metal1", 0.0, ROW - 2.0, right, ROW - 1.0)
     label("b2", "Metal1", 3.0, ROW - 1.5)
