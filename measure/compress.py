@@ -256,6 +256,35 @@ def crossing(pin, comp, k):
     return min(roots, key=lambda r: abs(r - lin))
 
 
+def stack_currents(vec, t, f0, ncyc, steps, figs, notes):
+    """Each stack's average current (mA) at the named steps, which size the current buses.
+
+    A step given as None (its drive unknown), unsettled, or whose current still moves by more than
+    CURRENT_SETTLE of its value, prints nothing."""
+    for stack, names in CURRENTS.items():
+        found = [name for name in names if name in vec]
+        if not found:
+            notes.append(f"{stack}_op1db_ma and {stack}_top_ma not printed: no {names[0]} in the waveform")
+            continue
+        _, mean, _ = per_cycle(t, vec[found[0]], f0, ncyc)
+        for suffix, step in steps.items():
+            name = f"{stack}_{suffix}_ma"
+            if step is None:
+                notes.append(f"{name} not printed: the OP1dB drive is unknown")
+                continue
+            cycles = mean[step["first"]:step["stop"]] * 1e3
+            value = float(np.mean(cycles[-WINDOW:]))
+            if not value > 0:
+                raise MeasureError(f"{found[0]}: stack current {value:.4g} mA at the {suffix} step "
+                                   "is not positive")
+            test = step_settling(cycles, 1 / f0, limit=CURRENT_SETTLE * value)
+            if not step["settled"] or not test.settled:
+                notes.append(f"{name} not printed: the step is unsettled"
+                             + (f" ({test.reason})" if test.reason else ""))
+                continue
+            figs[name] = value
+
+
 def analyse(vec, plan):
     """Figures (dict, in print order) and notes (lines) from the vectors and the plan."""
     for name in NEEDED:
@@ -333,14 +362,17 @@ def analyse(vec, plan):
     over = np.flatnonzero(comp >= 1.0)
     if len(over) == 0:
         notes.append("op1db_dbm not printed: the steps never reach 1 dB compression")
+        stack_currents(vec, t, f0, ncyc, {"op1db": None, "top": steps[-1]}, figs, notes)
         return figs, notes
     k = int(over[0])
     if k - 1 < nsmall or pin[k] - pin[k - 1] > 1.5:
         notes.append("op1db_dbm not printed: 1 dB compression is not bracketed by two of the "
                      "1 dB steps (the plan starts too high for this design)")
+        stack_currents(vec, t, f0, ncyc, {"op1db": None, "top": steps[-1]}, figs, notes)
         return figs, notes
     if not all(s["settled"] for s in steps[:k + 1]):
         notes.append("op1db_dbm not printed: a step up to the 1 dB crossing is unsettled")
+        stack_currents(vec, t, f0, ncyc, {"op1db": None, "top": steps[-1]}, figs, notes)
         return figs, notes
     usable = (k + 1 < len(steps) and steps[k + 1]["settled"])
     ip1 = crossing(pin[:k + 2] if usable else pin[:k + 1],
@@ -402,26 +434,7 @@ def analyse(vec, plan):
         notes.append("base shifts not printed: base nodes not in the waveform or the lowest "
                      "step unsettled")
 
-    # stack currents at the OP1dB step and the top step, which size the current buses
-    for stack, names in CURRENTS.items():
-        found = [name for name in names if name in vec]
-        if not found:
-            notes.append(f"{stack}_op1db_ma and {stack}_top_ma not printed: no {names[0]} in the waveform")
-            continue
-        _, mean, _ = per_cycle(t, vec[found[0]], f0, ncyc)
-        for step, suffix in ((sj, "op1db"), (top, "top")):
-            name = f"{stack}_{suffix}_ma"
-            cycles = mean[step["first"]:step["stop"]] * 1e3
-            value = float(np.mean(cycles[-WINDOW:]))
-            if not value > 0:
-                raise MeasureError(f"{found[0]}: stack current {value:.4g} mA at the {suffix} step "
-                                   "is not positive")
-            test = step_settling(cycles, 1 / f0, limit=CURRENT_SETTLE * value)
-            if not step["settled"] or not test.settled:
-                notes.append(f"{name} not printed: the step is unsettled"
-                             + (f" ({test.reason})" if test.reason else ""))
-                continue
-            figs[name] = value
+    stack_currents(vec, t, f0, ncyc, {"op1db": sj, "top": top}, figs, notes)
     return figs, notes
 
 

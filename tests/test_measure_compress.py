@@ -239,6 +239,16 @@ def test_stack_currents_missing_or_wrong_sign(tmp_path):
         compress.measure(tmp_path, plot=False)
 
 
+def test_top_step_current_without_op1db(tmp_path):
+    # the plan stops short of 1 dB compression: no OP1dB step, but the top step's current stands
+    synth(tmp_path, levels=SMALL + BIG[:6])
+    figs, notes = compress.measure(tmp_path, plot=False)
+    idle, rise = CURRENTS["out"]
+    assert figs["iout_top_ma"] == pytest.approx(idle + rise * vo_at(BIG[5]) ** 2, rel=1e-3)
+    assert "iout_op1db_ma" not in figs
+    assert any(n.startswith("iout_op1db_ma not printed: the OP1dB drive is unknown") for n in notes)
+
+
 def test_stack_current_still_moving_is_not_printed(tmp_path):
     synth(tmp_path)
     vec = read_raw(tmp_path / "compress.raw")
