@@ -264,7 +264,7 @@ def compress_steps(folder):
     t = vec["time"]
     source, _, _ = compress.per_cycle(t, vec["v(src)"], f0, cycles)
     output, _, _ = compress.per_cycle(t, vec["v(rfout)"], f0, cycles)
-    _, _, drive = compress.per_cycle(t, vec["v(dbm)"], f0, cycles)
+    _, _, drive = compress.per_cycle(t, vec["v(dbm)"], f0, cycles, linear=True)
     available = np.abs(source) ** 2 / (8 * plan["rsrc_ohm"])
     delivered = np.abs(output) ** 2 / (2 * plan["rload_ohm"])
     gain = 10 * np.log10(delivered / available)
