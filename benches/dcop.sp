@@ -32,6 +32,8 @@ save v(vcc) i(vvcc) v(iref)
 save v(xpa.drv_e1) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3)
 save v(xpa.out_e1) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3)
 save l.xpa.xle_drv.lcoil#branch l.xpa.xle_out.lcoil#branch
+* the reference cascodes' collectors and bases, nets labelled in the bias layout
+save v(xpa.xbias.co) v(xpa.xbias.bco) v(xpa.xbias.cd) v(xpa.xbias.bcd)
 * 40 ns from the operating point: every value below is read at the END of the run, never from .op
 tran 50p 40n
 rusage time
@@ -70,11 +72,19 @@ else
   let iout_ma = 1e3 * l.xpa.xle_out.lcoil#branch[n]
   let ce_density_drv = idrv_ma / 16
   let ce_density_out = iout_ma / 32
-* DC power from the rail and the reference pin; the bias block's share is what the stacks' emitters do not carry
+* the output stack's current against its design value, 20 mA at code 100
+  let iout_pct = 100 * iout_ma / 20
+* DC power from the rail and the reference pin; the bias block's share is the total less the stacks' emitter
+* currents times vcc (the stacks' base currents come through the bias block and are counted with the stacks)
   let pdc_mw = 1e3 * (-i(vvcc)[n] * v(vcc)[n] + v(iref)[n] * 100e-6)
   let pbias_mw = pdc_mw - v(vcc)[n] * (idrv_ma + iout_ma)
+* reference cascodes' base-collector voltage, positive when forward; the larger of the two loops
+  let vbc_out = v(xpa.xbias.bco)[n] - v(xpa.xbias.co)[n]
+  let vbc_drv = v(xpa.xbias.bcd)[n] - v(xpa.xbias.cd)[n]
+  let bias_vbc_max_v = vbc_out + (vbc_drv - vbc_out) * (vbc_drv gt vbc_out)
   print vce_error_pct vce_error_drv_pct vce_error_out_pct pdc_mw pbias_mw
-  print idrv_ma iout_ma ce_density_drv ce_density_out
+  print idrv_ma iout_ma iout_pct ce_density_drv ce_density_out
+  print vbc_out vbc_drv bias_vbc_max_v
   print vce1_drv vce2_drv vce3_drv vce1_out vce2_out vce3_out third_drv third_out
 end
 end

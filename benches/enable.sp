@@ -76,21 +76,21 @@ else
   let iout = l.xpa.xle_out.lcoil#branch
   let iout_final_ma = 1e3 * mean(iout * last) / mean(last)
   let ovs_out = 100 * (1e3 * vecmax(iout * on) - iout_final_ma) / iout_final_ma
-* settling: the last time the current is more than 2 % from its final value, counted from the en edge
-  let off2 = abs(1e3 * iout - iout_final_ma) gt (0.02 * iout_final_ma)
-  let settle_ns = 1e9 * vecmax(time * off2 * on) - 15
+* settling: the last time the current is more than 1 % from its final value, counted from the en edge
+  let off1 = abs(1e3 * iout - iout_final_ma) gt (0.01 * iout_final_ma)
+  let settle_ns = 1e9 * vecmax(time * off1 * on) - 15
   print pdis_mw vce_disabled_max iout_dis_ua idrv_dis_ua
 * the driver stack's current likewise (its loop has its own helper)
   let idrv = l.xpa.xle_drv.lcoil#branch
   let idrv_final_ma = 1e3 * mean(idrv * last) / mean(last)
   let ovs_drv = 100 * (1e3 * vecmax(idrv * on) - idrv_final_ma) / idrv_final_ma
-* an overshoot counts only when the loop reached its design current (16 mA and 6 mA) within 20 %,
+* an overshoot counts only when the loop reached its design current (20 mA and 6 mA) within 20 %,
 * so that a dead loop cannot pass with none
-  if abs(iout_final_ma - 16) lt 3.2
+  if abs(iout_final_ma - 20) lt 4
     let overshoot_pct = ovs_out
     print overshoot_pct
   else
-    echo "enable: the output stack settled at $&iout_final_ma mA, not within 20 % of 16 mA, so overshoot_pct is not printed"
+    echo "enable: the output stack settled at $&iout_final_ma mA, not within 20 % of 20 mA, so overshoot_pct is not printed"
   end
   if abs(idrv_final_ma - 6) lt 1.2
     let overshoot_drv_pct = ovs_drv
@@ -98,7 +98,13 @@ else
   else
     echo "enable: the driver stack settled at $&idrv_final_ma mA, not within 20 % of 6 mA, so overshoot_drv_pct is not printed"
   end
-  print iout_final_ma settle_ns idrv_final_ma
+  print iout_final_ma idrv_final_ma
+* a current still off by 1 % in the last 20 ns before en falls has not settled: no settle_ns then
+  if settle_ns lt 95
+    print settle_ns
+  else
+    echo "enable: the output stack current is still more than 1 % from its final value 95 ns after en rises, so settle_ns is not printed"
+  end
 * after en falls: the stacks' and the whole block's currents over the last 10 ns
   let off = time ge 220e-9
   let iout_off_ua = 1e6 * mean(iout * off) / mean(off)

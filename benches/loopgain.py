@@ -1,33 +1,47 @@
-"""Loop gain of the two beta-helper loops, each opened at its follower's gate."""
+"""Loop gain of the two beta-helper loops, each opened at its follower's base."""
 import numpy as np
 
 from netlist_bench import FIXTURE, ROOT, BenchError, inputs, print_figures, run, simulate
 
 LOOPS = {
-    # name: (follower drain, follower gate); both nets keep their names through extraction
-    "out": ("dfo", "co"),
-    "drv": ("dfd", "cd"),
+    # name: (follower collector, follower base); both nets keep their names through extraction
+    "out": ("cfo", "fgo"),
+    "drv": ("cfd", "fgd"),
 }
 
 CONTROL = """
-.options klu
+* no KLU: with it the operating point failed at fast_hot
 .control
 op
+* first run: the series voltage source alone
 ac dec 40 10k 100g
-let lg = -v(xpa.xbias.{gate}) / v(xpa.xbias.{gate}_lg)
-let lg_re = real(lg)
-let lg_im = imag(lg)
-wrdata loop_{name}.txt lg_re lg_im
+let vb = v(xpa.xbias.{gate}_lg)
+let ib = i(v.xpa.xbias.vlg_{gate})
+* second run: the shunt current source alone
+alter @v.xpa.xbias.vlg_{gate}[acmag] = 0
+alter @i.xpa.xbias.ilg_{gate}[acmag] = 1
+ac dec 40 10k 100g
+let vi = v(xpa.xbias.{gate}_lg)
+let vb_re = real(ac1.vb)
+let vb_im = imag(ac1.vb)
+let ib_re = real(ac1.ib)
+let ib_im = imag(ac1.ib)
+let vi_re = real(vi)
+let vi_im = imag(vi)
+wrdata loop_{name}.txt vb_re vb_im ib_re ib_im vi_re vi_im
 .endc
 .end
 """
 
 
 def open_loop(netlist, drain, gate):
-    """Copy of the netlist with the follower's gate moved to GATE_lg and a series source from GATE.
+    """Copy of the netlist with the follower's base moved to GATE_lg, a series voltage source from GATE and a
+    shunt current source into GATE_lg.
 
-    The source is Middlebrook's voltage injection: the follower's gate draws no DC current, so the
-    operating point is the closed loop's, and the loop's return ratio is -v(GATE)/v(GATE_lg).
+    The sources carry no DC (the follower's base current flows through the series source), so the operating
+    point is the closed loop's. GATE is driven through the level shift's resistors, whose impedance is not small
+    against the base's, so a voltage injection alone misreads the loop: the two injections of Tian's method give
+    the return ratio exactly.
     """
     lines = netlist.splitlines()
     out, inside, hits = [], False, 0
@@ -38,6 +52,7 @@ def open_loop(netlist, drain, gate):
             inside = True
         elif inside and low[:1] == [".ends"]:
             out.append(f"vlg_{gate} {gate}_lg {gate} dc 0 ac 1")
+            out.append(f"ilg_{gate} 0 {gate}_lg dc 0 ac 0")
             inside = False
         elif inside and low and low[0][0] in "xm" and len(low) > 4 and low[1] == drain and low[2] == gate:
             words[2] = f"{gate}_lg"
@@ -45,8 +60,26 @@ def open_loop(netlist, drain, gate):
             hits += 1
         out.append(line)
     if hits == 0:
-        raise BenchError(f"no device with drain {drain} and gate {gate} in the bias subcircuit")
+        raise BenchError(f"no device with collector {drain} and base {gate} in the bias subcircuit")
     return "\n".join(out) + "\n"
+
+
+def return_ratio(vb, ib, vi):
+    """Return ratio of a loop broken at one node, from the two injections of Tian's method.
+
+    The loop's driving side a has a Thevenin source H*v(b) behind Za; its loaded side b has Zb to ground. The series
+    source makes v(b) - v(a) = 1, and vb, ib are v(b) and the source's branch current (ngspice's sign: from b
+    through the source to a). The shunt source drives 1 A into b, and vi is v(b) then. With D = 1 - H + Za/Zb:
+    vb = 1/D, ib = -1/(D*Zb), vi = Za/D; the return ratio is T = -H*Zb/(Za + Zb).
+    """
+    vb, ib, vi = (np.asarray(x, dtype=complex) for x in (vb, ib, vi))
+    if np.any(vb == 0) or np.any(ib == 0):
+        raise BenchError("an injection left the loop without signal")
+    d = 1 / vb
+    za = vi * d
+    zb = -vb / ib
+    h = 1 + za / zb - d
+    return -h * zb / (za + zb)
 
 
 def read_loop(path):
@@ -54,10 +87,14 @@ def read_loop(path):
         data = np.loadtxt(path)
     except (OSError, ValueError) as e:
         raise BenchError(f"cannot read {path}: {e}")
-    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 10:
+    if data.ndim != 2 or data.shape[1] != 12 or len(data) < 10:
         raise BenchError(f"{path}: unexpected shape {data.shape}")
+    # wrdata writes a frequency column before each vector's value
     freq = data[:, 0]
-    return freq, data[:, 1] + 1j * data[:, 3]
+    vb = data[:, 1] + 1j * data[:, 3]
+    ib = data[:, 5] + 1j * data[:, 7]
+    vi = data[:, 9] + 1j * data[:, 11]
+    return freq, return_ratio(vb, ib, vi)
 
 
 def margins(freq, loop):

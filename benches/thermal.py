@@ -7,8 +7,8 @@ from netlist_bench import FIXTURE, PATH, ROOT, BenchError, inputs, npn_with, pri
 GROUPS = [
     ("ce_out", "stack_output", "c1", "b1", "e1", 16, 2),
     ("ce_drv", "stack_driver", "c1", "b1", "e1", 16, 1),
-    ("ref_out", "bias", "eo", "bro", "vss", 8, 1),
-    ("ref_drv", "bias", "ed", "brd", "vss", 8, 1),
+    ("ref_out", "bias", "eo", "bro", "vss", 5, 1),
+    ("ref_drv", "bias", "ed", "brd", "vss", 2, 1),
 ]
 
 CONTROL = """

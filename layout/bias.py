@@ -22,12 +22,12 @@ IMAX_VIA = 0.4
 
 # largest DC current of each net (mA) at ff 85 C 3.465 V with 20 % more; the rest carry under 0.3 mA
 NET_MA = {
-    "vcc": 10.0, "vss": 10.0, "co": 4.8, "eo": 4.8, "cd": 3.6, "ed": 3.6, "pd": 0.5, "x": 0.5, "ni": 0.2,
+    "vcc": 10.0, "vss": 10.0, "co": 4.0, "eo": 4.0, "cd": 1.0, "ed": 1.0, "pd": 0.3, "xm": 0.3, "ni": 0.2,
     "notop": 1.0, "ndtop": 0.5, "out_t3": 1.0, "out_t2": 1.0, "drv_t3": 0.5, "drv_t2": 0.5,
     "no1": 1.0, "no2": 1.0, "no3": 1.0, "nd1": 0.5, "nd2": 0.5, "nd3": 0.5,
 }
 PORTS = ["vcc", "vss", "iref", "en", "trim2", "trim1", "trim0", "drv_b1", "drv_t2", "drv_t3",
-         "out_b1", "out_t2", "out_t3", "eo", "co", "ed", "cd"]
+         "out_b1", "out_t2", "out_t3", "eo", "co", "ed", "cd", "bco", "bcd", "fgo", "fgd", "cfo", "cfd"]
 
 STRAP = 0.3          # Metal3 strap, 0.6 mA
 STRAP_NPN = 0.8      # collector and emitter straps of an npn13G2, 1.6 mA
@@ -90,42 +90,26 @@ def common_centroid(groups):
     return left + centre + right
 
 
-# lv multiplier units: 8 in, 28 + 4 + 2 + 1 out
-LV_NETS = {"xmi": ("ni", "ni", "vss"), "xmm": ("x", "ni", "vss"), "xmt2": ("x", "ni", "st2"),
-           "xmt1": ("x", "ni", "st1"), "xmt0": ("x", "ni", "st0")}
-
-
-def lv_unit(name, k):
-    d, g, s = LV_NETS[name]
-    return (f"{name}_{k}", "nmos", {"w": "1u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g})
-
-
-# pmos mirror units: 4 in, 40 and 30 out
-PMOS_NETS = {"xmpd": "pd", "xmpo": "co", "xmpr": "cd"}
-
-
-def pmos_unit(name, k):
-    return (f"{name}_{k}", "pmosHV", {"w": "10u", "l": "0.5u", "ng": 1},
-            {"s": "vcc", "d": PMOS_NETS[name], "g": "pd"})
-
-
-def reference(tag, c, bc, e, b):
-    cascodes = [f"xqc{tag}{letter}" for letter in "abcdefgh"]
-    refs = [f"xqr{tag}{letter}" for letter in "abcdefgh"]
+def reference(tag, count, c, bc, e, b):
+    """Cascodes at both ends and the references in the middle of one row."""
+    letters = "abcdefgh"[:count]
+    cascodes = [f"xqc{tag}{letter}" for letter in letters]
+    refs = [f"xqr{tag}{letter}" for letter in letters]
+    half = (count + 1) // 2
     row = []
-    for name in cascodes[:4]:
+    for name in cascodes[:half]:
         row += npn(name, c, bc, e)
     for name in refs:
         row += npn(name, e, b, "vss")
-    for name in cascodes[4:]:
+    for name in cascodes[half:]:
         row += npn(name, c, bc, e)
     return row
 
 
-def ratio_chain(tag, top, t3, n1, t2, n2, lengths):
+def ratio_chain(tag, top, t3, nb, n1, t2, n2, lengths):
     row = res("dummy", "rhigh", 4, lengths[0], "vss", "vss")
     row += res(f"xra{tag}", "rhigh", 4, lengths[0], t3, top)
-    row += res(f"xrb{tag}", "rhigh", 4, lengths[1], n1, t3)
+    row += res(f"xrb{tag}", "rhigh", 4, lengths[1], n1, nb)
     row += res(f"xrc{tag}", "rhigh", 4, lengths[2], n2, t2)
     row += res("dummy", "rhigh", 4, lengths[2], "vss", "vss")
     return row
@@ -169,61 +153,115 @@ def with_taps(units, every, kind="ptap1"):
     return out
 
 
+# lv multiplier units: 16 in, 28 + 4 + 2 + 1 out, each output unit with its own switch
+LV_NETS = {"xmi": ("ni", "ni", "vss"), "xmm": ("xm", "ni", "sm"), "xmt2": ("xt2", "ni", "st2"),
+           "xmt1": ("xt1", "ni", "st1"), "xmt0": ("xt0", "ni", "st0")}
+SWITCH_NETS = {"xsm": ("sm", "en"), "xst2": ("st2", "trim2"), "xst1": ("st1", "trim1"), "xst0": ("st0", "trim0")}
+# hv cascode units 1.25u/2u: the input replica and one a leg unit
+CASCODE_NETS = {"xmic": ("iref", "iref", "ni"), "xmcm": ("pd", "g2", "xm"), "xmc2": ("pd", "g2", "xt2"),
+                "xmc1": ("pd", "g2", "xt1"), "xmc0": ("pd", "g2", "xt0")}
+
+
+def lv_unit(name, k):
+    d, g, s = LV_NETS[name]
+    return (f"{name}_{k}", "nmos", {"w": "1u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g})
+
+
+def switch_unit(name, k):
+    d, g = SWITCH_NETS[name]
+    return (f"{name}_{k}", "nmos", {"w": "2u", "l": "0.13u", "ng": 1}, {"s": "vss", "d": d, "g": g})
+
+
+def cascode_unit(name, k):
+    d, g, s = CASCODE_NETS[name]
+    return (f"{name}_{k}", "nmosHV", {"w": "1.25u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g})
+
+
+# sizes shared with the schematic
+PMOS_W = 20            # pmos mirror unit width, L = 1u
+RXO = (1.25, 0.85)     # output chain's disable resistor, above and below the t3 tap
+RXD = (2.0, 1.3)       # driver chain's
+RATIO_O = (1.65, 1.49, 0.98)
+RATIO_D = (3.86, 3.67, 2.61)
+RG_L = 3.3
+CCO, CKO, CCD, CKD = 36, 6.3, 20, 7.5
+
+# pmos mirror units: 2 in, 32 and 7 out (the driver's part unit is drawn apart)
+PMOS_NETS = {"xmpd": "pd", "xmpo": "co", "xmpr": "cd"}
+
+
+def pmos_unit(name, k):
+    return (f"{name}_{k}", "pmosHV", {"w": f"{PMOS_W}u", "l": "1u", "ng": 1},
+            {"s": "vcc", "d": PMOS_NETS[name], "g": "pd"})
+
+
 def rows():
     """Each row: groups at the left edge, in the middle and at the right edge."""
-    cascode = mos("xmc", "hvn", 10, 1, "pd", "g2", "x", 4)
-    multiplier = common_centroid([("xmi", 8, lv_unit), ("xmm", 28, lv_unit), ("xmt2", 4, lv_unit),
+    multiplier = common_centroid([("xmi", 16, lv_unit), ("xmm", 28, lv_unit), ("xmt2", 4, lv_unit),
                                   ("xmt1", 2, lv_unit), ("xmt0", 1, lv_unit)])
-    mirror = common_centroid([("xmpd", 4, pmos_unit), ("xmpo", 40, pmos_unit), ("xmpr", 30, pmos_unit)])
+    switches = common_centroid([("xsm", 28, switch_unit), ("xst2", 4, switch_unit), ("xst1", 2, switch_unit),
+                                ("xst0", 1, switch_unit)])
+    cascodes = common_centroid([("xmic", 16, cascode_unit), ("xmcm", 28, cascode_unit), ("xmc2", 4, cascode_unit),
+                                ("xmc1", 2, cascode_unit), ("xmc0", 1, cascode_unit)])
+    mirror = common_centroid([("xmpd", 2, pmos_unit), ("xmpo", 32, pmos_unit), ("xmpr", 7, pmos_unit)])
     references = [
-        ("left", tap() + reference("o", "co", "bco", "eo", "bro") + tap()),
-        ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 6) + tap()),
-        ("middle", tap() + mos("xst2", "lv", 2, 0.13, "st2", "trim2", "vss", 4)
-         + mos("xst1", "lv", 2, 0.13, "st1", "trim1", "vss", 2)
-         + mos("xst0", "lv", 2, 0.13, "st0", "trim0", "vss") + tap()),
-        ("right", tap() + reference("d", "cd", "bcd", "ed", "brd") + tap()),
+        ("left", tap() + reference("o", 5, "co", "bco", "eo", "bro") + tap()),
+        ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 8) + tap()),
+        ("right", tap() + reference("d", 2, "cd", "bcd", "ed", "brd") + tap()),
+    ]
+    followers = [
+        ("left", tap() + npn("xqfo", "cfo", "fgo", "bus_o") + tap()),
+        ("middle", tap() + with_taps(dummy("lv", 2, 0.13, 2) + switches + dummy("lv", 2, 0.13, 2), 8) + tap()),
+        ("right", tap() + npn("xqfd", "cfd", "fgd", "bus_d") + tap()),
     ]
     nmos_hv = [
-        ("left", tap() + mos("xmfo", "hvn", 20, 1, "dfo", "co", "bus_o") + tap()),
-        ("middle", tap() + dummy("hvn", 10, 1) + cascode[:2] + mos("xmic", "hvn", 10, 1, "iref", "iref", "ni")
-         + cascode[2:] + dummy("hvn", 10, 1) + tap()),
+        ("left", tap() + mos("xmfco", "hvn", 10, 0.5, "dfo", "out_t3", "cfo") + tap()),
+        ("middle", tap() + with_taps(dummy("hvn", 1.25, 2, 2) + cascodes + dummy("hvn", 1.25, 2, 2), 8) + tap()),
         ("middle", tap() + mos("xmgs", "hvn", 1, 0.45, "g2", "enb", "vss")
          + mos("xinv1", "hvn", 4, 0.45, "enb1", "en", "vss") + mos("xinv2n", "hvn", 1, 0.45, "en2", "enb1", "vss")
          + mos("xinv3n", "hvn", 4, 0.45, "enb", "en2", "vss") + tap()),
-        ("right", tap() + mos("xmfd", "hvn", 20, 1, "dfd", "cd", "bus_d") + tap()),
+        ("right", tap() + mos("xmfcd", "hvn", 10, 0.5, "dfd", "drv_t3", "cfd") + tap()),
     ]
     pmos_hv = [
-        ("left", tap("ntap1") + mos("xpfo", "hvp", 2, 2, "dfo", "dfo", "vcc", 4)
-         + mos("xpio", "hvp", 27.9, 2, "out_t2", "dfo", "vcc") + tap("ntap1")
-         + with_taps(mos("xswo", "hvp", 20, 0.45, "notop", "enb", "vcc", 8), 4, "ntap1") + tap("ntap1")),
-        ("middle", tap("ntap1") + with_taps(dummy("hvp", 10, 0.5, 2) + mirror + dummy("hvp", 10, 0.5, 2), 6, "ntap1")
-         + tap("ntap1")),
-        ("middle", tap("ntap1") + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
+        ("left", tap("ntap1") + mos("xpfo", "hvp", 4, 2, "dfo", "dfo", "vcc", 4)
+         + mos("xpio", "hvp", 15.1, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
+        ("middle", tap("ntap1") + with_taps(dummy("hvp", PMOS_W, 1, 2) + mirror + dummy("hvp", PMOS_W, 1, 2), 6, "ntap1")
+         + tap("ntap1") + mos("xmph", "hvp", PMOS_W * 0.75, 1, "cd", "pd", "vcc")
+         + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
          + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
          + tap("ntap1")),
-        ("right", tap("ntap1") + with_taps(mos("xswd", "hvp", 20, 0.45, "ndtop", "enb", "vcc", 8), 4, "ntap1")
-         + tap("ntap1") + mos("xpfd", "hvp", 2, 2, "dfd", "dfd", "vcc", 4)
-         + mos("xpid", "hvp", 25.1, 2, "drv_t2", "dfd", "vcc") + tap("ntap1")),
+        ("right", tap("ntap1") + mos("xpfd", "hvp", 4, 2, "dfd", "dfd", "vcc", 4)
+         + mos("xpid", "hvp", 16.5, 2, "drv_t2", "dfd", "vcc", 4) + tap("ntap1")),
     ]
+    switches_hv = [
+        ("left", tap("ntap1") + with_taps(mos("xswo", "hvp", 20, 0.45, "notop", "enb", "vcc", 8), 4, "ntap1")
+         + tap("ntap1") + with_taps(mos("xswo2", "hvp", 20, 0.45, "nbo", "enb", "out_t3", 8), 4, "ntap1")
+         + tap("ntap1")),
+        ("right", tap("ntap1") + with_taps(mos("xswd2", "hvp", 20, 0.45, "nbd", "enb", "drv_t3", 8), 4, "ntap1")
+         + tap("ntap1") + with_taps(mos("xswd", "hvp", 20, 0.45, "ndtop", "enb", "vcc", 8), 4, "ntap1")
+         + tap("ntap1")),
+    ]
+    feed_o = []
+    for k in range(1, 6):
+        feed_o += res(f"xrfoa{k}", "rppd", 1, 2.5, "bus_o" if k == 1 else f"rfoa{k - 1}", "out_b1" if k == 5 else f"rfoa{k}")
+    for k in range(1, 6):
+        feed_o += res(f"xrfob{k}", "rppd", 1, 2.5, "bus_o" if k == 1 else f"rfob{k - 1}", "out_b1" if k == 5 else f"rfob{k}")
     resistors = [
-        ("left", tap() + res("xrfo", "rppd", 1, 6, "out_b1", "bus_o") + res("xrbfo1", "rppd", 1, 6, "rbfo1", "bus_o")
-         + res("xrbfo2", "rppd", 1, 6, "rbfo1", "rbfo2") + res("xrbfo3", "rppd", 1, 6, "rbfo3", "rbfo2")
-         + res("xrbfo4", "rppd", 1, 6, "rbfo3", "bro")
-         + res("xrcfo1", "rppd", 1, 4, "rcfo1", "out_t2") + res("xrcfo2", "rppd", 1, 4, "rcfo1", "rcfo2")
-         + res("xrcfo3", "rppd", 1, 4, "rcfo3", "rcfo2") + res("xrcfo4", "rppd", 1, 4, "rcfo3", "bco")
-         + series("xtro", "rhigh", 0.5, 27, 2, "vcc", "co") + tap()),
-        ("left", tap() + res("xrxo", "rhigh", 0.5, 2.09, "notop", "vcc")
-         + ratio_chain("o", "notop", "out_t3", "no1", "out_t2", "no2", (1.65, 1.58, 0.98))
+        ("left", tap() + feed_o + series("xrbfo", "rppd", 1, 2.5, 16, "bus_o", "bro") + tap()),
+        ("left", tap() + series("xrcfo", "rppd", 1, 4, 6, "out_t2", "bco") + series("xtro", "rhigh", 0.5, 25, 2, "vcc", "co")
+         + res("xrso", "rhigh", 0.5, 15, "fgo", "co") + series("xrko", "rhigh", 0.5, 15, 3, "fgo", "vss") + tap()),
+        ("left", tap() + res("xrxo", "rhigh", 0.5, RXO[0], "notop", "vcc") + res("xrxo2", "rhigh", 0.5, RXO[1], "nbo", "out_t3")
+         + ratio_chain("o", "notop", "out_t3", "nbo", "no1", "out_t2", "no2", RATIO_O)
          + multiplier_pairs("o", 3.83, 15, OUT_NODES) + tap()),
-        ("middle", tap() + res("xrg", "rhigh", 0.5, 10, "g2", "iref")
+        ("middle", tap() + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref")
          + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
         ("right", tap() + multiplier_pairs("d", 5.07, 11, DRV_NODES)
-         + ratio_chain("d", "ndtop", "drv_t3", "nd1", "drv_t2", "nd2", (3.86, 3.76, 2.61))
-         + res("xrxd", "rhigh", 0.5, 3.3, "ndtop", "vcc") + tap()),
-        ("right", tap() + res("xtrd", "rhigh", 0.5, 27, "cd", "vcc")
-         + res("xrcfd1", "rppd", 0.5, 4, "rcfd1", "drv_t2") + res("xrcfd2", "rppd", 0.5, 4, "rcfd1", "bcd")
-         + res("xrfd", "rppd", 0.5, 4, "drv_b1", "bus_d") + res("xrbfd1", "rppd", 0.5, 4, "rbfd1", "bus_d")
-         + res("xrbfd2", "rppd", 0.5, 4, "rbfd1", "brd") + tap()),
+         + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D)
+         + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
+        ("right", tap() + series("xtrd", "rhigh", 0.5, 22.5, 2, "vcc", "cd") + series("xrsd", "rhigh", 0.5, 15, 3, "cd", "fgd")
+         + series("xrkd", "rhigh", 0.5, 15, 7, "fgd", "vss") + tap()),
+        ("right", tap() + series("xrcfd", "rppd", 0.5, 4, 8, "drv_t2", "bcd") + res("xrfd", "rppd", 0.5, 4, "drv_b1", "bus_d")
+         + series("xrbfd", "rppd", 0.5, 4, 8, "bus_d", "brd") + tap()),
     ]
     multipliers = [
         ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
@@ -232,11 +270,13 @@ def rows():
          + npn("xmd3", "nd3", "nd3b", "vss") + tap()),
     ]
     capacitors = [
-        ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss") + cap("xcmo", 18, "co", "bro")),
-        ("right", cap("xcmd", 22, "cd", "brd") + cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
+        ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss") + cap("xcco", CCO, "co", "vss")),
+        ("left", cap("xcso", 13, "co", "fgo") + cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
+        ("right", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xcsd", 13, "cd", "fgd")),
+        ("right", cap("xccd", CCD, "cd", "vss") + cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
     ]
-    return [("npn", references), ("nmos", nmos_hv), ("pmos", pmos_hv), ("res", resistors), ("npn", multipliers),
-            ("cap", capacitors)]
+    return [("npn", references), ("npn", followers), ("nmos", nmos_hv), ("pmos", pmos_hv), ("pmos", switches_hv),
+            ("res", resistors), ("npn", multipliers), ("cap", capacitors)]
 
 
 class Pin:

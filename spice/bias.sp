@@ -13,140 +13,193 @@ xinv2p en2 enb1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=
 xinv3n enb en2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xinv3p enb en2 vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-*** current multiplier: 100 uA -> x4 (32 units of 12.5 uA at code 100) in lv nmos under an hv cascode,
-*** then x10 (4 mA, output reference) and x7.5 (3 mA, driver reference) in an hv pmos mirror.
-* The gain of 70 in all is far above a plain x10 to x15 because each reference is 8 separate Nx=1 devices run at its
-* stack's own common-emitter density (0.5 and 0.375 mA per Nx) and Vce, so that density and self-heating track.
-* hv cascode replica on the input: the pin sits at Vgs(hv) + Vgs(lv), 1.75 to 1.92 V enabled (1.37 to 1.76 V disabled);
-* hv because the pin's source may pull it up. 10u/1u runs at the same density as the output cascode (4 x 10u/1u, 400 uA).
-xmic iref iref ni vss sg13_hv_nmos w=10u l=1u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* lv mirror units 1u/2u (12.5 uA each, Vov about 0.25 V for matching); all their terminals stay under 0.7 V
-xmi ni ni vss vss sg13_lv_nmos w=1u l=2u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* output legs: 28 units always on, 4/2/1 units switched by trim2/trim1/trim0: one step is 1/32 (3.1 %) of code 100,
-* code 000 gives 87.5 %, code 111 gives 109.4 %. The trim bench reads 88.2 to 108.8 % of code 100's output stack
-* current at all three corners, 2.9 % a step: about 6 % of each step does not reach the stack (not traced further).
-* Tolerance held by the project's trim rows: each step at least half the design step (1.56 %), and the two ends
-* within 1.5 % of code 100's current of 87.5 % and 109.4 %.
-xmm x ni vss vss sg13_lv_nmos w=1u l=2u ng=1 m=28 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt2 x ni st2 vss sg13_lv_nmos w=1u l=2u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt1 x ni st1 vss sg13_lv_nmos w=1u l=2u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt0 x ni st0 vss sg13_lv_nmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* trim switches: lv nmos (gate at the pin level, drain under 0.7 V), one 2u/0.13u per unit so that every leg
-* drops the same few mV (under 1 % of a step's error)
+*** current multiplier: 100 uA -> x2 (32 units of 6.25 uA at code 100) in lv nmos, each leg under its own hv
+*** cascode, then x16 (3.2 mA, output reference) and x3.75 (0.75 mA, driver reference) in an hv pmos mirror.
+* Each reference runs at its stack's own common-emitter density (0.625 and 0.375 mA per Nx) and Vce, so that
+* density and self-heating track; the trim step is 1/32 of code 100's current.
+* hv cascode replica on the input: the pin sits at Vgs(hv) + Vgs(lv); 16 units of 1.25u/2u, one a mirror unit
+xmic iref iref ni vss sg13_hv_nmos w=1.25u l=2u ng=1 m=16 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+* lv mirror units 1u/2u at 6.25 uA (Vov about 0.17 V); all their terminals stay under 0.7 V
+xmi ni ni vss vss sg13_lv_nmos w=1u l=2u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* output legs: 28 units always on, 4/2/1 switched by trim2/trim1/trim0; code 000 gives 87.5 %, 111 gives 109.4 %
+xmm xm ni sm vss sg13_lv_nmos w=1u l=2u ng=1 m=28 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt2 xt2 ni st2 vss sg13_lv_nmos w=1u l=2u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt1 xt1 ni st1 vss sg13_lv_nmos w=1u l=2u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt0 xt0 ni st0 vss sg13_lv_nmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* leg switches, one 2u/0.13u per unit: the fixed legs' switches are always on (gate at en, the same pin level as
+* the trim bits), so every unit drops the same few mV and the step stays 1/32 of code 100
+xsm sm en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=28 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xst2 st2 trim2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xst1 st1 trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xst0 st0 trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* output cascode: holds the lv drains at the input diode's Vgs and takes the pmos diode's 2 V
-xmc pd g2 x vss sg13_hv_nmos w=10u l=1u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* its gate follows the pin through 30 kohm (no current when enabled, about 3 ns to turn on); grounded when disabled,
-* which stops the multiplier and diverts about 50 uA of iref through the resistor (the input diode keeps the rest)
-xrg iref g2 vss rhigh w=0.5u l=10u
+* leg cascodes: one replica unit a mirror unit, so each leg's drain sits at the input's Vgs whatever the code
+* (a shared cascode moved 37 mV over the codes)
+xmcm pd g2 xm vss sg13_hv_nmos w=1.25u l=2u ng=1 m=28 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+xmc2 pd g2 xt2 vss sg13_hv_nmos w=1.25u l=2u ng=1 m=4 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+xmc1 pd g2 xt1 vss sg13_hv_nmos w=1.25u l=2u ng=1 m=2 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+xmc0 pd g2 xt0 vss sg13_hv_nmos w=1.25u l=2u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+* the cascodes' gate follows the pin through 10 kohm (no current when enabled; about 6 ns with the 51 gates, 18 ns
+* at 30 kohm); grounded when disabled, which takes all of iref and holds the pin near 1 V
+xrg iref g2 vss rhigh w=0.5u l=3.3u
 xmgs g2 enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* hv pmos mirror, units 10u/0.5u at 100 uA (Vsg 1.09 to 1.26 V); the outputs keep 1.1 V or more of Vsd at every corner
-xmpd pd pd vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* hv pmos mirror, units 20u/1u at 100 uA. The diode's Vsg moves with the code and the outputs' Vsd does not, so
+* output conductance shrinks each step: with 10u/1u units the trim steps fell 1 to 1.8 % short, with 20u/1u 0.6 to
+* 0.9 % (trim, tt, schematic); the larger gate slows turn-on by about 10 ns
+xmpd pd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * pulls the mirror's gate to vcc when disabled, so its outputs are off rather than in weak inversion
 xmpu pd en2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpo co pd vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 m=40 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpr cd pd vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpo co pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=32 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* driver reference: 7.75 units (0.75 mA with the leg switches' drop), the part unit drawn at 15u
+xmpr cd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=7 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmph cd pd vcc vcc sg13_hv_pmos w=15u l=1u ng=1 m=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
-*** output stack loop (reference 8 x Nx=1 at 4 mA = 0.5 mA per Nx, as the output stack's 16 x Nx=2 at 16 mA)
-* trickle: 175 kohm (tt) from vcc, about 10 uA (6 uA at ss -40 C, 20 uA at ff 85 C); when disabled it keeps the loop
-* alive, so the output stack runs at about 45 uA (25 to 82 uA: 3 to 10 uA per instance); enabled it adds 0.3 %
-xtro vcc co vss rhigh w=0.5u l=54u
-* reference: 8 separate Nx=1 so the area draws average, Vce held equal to the stack's Q1 by the cascode below
+*** output stack loop (reference 5 x Nx=1 at 3.125 mA = 0.625 mA per Nx, as the output stack's 16 x Nx=2 at 20 mA)
+* trickle: 162 kohm (tt), about 6 uA enabled, against the level shift's 11 uA; when disabled it keeps the loop alive
+xtro vcc co vss rhigh w=0.5u l=50u
+* reference: 5 separate Nx=1 so the area draws average, Vce held equal to the stack's Q1 by the cascode below
 xqroa eo bro vss vss npn13G2 Nx=1
 xqrob eo bro vss vss npn13G2 Nx=1
 xqroc eo bro vss vss npn13G2 Nx=1
 xqrod eo bro vss vss npn13G2 Nx=1
 xqroe eo bro vss vss npn13G2 Nx=1
-xqrof eo bro vss vss npn13G2 Nx=1
-xqrog eo bro vss vss npn13G2 Nx=1
-xqroh eo bro vss vss npn13G2 Nx=1
-* reference cascode: 8 x Nx=1 at the stack's Q2 density, base from the stack's t2 tap through 4 x the stack's Q2
-* feed (1u/4u rppd), so its emitter sits where the stack's Q1 collector sits: Vce(ref) = Vce(Q1) at every corner
+* reference cascode: 5 x Nx=1 at the stack's Q2 density, base from the stack's t2 tap through 6 x the stack's Q2
+* feed (1u/4u rppd; 6.4 would match the drop exactly, 6 leaves the reference's Vce about 2 mV high)
 xqcoa co bco eo vss npn13G2 Nx=1
 xqcob co bco eo vss npn13G2 Nx=1
 xqcoc co bco eo vss npn13G2 Nx=1
 xqcod co bco eo vss npn13G2 Nx=1
 xqcoe co bco eo vss npn13G2 Nx=1
-xqcof co bco eo vss npn13G2 Nx=1
-xqcog co bco eo vss npn13G2 Nx=1
-xqcoh co bco eo vss npn13G2 Nx=1
 xrcfo1 out_t2 rcfo1 vss rppd w=1u l=4u
 xrcfo2 rcfo1 rcfo2 vss rppd w=1u l=4u
 xrcfo3 rcfo2 rcfo3 vss rppd w=1u l=4u
-xrcfo4 rcfo3 bco vss rppd w=1u l=4u
-* beta helper: hv nmos source follower (an npn follower from vcc would see 2.4 V Vce, over its 1.6 V rating).
-* It carries only the base currents of the stack's Q1 and of the reference (20 mA/beta, about 28 uA); 20u/1u gives
-* Vgs of about 0.9 to 1.1 V, which puts co at 1.7 to 2.0 V: 0.55 to 0.95 V of Vce for the cascode, over 1.1 V for the pmos
-xmfo dfo co bus_o vss sg13_hv_nmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* base-current injection: the follower's drain current is mirrored 3.5x into out_t2 (about 93 uA at tt), so the
-* tap carries a current that follows the base currents that load the chain; 2u/2u units for matching at low current,
-* the injector's Vsd (vcc - t2, 1.1 to 1.5 V) stays close to the diode's Vsg. Ratio fitted over tt, -40/85 C,
-* 3.135/3.465 V, ss/ff at 27 C and the two corners.
-xpfo dfo dfo vcc vcc sg13_hv_pmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpio out_t2 dfo vcc vcc sg13_hv_pmos w=27.9u l=2u ng=1 m=1 as=9.486p ad=9.486p ps=56.48u pd=56.48u
-* common-emitter feed: 1u/6u rppd, 1.59 kohm (enough not to load the RF base node); the reference's feed is four of
-* them in series (6.3 kohm), so at 1/4 of the current its Ib*R drop is the same, about 35 mV
-xrfo bus_o out_b1 vss rppd w=1u l=6u
-xrbfo1 bus_o rbfo1 vss rppd w=1u l=6u
-xrbfo2 rbfo1 rbfo2 vss rppd w=1u l=6u
-xrbfo3 rbfo2 rbfo3 vss rppd w=1u l=6u
-xrbfo4 rbfo3 bro vss rppd w=1u l=6u
-* Miller compensation, co to the reference base: 0.49 pF with the 6.3 kohm feed puts the loop's crossing near
-* 18 MHz, under the follower and reference poles, with about 89 deg of phase margin (loopgain)
-xcmo co bro cap_cmim w=18u l=18u
+xrcfo4 rcfo3 rcfo4 vss rppd w=1u l=4u
+xrcfo5 rcfo4 rcfo5 vss rppd w=1u l=4u
+xrcfo6 rcfo5 bco vss rppd w=1u l=4u
+* level shift: the follower's base sits a quarter of co below co (rhigh 1:3, 0.5 to 0.6 V). co must stay between
+* the cascode's base (base-collector junction reverse) and 1.45 V above eo (the cascode's Vce rating row); with
+* this shift and the npn follower's Vbe it does at every corner and crossing. An hv nmos follower's Vgs spread
+* from 0.86 V (fast_hot) to 1.26 V (ss at 85 C), more than that window
+xrso co fgo vss rhigh w=0.5u l=15u
+xrko_1 fgo rko_1 vss rhigh w=0.5u l=15u
+xrko_2 rko_1 rko_2 vss rhigh w=0.5u l=15u
+xrko_3 rko_2 vss vss rhigh w=0.5u l=15u
+* the divider is compensated (13u over 6.3u plus the base's own), so the follower sees co's swing at every
+* frequency: uncompensated, its 36 kohm and the base's capacitance gave a pole near the loop's crossing, and the
+* loop oscillated. xcco is the loop's dominant pole, a shunt capacitor: no Miller capacitor and no slow doublet
+xcso co fgo cap_cmim w=13u l=13u
+xcco co vss cap_cmim w=36u l=36u
+xcko fgo vss cap_cmim w=6.3u l=6.3u
+* beta helper: npn follower under an hv nmos cascode gated from t3, which holds its Vce at 0.5 to 1.3 V (from vcc
+* it would see 2.4 V, over its 1.6 V rating). It carries only the base currents of the stack's Q1 and of the
+* reference (about 35 uA)
+xmfco dfo out_t3 cfo vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xqfo cfo fgo bus_o vss npn13G2 Nx=1
+* base-current injection: the follower's current is mirrored 3.78x into out_t2 (the first version's 3.5x scaled
+* to the new share of stack and reference base current), so the tap carries a current that follows the base
+* currents that load the chain; 4u/2u units keep the diode's Vsg low enough for the follower at ss 85 C
+xpfo dfo dfo vcc vcc sg13_hv_pmos w=4u l=2u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpio out_t2 dfo vcc vcc sg13_hv_pmos w=15.1u l=2u ng=1 m=4 as=5.134p ad=5.134p ps=30.88u pd=30.88u
+* common-emitter feeds in equal rppd units of 1u/2.5u: the stack's is two strings of five (1.7 kohm), the
+* reference's sixteen in series, 6.4 times as much at 1/6.4 of the base current, so that both Ib*R drops are equal
+xrfoa1 bus_o rfoa1 vss rppd w=1u l=2.5u
+xrfoa2 rfoa1 rfoa2 vss rppd w=1u l=2.5u
+xrfoa3 rfoa2 rfoa3 vss rppd w=1u l=2.5u
+xrfoa4 rfoa3 rfoa4 vss rppd w=1u l=2.5u
+xrfoa5 rfoa4 out_b1 vss rppd w=1u l=2.5u
+xrfob1 bus_o rfob1 vss rppd w=1u l=2.5u
+xrfob2 rfob1 rfob2 vss rppd w=1u l=2.5u
+xrfob3 rfob2 rfob3 vss rppd w=1u l=2.5u
+xrfob4 rfob3 rfob4 vss rppd w=1u l=2.5u
+xrfob5 rfob4 out_b1 vss rppd w=1u l=2.5u
+xrbfo1 bus_o rbfo1 vss rppd w=1u l=2.5u
+xrbfo2 rbfo1 rbfo2 vss rppd w=1u l=2.5u
+xrbfo3 rbfo2 rbfo3 vss rppd w=1u l=2.5u
+xrbfo4 rbfo3 rbfo4 vss rppd w=1u l=2.5u
+xrbfo5 rbfo4 rbfo5 vss rppd w=1u l=2.5u
+xrbfo6 rbfo5 rbfo6 vss rppd w=1u l=2.5u
+xrbfo7 rbfo6 rbfo7 vss rppd w=1u l=2.5u
+xrbfo8 rbfo7 rbfo8 vss rppd w=1u l=2.5u
+xrbfo9 rbfo8 rbfo9 vss rppd w=1u l=2.5u
+xrbfo10 rbfo9 rbfo10 vss rppd w=1u l=2.5u
+xrbfo11 rbfo10 rbfo11 vss rppd w=1u l=2.5u
+xrbfo12 rbfo11 rbfo12 vss rppd w=1u l=2.5u
+xrbfo13 rbfo12 rbfo13 vss rppd w=1u l=2.5u
+xrbfo14 rbfo13 rbfo14 vss rppd w=1u l=2.5u
+xrbfo15 rbfo14 rbfo15 vss rppd w=1u l=2.5u
+xrbfo16 rbfo15 bro vss rppd w=1u l=2.5u
+* across the reference's feed: cancels the pole of the 10.9 kohm feed and the reference's base capacitance,
+* worth about 20 deg of phase margin
+xcffo bus_o bro cap_cmim w=8u l=8u
 
-*** driver stack loop (reference 8 x Nx=1 at 3 mA = 0.375 mA per Nx, as the driver stack's 16 x Nx=1 at 6 mA)
-* trickle: 88 kohm (tt), about 20 uA (12 to 40 uA): keeps the driver stack near 44 uA (3 to 10 uA per instance) when
-* disabled; +0.7 % to the reference when enabled
-xtrd vcc cd vss rhigh w=0.5u l=27u
+*** driver stack loop (reference 2 x Nx=1 at 0.75 mA = 0.375 mA per Nx, as the driver stack's 16 x Nx=1 at 6 mA)
+* trickle: 146 kohm (tt), about 6 uA enabled, against the level shift's 11 uA; keeps the loop alive when disabled
+xtrd vcc cd vss rhigh w=0.5u l=45u
 xqrda ed brd vss vss npn13G2 Nx=1
 xqrdb ed brd vss vss npn13G2 Nx=1
-xqrdc ed brd vss vss npn13G2 Nx=1
-xqrdd ed brd vss vss npn13G2 Nx=1
-xqrde ed brd vss vss npn13G2 Nx=1
-xqrdf ed brd vss vss npn13G2 Nx=1
-xqrdg ed brd vss vss npn13G2 Nx=1
-xqrdh ed brd vss vss npn13G2 Nx=1
-* cascode from the driver's t2 through 2 x the driver's Q2 feed (0.5u/4u rppd): the stack runs twice the current
+* cascode from the driver's t2 through 8 x the driver's Q2 feed (0.5u/4u rppd): the stack runs 8 times the current
 xqcda cd bcd ed vss npn13G2 Nx=1
 xqcdb cd bcd ed vss npn13G2 Nx=1
-xqcdc cd bcd ed vss npn13G2 Nx=1
-xqcdd cd bcd ed vss npn13G2 Nx=1
-xqcde cd bcd ed vss npn13G2 Nx=1
-xqcdf cd bcd ed vss npn13G2 Nx=1
-xqcdg cd bcd ed vss npn13G2 Nx=1
-xqcdh cd bcd ed vss npn13G2 Nx=1
 xrcfd1 drv_t2 rcfd1 vss rppd w=0.5u l=4u
-xrcfd2 rcfd1 bcd vss rppd w=0.5u l=4u
-* beta helper as for the output loop; it carries 9 mA/beta, about 12 uA
-xmfd dfd cd bus_d vss sg13_hv_nmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* base-current injection into drv_t2, 3.1x the follower's current (about 36 uA at tt)
-xpfd dfd dfd vcc vcc sg13_hv_pmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpid drv_t2 dfd vcc vcc sg13_hv_pmos w=25.1u l=2u ng=1 m=1 as=8.534p ad=8.534p ps=50.88u pd=50.88u
-* common-emitter feed 0.5u/4u rppd, 2.1 kohm; the reference's feed is two in series (half the current)
+xrcfd2 rcfd1 rcfd2 vss rppd w=0.5u l=4u
+xrcfd3 rcfd2 rcfd3 vss rppd w=0.5u l=4u
+xrcfd4 rcfd3 rcfd4 vss rppd w=0.5u l=4u
+xrcfd5 rcfd4 rcfd5 vss rppd w=0.5u l=4u
+xrcfd6 rcfd5 rcfd6 vss rppd w=0.5u l=4u
+xrcfd7 rcfd6 rcfd7 vss rppd w=0.5u l=4u
+xrcfd8 rcfd7 bcd vss rppd w=0.5u l=4u
+* level shift as for the output loop, 3:7 (0.3 of cd): the smaller follower current gives a smaller Vbe
+xrsd_1 cd rsd_1 vss rhigh w=0.5u l=15u
+xrsd_2 rsd_1 rsd_2 vss rhigh w=0.5u l=15u
+xrsd_3 rsd_2 fgd vss rhigh w=0.5u l=15u
+xrkd_1 fgd rkd_1 vss rhigh w=0.5u l=15u
+xrkd_2 rkd_1 rkd_2 vss rhigh w=0.5u l=15u
+xrkd_3 rkd_2 rkd_3 vss rhigh w=0.5u l=15u
+xrkd_4 rkd_3 rkd_4 vss rhigh w=0.5u l=15u
+xrkd_5 rkd_4 rkd_5 vss rhigh w=0.5u l=15u
+xrkd_6 rkd_5 rkd_6 vss rhigh w=0.5u l=15u
+xrkd_7 rkd_6 vss vss rhigh w=0.5u l=15u
+xcsd cd fgd cap_cmim w=13u l=13u
+xccd cd vss cap_cmim w=20u l=20u
+xckd fgd vss cap_cmim w=7.5u l=7.5u
+* beta helper as for the output loop; it carries (6 + 0.75) mA/beta, about 10 uA
+xmfcd dfd drv_t3 cfd vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xqfd cfd fgd bus_d vss npn13G2 Nx=1
+* base-current injection into drv_t2, 4.13x (the first version's 3.1x scaled as for the output loop)
+xpfd dfd dfd vcc vcc sg13_hv_pmos w=4u l=2u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpid drv_t2 dfd vcc vcc sg13_hv_pmos w=16.5u l=2u ng=1 m=4 as=5.61p ad=5.61p ps=33.68u pd=33.68u
+* common-emitter feed 0.5u/4u rppd, 2.1 kohm; the reference's is eight in series (1/8 of the current)
 xrfd bus_d drv_b1 vss rppd w=0.5u l=4u
 xrbfd1 bus_d rbfd1 vss rppd w=0.5u l=4u
-xrbfd2 rbfd1 brd vss rppd w=0.5u l=4u
-* Miller compensation: 0.73 pF with the 4.2 kohm feed, the same crossing as the output loop
-xcmd cd brd cap_cmim w=22u l=22u
+xrbfd2 rbfd1 rbfd2 vss rppd w=0.5u l=4u
+xrbfd3 rbfd2 rbfd3 vss rppd w=0.5u l=4u
+xrbfd4 rbfd3 rbfd4 vss rppd w=0.5u l=4u
+xrbfd5 rbfd4 rbfd5 vss rppd w=0.5u l=4u
+xrbfd6 rbfd5 rbfd6 vss rppd w=0.5u l=4u
+xrbfd7 rbfd6 rbfd7 vss rppd w=0.5u l=4u
+xrbfd8 rbfd7 brd vss rppd w=0.5u l=4u
+* feed-forward as for the output loop
+xcffd bus_d brd cap_cmim w=6u l=6u
 
-*** output divider chain: vcc - [switch] - ra - t3 - rb - M - t2 - rc - M - M - vss, M = Vbe multiplier
+*** output divider chain: vcc - [switch] - ra - t3 - [switch] - rb - M - t2 - rc - M - M - vss, M = Vbe multiplier
 * Three Vbe elements make both taps move with Vbe as the stack's bases do (review finding 10), and the resistors
 * carry the rail's share. ra/rb/rc = 612/588/380 ohm, fitted with the multipliers' ratio (k = 16/15) and the
 * t2 injection over tt, -40/85 C, 3.135/3.465 V, ss/ff at 27 C and the two corners. The chain draws about
-* 1.2 mW at tt and 2.7 mW at ff 85 C 3.465 V.
-* disabled: 6.5 kohm in series (the hv pmos opens), so the taps stay defined. 10 kohm would leave t3 low enough
-* to put 1.63 V on the output stack's top device at ff 85 C 3.465 V; 6.5 kohm gives 1.56 V and 1.94 mW disabled.
-xrxo vcc notop vss rhigh w=0.5u l=2.09u
+* 1.2 mW at tt and 2.7 mW at ff 85 C 3.465 V (first version); rb now includes the lower switch's on resistance.
+* disabled: both hv pmos open, and the chain runs through 3.9 kohm above t3 and 2.6 kohm below it. The Vbe
+* multipliers hold their voltage at any current, so a disable resistance all above t3 (6.5 kohm in the first
+* version) left t3 low and 1.56 V on the output stack's top device at fast_hot; split, the drop below t3 lifts it
+* and the top and middle devices share the rail (1.15 V at tt, enable, schematic)
+xrxo vcc notop vss rhigh w=0.5u l=1.25u
 * hv pmos 8 x 20u/0.45u, 29 to 39 ohm on over the corners, fitted in with ra
 xswo notop enb vcc vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * ratio resistors in rhigh like the multipliers, so that the taps follow ratios alone; one width, 4u, carries the
 * 0.79 mA of ff 85 C 3.465 V at a third of the kit's 0.6 mA/um and keeps rc above the 0.96u minimum length.
 * Low ohms: the stack's Q3 base current loads t3 through ra and rb, and rhigh spreads by 25 % over the corners
 xrao notop out_t3 vss rhigh w=4u l=1.65u
-xrbo out_t3 no1 vss rhigh w=4u l=1.58u
+xrxo2 out_t3 nbo vss rhigh w=0.5u l=0.85u
+* the lower switch, as the upper one; its source is t3, so it is fully on when enb is low
+xswo2 nbo enb out_t3 vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xrbo nbo no1 vss rhigh w=4u l=1.49u
 * Vbe multiplier: npn13G2 Nx=1 (Vce = k*Vbe, about 0.9 V) with r1 12.7k rhigh and r2 as 15 units of r1 in series
 * (191k, 4.5 uA), so that k = 16/15 holds over process and temperature
 xmo1 no1 no1b out_t2 vss npn13G2 Nx=1
@@ -205,18 +258,20 @@ xr2o3_15 r2o3_14 vss vss rhigh w=0.5u l=3.83u
 xct3o out_t3 vss cap_cmim w=45u l=45u
 xct2o out_t2 vss cap_cmim w=45u l=45u
 
-*** driver divider chain: vcc - [switch] - ra - t3 - rb - M - t2 - rc - M - M - vss, M = Vbe multiplier
+*** driver divider chain: vcc - [switch] - ra - t3 - [switch] - rb - M - t2 - rc - M - M - vss, M = Vbe multiplier
 * Three Vbe elements make both taps move with Vbe as the stack's bases do (review finding 10), and the resistors
 * carry the rail's share. ra/rb/rc = 1380/1345/944 ohm, fitted with the multipliers' ratio (k = 12/11) and the
 * t2 injection over tt, -40/85 C, 3.135/3.465 V, ss/ff at 27 C and the two corners. The chain draws about
 * 0.57 mW at tt and 1.3 mW at ff 85 C 3.465 V.
-* disabled: 10 kohm in series (the hv pmos opens), so the chain drops to 20 to 100 uA and the taps stay defined
-xrxd vcc ndtop vss rhigh w=0.5u l=3.3u
+* disabled: 6.2 kohm above t3 and 4 kohm below it, split as in the output chain
+xrxd vcc ndtop vss rhigh w=0.5u l=2u
 * hv pmos 8 x 20u/0.45u, 29 to 39 ohm on over the corners, fitted in with ra
 xswd ndtop enb vcc vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * ratio resistors in rhigh at the output chain's 4u width
 xrad ndtop drv_t3 vss rhigh w=4u l=3.86u
-xrbd drv_t3 nd1 vss rhigh w=4u l=3.76u
+xrxd2 drv_t3 nbd vss rhigh w=0.5u l=1.3u
+xswd2 nbd enb drv_t3 vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xrbd nbd nd1 vss rhigh w=4u l=3.67u
 * Vbe multiplier: npn13G2 Nx=1 with r1 16.7k rhigh and r2 as 11 units of r1 in series (184k), k = 12/11
 xmd1 nd1 nd1b drv_t2 vss npn13G2 Nx=1
 xr1d1 nd1 nd1b vss rhigh w=0.5u l=5.07u
