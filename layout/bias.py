@@ -184,10 +184,11 @@ RXD = (2.0, 1.3)       # driver chain's
 RATIO_O = (1.65, 1.49, 0.98)
 RATIO_D = (3.86, 3.67, 2.61)
 RG_L = 3.3
-CCO, CKO, CCD, CKD = 36, 6.3, 20, 7.5
+CCO, CKO, CCD, CKD = 36, 12, 20, 14
+CS = 26
 
 # pmos mirror units: 2 in, 32 and 7 out (the driver's part unit is drawn apart)
-PMOS_NETS = {"xmpd": "pd", "xmpo": "co", "xmpr": "cd"}
+PMOS_NETS = {"xmpd": "pdq", "xmpo": "co", "xmpr": "cd"}
 
 
 def pmos_unit(name, k):
@@ -249,17 +250,17 @@ def rows():
     resistors = [
         ("left", tap() + feed_o + series("xrbfo", "rppd", 1, 2.5, 16, "bus_o", "bro") + tap()),
         ("left", tap() + series("xrcfo", "rppd", 1, 4, 6, "out_t2", "bco") + series("xtro", "rhigh", 0.5, 25, 2, "vcc", "co")
-         + res("xrso", "rhigh", 0.5, 15, "fgo", "co") + series("xrko", "rhigh", 0.5, 15, 3, "fgo", "vss") + tap()),
+         + series("xrso", "rppd", 0.5, 23.25, 4, "co", "fgo") + series("xrko", "rhigh", 0.5, 15, 3, "fgo", "vss") + tap()),
         ("left", tap() + res("xrxo", "rhigh", 0.5, RXO[0], "notop", "vcc") + res("xrxo2", "rhigh", 0.5, RXO[1], "nbo", "out_t3")
          + ratio_chain("o", "notop", "out_t3", "nbo", "no1", "out_t2", "no2", RATIO_O)
          + multiplier_pairs("o", 3.83, 15, OUT_NODES) + tap()),
-        ("middle", tap() + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref")
+        ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref")
          + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
         ("right", tap() + multiplier_pairs("d", 5.07, 11, DRV_NODES)
          + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D)
          + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
-        ("right", tap() + series("xtrd", "rhigh", 0.5, 22.5, 2, "vcc", "cd") + series("xrsd", "rhigh", 0.5, 15, 3, "cd", "fgd")
-         + series("xrkd", "rhigh", 0.5, 15, 7, "fgd", "vss") + tap()),
+        ("right", tap() + series("xtrd", "rhigh", 0.5, 22.5, 2, "vcc", "cd") + series("xrsd", "rppd", 0.5, 23.25, 4, "cd", "fgd")
+         + res("xrkd", "rhigh", 0.5, 35, "vss", "fgd") + tap()),
         ("right", tap() + series("xrcfd", "rppd", 0.5, 4, 8, "drv_t2", "bcd") + res("xrfd", "rppd", 0.5, 4, "drv_b1", "bus_d")
          + series("xrbfd", "rppd", 0.5, 4, 8, "bus_d", "brd") + tap()),
     ]
@@ -271,8 +272,8 @@ def rows():
     ]
     capacitors = [
         ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss") + cap("xcco", CCO, "co", "vss")),
-        ("left", cap("xcso", 13, "co", "fgo") + cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
-        ("right", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xcsd", 13, "cd", "fgd")),
+        ("left", cap("xcso", CS, "co", "fgo") + cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
+        ("right", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xcsd", CS, "cd", "fgd")),
         ("right", cap("xccd", CCD, "cd", "vss") + cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
     ]
     return [("npn", references), ("npn", followers), ("nmos", nmos_hv), ("pmos", pmos_hv), ("pmos", switches_hv),

@@ -42,10 +42,13 @@ xmc0 pd g2 xt0 vss sg13_hv_nmos w=1.25u l=2u ng=1 m=1 as=0.425p ad=0.425p ps=3.1
 * at 30 kohm); grounded when disabled, which takes all of iref and holds the pin near 1 V
 xrg iref g2 vss rhigh w=0.5u l=3.3u
 xmgs g2 enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* hv pmos mirror, units 20u/1u at 100 uA. The diode's Vsg moves with the code and the outputs' Vsd does not, so
-* output conductance shrinks each step: with 10u/1u units the trim steps fell 1 to 1.8 % short, with 20u/1u 0.6 to
-* 0.9 % (trim, tt, schematic); the larger gate slows turn-on by about 10 ns
-xmpd pd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* hv pmos mirror, units 20u/1u at 100 uA: with 10u/1u units the outputs' conductance took 1 to 1.8 % off each
+* trim step (trim, tt, schematic); the larger gate slows turn-on by about 10 ns
+xmpd pdq pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* the diode's drain through 2.1 kohm (rppd 1u/8u, 0.42 V at code 100): its drop grows with the code as the diode's
+* Vsg does, so the diode's Vsd stays near the outputs' (vcc - co), which the codes hardly move. Without it the
+* outputs' conductance took 0.5 to 1.6 % off each trim step (operating points, schematic, tt to slow_cold)
+xrpd pdq pd vss rppd w=1u l=8u
 * pulls the mirror's gate to vcc when disabled, so its outputs are off rather than in weak inversion
 xmpu pd en2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpo co pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=32 as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -75,20 +78,25 @@ xrcfo3 rcfo2 rcfo3 vss rppd w=1u l=4u
 xrcfo4 rcfo3 rcfo4 vss rppd w=1u l=4u
 xrcfo5 rcfo4 rcfo5 vss rppd w=1u l=4u
 xrcfo6 rcfo5 bco vss rppd w=1u l=4u
-* level shift: the follower's base sits a quarter of co below co (rhigh 1:3, 0.5 to 0.6 V). co must stay between
-* the cascode's base (base-collector junction reverse) and 1.45 V above eo (the cascode's Vce rating row); with
-* this shift and the npn follower's Vbe it does at every corner and crossing. An hv nmos follower's Vgs spread
-* from 0.86 V (fast_hot) to 1.26 V (ss at 85 C), more than that window
-xrso co fgo vss rhigh w=0.5u l=15u
+* level shift: the follower's base sits about a quarter of co below co, through 48.6 kohm of rppd over 146 kohm of
+* rhigh. co must stay between the cascode's base (base-collector junction reverse) and 1.45 V above eo (the
+* cascode's Vce rating row), and the follower's Vbe falls 0.25 V from -40 to 85 C. rppd's and rhigh's temperature
+* coefficients (+170 and -2300 ppm/K) make the shift grow with temperature, 0.46 V at slow_cold to 0.6 V at
+* fast_hot, so co keeps 0.19 V or more from the base and 1.24 V or less over eo at every corner and crossing
+* (operating points, schematic). An hv nmos follower's Vgs spread from 0.86 V (fast_hot) to 1.26 V (ss at 85 C)
+xrso_1 co rso_1 vss rppd w=0.5u l=23.25u
+xrso_2 rso_1 rso_2 vss rppd w=0.5u l=23.25u
+xrso_3 rso_2 rso_3 vss rppd w=0.5u l=23.25u
+xrso_4 rso_3 fgo vss rppd w=0.5u l=23.25u
 xrko_1 fgo rko_1 vss rhigh w=0.5u l=15u
 xrko_2 rko_1 rko_2 vss rhigh w=0.5u l=15u
 xrko_3 rko_2 vss vss rhigh w=0.5u l=15u
-* the divider is compensated (13u over 6.3u plus the base's own), so the follower sees co's swing at every
-* frequency: uncompensated, its 36 kohm and the base's capacitance gave a pole near the loop's crossing, and the
-* loop oscillated. xcco is the loop's dominant pole, a shunt capacitor: no Miller capacitor and no slow doublet
-xcso co fgo cap_cmim w=13u l=13u
+* the divider is compensated (26u over 12u plus about 100 fF of base and extracted wiring), so the follower sees
+* co's swing at every frequency: uncompensated, its 36 kohm and the base's capacitance gave a pole near the loop's
+* crossing, and the loop oscillated. xcco is the loop's dominant pole, a shunt capacitor (no Miller capacitor)
+xcso co fgo cap_cmim w=26u l=26u
 xcco co vss cap_cmim w=36u l=36u
-xcko fgo vss cap_cmim w=6.3u l=6.3u
+xcko fgo vss cap_cmim w=12u l=12u
 * beta helper: npn follower under an hv nmos cascode gated from t3, which holds its Vce at 0.5 to 1.3 V (from vcc
 * it would see 2.4 V, over its 1.6 V rating). It carries only the base currents of the stack's Q1 and of the
 * reference (about 35 uA)
@@ -147,20 +155,16 @@ xrcfd5 rcfd4 rcfd5 vss rppd w=0.5u l=4u
 xrcfd6 rcfd5 rcfd6 vss rppd w=0.5u l=4u
 xrcfd7 rcfd6 rcfd7 vss rppd w=0.5u l=4u
 xrcfd8 rcfd7 bcd vss rppd w=0.5u l=4u
-* level shift as for the output loop, 3:7 (0.3 of cd): the smaller follower current gives a smaller Vbe
-xrsd_1 cd rsd_1 vss rhigh w=0.5u l=15u
-xrsd_2 rsd_1 rsd_2 vss rhigh w=0.5u l=15u
-xrsd_3 rsd_2 fgd vss rhigh w=0.5u l=15u
-xrkd_1 fgd rkd_1 vss rhigh w=0.5u l=15u
-xrkd_2 rkd_1 rkd_2 vss rhigh w=0.5u l=15u
-xrkd_3 rkd_2 rkd_3 vss rhigh w=0.5u l=15u
-xrkd_4 rkd_3 rkd_4 vss rhigh w=0.5u l=15u
-xrkd_5 rkd_4 rkd_5 vss rhigh w=0.5u l=15u
-xrkd_6 rkd_5 rkd_6 vss rhigh w=0.5u l=15u
-xrkd_7 rkd_6 vss vss rhigh w=0.5u l=15u
-xcsd cd fgd cap_cmim w=13u l=13u
+* level shift as for the output loop, 48.6 kohm rppd over 113 kohm rhigh (0.3 of cd): the smaller follower current
+* gives a smaller Vbe
+xrsd_1 cd rsd_1 vss rppd w=0.5u l=23.25u
+xrsd_2 rsd_1 rsd_2 vss rppd w=0.5u l=23.25u
+xrsd_3 rsd_2 rsd_3 vss rppd w=0.5u l=23.25u
+xrsd_4 rsd_3 fgd vss rppd w=0.5u l=23.25u
+xrkd fgd vss vss rhigh w=0.5u l=35u
+xcsd cd fgd cap_cmim w=26u l=26u
 xccd cd vss cap_cmim w=20u l=20u
-xckd fgd vss cap_cmim w=7.5u l=7.5u
+xckd fgd vss cap_cmim w=14u l=14u
 * beta helper as for the output loop; it carries (6 + 0.75) mA/beta, about 10 uA
 xmfcd dfd drv_t3 cfd vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xqfd cfd fgd bus_d vss npn13G2 Nx=1
