@@ -17,10 +17,11 @@ rrfout rfout 0 50
 iiref 0 iref 100u
 rirefsh iref 0 100meg
 
-* slots of 100 ns: code 100 first (the reference), then 000 to 111 in order; bits change through 100 ps edges.
-* A code step settles with the bias loops' slow pole (about 9 ns, an 18 MHz crossing) and leaves 0.5 % still to
-* come 40 ns after the edge, so each code holds 100 ns
-.param tslot = 100n
+* slots of 300 ns: code 100 first (the reference), then 000 to 111 in order; bits change through 100 ps edges.
+* The bias loops settle in a few ns, but a leg switched off leaves its switch node floating, and its unit keeps
+* conducting a current that falls as 1/t while that node charges: 100 ns slots read the steps 1.3 % off (extracted
+* bias, tt), 300 ns slots 0.3 %, so each code holds 300 ns
+.param tslot = 300n
 .param tedge = 100p
 ven ensrc 0 {vlogic}
 ren ensrc en 1k
@@ -37,20 +38,20 @@ rtrim0 t0src trim0 1k
 
 .control
 save l.xpa.xle_out.lcoil#branch v(trim2) v(trim1) v(trim0)
-tran 100p 900n
+tran 100p 2700n
 rusage time
-let tslot = 100e-9
+let tslot = 300e-9
 let n = length(time) - 1
 if time[n] < 9 * tslot - 1e-12
   echo "trim: the transient stopped before the last slot ended, so no figure is printed"
 else
-* each slot's current: the mean over its last 2 ns; its steadiness: against the mean over 88 to 90 ns of the slot
+* each slot's current: the mean over its last 2 ns; its steadiness: against the mean over the 2 ns 10 ns earlier
   let islot = vector(9)
   let idrift = vector(9)
   let k = 0
   while k < 9
     let wend = (time ge (k + 1) * tslot - 2e-9) * (time le (k + 1) * tslot)
-    let wmid = (time ge k * tslot + 88e-9) * (time le k * tslot + 90e-9)
+    let wmid = (time ge (k + 1) * tslot - 12e-9) * (time le (k + 1) * tslot - 10e-9)
     let islot[k] = mean(l.xpa.xle_out.lcoil#branch * wend) / mean(wend)
     let idrift[k] = abs(islot[k] - mean(l.xpa.xle_out.lcoil#branch * wmid) / mean(wmid)) / islot[k]
     let k = k + 1

@@ -21,7 +21,9 @@ xinv3p enb en2 vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1 as=2.72p ad=2.72p ps=1
 xmic iref iref ni vss sg13_hv_nmos w=1.25u l=2u ng=1 m=16 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 * lv mirror units 1u/2u at 6.25 uA (Vov about 0.17 V); all their terminals stay under 0.7 V
 xmi ni ni vss vss sg13_lv_nmos w=1u l=2u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* output legs: 28 units always on, 4/2/1 switched by trim2/trim1/trim0; code 000 gives 87.5 %, 111 gives 109.4 %
+* output legs: 28 units always on, 4/2/1 switched by trim2/trim1/trim0; code 000 gives 87.5 %, 111 gives 109.4 %.
+* Tolerance held by the project's trim rows: each step at least half the design step (1.56 %), and the two ends
+* within 1.5 % of 87.5 and 109.4 % of code 100's output stack current
 xmm xm ni sm vss sg13_lv_nmos w=1u l=2u ng=1 m=28 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt2 xt2 ni st2 vss sg13_lv_nmos w=1u l=2u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt1 xt1 ni st1 vss sg13_lv_nmos w=1u l=2u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -57,8 +59,10 @@ xmpr cd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=7 as=6.8p ad=6.8p ps=40.68u pd
 xmph cd pd vcc vcc sg13_hv_pmos w=15u l=1u ng=1 m=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 *** output stack loop (reference 5 x Nx=1 at 3.125 mA = 0.625 mA per Nx, as the output stack's 16 x Nx=2 at 20 mA)
-* trickle: 162 kohm (tt), about 6 uA enabled, against the level shift's 11 uA; when disabled it keeps the loop alive
-xtro vcc co vss rhigh w=0.5u l=50u
+* trickle: 113 kohm (tt), about 9 uA enabled, against the level shift's 11 uA. When disabled it keeps the loop
+* alive (10 uA in the reference at slow_cold): a dead loop let co overshoot when en rose, 1.43 V on the cascode at
+* slow_cold with 162 kohm (enable, extracted)
+xtro vcc co vss rhigh w=0.5u l=35u
 * reference: 5 separate Nx=1 so the area draws average, Vce held equal to the stack's Q1 by the cascode below
 xqroa eo bro vss vss npn13G2 Nx=1
 xqrob eo bro vss vss npn13G2 Nx=1
@@ -140,8 +144,8 @@ xrbfo16 rbfo15 bro vss rppd w=1u l=2.5u
 xcffo bus_o bro cap_cmim w=8u l=8u
 
 *** driver stack loop (reference 2 x Nx=1 at 0.75 mA = 0.375 mA per Nx, as the driver stack's 16 x Nx=1 at 6 mA)
-* trickle: 146 kohm (tt), about 6 uA enabled, against the level shift's 11 uA; keeps the loop alive when disabled
-xtrd vcc cd vss rhigh w=0.5u l=45u
+* trickle: 97 kohm (tt), about 10 uA enabled, against the level shift's 14 uA; keeps the loop alive when disabled
+xtrd vcc cd vss rhigh w=0.5u l=30u
 xqrda ed brd vss vss npn13G2 Nx=1
 xqrdb ed brd vss vss npn13G2 Nx=1
 * cascode from the driver's t2 through 8 x the driver's Q2 feed (0.5u/4u rppd): the stack runs 8 times the current

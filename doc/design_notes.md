@@ -119,3 +119,31 @@ The trim legs are 28 fixed units and 4, 2 and 1 switched units, so code 000 shou
 ## Model bench over the plan's 10 minutes
 
 The model bench's transient takes 744 s of analysis at tt, 747 s at slow_cold and 690 s at fast_hot for 2,790 cycles (signoff sim model at each corner on the extracted core, with other runs beside it), against the plan's 10 minutes on an idle machine. The first plan of 2,090 cycles took 558 s but left four steps unsettled (above). Cause: the same 0.27 s a cycle that the compression transient costs, and dwells that the settling test cannot shorten. It is recorded and stands in signoff/pending. The fitted model meets its row by a wide margin (pout_error_db 0.020 to 0.025 dB in those runs), so fewer steps between 8 and 2 dB below the 1 dB point would save time at the cost of fewer points compared, and was not tried.
+
+## Bias loops oscillated once the Miller capacitors went
+
+The second version's bias drops the Miller capacitors (finding 25) and lifts each follower's input by a resistive level shift (below). With an hv nmos follower whose gate sat behind the shift's 48 and 146 kohm, both loops oscillated: loopgain gave -31 deg at 389 MHz (output) and -21 deg at 433 MHz (driver), and dcop's output stack current grew from 20.13 mA after 15 ns (scratch transient of dcop's deck, tt, schematic). Cause: the shift's resistance and the gate's capacitance, a pole near the crossing. A voltage injection at that high-impedance node had also misread the loop (a gain rising again to 19 at 10 GHz), so loopgain now uses Tian's two injections. Fix: the divider compensated by a capacitor across each resistor (now 26u over 12u, sized with about 100 fF of base and extracted wiring), a shunt capacitor at co and cd as the dominant pole, and a capacitor across each reference's base feed that cancels the feed's pole with the reference's base. loopgain then read 75.5 and 78.5 deg at 740 and 286 MHz (tt, extracted); kick settles within 1 % in 2.8 ns (output) and 5.3 ns (driver), against the first version's 9 ns tail.
+
+## Reference cascodes: a window too narrow for an hv nmos follower
+
+Finding 27 asks that no reference cascode's base-collector junction be forward. co must then sit above the cascode's base (about eo + Vbe) and, for the vce rows, at most 1.45 V above eo: a window of 0.48 to 0.67 V. With the hv nmos follower and a fixed resistive shift, co - eo ran from 0.87 V at fast_hot to 1.54 V at ss 85 C, 3.135 V (operating points, schematic), because the follower's Vgs spread from 0.86 to 1.26 V. A narrow follower (1u/1u) spread further (co 2.96 V at ss 85 C, where the pmos mirror ran out of headroom and the stack lost 38 % of its current). Fix: an npn follower, whose Vbe has no process spread, under an hv nmos cascode gated from t3 (its Vce 0.5 to 1.3 V), and a shift of rppd over rhigh, whose temperature coefficients make the shift grow with temperature as the follower's Vbe falls. co - eo is now 1.06 to 1.24 V and Vbc -0.19 to -0.42 V over the three corners and the four crossings (operating points, schematic); dcop gives bias_vbc_max -0.27 V at tt, -0.29 V at slow_cold and -0.26 V at fast_hot (extracted).
+
+## Extracted wiring upset the level shift's compensation
+
+With the first compensation (13u over 6.3u), enable at slow_cold put 1.63 V on the driver reference's cascode while en rose, against 1.40 V on the schematic (signoff sim enable --corner slow_cold, extracted bias). Cause: about 90 fF of extracted wiring and plate capacitance on each follower's base net, as much as the compensating capacitor, so the divider passed less of co's swing at high frequency than at DC. Fixed by a divider capacitor four times as large (26u), so that the wiring is a small part of it, and by the temperature-shaped shift above, which took 0.16 V off the cascode's Vce at slow_cold.
+
+## Trim steps short by the pmos mirror's output conductance
+
+With the legs' own cascodes and matched always-on switches (finding 37), the multiplier's current stepped by 3.124 % a code, but the stack's by 3.097 to 3.107 % at tt and 3.076 to 3.099 % at slow_cold (operating points at each code, schematic), against 3.125 % within 1 %. Cause: the pmos diode's Vsg moves with the code and the outputs' Vsd does not; 10u/1u units lost 1 to 1.8 % of each step, 20u/1u units 0.5 to 1.6 %, and 40u/2u units would have cost four times the gate that slows turn-on. Fix: 2.1 kohm of rppd between the diode's drain and its gate, whose drop grows with the code as Vsg does; the steps are then 3.127 to 3.135 % at tt, 3.107 to 3.115 % at slow_cold, 3.130 to 3.146 % at fast_hot and 3.100 to 3.135 % at the crossings (same operating points).
+
+## Trim slots too short for a switched-off leg
+
+With fast loops, the 100 ns trim slots still read the steps from 3.084 to 3.165 % (signoff sim trim --corner tt, extracted bias), while the operating points at each code give 3.127 to 3.135 %. Cause: a leg switched off leaves its switch node floating, and its unit keeps conducting a current that falls as 1/t while that node charges through the unit itself, about 0.1 % of the stack current 100 ns after the edge; a code switched on again carries the last code's tail. The bench's steadiness check (0.05 % over 10 ns) does not see a tail that slow. Fix: 300 ns slots (a scratch run with 300 ns slots read 3.093 to 3.114 % before the diode's drain resistor, against 3.097 to 3.107 % from operating points).
+
+## Enable settling before and after
+
+settle_ns, the time from en rising until the output stack current stays within 1 % of its final value: 62.3 ns with the first version (signoff sim enable --corner tt on that commit's extracted core) and 57.0 ns on its schematic bias; 44.1 ns with the second version's extracted bias at tt. The loops themselves now settle in a few ns (kick); what remains is the multiplier's start: the 200 uA of the legs slew the pmos mirror's gate (41 units of 20u/1u, about 4 pF) from vcc by 1.2 V. 10u/1u units gave 29 ns (schematic) but cost the trim steps 1 to 1.8 %.
+
+## Top device when disabled, with the split disable resistor
+
+The first version's 6.5 kohm disable resistor, all above t3, left 1.561 V on the output stack's top device while disabled at fast_hot, because the starved chain's Vbe multipliers hold their voltage and t3 stays low. Splitting it across the t3 tap (3.9 kohm above, 2.6 kohm below behind a second hv pmos switch) lifts t3 while disabled, and the top and middle devices share the rail: vce_disabled 1.16 V at tt, 1.14 V at slow_cold and 1.23 V at fast_hot (enable, extracted), for 0.71 and 1.78 mW of disabled power at tt and fast_hot. The driver chain is split the same way (6.2 and 4 kohm).
