@@ -3,7 +3,7 @@ from stack_column import draw
 
 # device sizes, as in spice/stack_driver.sp
 NX = 1
-CK2_SIDE = 4.35
+CK2_SIDE = 4.355
 CK3_SIDE = 2.24
 RFEED_W = 0.5
 RFEED_L = 4.0

@@ -3,13 +3,13 @@ from stack_column import draw
 
 # device sizes, as in spice/stack_output.sp
 NX = 2
-CK2_SIDE = 6.805
-CK3_SIDE = 4.18
+CK2_SIDE = 7.26
+CK3_SIDE = 4.49
 RFEED_W = 1.0
 RFEED_L = 4.0
 
 # DC current with 20% margin, and the Metal2 strap from each instance (2 mA/um)
-STACK_MA = 16 * 1.2
+STACK_MA = 20 * 1.2
 NECK = 1.0
 
 if __name__ == "__main__":

@@ -2,15 +2,16 @@
 .subckt match_out in rfout vcc vss
 
 * output collector feed
-* 0.6 nH takes up the part of the stack's output capacitance (83 fF of devices and 34 fF of
-* extracted wiring on c3) that the series branch leaves; S21 is flat within 0.3 dB from 0.5 to 0.9 nH.
-xchoke vcc in coil l=0.6n
+* 0.57 nH takes up the part of the stack's output capacitance (79 fF of devices and 37 fF of
+* extracted wiring on c3, 19.8 mS at 28 GHz) that the series branch leaves.
+xchoke vcc in coil l=0.57n
 
 * series branch to 50 ohm
-* +j50 ohm in series with the 50 ohm load is 100 ohm in parallel, the output load line. The stack
-* then limits on its 16 mA of current with about 0.5 V of swing a device, so peak Vce stays near
-* 1.74 V at fast_hot (compress, extracted core) instead of the 1.92 V of the 135 ohm line.
-xlseries in mid coil l=0.317n
+* +j32 ohm in series with the 50 ohm load is 70 ohm in parallel, the output load line (69 ohm with
+* the choke's loss, AC at tt). The stack then limits on its 20 mA of current with about 0.47 V of
+* swing a device, less than the 100 ohm line's 0.53 V at 16 mA, which keeps the top device under
+* 2.0 V into a 3:1 load at fast_hot.
+xlseries in mid coil l=0.189n
 xcblock mid rfout cap_cmim w=26u l=26u
 
 * low-frequency stabiliser

@@ -2,8 +2,8 @@
 .subckt stack_output b1 e1 c3 t2 t3 vss
 
 * common-emitter position
-* Sixteen separate Nx=2 instances at 1 mA each (0.5 mA per Nx, fT near 260 GHz), so that
-* their area draws average; copies made with m would share one draw.
+* Sixteen separate Nx=2 instances at 1.25 mA each (0.625 mA per Nx, fT near 270 GHz in the
+* stacked-cell fit), so that their area draws average; copies made with m would share one draw.
 xq1a c1 b1 e1 vss npn13G2 Nx=2
 xq1b c1 b1 e1 vss npn13G2 Nx=2
 xq1c c1 b1 e1 vss npn13G2 Nx=2
@@ -59,9 +59,9 @@ xq3p c3 b3 c2 vss npn13G2 Nx=2
 
 * base terminations
 * Ck is solved beside the extracted wiring of its base bus (about 13 fF), so it is the drawn capacitor
-xck2 b2 vss cap_cmim w=6.805u l=6.805u   ; 70.5 fF, stacked-cell plot point "output Q2 at +4.2 dBm"
-xck3 b3 vss cap_cmim w=4.18u l=4.18u   ; 26.9 fF, stacked-cell plot point "output Q3 at +7.1 dBm"
-xrfeed2 t2 b2 vss rppd w=1u l=4u   ; 1.07 kohm keeps Ib*R near 30 mV, because the top tap sits within 0.1 V of the rail at slow_cold
+xck2 b2 vss cap_cmim w=7.26u l=7.26u   ; 80.2 fF, stacked-cell plot point "output Q2 at +4.6 dBm"
+xck3 b3 vss cap_cmim w=4.49u l=4.49u   ; 31.0 fF, stacked-cell plot point "output Q3 at +7.5 dBm"
+xrfeed2 t2 b2 vss rppd w=1u l=4u   ; 1.1 kohm keeps Ib*R near 32 mV at 20 mA, because the top tap sits within 0.1 V of the rail at slow_cold
 xrfeed3 t3 b3 vss rppd w=1u l=4u
 
 .ends stack_output

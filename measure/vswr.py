@@ -1,0 +1,226 @@
+"""Peak Vce of every stacked position into a mismatched load, from the vswr bench's raw file.
+
+Each waveform is resampled cycle by cycle through a cubic spline. A figure is printed only when
+its tail is settled: the last windows' means are fitted with an exponential of free time
+constant, and what is left to go must stay under SETTLE_MV of peak Vce and SETTLE_DB of load
+power.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import minimize_scalar
+
+from .common import MeasureError, cli, plot_safely, read_plan as common_read_plan
+from .rawfile import read_raw
+
+SAMPLES = 128         # uniform samples a cycle
+WINDOW = 10           # cycles in a settling window
+MIN_WINDOWS = 8       # fewest windows the tail fit may use
+TAU_GRID = np.logspace(np.log10(0.2e-9), np.log10(300e-9), 240)  # s, free time constant
+SETTLE_MV = 5.0       # peak Vce still to come, mV
+SETTLE_DB = 0.02      # load power still to come, dB
+FREQ_TOL = 2e-4       # relative error of the source's frequency against the plan's f0_hz
+DRIVE_TOL_DB = 0.05   # measured available power against the plan's pin_dbm
+GAMMA_TOL = 0.02      # load reflection magnitude against the plan
+PHASE_TOL_DEG = 2.0   # load reflection angle against the plan
+Z0 = 50.0
+
+STACKS = {
+    "drv": ("v(xpa.drv_e1)", "v(xpa.xdrv.c1)", "v(xpa.xdrv.c2)", "v(xpa.drv_c3)"),
+    "out": ("v(xpa.out_e1)", "v(xpa.xout.c1)", "v(xpa.xout.c2)", "v(xpa.out_c3)"),
+}
+NEEDED = ("time", "v(src)", "v(rfout)", "i(vload)") + tuple(n for s in STACKS.values() for n in s)
+PLAN_KEYS = ("f0_hz", "rsrc_ohm", "pin_dbm", "cycles", "ramp_cycles", "phase_deg", "gamma_mag")
+
+
+def read_plan(path):
+    plan = common_read_plan(path, PLAN_KEYS)
+    if not plan["f0_hz"] > 0 or not plan["rsrc_ohm"] > 0:
+        raise MeasureError(f"{path}: f0_hz and rsrc_ohm must be positive")
+    if not 0 < plan["gamma_mag"] < 1:
+        raise MeasureError(f"{path}: gamma_mag {plan['gamma_mag']} is not between 0 and 1")
+    return plan
+
+
+def resample(t, x, f0, first, stop):
+    """Cycles first..stop-1 of x at SAMPLES points a cycle: array (cycles, SAMPLES)."""
+    tu = (first + np.arange((stop - first) * SAMPLES) / SAMPLES) / f0
+    lo = np.searchsorted(t, tu[0] - 2 / f0)
+    hi = np.searchsorted(t, tu[-1] + 2 / f0, side="right")
+    spline = CubicSpline(t[lo:hi], x[lo:hi])
+    return spline(tu).reshape(stop - first, SAMPLES)
+
+
+def fundamental(xu):
+    """Peak phasor of the fundamental of each cycle (rows of xu)."""
+    e = np.exp(-2j * np.pi * np.arange(SAMPLES) / SAMPLES)
+    return 2.0 / SAMPLES * (xu @ e)
+
+
+def source_frequency(t, x):
+    """Frequency of x from its rising zero crossings, fitted as equally spaced."""
+    below = x < 0
+    up = np.flatnonzero(below[:-1] & ~below[1:])
+    if len(up) < 3:
+        raise MeasureError(f"v(src) crosses zero upwards {len(up)} times: no frequency")
+    tc = t[up] - x[up] * (t[up + 1] - t[up]) / (x[up + 1] - x[up])
+    n = np.arange(len(tc)) - (len(tc) - 1) / 2
+    period, mid = np.polyfit(n, tc - tc.mean(), 1)
+    if not period > 0:
+        raise MeasureError("v(src) has no rising period")
+    stray = np.max(np.abs(tc - tc.mean() - mid - period * n))
+    if stray > 0.1 * period:
+        raise MeasureError(f"v(src) is not a steady sine: a crossing strays {stray / period:.2f} "
+                           "of a period from its place")
+    return 1.0 / period
+
+
+def rest_to_go(values, spacing):
+    """Change still to come after the last of equally spaced window means, and its tau.
+
+    values are fitted by a + c exp((t_last - t)/tau) for every tau of TAU_GRID, a and c by
+    least squares; the tau of the least residual wins and -c is what is left to go. A straight
+    drift picks the longest tau and so reads as far from settled.
+    """
+    y = np.asarray(values, dtype=float)
+    if len(y) < MIN_WINDOWS or not np.all(np.isfinite(y)):
+        raise MeasureError(f"{len(y)} settling windows, at least {MIN_WINDOWS} needed")
+    age = (len(y) - 1 - np.arange(len(y))) * spacing
+
+    def fit(log_tau):
+        basis = np.column_stack([np.ones(len(y)), np.exp(age / math.exp(log_tau))])
+        coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        return float(np.sum((basis @ coef - y) ** 2)), float(-coef[1])
+
+    logs = np.log(TAU_GRID)
+    ssr = np.array([fit(x)[0] for x in logs])
+    i = int(np.argmin(ssr))
+    # refine between the grid's neighbours of the best point
+    lo, hi = logs[max(i - 1, 0)], logs[min(i + 1, len(logs) - 1)]
+    best = minimize_scalar(lambda x: fit(x)[0], bounds=(lo, hi), method="bounded",
+                           options={"xatol": 1e-4})
+    x = best.x if best.fun <= ssr[i] else logs[i]
+    return fit(x)[1], math.exp(x)
+
+
+def analyse(vec, plan):
+    """Figures (dict, in print order) and notes (lines) from the vectors and the plan."""
+    for name in NEEDED:
+        if name not in vec:
+            raise MeasureError(f"vector {name} not in the waveform")
+    f0, rs = plan["f0_hz"], plan["rsrc_ohm"]
+    ncyc = int(round(plan["cycles"]))
+    ramp = int(round(plan["ramp_cycles"]))
+    t = vec["time"]
+    if len(t) < 4 or not np.all(np.diff(t) > 0):
+        raise MeasureError("time does not rise strictly")
+    if t[0] > 0 or t[-1] < ncyc / f0 * (1 - 1e-9):
+        raise MeasureError(f"truncated waveform: ends at {t[-1]:.9g} s of {ncyc / f0:.9g} s planned")
+    hold = ncyc - ramp
+    nwin = hold // WINDOW // 2
+    if nwin < MIN_WINDOWS:
+        raise MeasureError(f"{hold} cycles held after the ramp: the tail fit needs "
+                           f"{2 * MIN_WINDOWS * WINDOW}")
+    first = ncyc - nwin * WINDOW
+
+    fsrc = source_frequency(t, vec["v(src)"])
+    if abs(fsrc / f0 - 1) > FREQ_TOL:
+        raise MeasureError(f"v(src) runs at {fsrc:.7g} Hz, {(fsrc / f0 - 1) * 100:+.3f}% off "
+                           f"the plan's f0_hz {f0:.7g}")
+
+    def cycles(name):
+        return resample(t, vec[name], f0, first, ncyc)
+
+    src = fundamental(cycles("v(src)"))
+    vout = fundamental(cycles("v(rfout)"))
+    iout = fundamental(cycles("i(vload)"))
+    last = slice(len(src) - WINDOW, len(src))
+
+    pin = 10 * math.log10(np.mean(np.abs(src[last]) ** 2) / (8 * rs)) + 30
+    if abs(pin - plan["pin_dbm"]) > DRIVE_TOL_DB:
+        raise MeasureError(f"the source delivers {pin:.3f} dBm available, the plan says "
+                           f"{plan['pin_dbm']:g} dBm")
+    if np.any(np.abs(iout) == 0):
+        raise MeasureError("a cycle without load current")
+    zload = np.mean(vout[last] / iout[last])
+    g = (zload - Z0) / (zload + Z0)
+    want = plan["gamma_mag"] * np.exp(1j * math.radians(plan["phase_deg"]))
+    dphase = math.degrees(np.angle(g / want))
+    if abs(abs(g) - plan["gamma_mag"]) > GAMMA_TOL or abs(dphase) > PHASE_TOL_DEG:
+        raise MeasureError(f"the load reflects {abs(g):.3f} at {math.degrees(np.angle(g)):.1f} deg, "
+                           f"the plan says {plan['gamma_mag']:g} at {plan['phase_deg']:g} deg")
+    power = 0.5 * np.real(vout * np.conj(iout))
+    if np.any(power <= 0):
+        raise MeasureError("the load takes no power in some cycle")
+    pdb = 10 * np.log10(power) + 30
+
+    spacing = WINDOW / f0
+    notes = [f"source at {fsrc:.7g} Hz; {pin:.3f} dBm available; load "
+             f"{zload.real:.2f}{zload.imag:+.2f}j ohm, gamma {abs(g):.3f} at "
+             f"{math.degrees(np.angle(g)):.1f} deg; last {nwin} windows of {WINDOW} cycles fitted",
+             "quantity      last  rest_to_go  tau_ns  settled"]
+    means = pdb.reshape(nwin, WINDOW).mean(axis=1)
+    rest, tau = rest_to_go(means, spacing)
+    power_ok = abs(rest) < SETTLE_DB
+    notes.append(f"pload_dbm {means[-1]:9.4f} {rest:+10.4f} dB {tau * 1e9:7.2f}  "
+                 f"{'yes' if power_ok else 'NO'}")
+
+    figs = {}
+    peaks = {}
+    all_ok = power_ok
+    for stack, (e1, c1, c2, c3) in STACKS.items():
+        nodes = [cycles(n) for n in (e1, c1, c2, c3)]
+        for k in range(3):
+            per_cycle = (nodes[k + 1] - nodes[k]).max(axis=1)
+            means = per_cycle.reshape(nwin, WINDOW).mean(axis=1)
+            rest, tau = rest_to_go(means, spacing)
+            ok = abs(rest) * 1e3 < SETTLE_MV
+            all_ok &= ok
+            name = f"{stack}{k + 1}"
+            peak = float(per_cycle[last].max())
+            notes.append(f"vce_{name}      {peak:9.4f} {rest * 1e3:+10.2f} mV {tau * 1e9:7.2f}  "
+                         f"{'yes' if ok else 'NO'}")
+            if ok:
+                peaks[name] = peak
+    if all_ok:
+        where = max(peaks, key=peaks.get)
+        figs["vce_vswr_max_v"] = peaks[where]
+        notes.append(f"highest peak Vce at {where}")
+    else:
+        notes.append("vce_vswr_max_v not printed: the tail is not settled")
+    for name, peak in peaks.items():
+        figs[f"vce_peak_{name}_v"] = peak
+    if power_ok:
+        figs["pload_dbm"] = float(10 * math.log10(np.mean(power[last])) + 30)
+    return figs, notes
+
+
+def measure(folder, plot=True):
+    folder = Path(folder)
+    plan = read_plan(folder / "vswr_plan.txt")
+    vec = read_raw(folder / "vswr.raw")
+    figs, notes = analyse(vec, plan)
+    if plot:
+        plot_safely(lambda plt: draw(plt, vec), folder / "vswr.png", notes)
+    return figs, notes
+
+
+def draw(plt, vec):
+    """Each output position's Vce against time."""
+    fig, ax = plt.subplots(figsize=(7, 4))
+    e1, c1, c2, c3 = STACKS["out"]
+    nodes = [vec[n] for n in (e1, c1, c2, c3)]
+    for k in range(3):
+        ax.plot(vec["time"] * 1e9, nodes[k + 1] - nodes[k], lw=0.3, label=f"out{k + 1}")
+    ax.set_xlabel("ns"), ax.set_ylabel("Vce, V"), ax.grid(True), ax.legend(fontsize=7)
+    return fig
+
+
+def main():
+    cli(measure, "measure.vswr")
+
+
+if __name__ == "__main__":
+    main()
