@@ -24,9 +24,8 @@ rtrim1 trim1_s trim1 1k
 rtrim0 trim0_s trim0 1k
 
 * drive
-* -8 dBm available, above the 50 ohm input 1 dB point of every corner (compress on the schematic at
-* 20 mA: -11.4 dBm at slow_cold, -10.3 dBm at tt, -9.5 dBm at fast_hot), so that the stack is
-* driven into current limit as at the specification's OP1dB point or past it.
+* -8 dBm available, above the 50 ohm input 1 dB point of every corner, so that the output stack
+* is driven at or past its compression point whatever the load.
 .param vs_pin = -8
 .param vs_f0 = 28e9
 .param vs_tc = {1/vs_f0}
