@@ -31,7 +31,11 @@ rtrim0 trim0_s trim0 1k
 .param vs_tc = {1/vs_f0}
 .param vs_rs = 50
 .param vs_ramp = 20
-.param vs_cycles = 520
+* 840 cycles: the bias loops' tail, not the thermal node, sets the dwell. Read back from
+* 1600-cycle runs (fast_hot, schematic), the tail test passes from about 800 cycles at 0 deg and
+* 720 at 90 deg; at 840 the load power has 0.012 dB left at 0 deg and every peak Vce is within
+* 1 mV of its value at 1600 cycles.
+.param vs_cycles = 840
 
 * load: 3:1 (gamma 0.5) at vswr_phase degrees against 50 ohm, as R in series with a reactance
 * that gives gamma at 28 GHz: an inductor for positive X, a capacitor for negative X (the other

@@ -119,3 +119,7 @@ The trim legs are 28 fixed units and 4, 2 and 1 switched units, so code 000 shou
 ## Model bench over the plan's 10 minutes
 
 The model bench's transient takes 744 s of analysis at tt, 747 s at slow_cold and 690 s at fast_hot for 2,790 cycles (signoff sim model at each corner on the extracted core, with other runs beside it), against the plan's 10 minutes on an idle machine. The first plan of 2,090 cycles took 558 s but left four steps unsettled (above). Cause: the same 0.27 s a cycle that the compression transient costs, and dwells that the settling test cannot shorten. It is recorded and stands in signoff/pending. The fitted model meets its row by a wide margin (pout_error_db 0.020 to 0.025 dB in those runs), so fewer steps between 8 and 2 dB below the 1 dB point would save time at the cost of fewer points compared, and was not tried.
+
+## Mismatched-load transient unsettled at 560 cycles
+
+The first vswr deck held the drive for 540 cycles after its 20-cycle ramp and withheld every figure at 90 deg: the free time-constant fit of the last 27 windows left 0.041 dB of load power and 5.8 to 14.4 mV of peak Vce still to come, with fitted time constants of 15 to 40 ns (signoff sim vswr --corner fast_hot --schematic --at vswr_phase=90, 201 s of analysis, with an intercell capacitor and choke 2 % off those drawn now). Cause: the tail is not one exponential. At 0 deg the middle output device's peak Vce falls by 10 mV over the first 9 ns and then rises by 5 mV with a time constant of about 8 ns, and an exponential fitted to the start of the rise overshoots. Read back from 1600-cycle runs (--at vs_cycles=1600), the response settles with one time constant of about 8 ns after about 700 cycles, and the test passes from about 800 cycles at 0 deg and 720 at 90 deg. Fix: 840 cycles a phase, about 180 to 215 s of analysis at fast_hot with another simulation beside it, over the 200 s meant for a phase. Shorter bias loops cut this dwell.
