@@ -44,15 +44,15 @@ DRIVER_TARGET_MW = (1.7, 2.5)  # power the driver stack is meant to deliver
 R_LOAD = 50.0
 
 # Bias, which the netlists do not show: instance currents (0.625 mA per Nx in the output stack,
-# 0.375 mA per Nx in the driver) and the output stack's load line of 70 ohm for the stack,
-# 23.3 ohm a cell, at 20 mA.  The knee is where the first cut's 135 ohm line put it,
-# Vknee = 1.1 V - 0.72 V, so the 70 ohm line limits on current with about 0.47 V of swing a
+# 0.375 mA per Nx in the driver) and the output stack's load line of 65 ohm for the stack,
+# 21.7 ohm a cell, at 20 mA.  The knee is where the first cut's 135 ohm line put it,
+# Vknee = 1.1 V - 0.72 V, so the 65 ohm line limits on current with about 0.43 V of swing a
 # cell, which keeps the peak Vce into a 3:1 load under the model's measured 2.0 V.  The driver
 # keeps the same DC Vce and knee; its load line is derived in design() (Ropt None here): the
 # Ropt a cell at which the driver's 1 dB point delivers sqrt(1.7 x 2.5) mW, at most
 # (Vce - Vknee)/Ic so that the current, not the knee, limits.
 BIAS = {
-    "output": dict(ic_inst=1.25e-3, ropt=70.0 / 3),
+    "output": dict(ic_inst=1.25e-3, ropt=65.0 / 3),
     "driver": dict(ic_inst=0.375e-3, ropt=None),
 }
 VKNEE = 0.38
@@ -62,7 +62,7 @@ VKNEE = 0.38
 # build/gds/stack_output.gds and stack_driver.gds (C only).  Ck is solved beside it, so the
 # netlists' Ck is the drawn capacitor itself.  Re-read these after a layout change.
 WIRING = {
-    "output": dict(b=(14.12e-15, 14.35e-15), c=(19.94e-15, 21.68e-15)),
+    "output": dict(b=(14.08e-15, 14.31e-15), c=(19.77e-15, 21.59e-15)),
     "driver": dict(b=(12.38e-15, 12.59e-15), c=(15.21e-15, 16.36e-15)),
 }
 

@@ -1,5 +1,5 @@
 """Stack column shared by both stacks: three rows of sixteen npn13G2, Ck and feed resistors at the base buses."""
-from common import Block, vias_fitting, width_for
+from common import VIA_ABOVE, Block, vias_fitting, width_for
 
 # DC current density at 85 C: SG13G2 Process Specification, section 2.15 Maximum Current Densities,
 # Metal1 1 mA/um above 0.36 um, Metal2 to Metal5 2 mA/um above 0.3 um, Via1 to Via4 0.4 mA a cut.
@@ -11,12 +11,28 @@ IMAX_VIA = 0.4
 INSTANCES = 16
 
 
+def tab(block, metals, x1, y_end, x2, y_bus, net, y_label):
+    """A labelled tab from y_end to a bus edge at y_bus, on the bus's metals; its cuts stay 0.4 um
+    off the bus so that they keep their space from the bus's own array."""
+    for metal in metals:
+        block.rect(metal, x1, y_end, x2, y_bus)
+    for lower in metals[:-1]:
+        inner = y_bus - 0.4 if y_end < y_bus else y_bus + 0.4
+        block.vias(VIA_ABOVE[lower], x1, y_end, x2, inner)
+    block.label(metals[-1], net, (x1 + x2) / 2, y_label)
+
+
 def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck):
-    """Draw one stack; stack_ma is its DC current with margin, neck the Metal2 strap width in um
-    where it crosses a base bus."""
+    """Draw one stack; stack_ma is the average current to size its buses for, neck the Metal2
+    strap width in um where it crosses a base bus."""
     INSTANCE_MA = stack_ma / INSTANCES
-    BUS_W = width_for(stack_ma / 2, JMAX_MN, 0.3)   # e1 and c3 buses, fed from the middle
-    TAB_W = width_for(stack_ma / 2, JMAX_MN, 0.3)   # e1 leaves by two tabs, c3 by one of twice the width
+
+    # e1 and c3 buses, fed from the middle: each half and each of the two tabs carries half the
+    # current, on Metal2 alone up to 5 um and on Metal2 and Metal3 stacked above that
+    half_ma = stack_ma / 2
+    bus_metals = ("Metal2",) if width_for(half_ma, JMAX_MN, 0.3) <= 5.0 else ("Metal2", "Metal3")
+    BUS_W = width_for(half_ma / len(bus_metals), JMAX_MN, 0.3)
+    TAB_W = BUS_W
 
     # npn13G2 PCell, relative to its first emitter
     STRETCH = (nx - 1) * 1.85
@@ -71,11 +87,10 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
     e1_top = ys[0] + BASE_BUS[0] - 0.55
     for x in necks:
         block.rect("Metal2", x - neck / 2, e1_top, x + neck / 2, ys[0] - 0.5)
-    block.rect("Metal2", 0.0, e1_top - BUS_W, right, e1_top)
+    block.stack(bus_metals[0], bus_metals[-1], 0.0, e1_top - BUS_W, right, e1_top)
     bottom = e1_top - BUS_W - 2.0
     for x1 in (middle - 1.0 - TAB_W, middle + 1.0):
-        block.rect("Metal2", x1, bottom, x1 + TAB_W, e1_top - BUS_W)
-    block.label("Metal2", "e1", middle - 1.0 - TAB_W / 2, bottom + 0.5)
+        tab(block, bus_metals, x1, bottom, x1 + TAB_W, e1_top - BUS_W, "e1", bottom + 0.5)
     block.rect("Metal1", middle - 0.5, bottom, middle + 0.5, ys[0] + BASE_BUS[0])
     block.label("Metal1", "b1", middle, bottom + 0.5)
 
@@ -83,9 +98,10 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
     c3_bottom = ys[2] + BAR[0]
     for x in xs:
         block.rect("Metal2", x + EMITTER[0], ys[2] + CUTS_Y[0], x + EMITTER[1], c3_bottom)
-    block.rect("Metal2", 0.0, c3_bottom, right, c3_bottom + BUS_W)
-    block.rect("Metal2", middle - TAB_W, c3_bottom + BUS_W, middle + TAB_W, c3_bottom + BUS_W + 2.0)
-    block.label("Metal2", "c3", middle, c3_bottom + BUS_W + 1.5)
+    block.stack(bus_metals[0], bus_metals[-1], 0.0, c3_bottom, right, c3_bottom + BUS_W)
+    for x1 in (middle - 1.0 - TAB_W, middle + 1.0):
+        tab(block, bus_metals, x1, c3_bottom + BUS_W + 2.0, x1 + TAB_W, c3_bottom + BUS_W, "c3",
+            c3_bottom + BUS_W + 1.5)
 
     # feed resistors from t2 and t3 to the middle of their base bus
     for k, (net, port) in ((1, ("b2", "t2")), (2, ("b3", "t3"))):
@@ -112,5 +128,14 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
         plane.append((yc - side / 2 - 0.6, yc + side / 2 + 0.6))
     block.rect("Metal5", plane_left, plane[0][0], CAP_X + 0.6, plane[1][1])
     block.label("Metal5", "vss", plane_left + 1.5, plane[0][0] + 1.0)
+
+    # substrate ties: a ptap strip the column's length under the e1 tabs and over the c3 tabs,
+    # joined to the vss plane's ties by a Metal1 column at the left
+    tie = 0.8
+    strips = (bottom - 0.6 - tie, c3_bottom + BUS_W + 2.6)
+    for y0 in strips:
+        block.device("ptap1", 0.0, y0, w=f"{right:.3f}u", l=f"{tie}u")
+        block.rect("Metal1", plane_left + 0.7, y0 + 0.1, right - 0.16, y0 + tie - 0.1)
+    block.rect("Metal1", plane_left + 0.7, strips[0] + 0.1, plane_left + 2.3, strips[1] + tie - 0.1)
 
     block.write(script)

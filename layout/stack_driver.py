@@ -3,13 +3,14 @@ from stack_column import draw
 
 # device sizes, as in spice/stack_driver.sp
 NX = 1
-CK2_SIDE = 4.355
+CK2_SIDE = 4.35
 CK3_SIDE = 2.24
 RFEED_W = 0.5
 RFEED_L = 4.0
 
-# DC current with 20% margin, and the Metal2 strap from each instance (2 mA/um)
-STACK_MA = 6 * 1.2
+# buses for the average current at compress's top step, at trim 111 (109.4 %) with 20 % more: 7.63 mA
+# at slow_cold (schematic, 70 ohm line); Metal2 strap from each instance at 2 mA/um
+STACK_MA = 7.63 * 1.094 * 1.2
 NECK = 0.6
 
 if __name__ == "__main__":

@@ -343,11 +343,11 @@ def test_read_netlists_refuses_an_uneven_stack(tmp_path):
 
 
 def test_output_design_point():
-    # 20 mA on a 70 ohm line, limited by the current: Vm = Ropt Imax u/10**(1/20) at 1 dB
+    # 20 mA on a 65 ohm line, limited by the current: Vm = Ropt Imax u/10**(1/20) at 1 dB
     out = sc.BIAS["output"]
     assert sc.N_PAR * out["ic_inst"] == pytest.approx(20e-3)
-    assert 3 * out["ropt"] == pytest.approx(70.0)
+    assert 3 * out["ropt"] == pytest.approx(65.0)
     assert (sc.VCE_DC - sc.VKNEE) / out["ropt"] > sc.N_PAR * out["ic_inst"]
     _, vm = sc.operating_point(KNOWN, out["ropt"], sc.N_PAR * out["ic_inst"], 1.0)
-    assert vm == pytest.approx(70.0 / 3 * 20e-3 * 0.77942, rel=1e-4)
-    assert 3 * vm == pytest.approx(1.091, abs=0.002)
+    assert vm == pytest.approx(65.0 / 3 * 20e-3 * 0.77942, rel=1e-4)
+    assert 3 * vm == pytest.approx(1.013, abs=0.002)

@@ -51,7 +51,7 @@ The method is that of the stacked-PA paper ("A 200-GHz Power Amplifier With 18.7
    (7) to (10); it is solved by nodal analysis of the same equivalent circuit at the same
    (Vm, Ropt, gm), including the emitter inductance Le as the coil of spice/coil.sp (Q 15;
    it moves Q1's input power and impedances, and its small loss comes off Q1's added power).
-   Load lines: the output stack's 23.3 ohm a cell (70 ohm a stack) is taken as drawn, with
+   Load lines: the output stack's 21.7 ohm a cell (65 ohm a stack) is taken as drawn, with
    the knee at 0.38 V, so the output stack limits on its 20 mA of current (1.25 mA an
    instance, 0.625 mA per Nx).  The driver's load line is derived: the
    Ropt a cell at which its own 1 dB point delivers sqrt(1.7 x 2.5) mW, current-limited (at
