@@ -62,7 +62,7 @@ VKNEE = 0.38
 # build/gds/stack_output.gds and stack_driver.gds (C only).  Ck is solved beside it, so the
 # netlists' Ck is the drawn capacitor itself.  Re-read these after a layout change.
 WIRING = {
-    "output": dict(b=(14.08e-15, 14.31e-15), c=(19.77e-15, 21.59e-15)),
+    "output": dict(b=(14.07e-15, 14.30e-15), c=(19.73e-15, 21.57e-15)),
     "driver": dict(b=(12.38e-15, 12.59e-15), c=(15.21e-15, 16.36e-15)),
 }
 

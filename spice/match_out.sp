@@ -2,7 +2,7 @@
 .subckt match_out in rfout vcc vss
 
 * output collector feed
-* 0.465 nH takes up the part of the stack's output capacitance (79 fF of devices and 45 fF of
+* 0.465 nH takes up the part of the stack's output capacitance (79 fF of devices and 46 fF of
 * extracted wiring on c3, 22 mS at 28 GHz) that the series branch leaves.
 xchoke vcc in coil l=0.465n
 
