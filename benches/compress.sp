@@ -29,7 +29,7 @@ rtrim0 trim0_s trim0 1k
 * dwells 15 to 25 ns, and measure.compress judges every step by a free time-constant fit of its tail.
 * With the first version's bias loops that fit finds 8 to 14 ns tails and leaves 0.022 to 0.039 dB to go
 * on five of the seven large steps (tt, extracted core), so OP1dB is withheld until those tails are cut.
-.param cx_ip1 = -12.5
+.param cx_ip1 = -11.0
 .param cx_f0 = 28e9
 .param cx_tc = {1/cx_f0}
 .param cx_rs = 50
