@@ -40,12 +40,12 @@ xmcm pd g2 xm vss sg13_hv_nmos w=1.25u l=2u ng=1 m=28 as=0.425p ad=0.425p ps=3.1
 xmc2 pd g2 xt2 vss sg13_hv_nmos w=1.25u l=2u ng=1 m=4 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 xmc1 pd g2 xt1 vss sg13_hv_nmos w=1.25u l=2u ng=1 m=2 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 xmc0 pd g2 xt0 vss sg13_hv_nmos w=1.25u l=2u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-* the cascodes' gate follows the pin through 10 kohm (no current when enabled; about 6 ns with the 51 gates, 18 ns
-* at 30 kohm); grounded when disabled, which takes all of iref and holds the pin near 1 V
+* the cascodes' gate follows the pin through 10 kohm (no current when enabled; 30 kohm with the 51 gates added
+* 4 ns to enable's settle_ns, schematic, tt); grounded when disabled, which takes all of iref and holds the pin near 1 V
 xrg iref g2 vss rhigh w=0.5u l=3.3u
 xmgs g2 enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * hv pmos mirror, units 20u/1u at 100 uA: with 10u/1u units the outputs' conductance took 1 to 1.8 % off each
-* trim step (trim, tt, schematic); the larger gate slows turn-on by about 10 ns
+* trim step (trim, tt, schematic), though their smaller gate gave settle_ns 29 against 39 ns (enable, tt, schematic)
 xmpd pdq pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * the diode's drain through 2.1 kohm (rppd 1u/8u, 0.42 V at code 100): its drop grows with the code as the diode's
 * Vsg does, so the diode's Vsd stays near the outputs' (vcc - co), which the codes hardly move. Without it the

@@ -122,7 +122,7 @@ The model bench's transient takes 744 s of analysis at tt, 747 s at slow_cold an
 
 ## Bias loops oscillated once the Miller capacitors went
 
-The second version's bias drops the Miller capacitors (finding 25) and lifts each follower's input by a resistive level shift (below). With an hv nmos follower whose gate sat behind the shift's 48 and 146 kohm, both loops oscillated: loopgain gave -31 deg at 389 MHz (output) and -21 deg at 433 MHz (driver), and dcop's output stack current grew from 20.13 mA after 15 ns (scratch transient of dcop's deck, tt, schematic). Cause: the shift's resistance and the gate's capacitance, a pole near the crossing. A voltage injection at that high-impedance node had also misread the loop (a gain rising again to 19 at 10 GHz), so loopgain now uses Tian's two injections. Fix: the divider compensated by a capacitor across each resistor (now 26u over 12u, sized with about 100 fF of base and extracted wiring), a shunt capacitor at co and cd as the dominant pole, and a capacitor across each reference's base feed that cancels the feed's pole with the reference's base. loopgain then read 75.5 and 78.5 deg at 740 and 286 MHz (tt, extracted); kick settles within 1 % in 2.8 ns (output) and 5.3 ns (driver), against the first version's 9 ns tail.
+The second version's bias drops the Miller capacitors (finding 25) and lifts each follower's input by a resistive level shift (below). With an hv nmos follower whose gate sat behind the shift's 48 and 146 kohm, both loops oscillated: loopgain gave -31 deg at 389 MHz (output) and -21 deg at 433 MHz (driver), and dcop's output stack current grew from 20.13 mA after 15 ns (scratch transient of dcop's deck, tt, schematic). Cause: the shift's resistance and the gate's capacitance, a pole near the crossing. A voltage injection at that high-impedance node had also misread the loop (a gain rising again to 19 at 10 GHz), so loopgain now uses Tian's two injections. Fix: the divider compensated by a capacitor across each resistor (now 26u over 12u, sized with about 100 fF of base and extracted wiring), a shunt capacitor at co and cd as the dominant pole, and a capacitor across each reference's base feed that cancels the feed's pole with the reference's base. loopgain then read 75.5 and 78.6 deg at 741 and 287 MHz at tt, 71.6 and 72.9 deg at fast_hot, and 66.7 deg at the worst crossing (fast_hot at -40 C), extracted; kick settles within 1 % in 2.8 ns (output) and 5.3 ns (driver) at tt, against the first version's 9 ns tail.
 
 ## Reference cascodes: a window too narrow for an hv nmos follower
 
@@ -138,12 +138,20 @@ With the legs' own cascodes and matched always-on switches (finding 37), the mul
 
 ## Trim slots too short for a switched-off leg
 
-With fast loops, the 100 ns trim slots still read the steps from 3.084 to 3.165 % (signoff sim trim --corner tt, extracted bias), while the operating points at each code give 3.127 to 3.135 %. Cause: a leg switched off leaves its switch node floating, and its unit keeps conducting a current that falls as 1/t while that node charges through the unit itself, about 0.1 % of the stack current 100 ns after the edge; a code switched on again carries the last code's tail. The bench's steadiness check (0.05 % over 10 ns) does not see a tail that slow. Fix: 300 ns slots (a scratch run with 300 ns slots read 3.093 to 3.114 % before the diode's drain resistor, against 3.097 to 3.107 % from operating points).
+With fast loops, the 100 ns trim slots still read the steps from 3.084 to 3.165 % (signoff sim trim --corner tt, extracted bias), while the operating points at each code give 3.127 to 3.135 %. Cause: a leg switched off leaves its switch node floating, and its unit keeps conducting a current that falls as 1/t while that node charges through the unit itself, about 0.1 % of the stack current 100 ns after the edge; a code switched on again carries the last code's tail. The bench's steadiness check (0.05 % over 10 ns) does not see a tail that slow. Fix: 300 ns slots. The extracted bias then reads 3.116 to 3.133 % at tt and 3.113 to 3.127 % at slow_cold (signoff sim trim at each corner); the bench takes about three times as long.
 
 ## Enable settling before and after
 
-settle_ns, the time from en rising until the output stack current stays within 1 % of its final value: 62.3 ns with the first version (signoff sim enable --corner tt on that commit's extracted core) and 57.0 ns on its schematic bias; 44.1 ns with the second version's extracted bias at tt. The loops themselves now settle in a few ns (kick); what remains is the multiplier's start: the 200 uA of the legs slew the pmos mirror's gate (41 units of 20u/1u, about 4 pF) from vcc by 1.2 V. 10u/1u units gave 29 ns (schematic) but cost the trim steps 1 to 1.8 %.
+settle_ns, the time from en rising until the output stack current stays within 1 % of its final value: 62.3 ns with the first version (signoff sim enable --corner tt on that commit's extracted core) and 57.0 ns on its schematic bias; 44.1 ns with the second version's extracted bias at tt, 46.7 ns at slow_cold and 43.4 ns at fast_hot. The loops themselves now settle in a few ns (kick); what remains is the multiplier's start: the 200 uA of the legs slew the pmos mirror's gate (41 units of 20u/1u, about 4 pF) from vcc by 1.2 V. 10u/1u units gave 29 ns (schematic) but cost the trim steps 1 to 1.8 %.
 
 ## Top device when disabled, with the split disable resistor
 
-The first version's 6.5 kohm disable resistor, all above t3, left 1.561 V on the output stack's top device while disabled at fast_hot, because the starved chain's Vbe multipliers hold their voltage and t3 stays low. Splitting it across the t3 tap (3.9 kohm above, 2.6 kohm below behind a second hv pmos switch) lifts t3 while disabled, and the top and middle devices share the rail: vce_disabled 1.16 V at tt, 1.14 V at slow_cold and 1.23 V at fast_hot (enable, extracted), for 0.71 and 1.78 mW of disabled power at tt and fast_hot. The driver chain is split the same way (6.2 and 4 kohm).
+The first version's 6.5 kohm disable resistor, all above t3, left 1.561 V on the output stack's top device while disabled at fast_hot, because the starved chain's Vbe multipliers hold their voltage and t3 stays low. Splitting it across the t3 tap (3.9 kohm above, 2.6 kohm below behind a second hv pmos switch) lifts t3 while disabled, and the top and middle devices share the rail: vce_disabled 1.16 V at tt, 1.08 V at slow_cold and 1.23 V at fast_hot (enable, extracted), for 0.90 and 1.86 mW of disabled power at tt and fast_hot. The driver chain is split the same way (6.2 and 4 kohm).
+
+## The planted bias fault with no Miller capacitor
+
+With the Miller capacitors gone, the planted bias fault moved to the level shift: its capacitor's bottom plate on vss instead of the follower's base (tests/faults/bias_shift_cap_grounded.patch, in the schematic and the layout script alike, LVS clean in a scratch copy). The divider is then uncompensated, and enable's output stack current overshoots by 45.8 % at tt, 42.0 % at slow_cold and 63.2 % at fast_hot (signoff sim of the core configuration on that scratch copy, extracted), against the bias_loop_overshoot row's 10 %; the unpatched design gives 0.13 %, 0.05 % and 0.26 %.
+
+## Output stack Vce sharing at ss and 85 C
+
+At the crossing of slow_cold with 85 C the output stack's DC Vce error is 6.54 % (dcop --corner slow_cold --at temp=85, extracted bias), against 2.6 % at slow_cold and the 8 % of the drawn core's row, and 3.75 % at the first version's worst crossing. Cause: the output stack runs 25 % more current, so its Q2 and Q3 base currents load the chain's taps harder, and the chain's ratios and the t2 injection were fitted for 16 mA. Not refitted yet.
