@@ -155,3 +155,8 @@ With the Miller capacitors gone, the planted bias fault moved to the level shift
 ## Output stack Vce sharing at ss and 85 C
 
 At the crossing of slow_cold with 85 C the output stack's DC Vce error is 6.54 % (dcop --corner slow_cold --at temp=85, extracted bias), against 2.6 % at slow_cold and the 8 % of the drawn core's row, and 3.75 % at the first version's worst crossing. Cause: the output stack runs 25 % more current, so its Q2 and Q3 base currents load the chain's taps harder, and the chain's ratios and the t2 injection were fitted for 16 mA. Not refitted yet.
+
+## Output stack current over mismatch with five reference instances
+
+The plan's arithmetic gives about 5.1 % for five reference instances against sixteen stack instances. dcop over 30 seeds gives a sigma of 3.00 % at slow_cold and 3.40 % of the 20 mA design value at fast_hot (signoff sim dcop --samples 30, extracted bias), against the iout_sigma row's 6 %. The MOS mirrors are written with m, so their units share one mismatch draw, and the figure leaves their averaging out, as it does for the first version.
+
