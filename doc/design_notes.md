@@ -158,5 +158,5 @@ At the crossing of slow_cold with 85 C the output stack's DC Vce error is 6.54 %
 
 ## Output stack current over mismatch with five reference instances
 
-The plan's arithmetic gives about 5.1 % for five reference instances against sixteen stack instances. dcop over 30 seeds gives a sigma of 3.00 % at slow_cold and 3.40 % of the 20 mA design value at fast_hot (signoff sim dcop --samples 30, extracted bias), against the iout_sigma row's 6 %. The MOS mirrors are written with m, so their units share one mismatch draw, and the figure leaves their averaging out, as it does for the first version.
+The plan's arithmetic gives about 5.1 % for five reference instances against sixteen stack instances. dcop over 30 seeds gives a sigma of 3.00 % at slow_cold and 3.40 % of the 20 mA design value at fast_hot (signoff sim dcop --samples 30, extracted bias), against the iout_sigma row's 6 %. The MOS mirrors are written with m, so their units share one mismatch draw, which overstates the mirrors' part of the spread, as in the first version.
 
