@@ -24,8 +24,9 @@ rtrim1 trim1_s trim1 1k
 rtrim0 trim0_s trim0 1k
 
 * drive
-* -8 dBm available, above the 50 ohm input 1 dB point of every corner, so that the output stack
-* is driven at or past its compression point whatever the load.
+* -8 dBm available, above the 50 ohm input 1 dB point of every corner (compress, schematic:
+* -11.8 dBm at slow_cold, -10.9 dBm at fast_hot), so that the output stack is driven at or past
+* its compression point whatever the load.
 .param vs_pin = -8
 .param vs_f0 = 28e9
 .param vs_tc = {1/vs_f0}
@@ -33,8 +34,8 @@ rtrim0 trim0_s trim0 1k
 .param vs_ramp = 20
 * 840 cycles: the bias loops' tail, not the thermal node, sets the dwell. Read back from
 * 1600-cycle runs (fast_hot, schematic), the tail test passes from about 800 cycles at 0 deg and
-* 720 at 90 deg; at 840 the load power has 0.012 dB left at 0 deg and every peak Vce is within
-* 1 mV of its value at 1600 cycles.
+* 720 at 90 deg. At 840 the eight phases leave 0.008 to 0.019 dB of load power and at most
+* 1.3 mV of peak Vce to go (fast_hot, schematic), so the load power sets the margin.
 .param vs_cycles = 840
 
 * load: 3:1 (gamma 0.5) at vswr_phase degrees against 50 ohm, as R in series with a reactance

@@ -122,8 +122,12 @@ The model bench's transient takes 744 s of analysis at tt, 747 s at slow_cold an
 
 ## Mismatched-load transient unsettled at 560 cycles
 
-The first vswr deck held the drive for 540 cycles after its 20-cycle ramp and withheld every figure at 90 deg: the free time-constant fit of the last 27 windows left 0.041 dB of load power and 5.8 to 14.4 mV of peak Vce still to come, with fitted time constants of 15 to 40 ns (signoff sim vswr --corner fast_hot --schematic --at vswr_phase=90, 201 s of analysis, with an intercell capacitor and choke 2 % off those drawn now). Cause: the tail is not one exponential. At 0 deg the middle output device's peak Vce falls by 10 mV over the first 9 ns and then rises by 5 mV with a time constant of about 8 ns, and an exponential fitted to the start of the rise overshoots. Read back from 1600-cycle runs (--at vs_cycles=1600), the response settles with one time constant of about 8 ns after about 700 cycles, and the test passes from about 800 cycles at 0 deg and 720 at 90 deg. Fix: 840 cycles a phase, about 180 to 215 s of analysis at fast_hot with another simulation beside it, over the 200 s meant for a phase. Shorter bias loops cut this dwell.
+The first vswr deck held the drive for 540 cycles after its 20-cycle ramp and withheld every figure at 90 deg: the free time-constant fit of the last 27 windows left 0.041 dB of load power and 5.8 to 14.4 mV of peak Vce still to come, with fitted time constants of 15 to 40 ns (signoff sim vswr --corner fast_hot --schematic --at vswr_phase=90, 201 s of analysis, with an intercell capacitor and choke 2 % off those drawn now). Cause: the tail is not one exponential. At 0 deg the middle output device's peak Vce falls by 10 mV over the first 9 ns and then rises by 5 mV with a time constant of about 8 ns, and an exponential fitted to the start of the rise overshoots. Read back from 1600-cycle runs (--at vs_cycles=1600), the response settles with one time constant of about 8 ns after about 700 cycles, and the test passes from about 800 cycles at 0 deg and 720 at 90 deg. Fix: 840 cycles a phase. The eight phases then took 216 to 322 s of analysis each at fast_hot on a machine shared with other simulations (signoff sim signoff/papstack28.toml vswr --corner fast_hot --schematic), over the 200 s meant for a phase, and left 0.008 to 0.019 dB of load power to go against the test's 0.02 dB. Shorter bias loops cut this dwell.
 
 ## Middle output device at 2.02 V into 3:1 on a 70 ohm line
 
 At 20 mA on a 70 ohm line (0.57 nH choke, 0.189 nH series coil, Ck 80.2 and 31.0 fF), the middle output device peaked at 2.018 V into 69 + j65 ohm (3:1 at 45 deg) at fast_hot, with the bottom one at 1.881 V and the top one at 1.945 V; 0 deg gave 1.966 V, 90 deg 1.920 V and 135 deg 1.794 V, all settled (signoff sim signoff/papstack28.toml vswr --corner fast_hot --schematic --at vswr_phase=0,45,90,135 --at vs_cycles=1600, 347 to 504 s of analysis a phase). Into the 50 ohm load the same stage gave 9.13 dBm of OP1dB at slow_cold with 1.51 V of peak Vce (signoff sim compress --corner slow_cold --schematic, 1,059 s). Cause: the current-limited swing, 20 mA times the line, leaves too little room under 2.0 V for the 3:1 load's high-impedance phases. Fix: a 65 ohm line (0.465 nH choke and 0.17 nH series coil, with the choke resonating 45 fF of extracted c3 wiring), with Ck re-solved at it (83.5 and 32.3 fF). OP1dB falls as I^2 R, by about 0.3 dB.
+
+## Driver within 2 dB of its compression at fast_hot
+
+With the output stack at 20 mA on its 65 ohm line, the driver's voltage gain to drv_c3 (read step by step from the compress waveform against the small-signal steps) falls by 1 dB at about -7.7 dBm of available drive at slow_cold and -8.9 dBm at fast_hot, against the whole amplifier's input 1 dB points of -11.77 and -10.90 dBm (signoff sim compress --corner slow_cold and --corner fast_hot, --schematic, 1,450 and 1,197 s of analysis). The driver thus stands 4.1 dB from its own compression at slow_cold but only 2.0 dB at fast_hot, where it compresses more than the output stage at the 1 dB point (0.75 against 0.52 dB). Cause: the output stage's 1 dB point rose with its current, while the driver keeps its 6 mA and its load line. The reading includes the change of the output stack's input impedance with drive, which the waveform cannot separate from the driver. Not fixed here: more driver current from the bias, or a lower driver load line in the intercell match.
