@@ -28,7 +28,7 @@ rtrim0 trim0_s trim0 1k
 * psat, where cx_ip1 is the input 1 dB point at typical; move it when the gain moves. Each large step
 * dwells 15 to 25 ns, three to five of the thermal node's 5 ns, and measure.compress judges every step
 * settled or not.
-.param cx_ip1 = -11.0
+.param cx_ip1 = -11.5
 .param cx_f0 = 28e9
 .param cx_tc = {1/cx_f0}
 .param cx_rs = 50
