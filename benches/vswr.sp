@@ -25,8 +25,8 @@ rtrim0 trim0_s trim0 1k
 
 * drive
 * -8 dBm available, above the 50 ohm input 1 dB point of every corner (compress, schematic:
-* -11.8 dBm at slow_cold, -10.9 dBm at fast_hot), so that the output stack is driven at or past
-* its compression point whatever the load.
+* -11.8 dBm at slow_cold, -11.6 dBm at tt, -10.9 dBm at fast_hot), so that the output stack is
+* driven at or past its compression point whatever the load.
 .param vs_pin = -8
 .param vs_f0 = 28e9
 .param vs_tc = {1/vs_f0}
