@@ -26,10 +26,9 @@ rtrim0 trim0_s trim0 1k
 * drive plan
 * Three small-signal steps, then 1 dB steps from cx_ip1-2 to cx_ip1+3 and one step at cx_ip1+6 for
 * psat, where cx_ip1 is the input 1 dB point at typical; move it when the gain moves. Each large step
-* dwells 15 to 25 ns, and measure.compress judges every step by a free time-constant fit of its tail.
-* With the first version's bias loops that fit finds 8 to 14 ns tails and leaves 0.022 to 0.039 dB to go
-* on five of the seven large steps (tt, extracted core), so OP1dB is withheld until those tails are cut.
-.param cx_ip1 = -11.0
+* dwells about 11 ns (16 ns at the top), and measure.compress judges every step by a free time-constant
+* fit of its tail. With the bias loops' tail cut, the fit leaves under 0.01 dB to go on every step.
+.param cx_ip1 = -11.5
 .param cx_f0 = 28e9
 .param cx_tc = {1/cx_f0}
 .param cx_rs = 50
@@ -37,13 +36,13 @@ rtrim0 trim0_s trim0 1k
 .param cx_p1 = {cx_ip1-25} cx_n1 = 150
 .param cx_p2 = {cx_ip1-20} cx_n2 = 70
 .param cx_p3 = {cx_ip1-15} cx_n3 = 70
-.param cx_p4 = {cx_ip1-2} cx_n4 = 500
-.param cx_p5 = {cx_ip1-1} cx_n5 = 500
-.param cx_p6 = {cx_ip1} cx_n6 = 500
-.param cx_p7 = {cx_ip1+1} cx_n7 = 500
-.param cx_p8 = {cx_ip1+2} cx_n8 = 420
-.param cx_p9 = {cx_ip1+3} cx_n9 = 420
-.param cx_p10 = {cx_ip1+6} cx_n10 = 700
+.param cx_p4 = {cx_ip1-2} cx_n4 = 300
+.param cx_p5 = {cx_ip1-1} cx_n5 = 300
+.param cx_p6 = {cx_ip1} cx_n6 = 300
+.param cx_p7 = {cx_ip1+1} cx_n7 = 300
+.param cx_p8 = {cx_ip1+2} cx_n8 = 300
+.param cx_p9 = {cx_ip1+3} cx_n9 = 300
+.param cx_p10 = {cx_ip1+6} cx_n10 = 450
 .param cx_e1 = {cx_n1}
 .param cx_e2 = {cx_e1+cx_n2}
 .param cx_e3 = {cx_e2+cx_n3}

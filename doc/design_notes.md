@@ -158,7 +158,7 @@ The first version's 6.5 kohm disable resistor, all above t3, left 1.561 V on the
 
 ## Mismatched-load transient unsettled at 560 cycles
 
-The first vswr deck held the drive for 540 cycles after its 20-cycle ramp and withheld every figure at 90 deg: the free time-constant fit of the last 27 windows left 0.041 dB of load power and 5.8 to 14.4 mV of peak Vce still to come, with fitted time constants of 15 to 40 ns (signoff sim vswr --corner fast_hot --schematic --at vswr_phase=90, 201 s of analysis, with an intercell capacitor and choke 2 % off those drawn now). Cause: the tail is not one exponential. At 0 deg the middle output device's peak Vce falls by 10 mV over the first 9 ns and then rises by 5 mV with a time constant of about 8 ns, and an exponential fitted to the start of the rise overshoots. Read back from 1600-cycle runs (--at vs_cycles=1600), the response settles with one time constant of about 8 ns after about 700 cycles, and the test passes from about 800 cycles at 0 deg and 720 at 90 deg. Fix: 840 cycles a phase, about 180 to 215 s of analysis at fast_hot with another simulation beside it, over the 200 s meant for a phase. Shorter bias loops cut this dwell.
+The first vswr deck held the drive for 540 cycles after its 20-cycle ramp and withheld every figure at 90 deg: the free time-constant fit of the last 27 windows left 0.041 dB of load power and 5.8 to 14.4 mV of peak Vce still to come, with fitted time constants of 15 to 40 ns (signoff sim vswr --corner fast_hot --schematic --at vswr_phase=90, 201 s of analysis, with an intercell capacitor and choke 2 % off those drawn now). Cause: the tail is not one exponential. At 0 deg the middle output device's peak Vce falls by 10 mV over the first 9 ns and then rises by 5 mV with a time constant of about 8 ns, and an exponential fitted to the start of the rise overshoots. Read back from 1600-cycle runs (--at vs_cycles=1600), the response settles with one time constant of about 8 ns after about 700 cycles, and the test passes from about 800 cycles at 0 deg and 720 at 90 deg. Fix: 840 cycles a phase. The eight phases then took 216 to 322 s of analysis each at fast_hot on a machine shared with other simulations (signoff sim signoff/papstack28.toml vswr --corner fast_hot --schematic), over the 200 s meant for a phase, and left 0.008 to 0.019 dB of load power to go against the test's 0.02 dB. Shorter bias loops cut this dwell.
 
 ## Middle output device at 2.02 V into 3:1 on a 70 ohm line
 
@@ -175,3 +175,7 @@ At the crossing of slow_cold with 85 C the output stack's DC Vce error is 6.54 %
 ## Output stack current over mismatch with five reference instances
 
 The plan's arithmetic gives about 5.1 % for five reference instances against sixteen stack instances. dcop over 30 seeds gives a sigma of 3.00 % at slow_cold and 3.40 % of the 20 mA design value at fast_hot (signoff sim dcop --samples 30, extracted bias), against the iout_sigma row's 6 %. The MOS mirrors are written with m, so their units share one mismatch draw, which overstates the mirrors' part of the spread, as in the first version.
+
+## Driver within 2 dB of its compression at fast_hot
+
+With the output stack at 20 mA on its 65 ohm line, the driver's voltage gain to drv_c3 (read step by step from the compress waveform against the small-signal steps) falls by 1 dB at about -7.7 dBm of available drive at slow_cold and -8.9 dBm at fast_hot, against the whole amplifier's input 1 dB points of -11.77 and -10.90 dBm (signoff sim compress --corner slow_cold and --corner fast_hot, --schematic, 1,450 and 1,197 s of analysis). The driver thus stands 4.1 dB from its own compression at slow_cold but only 2.0 dB at fast_hot, where it compresses more than the output stage at the 1 dB point (0.75 against 0.52 dB). Cause: the output stage's 1 dB point rose with its current, while the driver keeps its 6 mA and its load line. The reading includes the change of the output stack's input impedance with drive, which the waveform cannot separate from the driver. Not fixed here: more driver current from the bias, or a lower driver load line in the intercell match.
