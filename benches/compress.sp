@@ -28,7 +28,7 @@ rtrim0 trim0_s trim0 1k
 * psat, where cx_ip1 is the input 1 dB point at typical; move it when the gain moves. Each large step
 * dwells about 11 ns (16 ns at the top), and measure.compress judges every step by a free time-constant
 * fit of its tail. With the bias loops' tail cut, the fit leaves under 0.01 dB to go on every step.
-.param cx_ip1 = -11.5
+.param cx_ip1 = -12.5
 .param cx_f0 = 28e9
 .param cx_tc = {1/cx_f0}
 .param cx_rs = 50

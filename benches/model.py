@@ -17,7 +17,7 @@ from measure.rawfile import read_raw  # noqa: E402
 
 F0 = 28e9
 RS = RL = 50.0
-IP1 = -11.5   # dBm, the compress plan's input 1 dB point at typical
+IP1 = -12.5   # dBm, the compress plan's input 1 dB point at typical
 # (dB from IP1, cycles). Three small-signal steps, then a climb to one step past the 1 dB point at the fastest
 # corner. measure.compress's free time-constant fit judges every step: with the first version's bias loops it
 # finds 7 to 12 ns tails and 0.022 to 0.041 dB still to go on six of the seven large steps at 350 to 400 cycles

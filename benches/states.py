@@ -54,7 +54,7 @@ def deck(header, netlist):
     steps = "".join(STEP.format(state=s, f0=F0, **dict(zip(("en", "b2", "b1", "b0"), state_bits(s))))
                     for s in STATES)
     return ("* small-signal gain at 28 GHz in each trim code and disabled\n" + header + netlist
-            + FIXTURE.format(root=ROOT) + ".options klu\n.control\n" + steps + "rusage time\n.endc\n.end\n")
+            + FIXTURE.format(root=ROOT) + ".control\n" + steps + "rusage time\n.endc\n.end\n")
 
 
 def read_s21(log):
