@@ -23,8 +23,8 @@ IMAX_VIA = 0.4
 # largest DC current of each net (mA) at ff 85 C 3.465 V with 20 % more; the rest carry under 0.3 mA
 NET_MA = {
     "vcc": 10.0, "vss": 10.0, "co": 4.0, "eo": 4.0, "cd": 1.0, "ed": 1.0, "pd": 0.3, "xm": 0.3, "ni": 0.2,
-    "notop": 1.0, "ndtop": 0.5, "out_t3": 1.0, "out_t2": 1.0, "drv_t3": 0.5, "drv_t2": 0.5,
-    "no1": 1.0, "no2": 1.0, "no3": 1.0, "nd1": 0.5, "nd2": 0.5, "nd3": 0.5,
+    "notop": 1.2, "ndtop": 0.5, "out_t3": 1.2, "out_t2": 1.2, "drv_t3": 0.5, "drv_t2": 0.5,
+    "no1": 1.2, "no2": 1.2, "no3": 1.2, "nbo": 1.2, "nd1": 0.5, "nd2": 0.5, "nd3": 0.5,
 }
 PORTS = ["vcc", "vss", "iref", "en", "trim2", "trim1", "trim0", "drv_b1", "drv_t2", "drv_t3",
          "out_b1", "out_t2", "out_t3", "eo", "co", "ed", "cd", "bco", "bcd", "fgo", "fgd", "cfo", "cfd"]
@@ -33,7 +33,7 @@ STRAP = 0.3          # Metal3 strap, 0.6 mA
 STRAP_NPN = 0.8      # collector and emitter straps of an npn13G2, 1.6 mA
 # largest DC current of one pin (mA), with 20 % more: a reference npn13G2's collector and emitter, a chain
 # resistor's ends at ff 85 C 3.465 V, and every other pin
-PIN_MA = {"npn": 0.6, "chain": 1.0, "other": 0.3}
+PIN_MA = {"npn": 0.6, "chain": 1.2, "other": 0.3}
 RAIL_SPACE = 0.5
 UNIT_SPACE = 0.6     # between placed units of a row
 GROUP_SPACE = 4.0
@@ -106,12 +106,12 @@ def reference(tag, count, c, bc, e, b):
     return row
 
 
-def ratio_chain(tag, top, t3, nb, n1, t2, n2, lengths):
-    row = res("dummy", "rhigh", 4, lengths[0], "vss", "vss")
-    row += res(f"xra{tag}", "rhigh", 4, lengths[0], t3, top)
-    row += res(f"xrb{tag}", "rhigh", 4, lengths[1], n1, nb)
-    row += res(f"xrc{tag}", "rhigh", 4, lengths[2], n2, t2)
-    row += res("dummy", "rhigh", 4, lengths[2], "vss", "vss")
+def ratio_chain(tag, top, t3, nb, n1, t2, n2, lengths, width):
+    row = res("dummy", "rhigh", width, lengths[0], "vss", "vss")
+    row += res(f"xra{tag}", "rhigh", width, lengths[0], t3, top)
+    row += res(f"xrb{tag}", "rhigh", width, lengths[1], n1, nb)
+    row += res(f"xrc{tag}", "rhigh", width, lengths[2], n2, t2)
+    row += res("dummy", "rhigh", width, lengths[2], "vss", "vss")
     return row
 
 
@@ -181,13 +181,15 @@ def cascode_unit(name, k):
 PMOS_W = 20            # pmos mirror unit width, L = 1u
 RXO = (1.25, 0.85)     # output chain's disable resistor, above and below the t3 tap
 RXD = (2.0, 1.3)       # driver chain's
-RATIO_O = (1.65, 1.49, 0.98)
-RATIO_D = (3.86, 3.67, 2.61)
+RATIO_O = (1.3, 1.5, 0.96)     # 4u wide
+RATIO_O_W = 4
+RATIO_D = (3.86, 3.67, 2.61)   # 4u wide
+RATIO_D_W = 4
 RG_L = 3.3
 CCO, CKO, CCD, CKD = 36, 12, 20, 14
 CS = 26
 
-# pmos mirror units: 2 in, 32 and 7 out (the driver's part unit is drawn apart)
+# pmos mirror units: 2 in, 31 and 7 out (the part units are drawn apart)
 PMOS_NETS = {"xmpd": "pdq", "xmpo": "co", "xmpr": "cd"}
 
 
@@ -204,7 +206,7 @@ def rows():
                                 ("xst0", 1, switch_unit)])
     cascodes = common_centroid([("xmic", 16, cascode_unit), ("xmcm", 28, cascode_unit), ("xmc2", 4, cascode_unit),
                                 ("xmc1", 2, cascode_unit), ("xmc0", 1, cascode_unit)])
-    mirror = common_centroid([("xmpd", 2, pmos_unit), ("xmpo", 32, pmos_unit), ("xmpr", 7, pmos_unit)])
+    mirror = common_centroid([("xmpd", 2, pmos_unit), ("xmpo", 31, pmos_unit), ("xmpr", 7, pmos_unit)])
     references = [
         ("left", tap() + reference("o", 5, "co", "bco", "eo", "bro") + tap()),
         ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 8) + tap()),
@@ -225,9 +227,10 @@ def rows():
     ]
     pmos_hv = [
         ("left", tap("ntap1") + mos("xpfo", "hvp", 4, 2, "dfo", "dfo", "vcc", 4)
-         + mos("xpio", "hvp", 15.1, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
+         + mos("xpio", "hvp", 14.86, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
         ("middle", tap("ntap1") + with_taps(dummy("hvp", PMOS_W, 1, 2) + mirror + dummy("hvp", PMOS_W, 1, 2), 6, "ntap1")
          + tap("ntap1") + mos("xmph", "hvp", PMOS_W * 0.75, 1, "cd", "pd", "vcc")
+         + mos("xmpp", "hvp", 11.15, 1, "co", "pd", "vcc")
          + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
          + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
          + tap("ntap1")),
@@ -252,12 +255,12 @@ def rows():
         ("left", tap() + series("xrcfo", "rppd", 1, 4, 6, "out_t2", "bco") + series("xtro", "rhigh", 0.5, 17.5, 2, "vcc", "co")
          + series("xrso", "rppd", 0.5, 23.25, 4, "co", "fgo") + series("xrko", "rhigh", 0.5, 15, 3, "fgo", "vss") + tap()),
         ("left", tap() + res("xrxo", "rhigh", 0.5, RXO[0], "notop", "vcc") + res("xrxo2", "rhigh", 0.5, RXO[1], "nbo", "out_t3")
-         + ratio_chain("o", "notop", "out_t3", "nbo", "no1", "out_t2", "no2", RATIO_O)
+         + ratio_chain("o", "notop", "out_t3", "nbo", "no1", "out_t2", "no2", RATIO_O, RATIO_O_W)
          + multiplier_pairs("o", 3.83, 15, OUT_NODES) + tap()),
         ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref")
          + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
         ("right", tap() + multiplier_pairs("d", 5.07, 11, DRV_NODES)
-         + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D)
+         + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D, RATIO_D_W)
          + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
         ("right", tap() + series("xtrd", "rhigh", 0.5, 15, 2, "vcc", "cd") + series("xrsd", "rppd", 0.5, 23.25, 4, "cd", "fgd")
          + res("xrkd", "rhigh", 0.5, 35, "vss", "fgd") + tap()),

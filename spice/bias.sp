@@ -53,7 +53,10 @@ xmpd pdq pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=2 as=6.8p ad=6.8p ps=40.68u p
 xrpd pdq pd vss rppd w=1u l=8u
 * pulls the mirror's gate to vcc when disabled, so its outputs are off rather than in weak inversion
 xmpu pd en2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpo co pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=32 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* output reference: 31.56 units, the part unit drawn at 11.15u, so that the output stack runs 20.0 mA at tt
+* (32 units gave 20.28 mA; operating point, schematic)
+xmpo co pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=31 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmpp co pd vcc vcc sg13_hv_pmos w=11.15u l=1u ng=1 m=1 as=3.791p ad=3.791p ps=22.98u pd=22.98u
 * driver reference: 7.75 units (0.75 mA with the leg switches' drop), the part unit drawn at 15u
 xmpr cd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=7 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmph cd pd vcc vcc sg13_hv_pmos w=15u l=1u ng=1 m=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
@@ -106,11 +109,11 @@ xcko fgo vss cap_cmim w=12u l=12u
 * reference (about 35 uA)
 xmfco dfo out_t3 cfo vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xqfo cfo fgo bus_o vss npn13G2 Nx=1
-* base-current injection: the follower's current is mirrored 3.78x into out_t2 (the first version's 3.5x scaled
-* to the new share of stack and reference base current), so the tap carries a current that follows the base
-* currents that load the chain; 4u/2u units keep the diode's Vsg low enough for the follower at ss 85 C
+* base-current injection: the follower's current is mirrored 3.72x into out_t2, fitted with the chain's ratio
+* resistors for the 20 mA stack, so the tap carries a current that follows the base currents that load the chain;
+* 4u/2u units keep the diode's Vsg low enough for the follower at ss 85 C
 xpfo dfo dfo vcc vcc sg13_hv_pmos w=4u l=2u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpio out_t2 dfo vcc vcc sg13_hv_pmos w=15.1u l=2u ng=1 m=4 as=5.134p ad=5.134p ps=30.88u pd=30.88u
+xpio out_t2 dfo vcc vcc sg13_hv_pmos w=14.86u l=2u ng=1 m=4 as=5.052p ad=5.052p ps=30.4u pd=30.4u
 * common-emitter feeds in equal rppd units of 1u/2.5u: the stack's is two strings of five (1.7 kohm), the
 * reference's sixteen in series, 6.4 times as much at 1/6.4 of the base current, so that both Ib*R drops are equal
 xrfoa1 bus_o rfoa1 vss rppd w=1u l=2.5u
@@ -190,9 +193,13 @@ xcffd bus_d brd cap_cmim w=6u l=6u
 
 *** output divider chain: vcc - [switch] - ra - t3 - [switch] - rb - M - t2 - rc - M - M - vss, M = Vbe multiplier
 * Three Vbe elements make both taps move with Vbe as the stack's bases do (review finding 10), and the resistors
-* carry the rail's share. ra/rb/rc = 612/588/380 ohm, fitted with the multipliers' ratio (k = 16/15) and the
-* t2 injection over tt, -40/85 C, 3.135/3.465 V, ss/ff at 27 C and the two corners. The chain draws about
-* 1.2 mW at tt and 2.7 mW at ff 85 C 3.465 V (first version); rb now includes the lower switch's on resistance.
+* carry the rail's share. The ratio resistors (4u wide, 1.3/1.5/0.96u long) and the t2 injection are fitted for
+* the 20 mA stack with the multipliers' ratio k = 16/15, over tt, the three corners and the four crossings of
+* slow_cold and fast_hot with the other temperature and rail: the output stack's worst Vce error is 4.12 %
+* (fast_hot and slow_cold at 85 C pull opposite ways), against 6.54 % with the 16 mA fit (operating points,
+* schematic). Half the resistance (8u wide) fitted to 3.38 %, but t2 then fell faster than t3 when en fell and
+* the middle device peaked at 1.479 V at fast_hot (enable, schematic) against 1.45 V. rb includes the lower
+* switch's on resistance.
 * disabled: both hv pmos open, and the chain runs through 3.9 kohm above t3 and 2.6 kohm below it. The Vbe
 * multipliers hold their voltage at any current, so a disable resistance all above t3 (6.5 kohm in the first
 * version) left t3 low and 1.56 V on the output stack's top device at fast_hot; split, the drop below t3 lifts it
@@ -201,13 +208,13 @@ xrxo vcc notop vss rhigh w=0.5u l=1.25u
 * hv pmos 8 x 20u/0.45u, 29 to 39 ohm on over the corners, fitted in with ra
 xswo notop enb vcc vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * ratio resistors in rhigh like the multipliers, so that the taps follow ratios alone; one width, 4u, carries the
-* 0.79 mA of ff 85 C 3.465 V at a third of the kit's 0.6 mA/um and keeps rc above the 0.96u minimum length.
+* chain's 0.9 mA at ff 85 C 3.465 V at under half the kit's 0.6 mA/um; rc is at the 0.96u minimum length.
 * Low ohms: the stack's Q3 base current loads t3 through ra and rb, and rhigh spreads by 25 % over the corners
-xrao notop out_t3 vss rhigh w=4u l=1.65u
+xrao notop out_t3 vss rhigh w=4u l=1.3u
 xrxo2 out_t3 nbo vss rhigh w=0.5u l=0.85u
 * the lower switch, as the upper one; its source is t3, so it is fully on when enb is low
 xswo2 nbo enb out_t3 vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xrbo nbo no1 vss rhigh w=4u l=1.49u
+xrbo nbo no1 vss rhigh w=4u l=1.5u
 * Vbe multiplier: npn13G2 Nx=1 (Vce = k*Vbe, about 0.9 V) with r1 12.7k rhigh and r2 as 15 units of r1 in series
 * (191k, 4.5 uA), so that k = 16/15 holds over process and temperature
 xmo1 no1 no1b out_t2 vss npn13G2 Nx=1
@@ -227,7 +234,7 @@ xr2o1_12 r2o1_11 r2o1_12 vss rhigh w=0.5u l=3.83u
 xr2o1_13 r2o1_12 r2o1_13 vss rhigh w=0.5u l=3.83u
 xr2o1_14 r2o1_13 r2o1_14 vss rhigh w=0.5u l=3.83u
 xr2o1_15 r2o1_14 out_t2 vss rhigh w=0.5u l=3.83u
-xrco out_t2 no2 vss rhigh w=4u l=0.98u
+xrco out_t2 no2 vss rhigh w=4u l=0.96u
 xmo2 no2 no2b no3 vss npn13G2 Nx=1
 xr1o2 no2 no2b vss rhigh w=0.5u l=3.83u
 xr2o2_1 no2b r2o2_1 vss rhigh w=0.5u l=3.83u
@@ -275,7 +282,7 @@ xct2o out_t2 vss cap_cmim w=45u l=45u
 xrxd vcc ndtop vss rhigh w=0.5u l=2u
 * hv pmos 8 x 20u/0.45u, 29 to 39 ohm on over the corners, fitted in with ra
 xswd ndtop enb vcc vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* ratio resistors in rhigh at the output chain's 4u width
+* ratio resistors in rhigh, 4u wide
 xrad ndtop drv_t3 vss rhigh w=4u l=3.86u
 xrxd2 drv_t3 nbd vss rhigh w=0.5u l=1.3u
 xswd2 nbd enb drv_t3 vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u

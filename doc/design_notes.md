@@ -160,3 +160,7 @@ At the crossing of slow_cold with 85 C the output stack's DC Vce error is 6.54 %
 
 The plan's arithmetic gives about 5.1 % for five reference instances against sixteen stack instances. dcop over 30 seeds gives a sigma of 3.00 % at slow_cold and 3.40 % of the 20 mA design value at fast_hot (signoff sim dcop --samples 30, extracted bias), against the iout_sigma row's 6 %. The MOS mirrors are written with m, so their units share one mismatch draw, which overstates the mirrors' part of the spread, as in the first version.
 
+
+## Output chain refitted for the 20 mA stack
+
+The Vce sharing fault above is fixed by refitting the output chain's ratio resistors and its t2 injection for 20 mA, with the multipliers' ratio kept at 16/15: ra/rb/rc 1.3/1.5/0.96u long at 4u wide (was 1.65/1.49/0.98u) and the injection 3.72x (was 3.78x), fitted over tt, the three corners and the four crossings. vce_error_out_pct is now 1.50 % at tt, 1.07 % at slow_cold, 4.13 % at fast_hot, 3.79 % at slow_cold 85 C, 3.66 % at fast_hot -40 C, 0.79 % at slow_cold 3.465 V and 2.90 % at fast_hot 3.135 V (signoff sim dcop at each, extracted bias), against 6.54 % before at slow_cold 85 C. fast_hot and slow_cold at 85 C pull the middle device opposite ways, so the fit cannot take both under 3.8 %. Tried: the same ratios at half the resistance (8u wide, 1.78/1.68/0.96u, injection 4.46x) fitted to 3.38 %, but when en fell the t2 tap, drained through the lower rc, fell faster than t3 behind its opened switch, and the output stack's middle device peaked at 1.455 V at fast_hot (enable --corner fast_hot, extracted; 1.479 V on the schematic) against vce_en_fall's 1.45 V; at 4u wide it peaks at 1.411 V. The output reference is now 31 mirror units and a part unit of 11.15u, so that the stack runs 20.003 mA at tt (dcop --corner tt, extracted; 20.28 mA with 32 units).
