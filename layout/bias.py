@@ -11,8 +11,8 @@ from common import Block, vias_fitting, snap
 #
 # Wiring: each pin rises on a via stack to a vertical Metal3 strap that ends on its net's Metal4 rail, in the
 # channel above the row (drains, sources, collectors, upper resistor ends) or below it (gates, bases, emitters,
-# lower resistor ends, capacitor plates). Rails of one net in different channels meet on a vertical Metal3 trunk
-# beside the rows.
+# lower resistor ends, capacitor plates). Rails whose spans do not meet share a track, and the rails of one net in
+# different channels meet on a vertical Metal5 trunk near the middle of its straps.
 
 # DC current density at 85 C: SG13G2 Process Specification, section 2.15 Maximum Current Densities,
 # Metal1 1 mA/um above 0.36 um, Metal2 to Metal5 2 mA/um above 0.3 um, Via1 to Via4 0.4 mA a cut.
@@ -426,26 +426,79 @@ def main():
         row_extent.append((low, high))
 
     # rails: channel k lies under row k; its lower half takes the up pins of row k-1, its upper half the down
-    # pins of row k
-    def nets_of(row, side):
-        units = [unit for _, group in layout_rows[row][1] for unit in group]
-        return sorted({p.net for unit in units for p in unit[4] if p.side == side})
+    # pins of row k. Each rail spans only its net's straps (and its trunk), and rails whose spans do not meet
+    # share a track, so that a channel is as tall as its busiest stretch rather than its count of nets.
+    spans = {}           # (channel, half, net) -> [x1, x2] of the straps on it
+    for r, (kind, units) in enumerate(layout_rows):
+        for g, (_, group) in enumerate(units):
+            for u, (name, pcell, cell, box, pins, low, high) in enumerate(group):
+                x = x_of[(r, g, u)]
+                for pin in pins:
+                    if pin.side == "link":
+                        continue
+                    cx = snap(x + pin.pad[0]) / 2 + snap(x + pin.pad[2]) / 2
+                    key = (r + 1, 0, pin.net) if pin.side == "up" else (r, 1, pin.net)
+                    span = spans.setdefault(key, [cx - pin.strap / 2, cx + pin.strap / 2])
+                    span[0] = min(span[0], cx - pin.strap / 2)
+                    span[1] = max(span[1], cx + pin.strap / 2)
 
-    rail_nets = []
-    for r in range(len(layout_rows) + 1):
-        below = nets_of(r - 1, "up") if r else []
-        above = nets_of(r, "down") if r < len(layout_rows) else []
-        rail_nets.append((below, above))
+    # trunks: the rails of a net in more than one channel half are joined by a vertical Metal5 trunk near the
+    # middle of its straps; Metal5 is free in the rows and channels, except at the capacitors' risers
+    by_net = {}
+    for key, span in spans.items():
+        by_net.setdefault(key[2], []).append((key, span))
+    cap_row = len(layout_rows) - 1
+    blocked = []         # (x1, x2, first channel, last channel) already taken on Metal5
+    for g, (_, group) in enumerate(layout_rows[cap_row][1]):
+        for u, unit in enumerate(group):
+            x = x_of[(cap_row, g, u)]
+            for pin in unit[4]:
+                blocked.append((x + pin.pad[0] - 1.0, x + pin.pad[2] + 1.0, cap_row, cap_row + 1))
+    trunk_x = {}
+    for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
+        entries = by_net[net]
+        if len(entries) < 2:
+            continue
+        w = rail_width(net)
+        lo_ch, hi_ch = min(k[0] for k, _ in entries), max(k[0] for k, _ in entries)
+        centres = sorted((s[0] + s[1]) / 2 for _, s in entries)
+        want = centres[len(centres) // 2]
+        for step in range(4000):
+            tx1 = snap(want + (step // 2 + 1) * 0.5 * (1 if step % 2 else -1) - w / 2) if step else snap(want - w / 2)
+            tx2 = tx1 + w
+            if all(tx2 + TRUNK_SPACE <= a or tx1 >= b + TRUNK_SPACE or hi_ch < c1 or lo_ch > c2
+                   for a, b, c1, c2 in blocked):
+                break
+        else:
+            raise RuntimeError(f"no room for the trunk of {net}")
+        blocked.append((tx1, tx2, lo_ch, hi_ch))
+        trunk_x[net] = (tx1, tx2)
+        for key, span in entries:
+            span[0], span[1] = min(span[0], tx1), max(span[1], tx2)
+
+    # tracks: first fit, widest rails first
+    tracks = {}          # (channel, half) -> list of [width, [(x1, x2, key)]]
+    for key in sorted(spans, key=lambda k: (-rail_width(k[2]), spans[k][0], k)):
+        x1, x2 = spans[key]
+        lanes = tracks.setdefault(key[:2], [])
+        for lane in lanes:
+            if all(x2 + RAIL_SPACE <= a or x1 >= b + RAIL_SPACE for a, b, _ in lane[1]):
+                lane[1].append((x1, x2, key))
+                lane[0] = max(lane[0], rail_width(key[2]))
+                break
+        else:
+            lanes.append([rail_width(key[2]), [(x1, x2, key)]])
 
     rail_y = {}          # (channel, half, net) -> (y1, y2)
     row_base = []
     y = 0.0
     for r in range(len(layout_rows) + 1):
-        for half, nets in enumerate(rail_nets[r]):
-            for net in nets:
+        for half in (0, 1):
+            for lane_width, members in tracks.get((r, half), []):
                 y += RAIL_SPACE
-                rail_y[(r, half, net)] = (snap(y), snap(y + rail_width(net)))
-                y += rail_width(net)
+                for _, _, key in members:
+                    rail_y[key] = (snap(y), snap(y + rail_width(key[2])))
+                y += lane_width
         y += 1.0
         if r < len(layout_rows):
             low, high = row_extent[r]
@@ -453,7 +506,6 @@ def main():
             y += high - low + 1.0
 
     # devices, risers and straps
-    spans = {}           # (channel, half, net) -> [x1, x2] of the straps on it
     links = {}           # series links between neighbouring resistor units, in Metal1
     for r, (kind, units) in enumerate(layout_rows):
         base = row_base[r]
@@ -479,9 +531,6 @@ def main():
                         sy1, sy2 = ry[0], y2
                     block.rect("Metal3", cx - pin.strap / 2, sy1, cx + pin.strap / 2, sy2)
                     block.vias("Via3", cx - pin.strap / 2, ry[0], cx + pin.strap / 2, ry[1])
-                    span = spans.setdefault(key, [cx - pin.strap / 2, cx + pin.strap / 2])
-                    span[0] = min(span[0], cx - pin.strap / 2)
-                    span[1] = max(span[1], cx + pin.strap / 2)
 
         # one NWell over each pmos group and one thick-oxide layer over each hv group, so that no gap between
         # units falls under the wells' and the oxide's spacing rules
@@ -499,31 +548,14 @@ def main():
         assert len(ends) == 2 and abs(ends[0][1] - ends[1][1]) < 1e-6, net
         block.rect("Metal1", min(e[0] for e in ends), ends[0][1], max(e[2] for e in ends), ends[0][3])
 
-    # trunks: a net with rails in more than one channel half is joined beside the rows, on the side where most of
-    # its straps lie
-    by_net = {}
+    for net, (tx1, tx2) in trunk_x.items():
+        ys = [rail_y[key] for key, _ in by_net[net]]
+        block.top.shapes(block.layer("Metal5")).insert(pyadbox(tx1, min(y[0] for y in ys), tx2, max(y[1] for y in ys)))
+        for ry in ys:
+            block.vias("Via4", tx1, ry[0], tx2, ry[1])
     for key, span in spans.items():
-        by_net.setdefault(key[2], []).append((key, span))
-    left_x, right_x = -2.0, width + 2.0
-    for net in sorted(by_net):
-        entries = by_net[net]
-        if len(entries) > 1:
-            middle = sum((s[0] + s[1]) / 2 for _, s in entries) / len(entries)
-            w = rail_width(net)
-            if middle < width / 2:
-                tx1, tx2 = left_x - w, left_x
-                left_x -= w + TRUNK_SPACE
-            else:
-                tx1, tx2 = right_x, right_x + w
-                right_x += w + TRUNK_SPACE
-            ys = [rail_y[key] for key, _ in entries]
-            block.rect("Metal3", tx1, min(y[0] for y in ys), tx2, max(y[1] for y in ys))
-            for (key, span), ry in zip(entries, ys):
-                span[0], span[1] = min(span[0], tx1), max(span[1], tx2)
-                block.vias("Via3", tx1, ry[0], tx2, ry[1])
-        for key, span in entries:
-            ry = rail_y[key]
-            block.rect("Metal4", span[0], ry[0], span[1], ry[1])
+        ry = rail_y[key]
+        block.rect("Metal4", span[0], ry[0], span[1], ry[1])
 
     # port and probe labels on the first rail of each net
     for net in PORTS:
