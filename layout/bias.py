@@ -1,13 +1,15 @@
 """Bias block layout: multiplier and mirror in the middle, one reference loop at each side, chains along the top."""
+import math
+
 import pya
 
 from common import Block, vias_fitting, snap
 
-# Floor plan, bottom to top: the reference npn row, the hv nmos row, the hv pmos row, the resistor row, the
-# chains' Vbe multipliers, the capacitors. The left edge faces the output stack and holds its loop, the right edge
-# faces the driver stack and holds the driver's loop. Each reference takes the bottom corner of its edge, level with
-# its stack's common-emitter row; the divider chains and their bypass capacitors run along the top edge, towards the
-# common-base bases they feed. The multiplier and the pmos mirror fill the middle.
+# Floor plan, bottom to top: the references with their followers and the leg switches, the lv multiplier, the hv
+# nmos row, the hv pmos mirror, the chain switches, the loops' resistors, the divider chains, the loops' capacitors
+# and the 3 pF tap bypasses. The left edge faces the output stack and holds its loop and chain, the right edge faces
+# the driver stack and holds the driver's. Each reference takes the bottom corner of its edge, level with its
+# stack's common-emitter row; the bypass capacitors take the top edge, towards the common-base bases they feed.
 #
 # Wiring: each pin rises on a via stack to a vertical Metal3 strap that ends on its net's Metal4 rail, in the
 # channel above the row (drains, sources, collectors, upper resistor ends) or below it (gates, bases, emitters,
@@ -207,15 +209,17 @@ def rows():
     cascodes = common_centroid([("xmic", 16, cascode_unit), ("xmcm", 28, cascode_unit), ("xmc2", 4, cascode_unit),
                                 ("xmc1", 2, cascode_unit), ("xmc0", 1, cascode_unit)])
     mirror = common_centroid([("xmpd", 2, pmos_unit), ("xmpo", 31, pmos_unit), ("xmpr", 7, pmos_unit)])
+    # bottom row: each reference in the corner that faces its stack, its follower beside it, the leg switches
+    # between them
     references = [
         ("left", tap() + reference("o", 5, "co", "bco", "eo", "bro") + tap()),
-        ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 8) + tap()),
-        ("right", tap() + reference("d", 2, "cd", "bcd", "ed", "brd") + tap()),
-    ]
-    followers = [
         ("left", tap() + npn("xqfo", "cfo", "fgo", "bus_o") + tap()),
         ("middle", tap() + with_taps(dummy("lv", 2, 0.13, 2) + switches + dummy("lv", 2, 0.13, 2), 8) + tap()),
         ("right", tap() + npn("xqfd", "cfd", "fgd", "bus_d") + tap()),
+        ("right", tap() + reference("d", 2, "cd", "bcd", "ed", "brd") + tap()),
+    ]
+    multiplier_row = [
+        ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 8) + tap()),
     ]
     nmos_hv = [
         ("left", tap() + mos("xmfco", "hvn", 10, 0.5, "dfo", "out_t3", "cfo") + tap()),
@@ -230,16 +234,16 @@ def rows():
          + mos("xpio", "hvp", 14.86, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
         ("middle", tap("ntap1") + with_taps(dummy("hvp", PMOS_W, 1, 2) + mirror + dummy("hvp", PMOS_W, 1, 2), 6, "ntap1")
          + tap("ntap1") + mos("xmph", "hvp", PMOS_W * 0.75, 1, "cd", "pd", "vcc")
-         + mos("xmpp", "hvp", 11.15, 1, "co", "pd", "vcc")
-         + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
-         + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
-         + tap("ntap1")),
+         + mos("xmpp", "hvp", 11.15, 1, "co", "pd", "vcc") + tap("ntap1")),
         ("right", tap("ntap1") + mos("xpfd", "hvp", 4, 2, "dfd", "dfd", "vcc", 4)
          + mos("xpid", "hvp", 16.5, 2, "drv_t2", "dfd", "vcc", 4) + tap("ntap1")),
     ]
     switches_hv = [
         ("left", tap("ntap1") + with_taps(mos("xswo", "hvp", 20, 0.45, "notop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswo2", "hvp", 20, 0.45, "nbo", "enb", "out_t3", 8), 4, "ntap1")
+         + tap("ntap1")),
+        ("middle", tap("ntap1") + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
+         + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
          + tap("ntap1")),
         ("right", tap("ntap1") + with_taps(mos("xswd2", "hvp", 20, 0.45, "nbd", "enb", "drv_t3", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswd", "hvp", 20, 0.45, "ndtop", "enb", "vcc", 8), 4, "ntap1")
@@ -250,37 +254,44 @@ def rows():
         feed_o += res(f"xrfoa{k}", "rppd", 1, 2.5, "bus_o" if k == 1 else f"rfoa{k - 1}", "out_b1" if k == 5 else f"rfoa{k}")
     for k in range(1, 6):
         feed_o += res(f"xrfob{k}", "rppd", 1, 2.5, "bus_o" if k == 1 else f"rfob{k - 1}", "out_b1" if k == 5 else f"rfob{k}")
+    # loop resistors: feeds, level shifts and trickles
     resistors = [
         ("left", tap() + feed_o + series("xrbfo", "rppd", 1, 2.5, 16, "bus_o", "bro") + tap()),
         ("left", tap() + series("xrcfo", "rppd", 1, 4, 6, "out_t2", "bco") + series("xtro", "rhigh", 0.5, 17.5, 2, "vcc", "co")
          + series("xrso", "rppd", 0.5, 23.25, 4, "co", "fgo") + series("xrko", "rhigh", 0.5, 15, 3, "fgo", "vss") + tap()),
-        ("left", tap() + res("xrxo", "rhigh", 0.5, RXO[0], "notop", "vcc") + res("xrxo2", "rhigh", 0.5, RXO[1], "nbo", "out_t3")
-         + ratio_chain("o", "notop", "out_t3", "nbo", "no1", "out_t2", "no2", RATIO_O, RATIO_O_W)
-         + multiplier_pairs("o", 3.83, 15, OUT_NODES) + tap()),
         ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref")
          + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
-        ("right", tap() + multiplier_pairs("d", 5.07, 11, DRV_NODES)
-         + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D, RATIO_D_W)
-         + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
         ("right", tap() + series("xtrd", "rhigh", 0.5, 15, 2, "vcc", "cd") + series("xrsd", "rppd", 0.5, 23.25, 4, "cd", "fgd")
          + res("xrkd", "rhigh", 0.5, 35, "vss", "fgd") + tap()),
         ("right", tap() + series("xrcfd", "rppd", 0.5, 4, 8, "drv_t2", "bcd") + res("xrfd", "rppd", 0.5, 4, "drv_b1", "bus_d")
          + series("xrbfd", "rppd", 0.5, 4, 8, "bus_d", "brd") + tap()),
     ]
-    multipliers = [
+    # divider chains: ratio resistors, the multipliers' resistors and their npn13G2
+    chains = [
+        ("left", tap() + res("xrxo", "rhigh", 0.5, RXO[0], "notop", "vcc") + res("xrxo2", "rhigh", 0.5, RXO[1], "nbo", "out_t3")
+         + ratio_chain("o", "notop", "out_t3", "nbo", "no1", "out_t2", "no2", RATIO_O, RATIO_O_W)
+         + multiplier_pairs("o", 3.83, 15, OUT_NODES) + tap()),
         ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
          + npn("xmo3", "no3", "no3b", "vss") + tap()),
         ("right", tap() + npn("xmd1", "nd1", "nd1b", "drv_t2") + npn("xmd2", "nd2", "nd2b", "nd3")
          + npn("xmd3", "nd3", "nd3b", "vss") + tap()),
+        ("right", tap() + multiplier_pairs("d", 5.07, 11, DRV_NODES)
+         + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D, RATIO_D_W)
+         + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
     ]
-    capacitors = [
-        ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss") + cap("xcco", CCO, "co", "vss")),
-        ("left", cap("xcso", CS, "co", "fgo") + cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
-        ("right", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xcsd", CS, "cd", "fgd")),
-        ("right", cap("xccd", CCD, "cd", "vss") + cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
+    # the 3 pF tap bypasses in the top row, the loops' capacitors below them
+    loop_caps = [
+        ("left", cap("xcco", CCO, "co", "vss") + cap("xcso", CS, "co", "fgo") + cap("xcko", CKO, "fgo", "vss")
+         + cap("xcffo", 8, "bus_o", "bro")),
+        ("right", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xcsd", CS, "cd", "fgd")
+         + cap("xccd", CCD, "cd", "vss")),
     ]
-    return [("npn", references), ("npn", followers), ("nmos", nmos_hv), ("pmos", pmos_hv), ("pmos", switches_hv),
-            ("res", resistors), ("npn", multipliers), ("cap", capacitors)]
+    bypass_caps = [
+        ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss")),
+        ("right", cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
+    ]
+    return [("npn", references), ("npn", multiplier_row), ("nmos", nmos_hv), ("pmos", pmos_hv),
+            ("pmos", switches_hv), ("res", resistors), ("npn", chains), ("cap", loop_caps), ("cap", bypass_caps)]
 
 
 class Pin:
@@ -429,6 +440,7 @@ def main():
     # pins of row k. Each rail spans only its net's straps (and its trunk), and rails whose spans do not meet
     # share a track, so that a channel is as tall as its busiest stretch rather than its count of nets.
     spans = {}           # (channel, half, net) -> [x1, x2] of the straps on it
+    load = {}            # (channel, half, net) -> sum of its pins' largest currents (mA)
     for r, (kind, units) in enumerate(layout_rows):
         for g, (_, group) in enumerate(units):
             for u, (name, pcell, cell, box, pins, low, high) in enumerate(group):
@@ -438,6 +450,7 @@ def main():
                         continue
                     cx = snap(x + pin.pad[0]) / 2 + snap(x + pin.pad[2]) / 2
                     key = (r + 1, 0, pin.net) if pin.side == "up" else (r, 1, pin.net)
+                    load[key] = load.get(key, 0.0) + pin.current
                     span = spans.setdefault(key, [cx - pin.strap / 2, cx + pin.strap / 2])
                     span[0] = min(span[0], cx - pin.strap / 2)
                     span[1] = max(span[1], cx + pin.strap / 2)
@@ -447,13 +460,17 @@ def main():
     by_net = {}
     for key, span in spans.items():
         by_net.setdefault(key[2], []).append((key, span))
-    cap_row = len(layout_rows) - 1
     blocked = []         # (x1, x2, first channel, last channel) already taken on Metal5
-    for g, (_, group) in enumerate(layout_rows[cap_row][1]):
-        for u, unit in enumerate(group):
-            x = x_of[(cap_row, g, u)]
-            for pin in unit[4]:
-                blocked.append((x + pin.pad[0] - 1.0, x + pin.pad[2] + 1.0, cap_row, cap_row + 1))
+    for r, (kind, units) in enumerate(layout_rows):
+        if kind != "cap":
+            continue
+        for g, (_, group) in enumerate(units):
+            for u, unit in enumerate(group):
+                x = x_of[(r, g, u)]
+                # the plates, crossed by a trunk from below the row to above it
+                blocked.append((x + unit[3].left - 1.0, x + unit[3].right + 1.0, r + 0.5, r + 0.5))
+                for pin in unit[4]:
+                    blocked.append((x + pin.pad[0] - 1.0, x + pin.pad[2] + 1.0, r, r + 0.5))
     trunk_x = {}
     for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
         entries = by_net[net]
@@ -476,18 +493,23 @@ def main():
         for key, span in entries:
             span[0], span[1] = min(span[0], tx1), max(span[1], tx2)
 
+    # a rail carries at most its own pins' currents to its trunk, and at most the net's whole current
+    def key_width(key):
+        current = min(NET_MA.get(key[2], 0.3), load[key])
+        return max(0.5, math.ceil((current / JMAX_MN) * 10 - 1e-9) / 10)
+
     # tracks: first fit, widest rails first
     tracks = {}          # (channel, half) -> list of [width, [(x1, x2, key)]]
-    for key in sorted(spans, key=lambda k: (-rail_width(k[2]), spans[k][0], k)):
+    for key in sorted(spans, key=lambda k: (-key_width(k), spans[k][0], k)):
         x1, x2 = spans[key]
         lanes = tracks.setdefault(key[:2], [])
         for lane in lanes:
             if all(x2 + RAIL_SPACE <= a or x1 >= b + RAIL_SPACE for a, b, _ in lane[1]):
                 lane[1].append((x1, x2, key))
-                lane[0] = max(lane[0], rail_width(key[2]))
+                lane[0] = max(lane[0], key_width(key))
                 break
         else:
-            lanes.append([rail_width(key[2]), [(x1, x2, key)]])
+            lanes.append([key_width(key), [(x1, x2, key)]])
 
     rail_y = {}          # (channel, half, net) -> (y1, y2)
     row_base = []
@@ -497,7 +519,7 @@ def main():
             for lane_width, members in tracks.get((r, half), []):
                 y += RAIL_SPACE
                 for _, _, key in members:
-                    rail_y[key] = (snap(y), snap(y + rail_width(key[2])))
+                    rail_y[key] = (snap(y), snap(y + key_width(key)))
                 y += lane_width
         y += 1.0
         if r < len(layout_rows):
