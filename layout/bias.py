@@ -5,11 +5,12 @@ import pya
 
 from common import Block, vias_fitting, snap
 
-# Floor plan, bottom to top: the references with their followers and the leg switches, the lv multiplier, the hv
-# nmos row, the hv pmos mirror, the chain switches, the loops' resistors, the divider chains, the loops' capacitors
-# and the 3 pF tap bypasses. The left edge faces the output stack and holds its loop and chain, the right edge faces
-# the driver stack and holds the driver's. Each reference takes the bottom corner of its edge, level with its
-# stack's common-emitter row; the bypass capacitors take the top edge, towards the common-base bases they feed.
+# Floor plan, bottom to top: the references with their followers and the leg switches, the lv multiplier between
+# the chains' Vbe multipliers, the hv nmos row, the hv pmos mirror, the chain switches, the loops' resistors, the
+# divider chains' resistors and the 3 pF tap bypasses; the loops' capacitors fill the middle of the rows tall enough
+# for them. The left edge faces the output stack and holds its loop and chain, the right edge faces the driver stack
+# and holds the driver's. Each reference takes the bottom corner of its edge, level with its stack's common-emitter
+# row; the bypass capacitors take the top edge, towards the common-base bases they feed.
 #
 # Wiring: each pin rises on a via stack to a vertical Metal3 strap that ends on its net's Metal4 rail, in the
 # channel above the row (drains, sources, collectors, upper resistor ends) or below it (gates, bases, emitters,
@@ -219,6 +220,10 @@ def rows():
         ("right", tap() + reference("d", 2, "cd", "bcd", "ed", "brd") + tap()),
     ]
     multiplier_row = [
+        ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
+         + npn("xmo3", "no3", "no3b", "vss") + tap()),
+        ("right", tap() + npn("xmd1", "nd1", "nd1b", "drv_t2") + npn("xmd2", "nd2", "nd2b", "nd3")
+         + npn("xmd3", "nd3", "nd3b", "vss") + tap()),
         ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 8) + tap()),
     ]
     nmos_hv = [
@@ -242,9 +247,12 @@ def rows():
         ("left", tap("ntap1") + with_taps(mos("xswo", "hvp", 20, 0.45, "notop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswo2", "hvp", 20, 0.45, "nbo", "enb", "out_t3", 8), 4, "ntap1")
          + tap("ntap1")),
+        ("middle", cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
         ("middle", tap("ntap1") + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
          + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
          + tap("ntap1")),
+        ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref") + tap()),
+        ("middle", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xccd", CCD, "cd", "vss")),
         ("right", tap("ntap1") + with_taps(mos("xswd2", "hvp", 20, 0.45, "nbd", "enb", "drv_t3", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswd", "hvp", 20, 0.45, "ndtop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1")),
@@ -259,8 +267,8 @@ def rows():
         ("left", tap() + feed_o + series("xrbfo", "rppd", 1, 2.5, 16, "bus_o", "bro") + tap()),
         ("left", tap() + series("xrcfo", "rppd", 1, 4, 6, "out_t2", "bco") + series("xtro", "rhigh", 0.5, 17.5, 2, "vcc", "co")
          + series("xrso", "rppd", 0.5, 23.25, 4, "co", "fgo") + series("xrko", "rhigh", 0.5, 15, 3, "fgo", "vss") + tap()),
-        ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref")
-         + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
+        ("middle", cap("xcco", CCO, "co", "vss")),
+        ("middle", tap() + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
         ("right", tap() + series("xtrd", "rhigh", 0.5, 15, 2, "vcc", "cd") + series("xrsd", "rppd", 0.5, 23.25, 4, "cd", "fgd")
          + res("xrkd", "rhigh", 0.5, 35, "vss", "fgd") + tap()),
         ("right", tap() + series("xrcfd", "rppd", 0.5, 4, 8, "drv_t2", "bcd") + res("xrfd", "rppd", 0.5, 4, "drv_b1", "bus_d")
@@ -271,27 +279,18 @@ def rows():
         ("left", tap() + res("xrxo", "rhigh", 0.5, RXO[0], "notop", "vcc") + res("xrxo2", "rhigh", 0.5, RXO[1], "nbo", "out_t3")
          + ratio_chain("o", "notop", "out_t3", "nbo", "no1", "out_t2", "no2", RATIO_O, RATIO_O_W)
          + multiplier_pairs("o", 3.83, 15, OUT_NODES) + tap()),
-        ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
-         + npn("xmo3", "no3", "no3b", "vss") + tap()),
-        ("right", tap() + npn("xmd1", "nd1", "nd1b", "drv_t2") + npn("xmd2", "nd2", "nd2b", "nd3")
-         + npn("xmd3", "nd3", "nd3b", "vss") + tap()),
         ("right", tap() + multiplier_pairs("d", 5.07, 11, DRV_NODES)
          + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D, RATIO_D_W)
          + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
     ]
-    # the 3 pF tap bypasses in the top row, the loops' capacitors below them
-    loop_caps = [
-        ("left", cap("xcco", CCO, "co", "vss") + cap("xcso", CS, "co", "fgo") + cap("xcko", CKO, "fgo", "vss")
-         + cap("xcffo", 8, "bus_o", "bro")),
-        ("right", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xcsd", CS, "cd", "fgd")
-         + cap("xccd", CCD, "cd", "vss")),
-    ]
+    # the 3 pF tap bypasses in the top row
     bypass_caps = [
         ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss")),
+        ("middle", cap("xcso", CS, "co", "fgo") + cap("xcsd", CS, "cd", "fgd")),
         ("right", cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
     ]
     return [("npn", references), ("npn", multiplier_row), ("nmos", nmos_hv), ("pmos", pmos_hv),
-            ("pmos", switches_hv), ("res", resistors), ("npn", chains), ("cap", loop_caps), ("cap", bypass_caps)]
+            ("pmos", switches_hv), ("res", resistors), ("npn", chains), ("cap", bypass_caps)]
 
 
 class Pin:
@@ -393,7 +392,7 @@ def main():
         for align, group in groups:
             group_units = []
             widths = [float(params["w"][:-1]) for _, pcell, params, _ in group if pcell in ("nmosHV", "pmosHV")]
-            tallest = max(widths) if kind in ("nmos", "pmos") else 1.0
+            tallest = max(widths) if kind in ("nmos", "pmos") and widths else 1.0
             for name, pcell, params, nets in group:
                 if pcell in ("ptap1", "ntap1"):
                     params = dict(params, l=f"{max(1.0, tallest):g}u")
@@ -407,8 +406,11 @@ def main():
         layout_rows.append((kind, units))
 
     # row heights, and x of every unit
+    def space_of(group):
+        return 3.0 if all(unit[1] == "cmim" for unit in group) else UNIT_SPACE
+
     def span_of(kind, group):
-        space = 3.0 if kind == "cap" else UNIT_SPACE
+        space = space_of(group)
         return sum(unit[3].width() for unit in group) + space * (len(group) - 1)
 
     width = 0.0
@@ -420,12 +422,12 @@ def main():
     x_of = {}
     row_extent = []
     for r, (kind, units) in enumerate(layout_rows):
-        space = 3.0 if kind == "cap" else UNIT_SPACE
         middle = sum(span_of(kind, group) + GROUP_SPACE for align, group in units if align == "middle") - GROUP_SPACE
         cursor = {"left": 0.0, "middle": (width - middle) / 2, "right": None}
         right_groups = [group for align, group in units if align == "right"]
         cursor["right"] = width - sum(span_of(kind, group) + GROUP_SPACE for group in right_groups) + GROUP_SPACE
         for g, (align, group) in enumerate(units):
+            space = space_of(group)
             x = cursor[align]
             for u, unit in enumerate(group):
                 box = unit[3]
@@ -462,10 +464,10 @@ def main():
         by_net.setdefault(key[2], []).append((key, span))
     blocked = []         # (x1, x2, first channel, last channel) already taken on Metal5
     for r, (kind, units) in enumerate(layout_rows):
-        if kind != "cap":
-            continue
         for g, (_, group) in enumerate(units):
             for u, unit in enumerate(group):
+                if unit[1] != "cmim":
+                    continue
                 x = x_of[(r, g, u)]
                 # the plates, crossed by a trunk from below the row to above it
                 blocked.append((x + unit[3].left - 1.0, x + unit[3].right + 1.0, r + 0.5, r + 0.5))
@@ -558,6 +560,8 @@ def main():
         # units falls under the wells' and the oxide's spacing rules
         if kind in ("nmos", "pmos"):
             for g, (_, group) in enumerate(units):
+                if not any(unit[1] in ("nmos", "nmosHV", "pmosHV") for unit in group):
+                    continue
                 first, last = x_of[(r, g, 0)] + group[0][3].left, x_of[(r, g, len(group) - 1)] + group[-1][3].right
                 tall = max(unit[3].height() for unit in group)
                 block.top.shapes(block.layout.layer(44, 0)).insert(
