@@ -37,7 +37,7 @@ STRAP_NPN = 0.8      # collector and emitter straps of an npn13G2, 1.6 mA
 # largest DC current of one pin (mA), with 20 % more: a reference npn13G2's collector and emitter, a chain
 # resistor's ends at ff 85 C 3.465 V, and every other pin
 PIN_MA = {"npn": 0.6, "chain": 1.2, "other": 0.3}
-RAIL_SPACE = 0.5
+RAIL_SPACE = 0.3     # Metal4 and Metal5 space 0.21 um (0.24 um beside a wide rail)
 UNIT_SPACE = 0.6     # between placed units of a row
 GROUP_SPACE = 4.0
 TRUNK_SPACE = 0.6
@@ -59,7 +59,8 @@ def mos(name, kind, w, l, d, g, s, m=1):
 
 def dummy(kind, w, l, count=1):
     rail = "vcc" if kind == "hvp" else "vss"
-    return [u for _ in range(count) for u in mos("dummy", kind, w, l, rail, rail, rail)]
+    units = [u for _ in range(count) for u in mos("dummy", kind, w, l, rail, rail, rail)]
+    return [(name, pcell, params, dict(nets, ma=0.0)) for name, pcell, params, nets in units]
 
 
 def npn(name, c, b, e):
@@ -156,6 +157,11 @@ def with_taps(units, every, kind="ptap1"):
     return out
 
 
+# largest DC current of a multiplier unit (6.25 uA at code 100, 7.5 uA at ff) and of a pmos mirror unit (100 uA),
+# with margin (mA)
+UNIT_MA = 0.02
+PMOS_MA = 0.15
+
 # lv multiplier units: 16 in, 28 + 4 + 2 + 1 out, each output unit with its own switch
 LV_NETS = {"xmi": ("ni", "ni", "vss"), "xmm": ("xm", "ni", "sm"), "xmt2": ("xt2", "ni", "st2"),
            "xmt1": ("xt1", "ni", "st1"), "xmt0": ("xt0", "ni", "st0")}
@@ -167,17 +173,17 @@ CASCODE_NETS = {"xmic": ("iref", "iref", "ni"), "xmcm": ("pd", "g2", "xm"), "xmc
 
 def lv_unit(name, k):
     d, g, s = LV_NETS[name]
-    return (f"{name}_{k}", "nmos", {"w": "1u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g})
+    return (f"{name}_{k}", "nmos", {"w": "1u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g, "ma": UNIT_MA})
 
 
 def switch_unit(name, k):
     d, g = SWITCH_NETS[name]
-    return (f"{name}_{k}", "nmos", {"w": "2u", "l": "0.13u", "ng": 1}, {"s": "vss", "d": d, "g": g})
+    return (f"{name}_{k}", "nmos", {"w": "2u", "l": "0.13u", "ng": 1}, {"s": "vss", "d": d, "g": g, "ma": UNIT_MA})
 
 
 def cascode_unit(name, k):
     d, g, s = CASCODE_NETS[name]
-    return (f"{name}_{k}", "nmosHV", {"w": "1.25u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g})
+    return (f"{name}_{k}", "nmosHV", {"w": "1.25u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g, "ma": UNIT_MA})
 
 
 # sizes shared with the schematic
@@ -198,7 +204,7 @@ PMOS_NETS = {"xmpd": "pdq", "xmpo": "co", "xmpr": "cd"}
 
 def pmos_unit(name, k):
     return (f"{name}_{k}", "pmosHV", {"w": f"{PMOS_W}u", "l": "1u", "ng": 1},
-            {"s": "vcc", "d": PMOS_NETS[name], "g": "pd"})
+            {"s": "vcc", "d": PMOS_NETS[name], "g": "pd", "ma": PMOS_MA})
 
 
 def rows():
@@ -318,7 +324,7 @@ def pins_of(block, cell, pcell, nets):
         for strip, terminal, shift in ((strips[0], "s", -0.05), (strips[-1], "d", 0.05)):
             cx = strip.center().x + shift
             pad = (cx - 0.15, strip.top + 0.2, cx + 0.15, strip.top + 1.0)
-            pins.append(Pin(nets[terminal], "up", pad, STRAP, "Metal1"))
+            pins.append(Pin(nets[terminal], "up", pad, STRAP, "Metal1", nets.get("ma", PIN_MA["other"])))
         cx = gate.center().x
         pad = (cx - 0.15, gate.bottom - 1.62, cx + 0.15, gate.bottom - 0.82)
         pins.append(Pin(nets["g"], "down", pad, STRAP, "GatPoly"))
@@ -339,7 +345,8 @@ def pins_of(block, cell, pcell, nets):
     elif pcell in ("ptap1", "ntap1"):
         pin = boxes(8)[0]
         cx = pin.center().x
-        pins.append(Pin(nets["tap"], "up", (cx - 0.15, pin.top + 0.2, cx + 0.15, pin.top + 1.0), STRAP, "Metal1"))
+        # a well or substrate tap carries no DC current
+        pins.append(Pin(nets["tap"], "up", (cx - 0.15, pin.top + 0.2, cx + 0.15, pin.top + 1.0), STRAP, "Metal1", 0.0))
     elif pcell == "cmim":
         side = cell.dbbox_per_layer(block.layout.layer(36, 0)).width()
         pins.append(Pin(nets["bottom"], "down", (1.0, -2.6, 2.0, -1.6), 1.0, "Metal5"))
