@@ -1,4 +1,4 @@
-"""Bias block layout: multiplier and mirror in the middle, one reference loop at each side, chains along the top."""
+"""Bias block layout: multiplier and mirror in the middle, each loop and divider chain at the edge facing its stack."""
 import math
 
 import pya

@@ -164,3 +164,7 @@ The plan's arithmetic gives about 5.1 % for five reference instances against six
 ## Output chain refitted for the 20 mA stack
 
 The Vce sharing fault above is fixed by refitting the output chain's ratio resistors and its t2 injection for 20 mA, with the multipliers' ratio kept at 16/15: ra/rb/rc 1.3/1.5/0.96u long at 4u wide (was 1.65/1.49/0.98u) and the injection 3.72x (was 3.78x), fitted over tt, the three corners and the four crossings. vce_error_out_pct is now 1.50 % at tt, 1.07 % at slow_cold, 4.13 % at fast_hot, 3.79 % at slow_cold 85 C, 3.66 % at fast_hot -40 C, 0.79 % at slow_cold 3.465 V and 2.90 % at fast_hot 3.135 V (signoff sim dcop at each, extracted bias), against 6.54 % before at slow_cold 85 C. fast_hot and slow_cold at 85 C pull the middle device opposite ways, so the fit cannot take both under 3.8 %. Tried: the same ratios at half the resistance (8u wide, 1.78/1.68/0.96u, injection 4.46x) fitted to 3.38 %, but when en fell the t2 tap, drained through the lower rc, fell faster than t3 behind its opened switch, and the output stack's middle device peaked at 1.455 V at fast_hot (enable --corner fast_hot, extracted; 1.479 V on the schematic) against vce_en_fall's 1.45 V; at 4u wide it peaks at 1.411 V. The output reference is now 31 mirror units and a part unit of 11.15u, so that the stack runs 20.003 mA at tt (dcop --corner tt, extracted; 20.28 mA with 32 units).
+
+## Bias layout four times the plan's area
+
+The second version's bias block drew 226,990 um2 (bias.area_um2 of the core configuration's lvs check) against the plan's 50,000 um2 (design-review finding 36). Cause: every net a pin row touched had a Metal4 rail of its own across the channel, nets in several channels met on Metal3 trunks stacked outside the rows, every vcc and vss rail was 5 um wide for the block's whole current, and the resistor and capacitor rows set a width of 420 um that the transistor rows did not use. Fix: rails whose spans do not meet share a track; the trunks are Metal5 verticals near the middle of each net's straps, kept clear of the capacitors' plates and risers; each rail is as wide as its own pins' largest currents need, with the multiplier and mirror units at their own current and the taps at none; the references share the bottom row with their followers and the leg switches, the chains' Vbe multipliers flank the lv multiplier, and the loops' capacitors sit in the middles of the rows tall enough for them. The block is now 279 x 278 um, 77,738 um2 (LVS and DRC clean). A single rail between the two halves of a channel for a net with straps from both sides saved 2 um of height and broke Metal3 and Via3 spacing where a strap from each side met at one x, so it was dropped. What remains is about 90 um of channels and the row of 3 pF bypass capacitors (50 um tall); the plan's area would need the capacitors over the device rows, which Metal5 trunks and the capacitors' risers do not allow in this floor plan.
