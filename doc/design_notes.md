@@ -167,4 +167,4 @@ The Vce sharing fault above is fixed by refitting the output chain's ratio resis
 
 ## Bias layout four times the plan's area
 
-The second version's bias block drew 226,990 um2 (bias.area_um2 of the core configuration's lvs check) against the plan's 50,000 um2 (design-review finding 36). Cause: every net a pin row touched had a Metal4 rail of its own across the channel, nets in several channels met on Metal3 trunks stacked outside the rows, every vcc and vss rail was 5 um wide for the block's whole current, and the resistor and capacitor rows set a width of 420 um that the transistor rows did not use. Fix: rails whose spans do not meet share a track; the trunks are Metal5 verticals near the middle of each net's straps, kept clear of the capacitors' plates and risers; each rail is as wide as its own pins' largest currents need, with the multiplier and mirror units at their own current and the taps at none; the references share the bottom row with their followers and the leg switches, the chains' Vbe multipliers flank the lv multiplier, and the loops' capacitors sit in the middles of the rows tall enough for them. The block is now 279 x 278 um, 77,738 um2 (LVS and DRC clean). A single rail between the two halves of a channel for a net with straps from both sides saved 2 um of height and broke Metal3 and Via3 spacing where a strap from each side met at one x, so it was dropped. What remains is about 90 um of channels and the row of 3 pF bypass capacitors (50 um tall); the plan's area would need the capacitors over the device rows, which Metal5 trunks and the capacitors' risers do not allow in this floor plan.
+The second version's bias block drew 226,990 um2 (bias.area_um2 of the core configuration's lvs check) against the plan's 50,000 um2 (design-review finding 36). Cause: every net a pin row touched had a Metal4 rail of its own across the channel, nets in several channels met on Metal3 trunks stacked outside the rows, every vcc and vss rail was 5 um wide for the block's whole current, and the resistor and capacitor rows set a width of 420 um that the transistor rows did not use. Fix: rails whose spans do not meet share a track; the trunks are Metal5 verticals near the middle of each net's straps, kept clear of the capacitors' plates and risers; each rail is as wide as its own pins' largest currents need, with the multiplier and mirror units at their own current and the taps at none; the references share the bottom row with their followers and the leg switches, the chains' Vbe multipliers flank the lv multiplier, and the loops' capacitors sit in the middles of the rows tall enough for them. The block is now 279 x 278 um, 77,738 um2 (LVS and DRC clean). A single rail between the two halves of a channel for a net with straps from both sides saved 2 um of height and broke Metal3 and Via3 spacing where a strap from each side met at one x, so it was dropped. What remains is about 90 um of channels and the row of 3 pF bypass capacitors (50 um tall); the plan's area would need the capacitors over the device rows, which Metal5 trunks and the capacitors' risers do not allow in this floor plan. On the compact extraction (3,380 fF of wiring against 4,675 fF) at tt: dcop gives vce_error_out_pct 1.50 % and iout 20.003 mA as before; enable gives overshoot 0.20 % (0.14 %) and settle_ns 39.1 ns (43.7 ns); loopgain gives 73.7 deg at 674 MHz (output) and 73.5 deg at 304 MHz (driver); trim steps 3.122 to 3.132 % (signoff sim of each at tt, extracted bias). enable at fast_hot gives vce_fall_max_v 1.418 V (1.411 V before).
