@@ -1,18 +1,21 @@
-"""Bias block layout: multiplier and mirror in the middle, one reference loop at each side, chains along the top."""
+"""Bias block layout: multiplier and mirror in the middle, each loop and divider chain at the edge facing its stack."""
+import math
+
 import pya
 
 from common import Block, vias_fitting, snap
 
-# Floor plan, bottom to top: the reference npn row, the hv nmos row, the hv pmos row, the resistor row, the
-# chains' Vbe multipliers, the capacitors. The left edge faces the output stack and holds its loop, the right edge
-# faces the driver stack and holds the driver's loop. Each reference takes the bottom corner of its edge, level with
-# its stack's common-emitter row; the divider chains and their bypass capacitors run along the top edge, towards the
-# common-base bases they feed. The multiplier and the pmos mirror fill the middle.
+# Floor plan, bottom to top: the references with their followers and the leg switches, the lv multiplier between
+# the chains' Vbe multipliers, the hv nmos row, the hv pmos mirror, the chain switches, the loops' resistors, the
+# divider chains' resistors and the 3 pF tap bypasses; the loops' capacitors fill the middle of the rows tall enough
+# for them. The left edge faces the output stack and holds its loop and chain, the right edge faces the driver stack
+# and holds the driver's. Each reference takes the bottom corner of its edge, level with its stack's common-emitter
+# row; the bypass capacitors take the top edge, towards the common-base bases they feed.
 #
 # Wiring: each pin rises on a via stack to a vertical Metal3 strap that ends on its net's Metal4 rail, in the
 # channel above the row (drains, sources, collectors, upper resistor ends) or below it (gates, bases, emitters,
-# lower resistor ends, capacitor plates). Rails of one net in different channels meet on a vertical Metal3 trunk
-# beside the rows.
+# lower resistor ends, capacitor plates). Rails whose spans do not meet share a track, and the rails of one net in
+# different channels meet on a vertical Metal5 trunk near the middle of its straps.
 
 # DC current density at 85 C: SG13G2 Process Specification, section 2.15 Maximum Current Densities,
 # Metal1 1 mA/um above 0.36 um, Metal2 to Metal5 2 mA/um above 0.3 um, Via1 to Via4 0.4 mA a cut.
@@ -23,8 +26,8 @@ IMAX_VIA = 0.4
 # largest DC current of each net (mA) at ff 85 C 3.465 V with 20 % more; the rest carry under 0.3 mA
 NET_MA = {
     "vcc": 10.0, "vss": 10.0, "co": 4.0, "eo": 4.0, "cd": 1.0, "ed": 1.0, "pd": 0.3, "xm": 0.3, "ni": 0.2,
-    "notop": 1.0, "ndtop": 0.5, "out_t3": 1.0, "out_t2": 1.0, "drv_t3": 0.5, "drv_t2": 0.5,
-    "no1": 1.0, "no2": 1.0, "no3": 1.0, "nd1": 0.5, "nd2": 0.5, "nd3": 0.5,
+    "notop": 1.2, "ndtop": 0.5, "out_t3": 1.2, "out_t2": 1.2, "drv_t3": 0.5, "drv_t2": 0.5,
+    "no1": 1.2, "no2": 1.2, "no3": 1.2, "nbo": 1.2, "nd1": 0.5, "nd2": 0.5, "nd3": 0.5,
 }
 PORTS = ["vcc", "vss", "iref", "en", "trim2", "trim1", "trim0", "drv_b1", "drv_t2", "drv_t3",
          "out_b1", "out_t2", "out_t3", "eo", "co", "ed", "cd", "bco", "bcd", "fgo", "fgd", "cfo", "cfd"]
@@ -33,8 +36,8 @@ STRAP = 0.3          # Metal3 strap, 0.6 mA
 STRAP_NPN = 0.8      # collector and emitter straps of an npn13G2, 1.6 mA
 # largest DC current of one pin (mA), with 20 % more: a reference npn13G2's collector and emitter, a chain
 # resistor's ends at ff 85 C 3.465 V, and every other pin
-PIN_MA = {"npn": 0.6, "chain": 1.0, "other": 0.3}
-RAIL_SPACE = 0.5
+PIN_MA = {"npn": 0.6, "chain": 1.2, "other": 0.3}
+RAIL_SPACE = 0.3     # Metal4 and Metal5 space 0.21 um (0.24 um beside a wide rail)
 UNIT_SPACE = 0.6     # between placed units of a row
 GROUP_SPACE = 4.0
 TRUNK_SPACE = 0.6
@@ -56,7 +59,8 @@ def mos(name, kind, w, l, d, g, s, m=1):
 
 def dummy(kind, w, l, count=1):
     rail = "vcc" if kind == "hvp" else "vss"
-    return [u for _ in range(count) for u in mos("dummy", kind, w, l, rail, rail, rail)]
+    units = [u for _ in range(count) for u in mos("dummy", kind, w, l, rail, rail, rail)]
+    return [(name, pcell, params, dict(nets, ma=0.0)) for name, pcell, params, nets in units]
 
 
 def npn(name, c, b, e):
@@ -106,12 +110,12 @@ def reference(tag, count, c, bc, e, b):
     return row
 
 
-def ratio_chain(tag, top, t3, nb, n1, t2, n2, lengths):
-    row = res("dummy", "rhigh", 4, lengths[0], "vss", "vss")
-    row += res(f"xra{tag}", "rhigh", 4, lengths[0], t3, top)
-    row += res(f"xrb{tag}", "rhigh", 4, lengths[1], n1, nb)
-    row += res(f"xrc{tag}", "rhigh", 4, lengths[2], n2, t2)
-    row += res("dummy", "rhigh", 4, lengths[2], "vss", "vss")
+def ratio_chain(tag, top, t3, nb, n1, t2, n2, lengths, width):
+    row = res("dummy", "rhigh", width, lengths[0], "vss", "vss")
+    row += res(f"xra{tag}", "rhigh", width, lengths[0], t3, top)
+    row += res(f"xrb{tag}", "rhigh", width, lengths[1], n1, nb)
+    row += res(f"xrc{tag}", "rhigh", width, lengths[2], n2, t2)
+    row += res("dummy", "rhigh", width, lengths[2], "vss", "vss")
     return row
 
 
@@ -153,6 +157,11 @@ def with_taps(units, every, kind="ptap1"):
     return out
 
 
+# largest DC current of a multiplier unit (6.25 uA at code 100, 7.5 uA at ff) and of a pmos mirror unit (100 uA),
+# with margin (mA)
+UNIT_MA = 0.02
+PMOS_MA = 0.15
+
 # lv multiplier units: 16 in, 28 + 4 + 2 + 1 out, each output unit with its own switch
 LV_NETS = {"xmi": ("ni", "ni", "vss"), "xmm": ("xm", "ni", "sm"), "xmt2": ("xt2", "ni", "st2"),
            "xmt1": ("xt1", "ni", "st1"), "xmt0": ("xt0", "ni", "st0")}
@@ -164,36 +173,38 @@ CASCODE_NETS = {"xmic": ("iref", "iref", "ni"), "xmcm": ("pd", "g2", "xm"), "xmc
 
 def lv_unit(name, k):
     d, g, s = LV_NETS[name]
-    return (f"{name}_{k}", "nmos", {"w": "1u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g})
+    return (f"{name}_{k}", "nmos", {"w": "1u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g, "ma": UNIT_MA})
 
 
 def switch_unit(name, k):
     d, g = SWITCH_NETS[name]
-    return (f"{name}_{k}", "nmos", {"w": "2u", "l": "0.13u", "ng": 1}, {"s": "vss", "d": d, "g": g})
+    return (f"{name}_{k}", "nmos", {"w": "2u", "l": "0.13u", "ng": 1}, {"s": "vss", "d": d, "g": g, "ma": UNIT_MA})
 
 
 def cascode_unit(name, k):
     d, g, s = CASCODE_NETS[name]
-    return (f"{name}_{k}", "nmosHV", {"w": "1.25u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g})
+    return (f"{name}_{k}", "nmosHV", {"w": "1.25u", "l": "2u", "ng": 1}, {"s": s, "d": d, "g": g, "ma": UNIT_MA})
 
 
 # sizes shared with the schematic
 PMOS_W = 20            # pmos mirror unit width, L = 1u
 RXO = (1.25, 0.85)     # output chain's disable resistor, above and below the t3 tap
 RXD = (2.0, 1.3)       # driver chain's
-RATIO_O = (1.65, 1.49, 0.98)
-RATIO_D = (3.86, 3.67, 2.61)
+RATIO_O = (1.3, 1.5, 0.96)     # 4u wide
+RATIO_O_W = 4
+RATIO_D = (3.86, 3.67, 2.61)   # 4u wide
+RATIO_D_W = 4
 RG_L = 3.3
 CCO, CKO, CCD, CKD = 36, 12, 20, 14
 CS = 26
 
-# pmos mirror units: 2 in, 32 and 7 out (the driver's part unit is drawn apart)
+# pmos mirror units: 2 in, 31 and 7 out (the part units are drawn apart)
 PMOS_NETS = {"xmpd": "pdq", "xmpo": "co", "xmpr": "cd"}
 
 
 def pmos_unit(name, k):
     return (f"{name}_{k}", "pmosHV", {"w": f"{PMOS_W}u", "l": "1u", "ng": 1},
-            {"s": "vcc", "d": PMOS_NETS[name], "g": "pd"})
+            {"s": "vcc", "d": PMOS_NETS[name], "g": "pd", "ma": PMOS_MA})
 
 
 def rows():
@@ -204,16 +215,22 @@ def rows():
                                 ("xst0", 1, switch_unit)])
     cascodes = common_centroid([("xmic", 16, cascode_unit), ("xmcm", 28, cascode_unit), ("xmc2", 4, cascode_unit),
                                 ("xmc1", 2, cascode_unit), ("xmc0", 1, cascode_unit)])
-    mirror = common_centroid([("xmpd", 2, pmos_unit), ("xmpo", 32, pmos_unit), ("xmpr", 7, pmos_unit)])
+    mirror = common_centroid([("xmpd", 2, pmos_unit), ("xmpo", 31, pmos_unit), ("xmpr", 7, pmos_unit)])
+    # bottom row: each reference in the corner that faces its stack, its follower beside it, the leg switches
+    # between them
     references = [
         ("left", tap() + reference("o", 5, "co", "bco", "eo", "bro") + tap()),
-        ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 8) + tap()),
-        ("right", tap() + reference("d", 2, "cd", "bcd", "ed", "brd") + tap()),
-    ]
-    followers = [
         ("left", tap() + npn("xqfo", "cfo", "fgo", "bus_o") + tap()),
         ("middle", tap() + with_taps(dummy("lv", 2, 0.13, 2) + switches + dummy("lv", 2, 0.13, 2), 8) + tap()),
         ("right", tap() + npn("xqfd", "cfd", "fgd", "bus_d") + tap()),
+        ("right", tap() + reference("d", 2, "cd", "bcd", "ed", "brd") + tap()),
+    ]
+    multiplier_row = [
+        ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
+         + npn("xmo3", "no3", "no3b", "vss") + tap()),
+        ("right", tap() + npn("xmd1", "nd1", "nd1b", "drv_t2") + npn("xmd2", "nd2", "nd2b", "nd3")
+         + npn("xmd3", "nd3", "nd3b", "vss") + tap()),
+        ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 8) + tap()),
     ]
     nmos_hv = [
         ("left", tap() + mos("xmfco", "hvn", 10, 0.5, "dfo", "out_t3", "cfo") + tap()),
@@ -225,12 +242,10 @@ def rows():
     ]
     pmos_hv = [
         ("left", tap("ntap1") + mos("xpfo", "hvp", 4, 2, "dfo", "dfo", "vcc", 4)
-         + mos("xpio", "hvp", 15.1, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
+         + mos("xpio", "hvp", 14.86, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
         ("middle", tap("ntap1") + with_taps(dummy("hvp", PMOS_W, 1, 2) + mirror + dummy("hvp", PMOS_W, 1, 2), 6, "ntap1")
          + tap("ntap1") + mos("xmph", "hvp", PMOS_W * 0.75, 1, "cd", "pd", "vcc")
-         + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
-         + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
-         + tap("ntap1")),
+         + mos("xmpp", "hvp", 11.15, 1, "co", "pd", "vcc") + tap("ntap1")),
         ("right", tap("ntap1") + mos("xpfd", "hvp", 4, 2, "dfd", "dfd", "vcc", 4)
          + mos("xpid", "hvp", 16.5, 2, "drv_t2", "dfd", "vcc", 4) + tap("ntap1")),
     ]
@@ -238,6 +253,12 @@ def rows():
         ("left", tap("ntap1") + with_taps(mos("xswo", "hvp", 20, 0.45, "notop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswo2", "hvp", 20, 0.45, "nbo", "enb", "out_t3", 8), 4, "ntap1")
          + tap("ntap1")),
+        ("middle", cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
+        ("middle", tap("ntap1") + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
+         + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
+         + tap("ntap1")),
+        ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref") + tap()),
+        ("middle", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xccd", CCD, "cd", "vss")),
         ("right", tap("ntap1") + with_taps(mos("xswd2", "hvp", 20, 0.45, "nbd", "enb", "drv_t3", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswd", "hvp", 20, 0.45, "ndtop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1")),
@@ -247,37 +268,35 @@ def rows():
         feed_o += res(f"xrfoa{k}", "rppd", 1, 2.5, "bus_o" if k == 1 else f"rfoa{k - 1}", "out_b1" if k == 5 else f"rfoa{k}")
     for k in range(1, 6):
         feed_o += res(f"xrfob{k}", "rppd", 1, 2.5, "bus_o" if k == 1 else f"rfob{k - 1}", "out_b1" if k == 5 else f"rfob{k}")
+    # loop resistors: feeds, level shifts and trickles
     resistors = [
         ("left", tap() + feed_o + series("xrbfo", "rppd", 1, 2.5, 16, "bus_o", "bro") + tap()),
         ("left", tap() + series("xrcfo", "rppd", 1, 4, 6, "out_t2", "bco") + series("xtro", "rhigh", 0.5, 17.5, 2, "vcc", "co")
          + series("xrso", "rppd", 0.5, 23.25, 4, "co", "fgo") + series("xrko", "rhigh", 0.5, 15, 3, "fgo", "vss") + tap()),
-        ("left", tap() + res("xrxo", "rhigh", 0.5, RXO[0], "notop", "vcc") + res("xrxo2", "rhigh", 0.5, RXO[1], "nbo", "out_t3")
-         + ratio_chain("o", "notop", "out_t3", "nbo", "no1", "out_t2", "no2", RATIO_O)
-         + multiplier_pairs("o", 3.83, 15, OUT_NODES) + tap()),
-        ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref")
-         + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
-        ("right", tap() + multiplier_pairs("d", 5.07, 11, DRV_NODES)
-         + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D)
-         + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
+        ("middle", cap("xcco", CCO, "co", "vss")),
+        ("middle", tap() + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
         ("right", tap() + series("xtrd", "rhigh", 0.5, 15, 2, "vcc", "cd") + series("xrsd", "rppd", 0.5, 23.25, 4, "cd", "fgd")
          + res("xrkd", "rhigh", 0.5, 35, "vss", "fgd") + tap()),
         ("right", tap() + series("xrcfd", "rppd", 0.5, 4, 8, "drv_t2", "bcd") + res("xrfd", "rppd", 0.5, 4, "drv_b1", "bus_d")
          + series("xrbfd", "rppd", 0.5, 4, 8, "bus_d", "brd") + tap()),
     ]
-    multipliers = [
-        ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
-         + npn("xmo3", "no3", "no3b", "vss") + tap()),
-        ("right", tap() + npn("xmd1", "nd1", "nd1b", "drv_t2") + npn("xmd2", "nd2", "nd2b", "nd3")
-         + npn("xmd3", "nd3", "nd3b", "vss") + tap()),
+    # divider chains: ratio resistors, the multipliers' resistors and their npn13G2
+    chains = [
+        ("left", tap() + res("xrxo", "rhigh", 0.5, RXO[0], "notop", "vcc") + res("xrxo2", "rhigh", 0.5, RXO[1], "nbo", "out_t3")
+         + ratio_chain("o", "notop", "out_t3", "nbo", "no1", "out_t2", "no2", RATIO_O, RATIO_O_W)
+         + multiplier_pairs("o", 3.83, 15, OUT_NODES) + tap()),
+        ("right", tap() + multiplier_pairs("d", 5.07, 11, DRV_NODES)
+         + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D, RATIO_D_W)
+         + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
     ]
-    capacitors = [
-        ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss") + cap("xcco", CCO, "co", "vss")),
-        ("left", cap("xcso", CS, "co", "fgo") + cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
-        ("right", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xcsd", CS, "cd", "fgd")),
-        ("right", cap("xccd", CCD, "cd", "vss") + cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
+    # the 3 pF tap bypasses in the top row
+    bypass_caps = [
+        ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss")),
+        ("middle", cap("xcso", CS, "co", "fgo") + cap("xcsd", CS, "cd", "fgd")),
+        ("right", cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
     ]
-    return [("npn", references), ("npn", followers), ("nmos", nmos_hv), ("pmos", pmos_hv), ("pmos", switches_hv),
-            ("res", resistors), ("npn", multipliers), ("cap", capacitors)]
+    return [("npn", references), ("npn", multiplier_row), ("nmos", nmos_hv), ("pmos", pmos_hv),
+            ("pmos", switches_hv), ("res", resistors), ("npn", chains), ("cap", bypass_caps)]
 
 
 class Pin:
@@ -305,7 +324,7 @@ def pins_of(block, cell, pcell, nets):
         for strip, terminal, shift in ((strips[0], "s", -0.05), (strips[-1], "d", 0.05)):
             cx = strip.center().x + shift
             pad = (cx - 0.15, strip.top + 0.2, cx + 0.15, strip.top + 1.0)
-            pins.append(Pin(nets[terminal], "up", pad, STRAP, "Metal1"))
+            pins.append(Pin(nets[terminal], "up", pad, STRAP, "Metal1", nets.get("ma", PIN_MA["other"])))
         cx = gate.center().x
         pad = (cx - 0.15, gate.bottom - 1.62, cx + 0.15, gate.bottom - 0.82)
         pins.append(Pin(nets["g"], "down", pad, STRAP, "GatPoly"))
@@ -326,7 +345,8 @@ def pins_of(block, cell, pcell, nets):
     elif pcell in ("ptap1", "ntap1"):
         pin = boxes(8)[0]
         cx = pin.center().x
-        pins.append(Pin(nets["tap"], "up", (cx - 0.15, pin.top + 0.2, cx + 0.15, pin.top + 1.0), STRAP, "Metal1"))
+        # a well or substrate tap carries no DC current
+        pins.append(Pin(nets["tap"], "up", (cx - 0.15, pin.top + 0.2, cx + 0.15, pin.top + 1.0), STRAP, "Metal1", 0.0))
     elif pcell == "cmim":
         side = cell.dbbox_per_layer(block.layout.layer(36, 0)).width()
         pins.append(Pin(nets["bottom"], "down", (1.0, -2.6, 2.0, -1.6), 1.0, "Metal5"))
@@ -379,7 +399,7 @@ def main():
         for align, group in groups:
             group_units = []
             widths = [float(params["w"][:-1]) for _, pcell, params, _ in group if pcell in ("nmosHV", "pmosHV")]
-            tallest = max(widths) if kind in ("nmos", "pmos") else 1.0
+            tallest = max(widths) if kind in ("nmos", "pmos") and widths else 1.0
             for name, pcell, params, nets in group:
                 if pcell in ("ptap1", "ntap1"):
                     params = dict(params, l=f"{max(1.0, tallest):g}u")
@@ -393,8 +413,11 @@ def main():
         layout_rows.append((kind, units))
 
     # row heights, and x of every unit
+    def space_of(group):
+        return 3.0 if all(unit[1] == "cmim" for unit in group) else UNIT_SPACE
+
     def span_of(kind, group):
-        space = 3.0 if kind == "cap" else UNIT_SPACE
+        space = space_of(group)
         return sum(unit[3].width() for unit in group) + space * (len(group) - 1)
 
     width = 0.0
@@ -406,12 +429,12 @@ def main():
     x_of = {}
     row_extent = []
     for r, (kind, units) in enumerate(layout_rows):
-        space = 3.0 if kind == "cap" else UNIT_SPACE
         middle = sum(span_of(kind, group) + GROUP_SPACE for align, group in units if align == "middle") - GROUP_SPACE
         cursor = {"left": 0.0, "middle": (width - middle) / 2, "right": None}
         right_groups = [group for align, group in units if align == "right"]
         cursor["right"] = width - sum(span_of(kind, group) + GROUP_SPACE for group in right_groups) + GROUP_SPACE
         for g, (align, group) in enumerate(units):
+            space = space_of(group)
             x = cursor[align]
             for u, unit in enumerate(group):
                 box = unit[3]
@@ -423,26 +446,90 @@ def main():
         row_extent.append((low, high))
 
     # rails: channel k lies under row k; its lower half takes the up pins of row k-1, its upper half the down
-    # pins of row k
-    def nets_of(row, side):
-        units = [unit for _, group in layout_rows[row][1] for unit in group]
-        return sorted({p.net for unit in units for p in unit[4] if p.side == side})
+    # pins of row k. Each rail spans only its net's straps (and its trunk), and rails whose spans do not meet
+    # share a track, so that a channel is as tall as its busiest stretch rather than its count of nets.
+    spans = {}           # (channel, half, net) -> [x1, x2] of the straps on it
+    load = {}            # (channel, half, net) -> sum of its pins' largest currents (mA)
+    for r, (kind, units) in enumerate(layout_rows):
+        for g, (_, group) in enumerate(units):
+            for u, (name, pcell, cell, box, pins, low, high) in enumerate(group):
+                x = x_of[(r, g, u)]
+                for pin in pins:
+                    if pin.side == "link":
+                        continue
+                    cx = snap(x + pin.pad[0]) / 2 + snap(x + pin.pad[2]) / 2
+                    key = (r + 1, 0, pin.net) if pin.side == "up" else (r, 1, pin.net)
+                    load[key] = load.get(key, 0.0) + pin.current
+                    span = spans.setdefault(key, [cx - pin.strap / 2, cx + pin.strap / 2])
+                    span[0] = min(span[0], cx - pin.strap / 2)
+                    span[1] = max(span[1], cx + pin.strap / 2)
 
-    rail_nets = []
-    for r in range(len(layout_rows) + 1):
-        below = nets_of(r - 1, "up") if r else []
-        above = nets_of(r, "down") if r < len(layout_rows) else []
-        rail_nets.append((below, above))
+    # trunks: the rails of a net in more than one channel half are joined by a vertical Metal5 trunk near the
+    # middle of its straps; Metal5 is free in the rows and channels, except at the capacitors' risers
+    by_net = {}
+    for key, span in spans.items():
+        by_net.setdefault(key[2], []).append((key, span))
+    blocked = []         # (x1, x2, first channel, last channel) already taken on Metal5
+    for r, (kind, units) in enumerate(layout_rows):
+        for g, (_, group) in enumerate(units):
+            for u, unit in enumerate(group):
+                if unit[1] != "cmim":
+                    continue
+                x = x_of[(r, g, u)]
+                # the plates, crossed by a trunk from below the row to above it
+                blocked.append((x + unit[3].left - 1.0, x + unit[3].right + 1.0, r + 0.5, r + 0.5))
+                for pin in unit[4]:
+                    blocked.append((x + pin.pad[0] - 1.0, x + pin.pad[2] + 1.0, r, r + 0.5))
+    trunk_x = {}
+    for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
+        entries = by_net[net]
+        if len(entries) < 2:
+            continue
+        w = rail_width(net)
+        lo_ch, hi_ch = min(k[0] for k, _ in entries), max(k[0] for k, _ in entries)
+        centres = sorted((s[0] + s[1]) / 2 for _, s in entries)
+        want = centres[len(centres) // 2]
+        for step in range(4000):
+            tx1 = snap(want + (step // 2 + 1) * 0.5 * (1 if step % 2 else -1) - w / 2) if step else snap(want - w / 2)
+            tx2 = tx1 + w
+            if all(tx2 + TRUNK_SPACE <= a or tx1 >= b + TRUNK_SPACE or hi_ch < c1 or lo_ch > c2
+                   for a, b, c1, c2 in blocked):
+                break
+        else:
+            raise RuntimeError(f"no room for the trunk of {net}")
+        blocked.append((tx1, tx2, lo_ch, hi_ch))
+        trunk_x[net] = (tx1, tx2)
+        for key, span in entries:
+            span[0], span[1] = min(span[0], tx1), max(span[1], tx2)
+
+    # a rail carries at most its own pins' currents to its trunk, and at most the net's whole current
+    def key_width(key):
+        current = min(NET_MA.get(key[2], 0.3), load[key])
+        return max(0.5, math.ceil((current / JMAX_MN) * 10 - 1e-9) / 10)
+
+    # tracks: first fit, widest rails first
+    tracks = {}          # (channel, half) -> list of [width, [(x1, x2, key)]]
+    for key in sorted(spans, key=lambda k: (-key_width(k), spans[k][0], k)):
+        x1, x2 = spans[key]
+        lanes = tracks.setdefault(key[:2], [])
+        for lane in lanes:
+            if all(x2 + RAIL_SPACE <= a or x1 >= b + RAIL_SPACE for a, b, _ in lane[1]):
+                lane[1].append((x1, x2, key))
+                lane[0] = max(lane[0], key_width(key))
+                break
+        else:
+            lanes.append([key_width(key), [(x1, x2, key)]])
 
     rail_y = {}          # (channel, half, net) -> (y1, y2)
     row_base = []
     y = 0.0
     for r in range(len(layout_rows) + 1):
-        for half, nets in enumerate(rail_nets[r]):
-            for net in nets:
+        for half in (0, 1):
+            for lane_width, members in tracks.get((r, half), []):
                 y += RAIL_SPACE
-                rail_y[(r, half, net)] = (snap(y), snap(y + rail_width(net)))
-                y += rail_width(net)
+                for _, _, key in members:
+                    rail_y[key] = (snap(y), snap(y + key_width(key)))
+                y += lane_width
         y += 1.0
         if r < len(layout_rows):
             low, high = row_extent[r]
@@ -450,7 +537,6 @@ def main():
             y += high - low + 1.0
 
     # devices, risers and straps
-    spans = {}           # (channel, half, net) -> [x1, x2] of the straps on it
     links = {}           # series links between neighbouring resistor units, in Metal1
     for r, (kind, units) in enumerate(layout_rows):
         base = row_base[r]
@@ -476,14 +562,13 @@ def main():
                         sy1, sy2 = ry[0], y2
                     block.rect("Metal3", cx - pin.strap / 2, sy1, cx + pin.strap / 2, sy2)
                     block.vias("Via3", cx - pin.strap / 2, ry[0], cx + pin.strap / 2, ry[1])
-                    span = spans.setdefault(key, [cx - pin.strap / 2, cx + pin.strap / 2])
-                    span[0] = min(span[0], cx - pin.strap / 2)
-                    span[1] = max(span[1], cx + pin.strap / 2)
 
         # one NWell over each pmos group and one thick-oxide layer over each hv group, so that no gap between
         # units falls under the wells' and the oxide's spacing rules
         if kind in ("nmos", "pmos"):
             for g, (_, group) in enumerate(units):
+                if not any(unit[1] in ("nmos", "nmosHV", "pmosHV") for unit in group):
+                    continue
                 first, last = x_of[(r, g, 0)] + group[0][3].left, x_of[(r, g, len(group) - 1)] + group[-1][3].right
                 tall = max(unit[3].height() for unit in group)
                 block.top.shapes(block.layout.layer(44, 0)).insert(
@@ -496,31 +581,14 @@ def main():
         assert len(ends) == 2 and abs(ends[0][1] - ends[1][1]) < 1e-6, net
         block.rect("Metal1", min(e[0] for e in ends), ends[0][1], max(e[2] for e in ends), ends[0][3])
 
-    # trunks: a net with rails in more than one channel half is joined beside the rows, on the side where most of
-    # its straps lie
-    by_net = {}
+    for net, (tx1, tx2) in trunk_x.items():
+        ys = [rail_y[key] for key, _ in by_net[net]]
+        block.top.shapes(block.layer("Metal5")).insert(pyadbox(tx1, min(y[0] for y in ys), tx2, max(y[1] for y in ys)))
+        for ry in ys:
+            block.vias("Via4", tx1, ry[0], tx2, ry[1])
     for key, span in spans.items():
-        by_net.setdefault(key[2], []).append((key, span))
-    left_x, right_x = -2.0, width + 2.0
-    for net in sorted(by_net):
-        entries = by_net[net]
-        if len(entries) > 1:
-            middle = sum((s[0] + s[1]) / 2 for _, s in entries) / len(entries)
-            w = rail_width(net)
-            if middle < width / 2:
-                tx1, tx2 = left_x - w, left_x
-                left_x -= w + TRUNK_SPACE
-            else:
-                tx1, tx2 = right_x, right_x + w
-                right_x += w + TRUNK_SPACE
-            ys = [rail_y[key] for key, _ in entries]
-            block.rect("Metal3", tx1, min(y[0] for y in ys), tx2, max(y[1] for y in ys))
-            for (key, span), ry in zip(entries, ys):
-                span[0], span[1] = min(span[0], tx1), max(span[1], tx2)
-                block.vias("Via3", tx1, ry[0], tx2, ry[1])
-        for key, span in entries:
-            ry = rail_y[key]
-            block.rect("Metal4", span[0], ry[0], span[1], ry[1])
+        ry = rail_y[key]
+        block.rect("Metal4", span[0], ry[0], span[1], ry[1])
 
     # port and probe labels on the first rail of each net
     for net in PORTS:
