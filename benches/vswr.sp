@@ -24,19 +24,17 @@ rtrim1 trim1_s trim1 1k
 rtrim0 trim0_s trim0 1k
 
 * drive
-* -8 dBm available, above the 50 ohm input 1 dB point of every corner (compress, schematic:
-* -11.8 dBm at slow_cold, -11.6 dBm at tt, -10.9 dBm at fast_hot), so that the output stack is
-* driven at or past its compression point whatever the load.
-.param vs_pin = -8
+* -10.5 dBm available, above the 50 ohm input 1 dB point of every corner on the extracted core
+* (compress: -12.6 dBm at tt, -12.3 dBm at slow_cold, -12.2 dBm at fast_hot), so that the output stack is driven at or
+* past its compression point whatever the load.
+.param vs_pin = -10.5
 .param vs_f0 = 28e9
 .param vs_tc = {1/vs_f0}
 .param vs_rs = 50
 .param vs_ramp = 20
-* 840 cycles: the bias loops' tail, not the thermal node, sets the dwell. Read back from
-* 1600-cycle runs (fast_hot, schematic), the tail test passes from about 800 cycles at 0 deg and
-* 720 at 90 deg. At 840 the eight phases leave 0.008 to 0.019 dB of load power and at most
-* 1.3 mV of peak Vce to go (fast_hot, schematic), so the load power sets the margin.
-.param vs_cycles = 840
+* 520 cycles: with the bias loops' tail cut, the free time-constant test passes from about 480
+* cycles at 0 and 45 deg (fast_hot, extracted core), where the first version's loops needed 800.
+.param vs_cycles = 520
 
 * load: 3:1 (gamma 0.5) at vswr_phase degrees against 50 ohm, as R in series with a reactance
 * that gives gamma at 28 GHz: an inductor for positive X, a capacitor for negative X (the other

@@ -188,3 +188,15 @@ The Vce sharing fault above is fixed by refitting the output chain's ratio resis
 ## Bias layout four times the plan's area
 
 The second version's bias block drew 226,990 um2 (bias.area_um2 of the core configuration's lvs check) against the plan's 50,000 um2 (design-review finding 36). Cause: every net a pin row touched had a Metal4 rail of its own across the channel, nets in several channels met on Metal3 trunks stacked outside the rows, every vcc and vss rail was 5 um wide for the block's whole current, and the resistor and capacitor rows set a width of 420 um that the transistor rows did not use. Fix: rails whose spans do not meet share a track; the trunks are Metal5 verticals near the middle of each net's straps, kept clear of the capacitors' plates and risers; each rail is as wide as its own pins' largest currents need, with the multiplier and mirror units at their own current and the taps at none; the references share the bottom row with their followers and the leg switches, the chains' Vbe multipliers flank the lv multiplier, and the loops' capacitors sit in the middles of the rows tall enough for them. The block is now 279 x 278 um, 77,738 um2 (LVS and DRC clean). A single rail between the two halves of a channel for a net with straps from both sides saved 2 um of height and broke Metal3 and Via3 spacing where a strap from each side met at one x, so it was dropped. What remains is about 90 um of channels and the row of 3 pF bypass capacitors (50 um tall); the plan's area would need the capacitors over the device rows, which Metal5 trunks and the capacitors' risers do not allow in this floor plan. On the compact extraction (3,380 fF of wiring against 4,675 fF) at tt: dcop gives vce_error_out_pct 1.50 % and iout 20.003 mA as before; enable gives overshoot 0.20 % (0.14 %) and settle_ns 39.1 ns (43.7 ns); loopgain gives 73.7 deg at 674 MHz (output) and 73.5 deg at 304 MHz (driver); trim steps 3.122 to 3.132 % (signoff sim of each at tt, extracted bias). enable at fast_hot gives vce_fall_max_v 1.418 V (1.411 V before).
+
+## Top output device over 2.0 V into 3:1 on the extracted stacks
+
+With the second version's bias and the stacks drawn as RF cells, the top output device peaks at 2.139 V and the middle one at 2.002 V into 3:1 at 45 deg at fast_hot, at -10.5 dBm of drive, 1.7 dB above the highest corner's input 1 dB point (signoff sim vswr --corner fast_hot --at vswr_phase=45 --at vs_cycles=480 --at vs_pin=-10.5, extracted stacks and bias, 65 ohm line, every quantity settled). The same run with every block as schematic gives 1.80 V (1.97 V at -8 dBm), and 0 deg gives 1.92 V extracted. The load power differs as much, 11.8 dBm extracted against 7.6 dBm on the schematic, so the drawn stacks' wiring capacitance on the inner collectors and the base buses, which the stacked-cell solution of Ck takes in only on the base buses, moves the swing up the column and raises the stage's gain into that load. Tried: the output match at a 55 ohm line (0.42 nH choke, 0.12 nH series coil, same susceptance at c3) gave 2.100 V, and at 52 ohm (0.395 and 0.10 nH) 2.080 V, both extracted at 45 deg, for about 0.7 and 0.9 dB of OP1dB; the top device follows the line by only a third of what the current-limited swing predicts, so the split of the swing between the positions, not the line, sets it. The 65 ohm line stays, the row stays open in signoff/pending, and the next step is Ck3 and the inner-node wiring solved together on the extraction at the mismatched phases.
+
+## Compression and model plans shortened once the bias tail went
+
+With the second version's bias loops (no Miller capacitors), the free time-constant fit leaves under 0.01 dB to go on every large compress step at 500 cycles (tt, extracted, 1,537 s of analysis beside other runs). The large steps now dwell 300 cycles and the top step 450, 2,540 cycles in all: every step settled at tt, slow_cold and fast_hot, with 0.0154 dB the largest bound (the top step at tt), in 1,024, 1,083 and 1,042 s of analysis with three to five other simulations on the machine (signoff sim compress at each corner, extracted core). The model bench climbs with 250 cycles at 4 dB below and 300 cycles a step from 2 dB below, 2,340 cycles, and met its row at tt with 0.016 dB in 812 s. Both stay over the plan's 600 and 400 s on an idle machine, and the machine was not idle for any of these runs.
+
+## Small-signal states lost their operating point with KLU
+
+model_ss and the model bench's AC states failed their operating point with the second version's extracted stacks and bias ("Transient op failed, timestep too small" after gmin and source stepping, signoff sim model_ss --corner tt), while the schematic converged. The KLU solver was the cause, as in loopgain at fast_hot: without it the same netlist converged and gave 23.34 dB at code 100. benches/states.py now runs with ngspice's default solver.
