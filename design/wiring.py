@@ -247,7 +247,17 @@ def read_bus(drawing, name, metal, point, taps, feeds=()):
             raise WiringError(f"{drawing.name}: {tag} does not touch the {name} net on {metal}")
         y = y1 if y1 > spine[3] else (y2 if y2 < spine[1] else (spine[1] + spine[3]) / 2)
         links.append({"tag": tag, "x": (x1 + x2) / 2, "link": vertical_link(drawing, net, spine, x1, x2, y, tag)})
-    for tag, x, y in feeds:
+    straps = straps_of(drawing, metal, spine)
+    for tag, x, y, *on in feeds:
+        if on and on[0] != metal:
+            # a feed on an upper bar that straps the bus, such as a feeder joined to it at a few points
+            bars = [k for k, strap in enumerate(straps) if strap["metal"] == on[0]
+                    and strap["spine"][0] - 1e-6 <= x <= strap["spine"][2] + 1e-6
+                    and strap["spine"][1] - 1e-6 <= y <= strap["spine"][3] + 1e-6]
+            if not bars:
+                raise WiringError(f"{drawing.name}: {tag} on {on[0]} lies on no strap of the {name} bus")
+            straps[bars[0]].setdefault("feeds", []).append({"tag": tag, "x": x})
+            continue
         if not spine[0] - 1e-6 <= x <= spine[2] + 1e-6:
             raise WiringError(f"{drawing.name}: {tag} at x {x:.3f} lies beyond the {name} bus")
         strip = None
@@ -260,7 +270,7 @@ def read_bus(drawing, name, metal, point, taps, feeds=()):
                 raise WiringError(f"{drawing.name}: {tag} is not on the {name} net")
             strip = vertical_link(drawing, net, spine, hits[0][0], hits[0][2], y, tag)
         links.append({"tag": tag, "x": x, "link": strip})
-    return {"name": name, "metal": metal, "spine": spine, "links": links, "straps": straps_of(drawing, metal, spine)}
+    return {"name": name, "metal": metal, "spine": spine, "links": links, "straps": straps}
 
 
 def _clusters(boxes):
@@ -353,15 +363,21 @@ def read_stack(path, cell):
         return found
 
     q1, q2 = rows[0], rows[1]
-    b1 = label("b1", "Metal1")
-    e1 = label("e1", "Metal2")
+    b1 = drawing.labels("b1")
+    if not b1:
+        raise WiringError(f"{cell}: no Metal1 label b1, nor one on a strap above it")
+    e1 = [l for l in drawing.labels("e1") if l[0] != "Metal1"]
+    if not e1:
+        raise WiringError(f"{cell}: no Metal2 label e1, nor one on a strap above it")
     b2 = label("b2", "Metal1")
     c1 = label("c1", "Metal2")
     buses = {
-        "b1": read_bus(drawing, "b1", "Metal1", b1[0][1:], [(f"q1_{i}", d["B"]) for i, d in enumerate(q1)],
-                       [(f"feed_b1_{k}", x, y) for k, (_, x, y) in enumerate(b1)]),
-        "e1": read_bus(drawing, "e1", "Metal2", e1[0][1:], [(f"q1_{i}", d["E"]) for i, d in enumerate(q1)],
-                       [(f"feed_e1_{k}", x, y) for k, (_, x, y) in enumerate(e1)]),
+        "b1": read_bus(drawing, "b1", "Metal1", ((q1[0]["B"][0] + q1[0]["B"][2]) / 2, (q1[0]["B"][1] + q1[0]["B"][3]) / 2),
+                       [(f"q1_{i}", d["B"]) for i, d in enumerate(q1)],
+                       [(f"feed_b1_{k}", x, y, m) for k, (m, x, y) in enumerate(b1)]),
+        "e1": read_bus(drawing, "e1", "Metal2", ((q1[0]["E"][0] + q1[0]["E"][2]) / 2, (q1[0]["E"][1] + q1[0]["E"][3]) / 2),
+                       [(f"q1_{i}", d["E"]) for i, d in enumerate(q1)],
+                       [(f"feed_e1_{k}", x, y, m) for k, (m, x, y) in enumerate(e1)]),
         "c1": read_bus(drawing, "c1", "Metal2", c1[0][1:], [(f"q2_{i}", d["E"]) for i, d in enumerate(q2)]),
     }
     net_b2 = drawing.polygon_at("Metal1", *b2[0][1:])
@@ -416,13 +432,16 @@ def network(buses, prefix):
             nodes[bus["name"]][link["tag"]] = end
         for k, strap in enumerate(bus.get("straps", [])):
             s_metal, (s1, t1, s2, t2) = strap["metal"], strap["spine"]
-            strap_xs = sorted({round(j["x"], 4) for j in strap["joins"]})
+            strap_xs = sorted({round(j["x"], 4) for j in strap["joins"]} |
+                              {round(f["x"], 4) for f in strap.get("feeds", [])})
             strap_node = {x: f"{prefix}{bus['name']}_strap{k}_s{i}" for i, x in enumerate(strap_xs)}
             for i, (a, b) in enumerate(zip(strap_xs, strap_xs[1:])):
                 name = f"{bus['name']}_strap{k}_seg{i}"
                 elements.append((name, strap_node[a], strap_node[b], resistance(s_metal, b - a, t2 - t1),
                                  bar_inductance(b - a, t2 - t1, THICKNESS[s_metal])))
                 lines.append((name, a, b, (t1 + t2) / 2, centre_height(s_metal), t2 - t1, THICKNESS[s_metal]))
+            for feed in strap.get("feeds", []):
+                nodes[bus["name"]][feed["tag"]] = strap_node[round(feed["x"], 4)]
             for i, join in enumerate(strap["joins"]):
                 x = round(join["x"], 4)
                 # a via stack: its resistance, and an inductance too small to matter beside the bars

@@ -10,6 +10,16 @@ IMAX_VIA = 0.4
 
 INSTANCES = 16
 
+# e1 and b1 feeds, fitted on the row bench at tt (signoff sim row on the drawn GDS, 1.69 deg and
+# 0.17 dB): the Metal5 e1 feeder 4 um below its bus, since over it its opposed current favoured the
+# middle instances (9.3 deg); joins 3 um outside each half's middle; the bus twice its current's
+# width; b1 joined at the third stitch from each end, where the base feed's inductance offsets most
+# of what the e1 quarters leave (2.58 deg with b1 joined at each half's middle)
+FEEDER_GAP = 4.0
+E1_SHIFT = -3.0
+E1_WIDEN = 2.0
+B1_TAP = 2
+
 
 def tab(block, metals, x1, y_end, x2, y_bus, net, y_label):
     """A labelled tab from y_end to a bus edge at y_bus, on the bus's metals; its cuts stay 0.4 um
@@ -19,7 +29,8 @@ def tab(block, metals, x1, y_end, x2, y_bus, net, y_label):
     for lower in metals[:-1]:
         inner = y_bus - 0.4 if y_end < y_bus else y_bus + 0.4
         block.vias(VIA_ABOVE[lower], x1, y_end, x2, inner)
-    block.label(metals[-1], net, (x1 + x2) / 2, y_label)
+    for metal in metals:
+        block.label(metal, net, (x1 + x2) / 2, y_label)
 
 
 def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck):
@@ -71,10 +82,20 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
             block.rect("Metal2", x + EMITTER[0], y + CUTS_Y[0], x + EMITTER[1], y + CUTS_Y[1])
             block.vias("Via1", x + EMITTER[0], y + CUTS_Y[0], x + EMITTER[1], y + CUTS_Y[1])
 
-    # base buses, each fed from its middle
+    # base buses, each fed from its middle, with ends that reach the Ck straps
     for k, y in enumerate(ys):
-        left = STRAP_X[0] if k else 0.0
-        block.rect("Metal1", left, y + BASE_BUS[0], right, y + BASE_BUS[1])
+        left, far = (STRAP_X[0], right) if k else (0.0, right)
+        block.rect("Metal1", left, y + BASE_BUS[0], far, y + BASE_BUS[1])
+
+    # TopMetal1 strap over each base bus, stitched between every pair of instances and at the ends;
+    # 2 um wide, as the Ck strap it meets, which avoids a TopMetal1 notch
+    stitches = [x + FRAME[2] for x in xs[:-1] if abs(x + FRAME[2] - middle) > GAP]
+    stitches = [xs[0] + FRAME[0] + 0.65] + stitches + [right - 0.65]
+    for k, y in enumerate(ys):
+        for x in stitches + ([middle] if k == 0 else []):
+            block.stack("Metal1", "TopMetal1", x - 0.65, y + BASE_BUS[0], x + 0.65, y + BASE_BUS[1] + 0.5)
+        left, far = (STRAP_X[0], right) if k else (0.0, right)
+        block.rect("TopMetal1", left, y + BASE_BUS[0] - 0.5, far, y + BASE_BUS[1] + 0.5)
 
     # c1 and c2 straps: a neck from each collector to the emitter above, tied by a bar
     for k in (0, 1):
@@ -83,16 +104,33 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
         block.rect("Metal2", necks[0] - neck / 2, ys[k] + BAR[0], necks[-1] + neck / 2, ys[k] + BAR[1])
         block.label("Metal2", ("c1", "c2")[k], necks[0], ys[k] + (BAR[0] + BAR[1]) / 2)
 
-    # e1 at the bottom edge, b1 fed from the middle between its two tabs
+    # e1 at the bottom edge on Metal2, joined near the middle of each half to a Metal5 feeder below it
+    # that carries the port at the row's middle: no instance is much more than a quarter row from a
+    # join, and both halves see the same path
     e1_top = ys[0] + BASE_BUS[0] - 0.55
     for x in necks:
         block.rect("Metal2", x - neck / 2, e1_top, x + neck / 2, ys[0] - 0.5)
-    block.stack(bus_metals[0], bus_metals[-1], 0.0, e1_top - BUS_W, right, e1_top)
-    bottom = e1_top - BUS_W - 2.0
-    for x1 in (middle - 1.0 - TAB_W, middle + 1.0):
-        tab(block, bus_metals, x1, bottom, x1 + TAB_W, e1_top - BUS_W, "e1", bottom + 0.5)
-    block.rect("Metal1", middle - 0.5, bottom, middle + 0.5, ys[0] + BASE_BUS[0])
-    block.label("Metal1", "b1", middle, bottom + 0.5)
+    E1_W = width_for(half_ma, JMAX_MN, 0.3) * E1_WIDEN
+    block.rect("Metal2", 0.0, e1_top - E1_W, right, e1_top)
+    quarters = ((0.0 + middle) / 2 + E1_SHIFT, (middle + right) / 2 - E1_SHIFT)
+    # each join and feeder half carries half the stack current
+    FEEDER_W = width_for(half_ma, JMAX_MN, 0.3)
+    feeder = (e1_top - E1_W - FEEDER_GAP - FEEDER_W, e1_top - E1_W - FEEDER_GAP)
+    for xq in quarters:
+        block.stack("Metal2", "Metal5", xq - FEEDER_W / 2, e1_top - E1_W, xq + FEEDER_W / 2, e1_top)
+        block.rect("Metal5", xq - FEEDER_W / 2, feeder[0], xq + FEEDER_W / 2, e1_top - E1_W)
+    block.rect("Metal5", min(quarters[0], middle / 2) - FEEDER_W / 2, feeder[0],
+               max(quarters[1], (middle + right) / 2) + FEEDER_W / 2, feeder[1])
+    block.label("Metal5", "e1", middle, (feeder[0] + feeder[1]) / 2)
+    bottom = feeder[0] - 2.0
+
+    # b1 port at the middle of a Metal5 bar over the first row, joined to the base strap at two stitches
+    taps = (stitches[B1_TAP], stitches[-1 - B1_TAP])
+    feed_y = (ys[0] + BASE_BUS[1] + 0.8, ys[0] + BASE_BUS[1] + 3.8)
+    for xt in taps:
+        block.rect("Metal5", xt - 0.65, ys[0] + BASE_BUS[0], xt + 0.65, feed_y[1])
+    block.rect("Metal5", taps[0] - 0.65, feed_y[0], taps[1] + 0.65, feed_y[1])
+    block.label("Metal5", "b1", middle, (feed_y[0] + feed_y[1]) / 2)
 
     # c3 at the top edge
     c3_bottom = ys[2] + BAR[0]
@@ -129,8 +167,8 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
     block.rect("Metal5", plane_left, plane[0][0], CAP_X + 0.6, plane[1][1])
     block.label("Metal5", "vss", plane_left + 1.5, plane[0][0] + 1.0)
 
-    # substrate ties: a ptap strip the column's length under the e1 tabs and over the c3 tabs,
-    # joined to the vss plane's ties by a Metal1 column at the left
+    # substrate ties: a ptap strip the column's length under the e1 bus and over the c3 tabs,
+    # joined to the vss planes' ties by a Metal1 column at each end
     tie = 0.8
     strips = (bottom - 0.6 - tie, c3_bottom + BUS_W + 2.6)
     for y0 in strips:
