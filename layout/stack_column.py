@@ -91,11 +91,14 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
     # 2 um wide, as the Ck strap it meets, which avoids a TopMetal1 notch
     stitches = [x + FRAME[2] for x in xs[:-1] if abs(x + FRAME[2] - middle) > GAP]
     stitches = [xs[0] + FRAME[0] + 0.65] + stitches + [right - 0.65]
-    for k, y in enumerate(ys):
-        for x in stitches + ([middle] if k == 0 else []):
-            block.stack("Metal1", "TopMetal1", x - 0.65, y + BASE_BUS[0], x + 0.65, y + BASE_BUS[1] + 0.5)
-        left, far = (STRAP_X[0], right) if k else (0.0, right)
-        block.rect("TopMetal1", left, y + BASE_BUS[0] - 0.5, far, y + BASE_BUS[1] + 0.5)
+    for x in stitches + [middle]:
+        block.stack("Metal1", "TopMetal1", x - 0.65, ys[0] + BASE_BUS[0], x + 0.65, ys[0] + BASE_BUS[1] + 0.5)
+    block.rect("TopMetal1", 0.0, ys[0] + BASE_BUS[0] - 0.5, right, ys[0] + BASE_BUS[1] + 0.5)
+    for y in ys[1:]:
+        yc = y + (BASE_BUS[0] + BASE_BUS[1]) / 2
+        for x in stitches:
+            block.stack("Metal1", "TopMetal1", x - 0.65, y + BASE_BUS[0], x + 0.65, yc + 0.82)
+        block.rect("TopMetal1", STRAP_X[0], yc - 0.82, right, yc + 0.82)
 
     # c1 and c2 straps: a neck from each collector to the emitter above, tied by a bar
     for k in (0, 1):
@@ -126,7 +129,7 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
 
     # b1 port at the middle of a Metal5 bar over the first row, joined to the base strap at two stitches
     taps = (stitches[B1_TAP], stitches[-1 - B1_TAP])
-    feed_y = (ys[0] + BASE_BUS[1] + 0.8, ys[0] + BASE_BUS[1] + 3.8)
+    feed_y = (ys[0] + BASE_BUS[1] + 0.8, ys[0] + BASE_BUS[1] + 2.0)
     for xt in taps:
         block.rect("Metal5", xt - 0.65, ys[0] + BASE_BUS[0], xt + 0.65, feed_y[1])
     block.rect("Metal5", taps[0] - 0.65, feed_y[0], taps[1] + 0.65, feed_y[1])
@@ -167,13 +170,19 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
     block.rect("Metal5", plane_left, plane[0][0], CAP_X + 0.6, plane[1][1])
     block.label("Metal5", "vss", plane_left + 1.5, plane[0][0] + 1.0)
 
-    # substrate ties: a ptap strip the column's length under the e1 bus and over the c3 tabs,
-    # joined to the vss planes' ties by a Metal1 column at each end
+    # substrate ties: a ptap strip the column's length under the e1 feeder and over the c3 tabs, and
+    # a tie at both ends of every row, all joined by a Metal1 column at each end
     tie = 0.8
     strips = (bottom - 0.6 - tie, c3_bottom + BUS_W + 2.6)
+    columns = (plane_left + 0.7, right + 1.5)
     for y0 in strips:
         block.device("ptap1", 0.0, y0, w=f"{right:.3f}u", l=f"{tie}u")
-        block.rect("Metal1", plane_left + 0.7, y0 + 0.1, right - 0.16, y0 + tie - 0.1)
-    block.rect("Metal1", plane_left + 0.7, strips[0] + 0.1, plane_left + 2.3, strips[1] + tie - 0.1)
+        block.rect("Metal1", columns[0], y0 + 0.1, columns[1] + 1.6, y0 + tie - 0.1)
+    for x1 in columns:
+        block.rect("Metal1", x1, strips[0] + 0.1, x1 + 1.6, strips[1] + tie - 0.1)
+    row_ties = [(columns[1] + 0.3, ys[k] + (BASE_BUS[0] + BASE_BUS[1]) / 2) for k in range(3)]
+    row_ties.append((columns[0] + 0.3, ys[0] + (BASE_BUS[0] + BASE_BUS[1]) / 2))
+    for x, yc in row_ties:
+        block.device("ptap1", x, yc - 0.5, w="1u", l="1u")
 
     block.write(script)
