@@ -10,14 +10,13 @@ IMAX_VIA = 0.4
 
 INSTANCES = 16
 
-# e1 and b1 feeds, fitted on the row bench at tt (signoff sim row on the drawn GDS, 1.69 deg and
-# 0.17 dB): the Metal5 e1 feeder 4 um below its bus, since over it its opposed current favoured the
-# middle instances (9.3 deg); joins 3 um outside each half's middle; the bus twice its current's
-# width; b1 joined at the third stitch from each end, where the base feed's inductance offsets most
-# of what the e1 quarters leave (2.58 deg with b1 joined at each half's middle)
+# e1 and b1 feeds, fitted on the row bench (signoff sim row on the drawn GDS: 2.04 deg and 0.23 dB
+# at tt, 2.01 deg at slow_cold, 2.06 deg at fast_hot): the Metal5 e1 feeder 4 um below its bus,
+# since over it its opposed current favoured the middle instances (9.3 deg); joins 3 um outside each
+# half's middle; b1 joined at the third stitch from each end, where the base feed's inductance
+# offsets part of what the e1 quarters leave. A bus twice as wide gave 1.67 deg for 11 um more height.
 FEEDER_GAP = 4.0
 E1_SHIFT = -3.0
-E1_WIDEN = 2.0
 B1_TAP = 2
 
 
@@ -113,7 +112,7 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
     e1_top = ys[0] + BASE_BUS[0] - 0.55
     for x in necks:
         block.rect("Metal2", x - neck / 2, e1_top, x + neck / 2, ys[0] - 0.5)
-    E1_W = width_for(half_ma, JMAX_MN, 0.3) * E1_WIDEN
+    E1_W = width_for(half_ma, JMAX_MN, 0.3)
     block.rect("Metal2", 0.0, e1_top - E1_W, right, e1_top)
     quarters = ((0.0 + middle) / 2 + E1_SHIFT, (middle + right) / 2 - E1_SHIFT)
     # each join and feeder half carries half the stack current
