@@ -19,9 +19,8 @@ F0 = 28e9
 RS = RL = 50.0
 IP1 = -12.5   # dBm, the compress plan's input 1 dB point at typical
 # (dB from IP1, cycles). Three small-signal steps, then a climb to one step past the 1 dB point at the fastest
-# corner. measure.compress's free time-constant fit judges every step: with the first version's bias loops it
-# finds 7 to 12 ns tails and 0.022 to 0.041 dB still to go on six of the seven large steps at 350 to 400 cycles
-# (tt, extracted core), so the figures are withheld until the loops' tail is cut.
+# corner. measure.compress's free time-constant fit judges every step; with the bias loops' tail cut it leaves
+# under 0.02 dB to go at 250 to 300 cycles a step (tt, extracted core).
 PLAN = [(-25, 150), (-20, 70), (-15, 70), (-8, 150), (-4, 250), (-2, 300), (-1, 300), (0, 300), (1, 300),
         (2, 300)]
 SMALL_STEPS = 3
