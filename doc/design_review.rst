@@ -15,7 +15,7 @@ The plan was reviewed against the specification before design work started. Each
    * - 1
      - A 100 uA reference sets only about 2 mA through a shared-base mirror, or needs 120 to 480 Nx a common-emitter position at equal density, and gain then tracks the area draw.
      - high
-     - bias.sp multiplies iref up to reference legs of eight Nx=1 instances per stack, run at that stack's common-emitter density and near 1.1 V of Vce. Holding equal density with eight reference instances costs 7 mA of reference current, so the multiplier runs far above the plan's x10 to x15 (design notes).
+     - bias.sp multiplies iref up to one reference a stack, run at that stack's common-emitter density and near 1.1 V of Vce: five Nx=1 instances for the output stack (3.2 mA) and two for the driver (0.75 mA), so the multiplier runs far above the plan's x10 to x15 (design notes; the first version had eight a reference, finding 26).
      - dcop prints each stack's current and the reference-to-stack density ratio; gain_sigma row (sparam, 30 samples at slow_cold and fast_hot).
    * - 2
      - Divider taps tied straight to the common-base bases absorb about 3.6 mW at OP1dB and make Zk resistive.
@@ -25,12 +25,12 @@ The plan was reviewed against the specification before design work started. Each
    * - 3
      - A 3 mA driver compresses together with the output stack, and Q-15 matches lose about 1.4 dB each, so slow_cold falls to about 7 dBm.
      - high
-     - Driver at 6 mA and output stack at 16 mA; matches designed from the measured impedances with their coil loss in the simulation. compress prints each stage's compression at the OP1dB step (drv_comp_db, out_comp_db); the README quotes the CI run's figures on the extracted core.
+     - Driver at 6 mA and output stack at 16 mA (20 mA since finding 41); matches designed from the measured impedances with their coil loss in the simulation. compress prints each stage's compression at the OP1dB step (drv_comp_db, out_comp_db); the README quotes the CI run's figures on the extracted core.
      - compress at every corner (op1db_dbm, and the driver's own swing printed at the OP1dB step).
    * - 4
      - Area mismatch behind a matched input of Q near 5 turns S21 by about 1.4 deg per 1% of area.
      - high
-     - Emitter coils (70 pH driver, 20 pH output) in papstack28.sp, sixteen separate instances at every stack position and eight in each reference.
+     - Emitter coils (70 pH driver, 20 pH output) in papstack28.sp, sixteen separate instances at every stack position; the references have five (output) and two (driver) since finding 26, which iout_sigma holds.
      - phase_sigma and gain_sigma rows (sparam, 30 samples at slow_cold and fast_hot, drawn blocks extracted); the 30-seed sparam run at typical in runs/sparam_tt_30.log.
    * - 5
      - A coil written as L with series R = wL/Q drops 0.43 V of the rail on the top device.
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before design work started. Each
      - Disabling with the chains cut floats the taps to vcc, puts 3.2 V on Q1 and stalls the self-heating model at zero current.
      - medium
      - The divider chains stay powered. en low stops the multiplier and leaves a trickle into each reference, so the loop holds the common-emitter bases low and every npn13G2 keeps a few uA, instead of a switch to ground that would leave the stacks at zero current (design notes).
-     - bias_overshoot row (enable) at every corner; the project's rows pdis (at most 2 mW) and vce_disabled (at most 1.6 V) on enable.
+     - bias_overshoot row (enable) at every corner; the project's rows pdis (at most 2 mW) and vce_disabled (at most 1.45 V since finding 28) on enable.
    * - 9
      - Past about 2 dB of compression at slow_cold the devices cut off for part of each cycle and the run can stop, leaving stale measures.
      - medium
@@ -65,7 +65,7 @@ The plan was reviewed against the specification before design work started. Each
    * - 11
      - At the OP1dB drive the first cut's output stack reached 1.72 to 1.92 V of peak Vce (2.24 V at the top step), over the model card's 1.6 V rating and near its 2.0 V measured range, and its common-base base currents reversed.
      - high
-     - Output load line lowered from 135 to 100 ohm (match_out), so the stack limits on current with about 0.53 V of swing a device. The common-base devices are current-fed at the emitter from the device below and their bases sit on bypassed taps, so a reversed base current only lifts each base by its IR drop in the feed (design notes).
+     - Output load line lowered from 135 to 100 ohm (match_out), and to 65 ohm at 20 mA in the second version (finding 41), so the stack limits on current with about 0.53 V of swing a device. The common-base devices are current-fed at the emitter from the device below and their bases sit on bypassed taps, so a reversed base current only lifts each base by its IR drop in the feed (design notes).
      - The project's vce_peak_max row (compress.vce_peak_max_v, at most 2.0 V, every corner, extracted); compress prints each base's shift at the OP1dB step and at the top step.
    * - 12
      - A Touchstone file cut inside its last number read mu 0.23; the wide and band files were never compared, so swapped ports gave s21_db -49.9; a 0.2 % frequency error read OP1dB 0.05 dB low; a file with no option line was refused.
@@ -75,13 +75,13 @@ The plan was reviewed against the specification before design work started. Each
    * - 13
      - Two adjacent 10-cycle windows are 0.36 ns apart, so a 0.02 dB agreement could leave 0.29 dB of a 5 ns thermal tail.
      - medium
-     - The last six windows are fitted with an exponential of 5 ns, and a step counts only when under 0.02 dB is still to come. Dwell was lengthened where runs showed steps unsettled.
+     - The last six windows were fitted with an exponential of 5 ns; since finding 34 the step's tail is fitted with a free time constant, and a step counts only when under 0.02 dB is still to come.
      - tests/test_measure_compress.py (exponential tail: the old test passes, the new one refuses); compress's step table prints rest_dB.
    * - 14
      - A dead bias loop read 0 % overshoot; the driver loop's overshoot was judged by nothing; no loop gain was run; every bench ran trim code 100; no bench had an en falling edge.
      - medium
-     - enable withholds each overshoot unless its stack settled within 20 % of its design current, and has a falling edge. A command bench, loopgain, opens each beta-helper loop at its follower's gate in a copy of the extracted netlist. A kick bench pulses every common-base base. A trim bench steps all eight codes.
-     - Rows bias_overshoot_drv, loop_pm_out and loop_pm_drv (at least 45 deg), vce_en_rise and vce_en_fall (at most 1.6 V), every corner, extracted; kick run in CI; trim_step_min, trim_low and trim_high (trim bench, every corner, extracted bias).
+     - enable withholds each overshoot unless its stack settled within 20 % of its design current, and has a falling edge. A command bench, loopgain, opens each beta-helper loop at its follower's input in a copy of the extracted netlist (Tian's two injections since the followers became npn, finding 25). A kick bench pulses every common-base base. A trim bench steps all eight codes.
+     - Rows bias_overshoot_drv, loop_pm_out and loop_pm_drv (at least 60 deg), vce_en_rise and vce_en_fall (at most 1.45 V), every corner, extracted; kick_recovery; trim_step_min, trim_step_max, trim_low and trim_high (trim bench, every corner, extracted bias).
    * - 15
      - Thermal tracking was not measured, and the model leaves out heating between instances.
      - medium
@@ -110,8 +110,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 20
      - A fault in spice/bias.sp alone leaves the extracted loop unchanged, and a layout-script patch with no build step leaves the old GDS.
      - high
-     - Both planted faults patch the layout script (the bias fault the schematic too) and carry build = "make gds". Leaving the Miller capacitor out is not caught, because the loop keeps its phase margin without it (design notes), so the bias fault grounds the capacitor's top plate instead. The model fault, the intercell series capacitor a decade small, patches only spice/match_inter.sp, since the matches are not drawn.
-     - Faults check of signoff/papstack28_core.toml: stack_emitter_open (lvs) and bias_miller_grounded (bias_loop_overshoot); faults check of signoff/papstack28.toml: intercell_cap_small (model_gain).
+     - Both planted faults patch the layout script (the bias fault the schematic too) and carry build = "make gds". Leaving the Miller capacitor out was not caught, because the loop kept its phase margin without it (design notes); the second version has no Miller capacitors, and the bias fault puts the bottom plate of the output loop's level-shift capacitor on vss, in the schematic and the layout script alike. The model fault, the intercell series capacitor a decade small, patches only spice/match_inter.sp, since the matches are not drawn.
+     - Faults check of signoff/papstack28_core.toml: stack_emitter_open (lvs) and bias_shift_cap_grounded (bias_loop_overshoot); faults check of signoff/papstack28.toml: intercell_cap_small (model_gain).
    * - 21
      - The chains' ratio resistors were rppd where the specification asks for rhigh.
      - low
@@ -122,3 +122,135 @@ The plan was reviewed against the specification before design work started. Each
      - low
      - Corners of their own in crossings/papstack28.toml, which CI does not run.
      - `make crossings`, recorded in runs/crossings.log.
+   * - 23
+     - Into a 3:1 load at the 50 ohm input 1 dB drive the output stack's top device peaks at 1.86 V at tt and 2.11 V at fast_hot (30 + j40 ohm), past the model's 2.0 V range.
+     - high
+     - The output stack at 20 mA on a 65 ohm line (70 ohm put 2.02 V on the middle device at 45 deg, design notes), with Ck re-solved by the stacked-cell script at that point; a vswr bench drives the stage above the 50 ohm input 1 dB point of every corner into 3:1 at eight phases.
+     - vce_vswr_max row (vswr, fast_hot, eight phases, one run a phase); vswr at every corner is in `make crossings`, not run for this version.
+   * - 24
+     - compress took 1,265 to 1,350 s of analysis against signoff's 1,800 s, and a CI run with other simulations beside it timed out at all three corners.
+     - high
+     - The bias loops lost their Miller capacitors and their 9 ns tail, so every large compress step dwells about 11 ns (300 cycles) and the top step 16 ns, 2,540 cycles in all; the model bench climbs in 2,340 cycles. Each bench's time-out is at least twice its analysis time in CI.
+     - The CPU table in the README, from the CI run; compress_cpu and model_cpu in signoff/pending while they exceed the plan's 600 and 400 s.
+   * - 25
+     - The Miller capacitors are not what keeps the bias loops stable (70 deg of margin without the output loop's), and they leave a 9 ns closed-loop tail that sets the long transients' dwell.
+     - medium
+     - No Miller capacitors. Each beta helper is an npn follower under an hv nmos cascode, its base level-shifted below co by a compensated rppd over rhigh divider, with a shunt capacitor at co and cd as the dominant pole. The loops settle in 2.6 to 6 ns (kick). The planted bias fault moved to the level shift's capacitor.
+     - loop_pm_out and loop_pm_drv rows at 60 deg (loopgain by Tian's two injections, tests/test_loopgain.py), the crossings in the design notes; enable's settle_ns; kick_recovery row; fault bias_shift_cap_grounded (bias_loop_overshoot, core configuration).
+   * - 26
+     - The bias block takes 27 mW of 100 mW: the output reference 13.3 mW and the driver reference 10.0 mW.
+     - medium
+     - References of five Nx=1 instances (output) and two (driver) at their stacks' densities, fed by a x2 lv nmos multiplier and an hv pmos mirror of x16 and x3.75; the bias block takes about 16 mW at tt.
+     - pdc_bias row (dcop, tt, 17 mW) and iout_sigma row (dcop, 30 samples at slow_cold and fast_hot, 6 %).
+   * - 27
+     - At fast_hot the reference cascodes keep 0.42 V (driver) and 0.53 V (output) of Vce, and the driver cascode's base-collector junction is forward by 0.36 V.
+     - medium
+     - The follower's level shift puts co between the cascode's base and 1.45 V above eo at every corner, so the cascodes' base-collector junctions stay reverse (about -0.26 to -0.29 V at the three corners, dcop on the extracted bias).
+     - bias_vbc_max row (dcop, every corner, 0 V); the crossings in the design notes.
+   * - 28
+     - Disabled, the top output device holds 1.561 V at fast_hot and 1.591 V with fast transistors and slow passives, at the 1.6 V rating.
+     - medium
+     - Each chain's disable resistor is split across the t3 tap (3.9 and 2.6 kohm on the output chain) with a second hv pmos switch, and the trickles keep the loops alive while disabled.
+     - vce_disabled, vce_en_rise and vce_en_fall rows at 1.45 V (enable, every corner); the fast-transistor, slow-passive crossing in the design notes.
+   * - 29
+     - The output stack's Metal2 e1 and c3 halves carry 96 % of the current-density rule at OP1dB and 131 to 142 % at the top step at trim 111; only the left e1 tab is labelled.
+     - high
+     - Both stacks' current buses sized on stacked Metal2 and Metal3 for the highest average current under drive (34.5 mA, 3:1 at fast_hot) with 20 % more, both e1 and both c3 tabs labelled and used (layout/stack_column.py quotes the rule and its source).
+     - compress prints each stack's average current at the OP1dB and top steps (iout_op1db_ma, iout_top_ma, idrv_op1db_ma, idrv_top_ma); the layout script's sizing; DRC and LVS of the core configuration.
+   * - 30
+     - b1 is 140 um of 1 um Metal1, 16 ohm end to end, so the far instances of a row get about 1.6 to 3.4 dB less RF current and 4 to 8 deg more phase than the middle ones.
+     - high
+     - Every base bus has a TopMetal1 strap stitched to its Metal1 bus between each pair of instances and at both ends; the e1 bus is joined near the middle of each half to a Metal5 feeder, and b1 is fed from a Metal5 bar joined to its strap at the third stitch from each end. The row bench reads 0.23 dB and 2.04 deg at tt against the first version's 1.00 dB and 15.4 deg. The farthest b1 base still sees about 35 pH more than the nearest (Grover's formula), against the plan's 10 pH.
+     - row_drive_spread and row_phase_spread rows (row bench, design/wiring.py reads each bus segment's R and partial L from the GDS; tests/test_wiring.py); the first version through the same bench in runs/row_first_version.log.
+   * - 31
+     - Ck at one end of its bus: the nearest output Q2 instance sees -j80.6 ohm, the farthest 8.3 - j66 ohm.
+     - medium
+     - The TopMetal1 strap makes the b2 and b3 buses nearly equipotential, so Ck stays at one end: the Q2 row's phase spread fell from 6.8 to 1.19 deg (row bench, tt). The straps add 5 to 8 fF to each base bus, and Ck has not been re-solved for it (signoff/pending, ck_wiring).
+     - row bench (the Q2 row with its Ck where the layout puts it).
+   * - 32
+     - The wiring's inductance is not simulated: the output e1 bus adds 2.6 to 6.3 pH to the 20 pH emitter coil, and lumped estimates of all buses move S21 by -0.3 to -0.6 dB and its phase by -8 to -15 deg.
+     - medium
+     - Planned: a script computes the wiring's R and L from the drawn GDS and writes a generated SPICE file that every bench includes; each emitter coil is reduced by its bus.
+     - Planned (signoff/pending, wiring_rl): sparam and every bench with the generated file.
+   * - 33
+     - The 1 pF DC blocks are simulated without the feed and plate inductance that the kit's cap_rfcmim model gives a MIM (10 to 15 pH is 1.8 to 2.6 ohm at 28 GHz against the block's 5.7 ohm).
+     - medium
+     - Planned: the 1 pF DC blocks become cap_rfcmim; the smaller capacitors keep cap_cmim with their inductance in the generated wiring file (finding 42).
+     - Planned (signoff/pending, wiring_rl): sparam.
+   * - 34
+     - The settling test assumed a 5 ns tail where a free fit finds 10 to 18 ns, and linear interpolation read every cycle's amplitude 0.014 dB low.
+     - medium
+     - measure/compress.py fits each step's tail with a free time constant (half a cycle to 50 ns) and calls a step settled only when every time constant that fits about as well leaves under 0.02 dB to go; each cycle is resampled by a cubic spline.
+     - tests/test_measure_compress.py: a 15 ns tail that the old test passed is unsettled, a known sine reads within 0.002 dB, ill-conditioned and short tails are unsettled.
+   * - 35
+     - The model's parameter readers let through a negative am_beta (the output flips past the denominator's zero), a last value cut with no line end, 1e-999, a '#' inside a number and a NUL byte.
+     - medium
+     - Both readers (measure/envelope.py and the SystemVerilog model's) refuse each case, and refuse parameters whose AM-AM or AM-PM denominator reaches zero up to 0 dBm of drive; the fitter raises an error rather than write them, and the model stops at run time if a larger input reaches a zero.
+     - tests/test_envelope.py with one file a case in tests/cases/envelope, each read by both readers.
+   * - 36
+     - The bias block is 503 by 375 um with 8.8 % of it covered by devices, and its references 320 um apart.
+     - low
+     - The bias is redrawn in rows whose rails share tracks where their spans do not overlap, with Metal5 trunks among their straps and each rail sized for its own pins' current: 77,738 um2 (279 by 278 um), against 226,990 um2 at the second version's first drawing and the plan's 50,000 um2.
+     - The core configuration's bias.area_um2 (lvs); bias_area in signoff/pending.
+   * - 37
+     - The trim step falls 6 % short: the switch drop of the switched legs alone, the cascode node moving 37 mV over the codes, and the pmos mirror's channel-length modulation.
+     - low
+     - Every leg has its own cascode (one replica unit a mirror unit) and a matched per-unit switch, the fixed units' switches always on; a drain resistor in the pmos diode cancels the mirror's output conductance. The trim bench reads 3.113 to 3.137 % a step at the three corners (extracted bias).
+     - trim_step_min and trim_step_max rows (trim, within 1 % of the design's 3.125 % step), trim_low and trim_high rows.
+   * - 38
+     - The intercell match loses 1.68 dB, a third of the driver's power, in its 0.2 nH choke's parallel loss beside a 252 ohm load line.
+     - low
+     - Not changed in this version: match_inter still loses about 1.7 dB. A topology that loses under 1 dB is planned with the drawn matches.
+     - Planned (signoff/pending, match_inter_loss).
+   * - 39
+     - Each stack has two substrate ties at the far left of a 155 um row.
+     - low
+     - ptap strips along the top and bottom of each column and ptaps at both ends of every row, joined by a Metal1 column at each end; there is no room for ties inside the rows without lengthening the c1 and c2 necks.
+     - DRC and LVS of the core configuration; the row bench.
+   * - 40
+     - A 12 mW bias cannot hold a 6 % current sigma: each reference instance at the stack's density costs 2.1 to 2.4 mW, and 6 % needs at least four output-reference instances.
+     - high
+     - The bias budget is 17 mW at tt, with about five output-reference instances and two for the driver.
+     - pdc_bias and iout_sigma rows (dcop).
+   * - 41
+     - No current and load line in the planned window meets 9 dBm of OP1dB and 2.0 V into 3:1 together (both need at least 21.6 mA at no more than 66 ohm).
+     - high
+     - Target 8.5 dBm at slow_cold with about 20 mA on a 70 ohm line; compress and vswr run on the schematic before the stacks are redrawn.
+     - compress and vswr on the schematic before the redraw (design notes: 70 and 65 ohm lines); op1db row and vce_vswr_max row.
+   * - 42
+     - The kit's cap_rfcmim is valid from 7 to 75 um a side, so no Ck and not the model fault's 8.6 fF can be drawn as one.
+     - high
+     - Only the 1 pF DC blocks become cap_rfcmim; each Ck and the intercell capacitor stay cap_cmim with their feed and plate inductance in the generated wiring file.
+     - Planned (signoff/pending, wiring_rl).
+   * - 43
+     - The macro cannot be a listed cell of the existing configurations: a listed cell gets LVS and extraction and is then what the benches simulate, and the macro holds inductor PCells that Magic cannot extract.
+     - medium
+     - Planned: the macro gets its own analog configuration with the coils' sites as keep-outs with pins.
+     - Planned (signoff/pending, macro).
+   * - 44
+     - The new transients would take about 3,300 s a corner, 83 minutes on two idle cores.
+     - medium
+     - vswr runs at fast_hot only in CI, one run a phase, and at every corner in `make crossings`; switching times and the detector's spread are make targets; every bench has a CPU line and the whole CI stays under 8,000 s of analysis.
+     - The CPU table in the README, from the CI run; the two-core run is in signoff/pending until it is made.
+
+Two cases came from a second reading of the plan for the drawn core, which the design already handled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Plain rhigh dividers cannot hold the DC Vce within 8 %: Vbe moves by -0.8 mV/K and the supply by 5 %, which gives about 9 % at slow_cold and 8 % at fast_hot before mismatch.
+     - high
+     - Already in the design: each chain has three Vbe multipliers, so its taps follow VCC/3 + Vbe and 2 VCC/3 + Vbe as the stack's bases do, and the base currents are mirrored into the t2 tap.
+     - vce_dc_mismatch row (dcop, 30 samples at slow_cold and fast_hot); runs/crossings.log (supply crossed against process).
+   * - S2
+     - An emitter coil that cuts the phase slope 3.5 times raises the input resistance 3.5 times and would cost about 5.4 dB a stage, leaving about 8.5 dB of gain and a driver that compresses first.
+     - high
+     - Already in the design: sixteen instances a position, which average the area draw, and small emitter coils (20 pH output, 70 pH driver); the driver stays far from its own compression at the output stack's 1 dB point.
+     - s21 and gain rows, phase_sigma row, drv_comp_db printed by compress.

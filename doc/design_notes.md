@@ -204,3 +204,7 @@ model_ss and the model bench's AC states failed their operating point with the s
 ## Row spread from the emitter return and the base feeds
 
 The first version's buses gave row_drive_spread 1.00 dB and row_phase_spread 15.4 deg at tt (signoff sim row, drawn GDS); on the second version's output stack, before this change, 0.75 dB and 15.1 deg, with the Q2 row at 6.8 deg from its Ck at one end. Cause: every e1 instance returned its current along up to 70 um of one Metal2 bus to a tab at the middle, so the far instances saw eight instances' current through that bus's inductance; b1 was 140 um of 1 um Metal1 fed at its middle, and b2 and b3 reached their Ck at one end over 1 um of Metal1. Fix: each base bus strapped in TopMetal1 and stitched between every pair of instances (Q2 row 1.19 deg); e1 joined near the middle of each half to a Metal5 feeder that carries the port at the row's middle, and b1 fed the same way. A feeder drawn over its bus left 9.3 deg, because its opposed current lowered the middle instances' loop inductance; 4 um below the bus it left 3.8 deg, the joins 3 um outward 3.05 deg, and b1 joined at the third stitch from each end 2.04 deg and 0.23 dB at tt, 2.01 deg at slow_cold and 2.06 deg at fast_hot (signoff sim row at each corner, drawn GDS). The b1 feed thus offsets part of the e1 quarters' spread with its own inductance, and the farthest instance's base sees about 0.4 ohm but about 35 pH more than the nearest (48 um of the 2 um TopMetal1 strap, Grover's formula), not under 10 pH. The straps add wiring: b2 and b3 to vss 18.8 and 21.8 fF on the output stack against 13.9 and 13.8 fF before, 17.4 and 20.1 fF against 12.2 and 12.2 fF on the driver (extracted), so the stacked-cell Ck values, solved beside the old wiring, are not yet re-solved. b1 grew from 28 to 59 fF in all on the output stack (27 fF of it to e1), and S11 from -14.7 to -12.0 dB at tt (signoff sim sparam --corner tt, extracted stacks, before and after).
+
+## Base-bus straps outgrew the driver's Ck3
+
+The TopMetal1 straps that even out the rows add wiring capacitance to every base bus: output b2 and b3 now carry 18.8 and 21.8 fF to vss (13.9 and 13.8 fF before), the driver's 17.4 and 20.1 fF (12.2 and 12.2 fF), from the core configuration's extraction. Ck was solved beside the old wiring, so the stacked-cell totals are now 5 to 8 fF high, and the driver's Ck3 of 7.9 fF cannot shrink by the 7.9 fF its bus gained. Not fixed yet: a narrower strap on the driver's b2 and b3, or none there (its rows carry a third of the output stack's current), and Ck re-solved with the new wiring table. The rows of the specification were met with it as drawn (the CI run that the README quotes).
