@@ -60,9 +60,11 @@ VKNEE = 0.38
 # Wiring of the drawn stacks: capacitance to AC ground (vss and the bypassed t2 and t3 taps) of
 # the base buses b2 and b3 and of the inner collector nodes c1 and c2, from `signoff extract` of
 # build/gds/stack_output.gds and stack_driver.gds (C only).  Ck is solved beside it, so the
-# netlists' Ck is the drawn capacitor itself.  Re-read these after a layout change.
+# netlists' Ck is the drawn capacitor itself.  Re-read these after a layout change.  The driver's
+# values are those of its unstrapped buses: with the straps' 17.9 and 21.9 fF no load line of the
+# driver reaches its power, so its Ck stand as solved before (design notes).
 WIRING = {
-    "output": dict(b=(14.07e-15, 14.30e-15), c=(19.73e-15, 21.57e-15)),
+    "output": dict(b=(19.37e-15, 23.80e-15), c=(19.26e-15, 21.10e-15)),
     "driver": dict(b=(12.38e-15, 12.59e-15), c=(15.21e-15, 16.36e-15)),
 }
 

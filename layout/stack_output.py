@@ -3,8 +3,8 @@ from stack_column import draw
 
 # device sizes, as in spice/stack_output.sp
 NX = 2
-CK2_SIDE = 7.41
-CK3_SIDE = 4.59
+CK2_SIDE = 7.17
+CK3_SIDE = 3.85
 RFEED_W = 1.0
 RFEED_L = 4.0
 

@@ -58,7 +58,8 @@ xq3o c3 b3 c2 vss npn13G2 Nx=1
 xq3p c3 b3 c2 vss npn13G2 Nx=1
 
 * base terminations
-* Ck is solved beside the extracted wiring of its base bus (about 13 fF), so it is the drawn capacitor
+* Ck was solved beside the extracted wiring of the unstrapped base bus (about 12 fF). The TopMetal1 strap
+* adds 5 to 8 fF, which the solve cannot take back from a 7.9 fF Ck3, so these stand (design notes).
 xck2 b2 vss cap_cmim w=4.35u l=4.35u   ; 29.1 fF, stacked-cell plot point "driver Q2 at -9.4 dBm"
 xck3 b3 vss cap_cmim w=2.24u l=2.24u   ; 7.9 fF, stacked-cell plot point "driver Q3 at -6.6 dBm"
 xrfeed2 t2 b2 vss rppd w=0.5u l=4u   ; 2.15 kohm: the driver's base current is 3/10 of the output stack's (6 mA against 20 mA), so Ib*R is about half the output's (17 mV against 32 mV at typical, stacked-cell script)

@@ -58,9 +58,9 @@ xq3o c3 b3 c2 vss npn13G2 Nx=2
 xq3p c3 b3 c2 vss npn13G2 Nx=2
 
 * base terminations
-* Ck is solved beside the extracted wiring of its base bus (about 13 fF), so it is the drawn capacitor
-xck2 b2 vss cap_cmim w=7.41u l=7.41u   ; 83.5 fF, stacked-cell plot point "output Q2 at +4.3 dBm"
-xck3 b3 vss cap_cmim w=4.59u l=4.59u   ; 32.3 fF, stacked-cell plot point "output Q3 at +7.2 dBm"
+* Ck is solved beside the extracted wiring of its strapped base bus (19 and 24 fF), so it is the drawn capacitor
+xck2 b2 vss cap_cmim w=7.17u l=7.17u   ; 78.3 fF, stacked-cell plot point "output Q2 at +4.3 dBm"
+xck3 b3 vss cap_cmim w=3.85u l=3.85u   ; 22.9 fF, stacked-cell plot point "output Q3 at +7.2 dBm"
 xrfeed2 t2 b2 vss rppd w=1u l=4u   ; 1.1 kohm keeps Ib*R near 32 mV at 20 mA, because the top tap sits within 0.1 V of the rail at slow_cold
 xrfeed3 t3 b3 vss rppd w=1u l=4u
 

@@ -191,7 +191,7 @@ The second version's bias block drew 226,990 um2 (bias.area_um2 of the core conf
 
 ## Top output device over 2.0 V into 3:1 on the extracted stacks
 
-With the second version's bias and the stacks drawn as RF cells, the top output device peaks at 2.139 V and the middle one at 2.002 V into 3:1 at 45 deg at fast_hot, at -10.5 dBm of drive, 1.7 dB above the highest corner's input 1 dB point (signoff sim vswr --corner fast_hot --at vswr_phase=45 --at vs_cycles=480 --at vs_pin=-10.5, extracted stacks and bias, 65 ohm line, every quantity settled). The same run with every block as schematic gives 1.80 V (1.97 V at -8 dBm), and 0 deg gives 1.92 V extracted. The load power differs as much, 11.8 dBm extracted against 7.6 dBm on the schematic, so the drawn stacks' wiring capacitance on the inner collectors and the base buses, which the stacked-cell solution of Ck takes in only on the base buses, moves the swing up the column and raises the stage's gain into that load. Tried: the output match at a 55 ohm line (0.42 nH choke, 0.12 nH series coil, same susceptance at c3) gave 2.100 V, and at 52 ohm (0.395 and 0.10 nH) 2.080 V, both extracted at 45 deg, for about 0.7 and 0.9 dB of OP1dB; the top device follows the line by only a third of what the current-limited swing predicts, so the split of the swing between the positions, not the line, sets it. The 65 ohm line stays, the row stays open in signoff/pending, and the next step is Ck3 and the inner-node wiring solved together on the extraction at the mismatched phases.
+With the second version's bias and the stacks drawn as RF cells, the top output device peaks at 2.139 V and the middle one at 2.002 V into 3:1 at 45 deg at fast_hot, at -10.5 dBm of drive, 1.7 dB above the highest corner's input 1 dB point (signoff sim vswr --corner fast_hot --at vswr_phase=45 --at vs_cycles=480 --at vs_pin=-10.5, extracted stacks and bias, 65 ohm line, every quantity settled). The same run with every block as schematic gives 1.80 V (1.97 V at -8 dBm), and 0 deg gives 1.92 V extracted. The load power differs as much, 11.8 dBm extracted against 7.6 dBm on the schematic, so the drawn stacks' wiring capacitance on the inner collectors and the base buses, which the stacked-cell solution of Ck takes in only on the base buses, moves the swing up the column and raises the stage's gain into that load. Tried: the output match at a 55 ohm line (0.42 nH choke, 0.12 nH series coil, same susceptance at c3) gave 2.100 V, and at 52 ohm (0.395 and 0.10 nH) 2.080 V, both extracted at 45 deg, for about 0.7 and 0.9 dB of OP1dB; the top device follows the line by only a third of what the current-limited swing predicts, so the split of the swing between the positions, not the line, sets it. Once the stacks' base buses were strapped (next entries), the same run read 2.221 V on the top device; with the output stack's Ck re-solved for the strapped buses' wiring (78.3 and 22.9 fF, below) it reads 2.107 V, and a trial with Ck3 cut further to about 17 fF balanced the top two devices at 2.010 and 2.000 V (scratch copies, extracted, 45 deg). The 65 ohm line and the stacked-cell Ck stay, the row stays open in signoff/pending, and the next step is Ck3 and the inner-node wiring solved together on the extraction at the mismatched phases, with a line near 55 ohm.
 
 ## Compression and model plans shortened once the bias tail went
 
@@ -207,4 +207,4 @@ The first version's buses gave row_drive_spread 1.00 dB and row_phase_spread 15.
 
 ## Base-bus straps outgrew the driver's Ck3
 
-The TopMetal1 straps that even out the rows add wiring capacitance to every base bus: output b2 and b3 now carry 18.8 and 21.8 fF to vss (13.9 and 13.8 fF before), the driver's 17.4 and 20.1 fF (12.2 and 12.2 fF), from the core configuration's extraction. Ck was solved beside the old wiring, so the stacked-cell totals are now 5 to 8 fF high, and the driver's Ck3 of 7.9 fF cannot shrink by the 7.9 fF its bus gained. Not fixed yet: a narrower strap on the driver's b2 and b3, or none there (its rows carry a third of the output stack's current), and Ck re-solved with the new wiring table. The rows of the specification were met with it as drawn (the CI run that the README quotes).
+The TopMetal1 straps that even out the rows add wiring capacitance to every base bus: output b2 and b3 now carry 18.8 and 21.8 fF to vss (13.9 and 13.8 fF before), the driver's 17.4 and 20.1 fF (12.2 and 12.2 fF), from the core configuration's extraction. Ck was solved beside the old wiring, so the stacked-cell totals are now 5 to 8 fF high, and the driver's Ck3 of 7.9 fF cannot shrink by the 7.9 fF its bus gained. The output stack's Ck were re-solved with the new wiring (design/stacked_cell.py: 78.3 and 22.9 fF, from 83.5 and 32.3 fF). The driver's solve finds no load line that reaches its power with the new wiring, so its Ck stand as solved for the unstrapped buses; a narrower strap on the driver's b2 and b3, or none there (its rows carry a third of the output stack's current), is the next step.
