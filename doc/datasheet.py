@@ -47,6 +47,7 @@ IM3_TRANSISTOR_HEADER = "backoff_db pin_tone_dbm pout_tone_dbm im3_dbc model_im3
 TRIM_LINE = re.compile(r"^\s*(iout_c[01]{3}_pct|iout_c100_ma)\s*=\s*(\S+)\s*$")
 WHERE_SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 WHERE_STATISTIC = re.compile(r"^(\w+), (.+) of (\d+) samples$")
+WHERE_SWEEP = re.compile(r"^(\w+) (\w+=\S+(?: \w+=\S+)*)$")
 
 
 class DatasheetError(Exception):
@@ -371,6 +372,9 @@ def parse_where(where, corners):
     match = WHERE_STATISTIC.match(where)
     if match and match.group(1) in corners:
         return match.group(1), "statistic", (match.group(2), int(match.group(3)))
+    match = WHERE_SWEEP.match(where)
+    if match and match.group(1) in corners:
+        return match.group(1), "sweep", match.group(2)
     raise DatasheetError(f"values.csv: unknown place {where!r}")
 
 
@@ -441,13 +445,18 @@ def row_label(spec):
             label += f", {spec['statistic']} of {spec['samples']} samples"
         else:
             label += f", worst of {spec['samples']}"
+    if spec.get("at"):
+        points = 1
+        for values in spec["at"].values():
+            points *= len(values) if isinstance(values, list) else 1
+        label += f", worst of {points} points"
     if spec.get("stretch"):
         label += ", stretch"
     return label
 
 
 def corner_values(spec, rows, corners):
-    """{corner: text}: the nominal value, the statistic, or the worst sample."""
+    """{corner: text}: the nominal value, the statistic, or the worst sample or sweep point."""
     by_corner = {}
     for row in rows:
         corner, kind, _ = parse_where(row["where"], corners)
@@ -458,9 +467,9 @@ def corner_values(spec, rows, corners):
             raise DatasheetError(f"values.csv: {spec['name']} at {corner} mixes "
                                  f"{' and '.join(kinds)} values")
         (kind, values), = kinds.items()
-        if kind != "sample" and len(values) > 1:
+        if kind not in ("sample", "sweep") and len(values) > 1:
             raise DatasheetError(f"values.csv: {spec['name']} has {len(values)} values at {corner}")
-        if kind != "sample":
+        if kind not in ("sample", "sweep"):
             texts[corner] = format_value(values[0])
         elif "max" in spec and "min" not in spec:
             texts[corner] = format_value(max(values))

@@ -399,3 +399,22 @@ def test_command_fails_on_a_missing_build(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
     assert sheet.read_text() == f"{datasheet.BEGIN}\n{datasheet.END}\n"
     assert not list(tmp_path.glob("*.png"))
+
+
+def test_sweep_points_give_the_worst_in_both_orders():
+    corners = ["tt", "fast_hot"]
+    spec = {"name": "vce_vswr_max", "max": 2.0, "unit": "V", "at": {"vswr_phase": [0, 45]}}
+    for values in ([1.87, 2.09], [2.09, 1.87]):
+        rows = [{"where": f"fast_hot vswr_phase={phase}", "value": value}
+                for phase, value in zip((0, 45), values)]
+        assert datasheet.corner_values(spec, rows, corners) == {"fast_hot": datasheet.format_value(2.09)}
+    spec_min = dict(spec, min=1.0)
+    del spec_min["max"]
+    rows = [{"where": "fast_hot vswr_phase=0", "value": 1.5}, {"where": "fast_hot vswr_phase=45", "value": 1.2}]
+    assert datasheet.corner_values(spec_min, rows, corners) == {"fast_hot": datasheet.format_value(1.2)}
+    assert datasheet.row_label(spec).endswith("worst of 2 points")
+
+
+def test_sweep_at_an_unknown_corner_fails():
+    with pytest.raises(DatasheetError, match="unknown place"):
+        datasheet.parse_where("warm vswr_phase=0", ["tt"])

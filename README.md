@@ -1,91 +1,91 @@
 # papstack28
 
-papstack28 is the power-amplifier driver of one channel of a 28 GHz phased-array transmitter on IHP SG13G2. Two class-A stages of series-stacked npn13G2 share one 3.3 V rail: a driver stack at 6 mA and an output stack at 16 mA, each three devices high so that no device holds more than about 1.1 V of DC collector-emitter bias. Lumped matches with Q-15 coils take a 50 ohm drive in and deliver into a 50 ohm load. A beta-helper bias block multiplies the 100 uA reference current, mirrors it into both stacks at equal density, and has a 3-bit trim and an enable. The active core (both stacks with their base capacitors, and the bias block) is drawn from the kit's own PCells and simulated from its extraction.
+papstack28 is the power-amplifier driver of one channel of a 28 GHz phased-array transmitter on IHP SG13G2. Two class-A stages of series-stacked npn13G2 share one 3.3 V rail: a driver stack at 6 mA and an output stack at 20 mA, each three devices high so that no device holds more than about 1.1 V of DC collector-emitter bias. Lumped matches with Q-15 coils take a 50 ohm drive in and deliver into a 50 ohm load. A beta-helper bias block multiplies the 100 uA reference current, mirrors it into both stacks at equal density, and has a 3-bit trim and an enable. The active core (both stacks with their base capacitors, and the bias block) is drawn from the kit's own PCells and simulated from its extraction.
 
 ```
                  vcc ─────────┬──────────────────────┬───────────────┐
-                              │ 0.2 nH               │ 0.6 nH        │
+                              │ 0.2 nH               │ 0.465 nH      │
  rfin ─ match_in ─► stack_driver ─► match_inter ─► stack_output ─► match_out ─ rfout
-         1 pF, 0.05 nH  Q1 CE, 70 pH Le  86 fF series   Q1 CE, 20 pH Le  0.317 nH, 1 pF
+         1 pF, 0.05 nH  Q1 CE, 70 pH Le  86 fF series   Q1 CE, 20 pH Le  0.17 nH, 1 pF
          LF stabiliser  Q2, Q3 CB + Ck                  Q2, Q3 CB + Ck   LF stabiliser
                         ▲ ▲ ▲                           ▲ ▲ ▲
- iref, en, trim[2:0] ─► bias: x70 multiplier, reference loops, trim legs, rhigh divider chains
+ iref, en, trim[2:0] ─► bias: multiplier with trim legs, npn-follower reference loops, rhigh divider chains
 ```
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It judges every row of the specification at the typical, slow_cold and fast_hot corners, with 30 fixed mismatch seeds where matching matters. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of open items, which CI prints.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit ceee08f, whose circuits, layout and benches are the ones committed here (later commits change documents and records only), which runs `signoff run` on signoff/papstack28.toml (every row of the specification, and the project's own rows) and on signoff/papstack28_core.toml (the drawn core). All three drawn blocks (bias, stack_driver, stack_output) are simulated from their extraction (Magic, capacitance only), and the matches and coils, which are not drawn, from their SPICE netlists. signoff labels the first configuration's rows "met on the schematic" because those undrawn blocks share the netlist, although every transistor in it is extracted; the tables say "extracted core". Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot, the other rows are the nominal run at each corner.
+Every figure below comes from `.ci/run` in a fresh clone of commit 8e502af (empty HOME, CI=true, 8 cores, 46 minutes, exit 0), whose circuits, layout and benches are the ones committed here (later commits change documents, records and the datasheet generator only). It runs `signoff run` on signoff/papstack28.toml (every row of the specification, and the project's own rows) and on signoff/papstack28_core.toml (the drawn core). All three drawn blocks (bias, stack_driver, stack_output) are simulated from their extraction (Magic, capacitance only), and the matches and coils, which are not drawn, from their SPICE netlists. signoff labels the first configuration's rows "met on the schematic" because those undrawn blocks share the netlist, although every transistor in it is extracted; the tables say "extracted core". Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot, the other rows are the nominal run at each corner.
 
 The verdicts were:
 
 ```
-SIGNOFF PASS papstack28: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF OPEN papstack28 (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS papstack28_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-All 27 spec items of signoff/papstack28.toml were met at every corner, model_agreement among them (the envelope model within 0.020 to 0.025 dB of the transistors' output power up to the 1 dB point), and so were the 4 of the core configuration.
+Every row of the specification was met at every corner, and so was every project row but one: vce_vswr_max, the largest peak Vce into a 3:1 load, reads 2.11 V at fast_hot (90 deg) against 2.0 V and stands in signoff/pending with its attempts (33 of 34 spec items met; the core configuration's 4 of 4). The output stack's OP1dB is 9.32 dBm at slow_cold, above the second version's 8.5 dBm target, and the bias block takes 15.95 mW at tt.
 
 The table below is generated by `make datasheet` (doc/datasheet.py) from that run's build folder, as is the one in doc/datasheet.md. The Netlist column says whether a figure comes from the extracted core, one drawn block's extraction (extracted) or the envelope model.
 
 <!-- results: generated by make datasheet -->
 | Row | Limit | tt | slow_cold | fast_hot | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| s21 (dB) | at least 10 | 22.56 | 21.93 | 23.15 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| op1db (dBm) | at least 7 | 8.975 | 8.264 | 10.55 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_peak_spread (%) | at most 20 | 1.995 | 2.154 | 2.103 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| mu | at least 1 | 1.171 | 1.171 | 1.172 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_dc_mismatch (%), worst of 30 | at most 8 |  | 2.241 | 2.435 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain_sigma (dB), sigma of 30 samples | at most 0.3 |  | 0.1804 | 0.1797 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| phase_sigma (deg), sigma of 30 samples | at most 3 |  | 1.046 | 1.295 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdc (mW) | at most 115 | 100.2 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain_tt (dB) | at least 10 | 22.52 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain (dB) | at least 10 | 22.52 | 21.88 | 23.13 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_overshoot (%) | at most 10 | 0.003048 | 0.0139 | 0.0003955 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| model_agreement (dB) | at most 0.5 | 0.02479 | 0.02026 | 0.02403 | met | model against extracted core | signoff run signoff/papstack28.toml, CI |
-| psat (dBm), stretch | at least 12 | 13.19 |  |  | met, stretch | extracted core, extrapolation | signoff run signoff/papstack28.toml, CI |
-| s11 (dB), stretch | at most -10 | -14.92 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_peak_max (V) | at most 2 | 1.584 | 1.497 | 1.737 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_overshoot_drv (%) | at most 10 | 0.01193 | 0.0312 | 0.006532 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| loop_pm_out (deg) | at least 45 | 89.61 | 89.89 | 88.77 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| loop_pm_drv (deg) | at least 45 | 86.11 | 86.32 | 84.88 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_disabled (V) | at most 1.6 | 1.368 | 1.165 | 1.561 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_en_rise (V) | at most 1.6 | 1.37 | 1.175 | 1.562 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_en_fall (V) | at most 1.6 | 1.369 | 1.19 | 1.564 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdis (mW) | at most 2 | 1.038 | 0.5717 | 1.942 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| self_heating_out (K) | at most 20 | 6.694 | 6.297 | 7.156 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| self_heating_ref_out (K) | at most 20 | 6.237 | 5.878 | 6.648 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| kick_recovery (mV) | at most 1 | 0.005465 | 0.0395 | 0.0008331 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| model_gain (dB) | at least 10 | 22.56 | 21.93 | 23.15 | met | model | signoff run signoff/papstack28.toml, CI |
-| trim_step_min (%) | at least 1.56 | 2.914 | 2.884 | 2.917 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_low (%) | 86 to 89 | 88.23 | 88.33 | 88.21 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_high (%) | 107.9 to 110.9 | 108.8 | 108.7 | 108.8 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| output_stack_vce_dc (%) | at most 8 | 0.6516 | 1.358 | 1.42 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| driver_stack_vce_dc (%) | at most 8 | 0.5082 | 1.273 | 1.596 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| bias_loop_overshoot (%) | at most 10 | 0.003087 | 0.01415 | 0.0004032 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
+| s21 (dB) | at least 10 | 23.09 | 22.62 | 23.33 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| op1db (dBm) | at least 7 | 9.627 | 9.324 | 10.52 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_peak_spread (%) | at most 20 | 6.12 | 5.188 | 6.233 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| mu | at least 1 | 1.164 | 1.156 | 1.176 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_dc_mismatch (%), worst of 30 | at most 8 |  | 2.546 | 5.108 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| gain_sigma (dB), sigma of 30 samples | at most 0.3 |  | 0.1403 | 0.1601 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| phase_sigma (deg), sigma of 30 samples | at most 3 |  | 0.9629 | 1.059 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| pdc (mW) | at most 115 | 102 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| gain_tt (dB) | at least 10 | 23.07 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| gain (dB) | at least 10 | 23.07 | 22.58 | 23.33 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| bias_overshoot (%) | at most 10 | 0.2043 | 0.1105 | 0.354 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| model_agreement (dB) | at most 0.5 | 0.01737 | 0.02174 | 0.01381 | met | model against extracted core | signoff run signoff/papstack28.toml, CI |
+| psat (dBm), stretch | at least 12 | 13.62 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
+| s11 (dB), stretch | at most -10 | -12.23 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_peak_max (V) | at most 2 | 1.523 | 1.454 | 1.589 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| bias_overshoot_drv (%) | at most 10 | 0.06432 | 0.1268 | 0.02901 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| loop_pm_out (deg) | at least 60 | 73.94 | 75.97 | 70.09 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| loop_pm_drv (deg) | at least 60 | 73.62 | 75.9 | 67.38 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_disabled (V) | at most 1.45 | 1.16 | 1.084 | 1.24 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_en_rise (V) | at most 1.45 | 1.284 | 1.385 | 1.34 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_en_fall (V) | at most 1.45 | 1.279 | 1.208 | 1.417 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| pdis (mW) | at most 2 | 0.903 | 0.4182 | 1.87 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| self_heating_out (K) | at most 20 | 8.323 | 7.843 | 8.836 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| self_heating_ref_out (K) | at most 20 | 7.785 | 7.348 | 8.241 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| kick_recovery (mV) | at most 1 | 0.006127 | 0.04836 | 0.001348 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| model_gain (dB) | at least 10 | 23.09 | 22.62 | 23.33 | met | model | signoff run signoff/papstack28.toml, CI |
+| trim_step_min (%) | at least 3.094 | 3.123 | 3.119 | 3.124 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| trim_step_max (%) | at most 3.156 | 3.132 | 3.124 | 3.138 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| trim_low (%) | 86 to 89 | 87.5 | 87.52 | 87.49 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| trim_high (%) | 107.9 to 110.9 | 109.4 | 109.4 | 109.4 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| row_drive_spread (dB) | at most 0.5 | 0.2287 | 0.2113 | 0.2348 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| row_phase_spread (deg) | at most 3 | 2.027 | 1.999 | 2.045 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| pdc_bias (mW) | at most 17 | 15.95 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| iout_sigma (%), sigma of 30 samples | at most 6 |  | 2.94 | 3.462 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| bias_vbc_max (V) | at most 0 | -0.2581 | -0.2822 | -0.2422 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_vswr_max (V), worst of 8 points | at most 2 |  |  | 2.113 | missed, pending | extracted core | signoff run signoff/papstack28.toml, CI |
+| output_stack_vce_dc (%) | at most 8 | 1.44 | 1.136 | 3.998 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
+| driver_stack_vce_dc (%) | at most 8 | 0.6522 | 1.722 | 1.815 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
+| bias_loop_overshoot (%) | at most 10 | 0.2054 | 0.1107 | 0.3542 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
 
-Generated by doc/datasheet.py from build/signoff of the CI run: papstack28 SIGNOFF PASS, papstack28_core SIGNOFF PASS.
+Generated by doc/datasheet.py from build/signoff of the CI run: papstack28 SIGNOFF OPEN, papstack28_core SIGNOFF PASS.
 <!-- end of results -->
 
 The 30-seed S-parameter run at typical on the extracted core is kept in runs/sparam_tt_30.log (`make mismatch-tt`): gain sigma 0.178 dB and phase sigma 1.20 deg, S21 from 22.25 to 22.99 dB.
 
-DRC found no violation in any of the three cells, LVS matched each, and all three planted faults were caught: a stack emitter left off its bus fails LVS and the output loop's Miller capacitor on vss instead of co fails bias_loop_overshoot (`PASS faults 2 of 2 items passed, 174 s`, core configuration), and the intercell series capacitor a decade small takes the model's gain from 21.9 to 23.1 dB down to -1.19 to -0.04 dB at the three corners and fails model_gain (`PASS faults 1 of 1 items passed, 23 s`, models configuration).
+DRC found no violation in any of the three cells, LVS matched each, and all three planted faults were caught: a stack emitter left off its bus fails LVS, the bottom plate of the output loop's level-shift capacitor on vss instead of the follower's base fails bias_loop_overshoot (`PASS faults 2 of 2 items passed, 612 s`, core configuration), and the intercell series capacitor a decade small fails model_gain (`PASS faults 1 of 1 items passed, 35 s`, models configuration).
 
 ### Release
 
-`signoff run --release` was run once on each configuration, in a fresh clone of commit e716867 (the design of the CI run above, with its documents), after `make extract`:
-
-```
-SIGNOFF PASS papstack28: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-SIGNOFF PASS papstack28_core: 6 passed; not applicable: lef, rebuilt, goals
-```
-
-Every figure in both configurations' values.csv was the same as in the CI run. The two CPU budgets listed in signoff/pending (Open items) are the plan's, not rows of the specification, and the release run passed with them listed.
+No release run was made of this version, since signoff/pending holds an open row (vce_vswr_max). The first version's `signoff run --release` passed on both configurations in a fresh clone of commit e716867.
 
 ### Crossed corners
 
-`make crossings` ran sparam, dcop, enable, loopgain, thermal, trim and model_ss at slow_cold with 85 C, fast_hot with -40 C, slow_cold with 3.465 V and fast_hot with 3.135 V, and at two corners of their own with the passives at one extreme and the transistors at the other (crossings/papstack28.toml). All 90 rows were met (runs/crossings.log, extracted core). The worst figures there were S21 18.3 dB, a DC Vce error of 4.19 % and the model's gain at 18.3 dB (slow_cold at 85 C), and 1.591 V of disabled Vce (fast transistors, slow passives), against 10 dB, 8 %, 10 dB and 1.6 V. The trim steps stayed between 2.81 and 2.92 % at their smallest, and the ends between 88.20 and 88.42 % and between 108.52 and 108.80 %.
+runs/crossings.log is the first version's record: `make crossings` ran sparam, dcop, enable, loopgain, thermal, trim and model_ss at the four crossings and at the two corners with passives against transistors, and all 90 rows were met. It has not been rerun on this version (signoff/pending, crossings_v2); single runs of dcop, enable and loopgain at the four crossings on the new bias are in the design notes, with a worst DC Vce error of 3.79 % (slow_cold at 85 C) and a worst loop phase margin of 64.3 deg (fast_hot at -40 C).
 
 ## Getting started
 
@@ -97,7 +97,7 @@ make typical    # the whole driver at typical: the compression transient
 make check      # GDS and extraction, the tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). SIGNOFF OPEN passes and SIGNOFF FAIL fails it. `make sparam`, `make dcop`, `make enable`, `make loopgain`, `make thermal`, `make kick`, `make trim`, `make model_ss` and `make model` run one bench at typical. After a whole sign-off run, `make im3 RUN=<its build/signoff folder>` writes the IM3 records into runs/, and `make datasheet RUN=<the same folder> RUN_NAME=<where it ran>` redraws the datasheet's plots and rewrites the results tables of doc/datasheet.md and of this page. `make crossings` runs the short benches at the crossed corners into runs/crossings.log, `make mismatch-tt` the 30-seed S-parameter run at typical into runs/sparam_tt_30.log, and `make stacked-cell` redraws the stacked-cell plot.
+`make check` is the test command that CI runs (`.ci/run`). SIGNOFF OPEN passes and SIGNOFF FAIL fails it. `make sparam`, `make dcop`, `make enable`, `make loopgain`, `make thermal`, `make kick`, `make trim`, `make model_ss` and `make model` run one bench at typical. `make row-record ROW_LOG=<file>` runs the row bench at the three corners into a record (runs/row_first_version.log holds the first version's layout). After a whole sign-off run, `make im3 RUN=<its build/signoff folder>` writes the IM3 records into runs/, and `make datasheet RUN=<the same folder> RUN_NAME=<where it ran>` redraws the datasheet's plots and rewrites the results tables of doc/datasheet.md and of this page. `make crossings` runs the short benches at the crossed corners into runs/crossings.log, `make mismatch-tt` the 30-seed S-parameter run at typical into runs/sparam_tt_30.log, and `make stacked-cell` redraws the stacked-cell plot.
 
 ## Ports
 
@@ -115,17 +115,19 @@ make check      # GDS and extraction, the tests, then signoff run on every confi
 
 Each stack is three positions in series across the rail, a common-emitter position at the bottom and two common-base positions above it. Every position is sixteen separate npn13G2 instances (Nx=2 at 1 mA in the output stack, Nx=1 at 0.375 mA in the driver), so that the kit's 10% area draw of each instance averages out. The base of each common-base position is fed from a bypassed divider tap through an rppd feed resistor and terminated by a cap_cmim Ck to ground. A small emitter coil under each common-emitter position (70 pH driver, 20 pH output) adds an input resistance that does not scale with device area, which keeps the S21 phase steady under mismatch, and it sets the driver's input near 50 ohm.
 
-The output stack works into a 100 ohm load line. At 16 mA that limits the stack on its current with about 0.53 V of swing a device, so the peak Vce at the OP1dB drive stays well under the 2.0 V to which the kit's model was measured (the first cut's 135 ohm line reached 1.9 V at fast_hot). The common-base devices are fed at their emitters by the devices below, so when avalanche turns their base current around near the top of the swing it only lifts each base by its IR drop in the feed; compress prints that shift.
+The output stack works into a 65 ohm load line at 20 mA. That limits the stack on its current with about 0.43 V of swing a device into 50 ohm, so the peak Vce at the OP1dB drive stays well under the 2.0 V to which the kit's model was measured, and the load line is low enough that a 3:1 load mismatch raises the swing less (vswr bench). The first version ran 16 mA on a 100 ohm line; in current limit P1dB goes as I^2 R and the swing as I R, so more current on a lower line buys output power and margin together. The common-base devices are fed at their emitters by the devices below, so when avalanche turns their base current around near the top of the swing it only lifts each base by its IR drop in the feed; compress prints that shift.
 
-The base capacitors come from the stacked-cell method of the stacked-PA paper (section IV-A, equations (5) to (12), base read for gate). `design/stacked_cell.py` fits the equivalent circuit of one npn13G2 instance (Cbe, Rbe, Cbc, Rbc, Cce, Rce, Lce, gm0 and tau) to ngspice Y-parameters around 28 GHz, scales it to a position, and evaluates each cell's added power and optimum base termination against input power, with Zk as the feed resistor in parallel with Ck and the extracted wiring of the base bus. Ck2 and Ck3 of each stack are read off doc/stacked_cell.png at the power each cell sees at the output stack's 1 dB point, and each netlist comment names its plot point. The method gives Ck of 70.5 and 26.9 fF for the output stack and 29.1 and 7.9 fF for the driver beside 12 to 14 fF of base-bus wiring (`make stacked-cell`, typical models).
+The base capacitors come from the stacked-cell method of the stacked-PA paper (section IV-A, equations (5) to (12), base read for gate). `design/stacked_cell.py` fits the equivalent circuit of one npn13G2 instance (Cbe, Rbe, Cbc, Rbc, Cce, Rce, Lce, gm0 and tau) to ngspice Y-parameters around 28 GHz, scales it to a position, and evaluates each cell's added power and optimum base termination against input power, with Zk as the feed resistor in parallel with Ck and the extracted wiring of the base bus. Ck2 and Ck3 of each stack are read off doc/stacked_cell.png at the power each cell sees at the output stack's 1 dB point, and each netlist comment names its plot point. The method gives Ck of 78.3 and 22.9 fF for the output stack beside 19 and 24 fF of strapped base-bus wiring, and 29.1 and 7.9 fF for the driver, which were solved beside its unstrapped buses (12 fF); the driver's straps added 5 to 8 fF that the solve cannot take back (`make stacked-cell`, typical models, design notes).
 
 ![Added power and optimum Ck against drive](doc/stacked_cell.png)
 
-The matches are lumped. The input match is a 1 pF DC block and a 0.05 nH series coil into the driver base, which the emitter coil already brings near 40 ohm (a scratch S-parameter run of the first-cut schematic). The intercell match feeds the driver collector through a 0.2 nH choke and reaches the output base through an 86 fF series capacitor, which presents about 250 ohm to the driver. The output match feeds the output collector through 0.6 nH and reaches 50 ohm through 0.317 nH and a 1 pF block. Both chokes resonate the stacks' output capacitance together with the extracted wiring on c3 (34 fF output, 19 fF driver). Each port has a low-frequency stabiliser, a coil in series with about 78 ohm to ground, which keeps mu above 1.15 from 1 to 100 GHz.
+The matches are lumped. The input match is a 1 pF DC block and a 0.05 nH series coil into the driver base, which the emitter coil already brings near 40 ohm (a scratch S-parameter run of the first-cut schematic). The intercell match feeds the driver collector through a 0.2 nH choke and reaches the output base through an 86 fF series capacitor, which presents about 250 ohm to the driver. The output match feeds the output collector through 0.465 nH and reaches 50 ohm through 0.17 nH and a 1 pF block, which gives 64 ohm in parallel at c3. Both chokes resonate the stacks' output capacitance together with the extracted wiring on c3 (46 fF output, 19 fF driver). Each port has a low-frequency stabiliser, a coil in series with about 78 ohm to ground, which keeps mu above 1.15 from 1 to 100 GHz.
 
 Coils are `spice/coil.sp`, a lumped model that is not a kit device and stays outside the drawn core. It keeps only the top metal's DC resistance in series (0.8 ohm/nH) and sets Q to 15 at 28 GHz with a parallel resistor, so that a choke drops a few mV of the rail.
 
-The bias block multiplies iref by 4 in lv nmos under an hv cascode (28 fixed units and 4, 2 and 1 switched units for the trim), then by 10 and 7.5 in an hv pmos mirror. That feeds one reference loop per stack: eight Nx=1 npn13G2 at the stack's common-emitter density (4 mA and 3 mA), held at the stack's Q1 Vce by a cascode from the stack's own t2 tap, so that density, Vce and self-heating track. An hv nmos source follower is the beta helper, and it drives the reference base and the common-emitter base through rppd feeds whose Ib*R drops are equal. Each loop crosses unity near 15 to 20 MHz with over 80 degrees of phase margin (loopgain in the CI run, extracted core). Each stack has a divider chain of rhigh ratio resistors and three Vbe multipliers, so the taps follow Vbe as the stack's bases do, and each helper's current, which is the base current of its loop, is mirrored into the chain's t2 tap so that beta's spread over process does not move the taps. en low stops the multiplier and leaves a trickle into each reference, so every npn13G2 keeps a few uA and the chains stay powered.
+The bias block multiplies iref by 2 in lv nmos units (32 units at code 100: 28 fixed and 4, 2 and 1 switched for the trim). Every leg has its own hv cascode and a matched per-unit switch, the fixed units' switches always on, so every leg drops the same few mV and the step stays within 1 % of the design's 3.125 %. An hv pmos mirror then gives x16 (3.2 mA) to the output stack's reference and x3.75 (0.75 mA) to the driver's; a resistor between the pmos diode's drain and gate cancels the mirror's output conductance across the codes. Each reference is a few separate Nx=1 npn13G2 at its stack's common-emitter density (five for the output stack, two for the driver), held at the stack's Q1 Vce by a cascode from the stack's own t2 tap, so that density, Vce and self-heating track; the output stack's current spread over mismatch is about 3 % (iout_sigma), and the block takes about 16 mW at tt.
+
+The beta helper of each loop is an npn follower under an hv nmos cascode gated from t3, which holds its Vce at 0.5 to 1.3 V. Its base sits below the reference's collector node by a level shift of rppd over rhigh, whose opposite temperature coefficients keep the reference cascode's base-collector junction reverse at every corner, and the divider is compensated by a capacitor across its upper resistor. A shunt capacitor at the collector node is the dominant pole. There are no Miller capacitors: the first version's left a 9 ns tail in every long transient, and the loops now settle in 2.6 to 6 ns after a kick with over 60 degrees of phase margin at every corner (loopgain, Tian's two injections). Each stack has a divider chain of rhigh ratio resistors and three Vbe multipliers, so the taps follow Vbe as the stack's bases do, and each follower's current, which is the base current of its loop, is mirrored into the chain's t2 tap so that beta's spread over process does not move the taps. en low stops the multiplier and leaves a trickle into each reference, so every npn13G2 keeps a few uA and the chains stay powered through a disable resistor split across the t3 tap, which holds the largest disabled Vce near 1.2 V.
 
 ## Envelope model
 
@@ -146,47 +148,65 @@ In the CI run that the tables quote, the fit gave am_beta 44.2, 44.5 and 35.6 pe
 
 ## Layout
 
-The drawn core is three leaf cells, each drawn by a short KLayout script that places the kit's PCells and joins them with straight metal (`layout/`, run by `make gds`; the GDS stays in build/gds/). Both stacks come from one column script, `layout/stack_column.py`, with each stack's sizes in its own script. Each position's sixteen instances sit in one row, the three rows one above the other, so each link between positions is a short vertical strap, and each base bus is fed from its middle. Ck2 and Ck3 sit at the left ends of their buses on a Metal5 vss plane. The stack-current wires are sized to the kit's DC current density at 85 C (SG13G2 Process Specification, section 2.15) for 20% over the stack current. The bias block puts the output loop's reference at the edge that faces the output stack and the driver's at the opposite edge, the multiplier and pmos mirror in the middle in common-centroid and interdigitated rows with dummies, and the chains with their bypass capacitors along the top.
+The drawn core is three leaf cells, each drawn by a short KLayout script that places the kit's PCells and joins them with straight metal (`layout/`, run by `make gds`; the GDS stays in build/gds/). Both stacks come from one column script, `layout/stack_column.py`, with each stack's sizes in its own script. Each position's sixteen instances sit in one row, the three rows one above the other, so each link between positions is a short vertical strap. The stacks are drawn as RF cells. The current buses run on stacked Metal2 and Metal3, sized for the highest average current under drive (34.5 mA, the 3:1 load at fast_hot) with 20 % more, to the kit's DC current density (SG13G2 Process Specification, section 2.15). Every base bus has a TopMetal1 strap stitched to its Metal1 bus between each pair of instances, the e1 bus is fed near the middle of each half from a Metal5 feeder, and b1 is fed from a Metal5 bar joined to its strap at the third stitch from each end, so that the sixteen instances of a row see nearly the same drive (row bench). ptap strips run along the top and bottom of each column and ptaps close every row. The bias block has its references at the edges that face their stacks, the lv multiplier in a common-centroid row and the pmos mirror interdigitated, both with dummies, the chains' ratio resistors side by side at one width with dummies, and its rails sharing tracks where their spans do not overlap, with Metal5 trunks among their straps.
 
 Sizes are the GDS's bounding boxes, and the device counts and wiring come from LVS and extraction in the CI run that the tables above quote.
 
-| Block | Size (um) | Devices | Extracted wiring |
-|---|---|---|---|
-| stack_output | 155.4 x 34.3 | 52 | 215 fF |
-| stack_driver | 122.9 x 28.3 | 52 | 145 fF |
-| bias | 503.1 x 375.4 | 182 | 3298 fF |
+| Block | Size (um) | Area (um2, lvs) | Instances in Magic's extraction | Extracted wiring |
+|---|---|---|---|---|
+| stack_output | 157.9 x 60.0 | 9,479 | 52 | 325 fF |
+| stack_driver | 125.0 x 40.2 | 5,028 | 52 | 209 fF |
+| bias | 279.2 x 278.5 | 77,738 | 459 | 3380 fF |
 
-The bias block is large for what it holds, because each of its nets runs on a rail across the whole width of the cell; it has not been compacted.
+The bias block is 77,738 um2 against the plan's 50,000 um2 (signoff/pending, bias_area): the routing channels and the row of 3 pF tap bypass capacitors take most of it.
 
 ![stack_output](doc/layout_stack_output.png)
 ![stack_driver](doc/layout_stack_driver.png)
 ![bias](doc/layout_bias.png)
 
-Magic's extraction is capacitance only, so strap and bus inductance and wire resistance are not simulated; the design notes estimate them, and the heating between neighbouring instances that the kit's model leaves out. For the models configuration the bias block's extraction has its parallel MOS units merged back into m (`extract/merge_parallel.py`), since forty separate PSP instances of one mirror made the compression transient run past signoff's 30 minutes; the wiring capacitance and every npn13G2 stay as extracted.
+Magic's extraction is capacitance only, so strap and bus inductance and wire resistance are not simulated in the benches of the whole driver. The row bench takes each bus segment's R and partial L from the GDS (design/wiring.py, by Grover's and Ruehli's formulas) for one position's sixteen instances; the design notes estimate the rest, and the heating between neighbouring instances that the kit's model leaves out. For the models configuration the bias block's extraction has its parallel MOS units merged back into m (`extract/merge_parallel.py`), since forty separate PSP instances of one mirror made the compression transient run past signoff's 30 minutes; the wiring capacitance and every npn13G2 stay as extracted.
 
 ## Benches
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | sparam | S-parameters 1 to 100 GHz, 50 ohm ports | s21_db, s21_deg, mu_min, s11_max_db |
-| compress | one transient at 28 GHz, 10 steps in dB, gain read cycle by cycle | gain_db, op1db_dbm, psat_dbm, vce_peak_spread_pct, vce_peak_max_v, base shifts |
-| dcop | 40 ns transient, enabled, no drive, read at the end | vce_error_pct (and per stack), pdc_mw |
+| compress | one transient at 28 GHz, 10 steps in dB, gain read cycle by cycle | gain_db, op1db_dbm, psat_dbm, vce_peak_spread_pct, vce_peak_max_v, base shifts, each stack's current at the OP1dB and top steps |
+| dcop | 40 ns transient, enabled, no drive, read at the end | vce_error_pct (and per stack), pdc_mw, pbias_mw, iout_pct, bias_vbc_max_v |
 | enable | en rising through 1 kohm after the circuit sat disabled, then falling | overshoot_pct, overshoot_drv_pct, disabled power, largest Vce disabled and on each edge |
-| loopgain | command bench: each beta-helper loop opened at its follower's gate in a copy of the extracted netlist, AC | pm_out_deg, pm_drv_deg, unity-gain frequencies |
+| loopgain | command bench: each beta-helper loop opened at its follower's base in a copy of the extracted netlist, Tian's two injections, AC | pm_out_deg, pm_drv_deg, unity-gain frequencies |
 | thermal | command bench: the common-emitter and reference devices found by their nets, 40 ns transient | thermal-node rise of each, reference density |
 | kick | a 1 ns, 50 uA pulse into every common-base base | largest excursion and settling of the bases and the stack currents |
-| trim | 100 ns at each trim code, 100 first, then 000 to 111, read at the end of each | the output stack's current at each code against code 100, the smallest and largest step |
+| trim | 300 ns at each trim code, 100 first, then 000 to 111, read at the end of each | the output stack's current at each code against code 100, the smallest and largest step |
+| vswr | one transient at 28 GHz a phase: -10.5 dBm into a 3:1 load (gamma 0.5) at eight phases, 520 cycles, settled by the free time-constant test | the largest peak Vce of every stacked position, vce_vswr_max_v, the load power |
+| row | command bench: one position's sixteen output-stack instances with each bus segment's R and partial L read from the GDS, AC at 28 GHz, for the Q1 row and the Q2 row with its Ck | row_drive_spread_db, row_phase_spread_deg |
 | model_ss | command bench: one AC point at 28 GHz in each trim code and disabled, the complex-gain fit, the model at small signal | the model's gain_db at code 100 and at each code |
 | model | command bench: one stepped-drive transient to one step past the 1 dB point, the AM-AM and AM-PM fit, the model over the same steps | pout_error_db, the model's op1db_dbm and its AM-PM there |
 | twotone | two tones 280 MHz apart about 28 GHz, at a back-off from the input 1 dB point; run by `make im3`, no row | IM3 of each side, output power a tone, OIP3 |
 
-The measurement code in `measure/` turns the benches' Touchstone and raw files into figures with numpy and scikit-rf. A compression step counts only when the drift of its last 10-cycle windows, extrapolated over the kit's 5 ns thermal time constant, leaves under 0.02 dB to go, and a figure whose steps are missing or unsettled is not printed, so its row fails.
+The measurement code in `measure/` turns the benches' Touchstone and raw files into figures with numpy and scikit-rf. Each cycle is resampled by a cubic spline before its fundamental is read. A compression step counts only when a fit of its tail with a free time constant (half a cycle to 50 ns) leaves under 0.02 dB to go for every time constant that fits about as well as the best, and a figure whose steps are missing or unsettled is not printed, so its row fails. vswr and the model bench use the same test.
 
-CPU times: in the CI run that the tables quote, the compression transient took 1176 s of analysis at tt, 1243 s at slow_cold and 1253 s at fast_hot (206,867 time points at tt), and the model bench's transient 793, 761 and 753 s (2,790 cycles), with the other benches beside them on 8 cores; model_ss took 13 to 15 s of CPU a corner and trim 71 to 83 s of analysis, and the whole `.ci/run` took 28 minutes. On an otherwise idle machine the compression transient at tt took 1352 s of analysis for 206,867 time points (signoff sim compress --corner tt, extracted core), against the plan's 600 s, and the model bench's transient, not yet timed on an idle machine, took 690 to 793 s in the runs beside others, over the plan's 10 minutes, so both budgets stay open in signoff/pending; sparam, dcop, enable, loopgain, thermal and kick each take seconds. The two transistor two-tone points of `make im3` took about 5 minutes each. The design notes say where the time goes.
+CPU times, in seconds of analysis from the CI run that the tables quote (every bench beside the others on 8 cores):
+
+| Bench | Runs | Longest run | Sum | Time-out |
+|---|---|---|---|---|
+| compress | 3 | 1,083 | 3,155 | 40 min |
+| model | 3 | 828 | 2,435 | 40 min |
+| vswr | 8 (fast_hot, one a phase) | 225 | 1,731 | 15 min |
+| trim | 3 | 270 | 697 | 30 min |
+| dcop | 63 (with mismatch) | 12 | 493 | 30 min |
+| sparam | 63 (with mismatch) | 8 | 276 | 30 min |
+| enable | 3 | 77 | 183 | 30 min |
+| kick | 3 | 44 | 118 | 30 min |
+| model_ss, loopgain, thermal, row | 3 each | seconds | under 100 | 30 min |
+| core: enable | 3 | 606 | 1,663 | 30 min |
+| core: dcop | 3 | 89 | 235 | 30 min |
+
+That is about 11,000 s of analysis before the faults (which rerun model_ss, and the core configuration's enable, at every corner), over the plan's 8,000 s for a whole CI run (signoff/pending, ci_cpu). The core configuration simulates Magic's bias extraction with every MOS unit as its own instance, which makes its enable runs eight times as slow as the models configuration's, where the units are merged back into m. The compression transient (2,540 cycles) and the model bench's transient (2,340 cycles) are inside their time-outs with a factor of two but over the plan's 600 and 400 s on an idle machine (signoff/pending, compress_cpu and model_cpu); neither was timed on an idle machine. The two-core run was not made (signoff/pending, ci_two_core). The design notes say where the time goes.
 
 ## Open items
 
-signoff/pending lists two CPU budgets of the plan that are missed: the compression transient's 1352 s against 600 s, and the model bench's transient, 690 to 793 s of analysis a corner in runs beside others (the CI run and single-bench runs) against the plan's 10 minutes on an idle machine (design notes). No row of the specification is open.
+signoff/pending is the list of what is open, and CI prints it. In short: the 3:1 overstress row (vce_vswr_max, 2.11 V against 2.0 V at fast_hot, with its attempts), the bias block's area (77,738 um2 against 50,000 um2), the driver's margin to its own compression at fast_hot (2.0 dB against the plan's 4 dB), the driver's Ck beside its strapped buses, the CPU budgets and the two-core run, the crossed corners on this version, and the parts of the plan not built yet: the wiring's R and L in every bench, the intercell match's loss, the drawn matches and the macro, the low-power mode, switching times, EVM, the power detector and the datasheet's second edition.
 
 ## Repository
 
