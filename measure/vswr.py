@@ -13,6 +13,7 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import minimize_scalar
 
 from .common import MeasureError, cli, plot_safely, read_plan as common_read_plan
+from .compress import source_frequency
 from .rawfile import read_raw
 
 SAMPLES = 128         # uniform samples a cycle
@@ -57,24 +58,6 @@ def fundamental(xu):
     """Peak phasor of the fundamental of each cycle (rows of xu)."""
     e = np.exp(-2j * np.pi * np.arange(SAMPLES) / SAMPLES)
     return 2.0 / SAMPLES * (xu @ e)
-
-
-def source_frequency(t, x):
-    """Frequency of x from its rising zero crossings, fitted as equally spaced."""
-    below = x < 0
-    up = np.flatnonzero(below[:-1] & ~below[1:])
-    if len(up) < 3:
-        raise MeasureError(f"v(src) crosses zero upwards {len(up)} times: no frequency")
-    tc = t[up] - x[up] * (t[up + 1] - t[up]) / (x[up + 1] - x[up])
-    n = np.arange(len(tc)) - (len(tc) - 1) / 2
-    period, mid = np.polyfit(n, tc - tc.mean(), 1)
-    if not period > 0:
-        raise MeasureError("v(src) has no rising period")
-    stray = np.max(np.abs(tc - tc.mean() - mid - period * n))
-    if stray > 0.1 * period:
-        raise MeasureError(f"v(src) is not a steady sine: a crossing strays {stray / period:.2f} "
-                           "of a period from its place")
-    return 1.0 / period
 
 
 def rest_to_go(values, spacing):
