@@ -7,6 +7,6 @@
 xchoke vcc in coil l=0.2n
 
 * series capacitor, also the dc block
-* 86 fF takes the output stack's base (about 21 - j3.5 ohm) up to 250 ohm in parallel.
+* 86 fF takes the output stack's base (about 14.5 - j4.8 ohm at 20 mA, AC at tt) to within 4 % of the 250 ohm line.
 xcseries in out cap_cmim w=7.55u l=7.55u
 .ends match_inter
