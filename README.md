@@ -16,7 +16,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 8e502af (empty HOME, CI=true, 8 cores, 46 minutes, exit 0), whose circuits, layout and benches are the ones committed here (later commits change documents, records and the datasheet generator only). It runs `signoff run` on signoff/papstack28.toml (every row of the specification, and the project's own rows) and on signoff/papstack28_core.toml (the drawn core). All three drawn blocks (bias, stack_driver, stack_output) are simulated from their extraction (Magic, capacitance only), and the matches and coils, which are not drawn, from their SPICE netlists. signoff labels the first configuration's rows "met on the schematic" because those undrawn blocks share the netlist, although every transistor in it is extracted; the tables say "extracted core". Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot, the other rows are the nominal run at each corner.
+Every figure below comes from `.ci/run` in a fresh clone of commit 8e502af (empty HOME, CI=true, 8 cores, 46 minutes, exit 0), whose circuits, layout and benches are the ones committed here (later commits change documents, records, the datasheet generator, one netlist comment, and measure/vswr.py, which now takes its frequency reader from the compression measurement and gave the same figures on the run's waveform). It runs `signoff run` on signoff/papstack28.toml (every row of the specification, and the project's own rows) and on signoff/papstack28_core.toml (the drawn core). All three drawn blocks (bias, stack_driver, stack_output) are simulated from their extraction (Magic, capacitance only), and the matches and coils, which are not drawn, from their SPICE netlists. signoff labels the first configuration's rows "met on the schematic" because those undrawn blocks share the netlist, although every transistor in it is extracted; the tables say "extracted core". Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot, the other rows are the nominal run at each corner.
 
 The verdicts were:
 
