@@ -129,11 +129,13 @@ def q2_deck(header, model, op):
         if node is None:
             raise BenchError(f"column {i} at x {x:.3f} is not a node of the c1 tie")
         lines.append(f"iq1_{i} {node} 0 dc {op['instance_a']:.6g} ac {AC_DRIVE:g}")
+    # each Ck between its top plate, reached along its drawn TopMetal1 from where it lands on b2, and
+    # its bottom plate, returned along its drawn Metal5 to vss (ideal ground where none is drawn)
     for cap in buses["b2"]["caps"]:
-        node = nodes["b2"][cap["tag"]]
-        lines.append(f"x{cap['tag']} {node} 0 cap_cmim w={cap['w']:.4f}u l={cap['l']:.4f}u")
+        top, bottom = nodes["b2"][cap["tag"]], nodes["b2"][cap["tag"] + "_bottom"]
+        lines.append(f"x{cap['tag']} {top} {bottom} cap_cmim w={cap['w']:.4f}u l={cap['l']:.4f}u")
     # the base's DC from the operating point through a feed that is open at 28 GHz
-    lines.append(f"lbias {nodes['b2'][buses['b2']['caps'][0]['tag']]} bdc 1u")
+    lines.append(f"lbias {nodes['b2'][buses['b2']['caps'][0]['tag'] + '_landing']} bdc 1u")
     lines.append(f"vbias bdc 0 dc {op['vb2']:.6g}")
     current = " + ".join(f"i(vc{i})" for i in range(n))
     lines += [".control", "op", f"let itotal = -({current})", "print itotal", f"ac lin 1 {F0:g} {F0:g}"]

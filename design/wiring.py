@@ -287,12 +287,16 @@ def _clusters(boxes):
 def straps_of(drawing, metal, spine):
     """Bars on upper metals that run along a spine and are joined to it by stacks of cuts.
 
-    Each is {"metal", "spine", "joins": [{"x", "r"}]}: a join's r is its via stack's resistance, each
-    level's cuts in parallel. A stack that stops short of a long bar joins nothing."""
+    Each is {"metal", "spine", "joins": [{"x", "r", "below"}]}: a join's r is its via stack's resistance
+    from the level it stands on, each level's cuts in parallel, and below is that level: None for the
+    spine, else the index of the strap it stands on. A stack goes on up through a strap where cuts
+    continue above it within a join's reach, so that one stack can join a feeder and a strap above it.
+    A stack that stops short of a long bar joins nothing."""
     straps = []
     level = METALS.index(metal)
     reach = drawing.box_region(*spine)
-    # [(x, r so far, region of the stack's top)] for each group of cuts standing on the spine
+    # [(x, r since the level below, region of the stack's top cuts, level below)] for each group of
+    # cuts standing on the spine
     cuts = drawing.flat(CUTS[metal]) & reach if metal in CUTS else drawing.db.Region()
     stacks = []
     for group in _clusters([_box(p.bbox(), drawing.dbu) for p in cuts.each()]):
@@ -300,53 +304,271 @@ def straps_of(drawing, metal, spine):
         for box in group:
             region.insert(drawing.box_region(*box))
         x = sum((b[0] + b[2]) / 2 for b in group) / len(group)
-        stacks.append((x, CUT_OHM[metal] / len(group), region))
+        stacks.append((x, CUT_OHM[metal] / len(group), region, None))
     for upper in METALS[level + 1:]:
-        below = METALS[METALS.index(upper) - 1]
         found, rising = {}, []
         shapes = drawing.flat(GDS[upper])
-        for x, r, region in stacks:
+        for x, r, region, below in stacks:
             for polygon in shapes.interacting(region).each():
                 slabs = drawing.db.Region(polygon).decompose_trapezoids_to_region(drawing.db.Polygon.TD_htrapezoids)
                 widest = max((_box(p.bbox(), drawing.dbu) for p in slabs.each()), key=lambda b: b[2] - b[0])
+                on = drawing.db.Region(polygon)
                 if widest[2] - widest[0] >= STRAP_SHARE * (spine[2] - spine[0]):
-                    found.setdefault(widest, []).append({"x": x, "r": r})
-                elif upper in CUTS:
-                    above = drawing.flat(CUTS[upper]) & drawing.db.Region(polygon)
+                    found.setdefault(widest, []).append({"x": x, "r": r, "below": below})
+                    nxt, r_next = ("strap", widest), 0.0
+                    # on a long bar the stack goes on only where cuts stand within a join's reach
+                    foot = _box(region.bbox(), drawing.dbu)
+                    on = on & drawing.box_region(foot[0] - JOIN_GAP, foot[1] - JOIN_GAP,
+                                                 foot[2] + JOIN_GAP, foot[3] + JOIN_GAP)
+                else:
+                    nxt, r_next = below, r
+                if upper in CUTS:
+                    above = drawing.flat(CUTS[upper]) & on
                     if not above.is_empty():
-                        rising.append((x, r + CUT_OHM[upper] / above.count(), above))
+                        rising.append((x, r_next + CUT_OHM[upper] / above.count(), above, nxt))
+        index = {}
         for bar, joins in found.items():
-            if len(joins) >= 1:
-                straps.append({"metal": upper, "spine": bar, "joins": sorted(joins, key=lambda j: j["x"])})
-        stacks = rising
+            index[bar] = len(straps)
+            straps.append({"metal": upper, "spine": bar, "joins": sorted(joins, key=lambda j: j["x"])})
+        stacks = [(x, r, region, index[nxt[1]] if isinstance(nxt, tuple) else nxt)
+                  for x, r, region, nxt in rising]
         if not stacks:
             break
     return straps
 
 
-def capacitor_landings(drawing, bus_metal="Metal1"):
-    """[(x, y, w, l)] where each cmim's top plate comes down to bus_metal, with the MIM's sides."""
-    landings = []
-    for cell, trans in drawing.devices("cmim"):
-        mim = drawing.device_boxes(cell, trans, MIM)
-        plate = drawing.device_boxes(cell, trans, GDS["TopMetal1"])
-        if not mim or not plate:
-            raise WiringError(f"{drawing.name}: a cmim without its MIM or TopMetal1 plate")
-        net = drawing.flat(GDS["TopMetal1"]).interacting(drawing.box_region(*plate[0]))
-        upper = "TopMetal1"
-        for lower in reversed(METALS[:METALS.index(upper)]):
-            cuts = drawing.flat(CUTS[lower]).interacting(net)
-            if cuts.is_empty():
-                raise WiringError(f"{drawing.name}: the cmim at ({mim[0][0]:.2f}, {mim[0][1]:.2f}) has no "
-                                  f"cut from {upper} down to {lower}")
-            net = drawing.flat(GDS[lower]).interacting(cuts)
-            upper = lower
-            if lower == bus_metal:
-                box = _box(cuts.bbox(), drawing.dbu)
-                landings.append(((box[0] + box[2]) / 2, (box[1] + box[3]) / 2,
-                                 mim[0][2] - mim[0][0], mim[0][3] - mim[0][1]))
+def _inside(box, x, y, tol=1e-6):
+    return box[0] - tol <= x <= box[2] + tol and box[1] - tol <= y <= box[3] + tol
+
+
+def cross_width(drawing, net, x, y, axis):
+    """Width of the net's metal through the point (x, y), across a leg that runs along axis."""
+    far = 1e4
+    thin = 2 * drawing.dbu
+    if axis == "x":
+        line = net & drawing.box_region(x - thin, y - far, x + thin, y + far)
+    else:
+        line = net & drawing.box_region(x - far, y - thin, x + far, y + thin)
+    for polygon in line.each():
+        box = _box(polygon.bbox(), drawing.dbu)
+        if _inside(box, x, y, 2 * thin):
+            return box[3] - box[1] if axis == "x" else box[2] - box[0]
+    return 0.0
+
+
+SAMPLES = 8           # cross-sections a leg is read at: its resistance is their series sum
+
+
+def _leg(drawing, net, a, b, axis):
+    """A straight leg from point a to point b along axis, read from the net: (length, width), or None
+    where a point of it has no metal. The width is the harmonic mean of SAMPLES cross-sections, so
+    that a leg that narrows on the way keeps its series resistance."""
+    k = 0 if axis == "x" else 1
+    length = abs(b[k] - a[k])
+    if length < 1e-3:
+        return 0.0, 0.0
+    inverse = 0.0
+    for i in range(SAMPLES):
+        t = (i + 0.5) / SAMPLES
+        x, y = a[0] + t * (b[0] - a[0]), a[1] + t * (b[1] - a[1])
+        w = cross_width(drawing, net, x, y, axis)
+        if w <= 0:
+            return None
+        inverse += 1 / w / SAMPLES
+    return length, 1 / inverse
+
+
+def route(drawing, net, metal, start, end, what):
+    """Straight legs of one net's metal from the edge of the box start to the point end: one leg where
+    end lies across from a side of start, else two (along x then y, or along y then x, whichever the
+    metal holds). [{"metal", "axis", "a", "b", "length", "width"}]: the metal from a to b as a bar."""
+    cx, cy = (start[0] + start[2]) / 2, (start[1] + start[3]) / 2
+    ex, ey = end
+
+    def edge_point(target):
+        """Where a straight line from the box toward target leaves it."""
+        tx, ty = target
+        if start[1] - 1e-6 <= ty <= start[3] + 1e-6:
+            return (min(max(tx, start[0]), start[2]), ty)
+        return (tx if start[0] - 1e-6 <= tx <= start[2] + 1e-6 else cx, min(max(ty, start[1]), start[3]))
+
+    if _inside(start, ex, ey):
+        return []
+    plans = []
+    if start[1] - 1e-6 <= ey <= start[3] + 1e-6:
+        plans.append([(edge_point(end), end, "x")])
+    elif start[0] - 1e-6 <= ex <= start[2] + 1e-6:
+        plans.append([(edge_point(end), end, "y")])
+    else:
+        plans.append([((start[2] if ex > cx else start[0], cy), (ex, cy), "x"), ((ex, cy), end, "y")])
+        plans.append([((cx, start[3] if ey > cy else start[1]), (cx, ey), "y"), ((cx, ey), end, "x")])
+    for plan in plans:
+        legs = []
+        for a, b, axis in plan:
+            leg = _leg(drawing, net, a, b, axis)
+            if leg is None:
                 break
-    return landings
+            if leg[0] > 0:
+                legs.append({"metal": metal, "axis": axis, "a": list(a), "b": list(b),
+                             "length": leg[0], "width": leg[1]})
+        else:
+            return legs
+    raise WiringError(f"{drawing.name}: {what} has no straight {metal} path from ({cx:.2f}, {cy:.2f}) "
+                      f"to ({ex:.2f}, {ey:.2f})")
+
+
+def _descend(drawing, cuts, upper, where):
+    """Follow a via stack down from the metal upper, whose cuts below it are the region cuts, one level
+    at a time: yields (metal, polygon region, resistance so far). Each level's cuts are those under the
+    stack's polygon within a join's reach of the cuts above, so that a long bar's other stacks are not
+    taken for this one."""
+    r = 0.0
+    while True:
+        lower = METALS[METALS.index(upper) - 1]
+        r += CUT_OHM[lower] / cuts.count()
+        polygon = drawing.flat(GDS[lower]).interacting(cuts)
+        if polygon.is_empty():
+            raise WiringError(f"{drawing.name}: {where} has cuts from {upper} onto no {lower}")
+        yield lower, polygon, r
+        if lower not in CUTS or METALS.index(lower) == 0:
+            return
+        foot = _box(cuts.bbox(), drawing.dbu)
+        below = METALS[METALS.index(lower) - 1]
+        cuts = drawing.flat(CUTS[below]) & polygon & drawing.box_region(
+            foot[0] - JOIN_GAP, foot[1] - JOIN_GAP, foot[2] + JOIN_GAP, foot[3] + JOIN_GAP)
+        if cuts.is_empty():
+            raise WiringError(f"{drawing.name}: {where} has no cut from {lower} down to {below}")
+        upper = lower
+
+
+def capacitor(drawing, cell, trans, bus, net_bus):
+    """Where a cmim's top plate comes onto a bus, read along its drawn TopMetal1, or None where it comes
+    onto another net.
+
+    The landing is where the plate's TopMetal1 meets a TopMetal1 strap of the bus, or else the via
+    stack nearest the plate under that TopMetal1, followed down to the bus or one of its straps.
+    Returns {"x", "y", "on", "legs", "via_r", "w", "l", "mim", "bottom"}: legs are the TopMetal1 from
+    the plate's edge to the landing (in series with the capacitor), via_r the stack's resistance."""
+    mim = drawing.device_boxes(cell, trans, MIM)
+    plate = drawing.device_boxes(cell, trans, GDS["TopMetal1"])
+    bottom = drawing.device_boxes(cell, trans, GDS["Metal5"])
+    if not mim or not plate or not bottom:
+        raise WiringError(f"{drawing.name}: a cmim without its MIM, TopMetal1 plate or Metal5 bottom plate")
+    mim, plate = mim[0], plate[0]
+    where = f"the cmim at ({mim[0]:.2f}, {mim[1]:.2f})"
+    plate_region = drawing.box_region(*plate)
+    net = drawing.flat(GDS["TopMetal1"]).interacting(plate_region)
+    found = {"w": mim[2] - mim[0], "l": mim[3] - mim[1], "mim": list(mim), "plate": list(plate)}
+    for strap in bus.get("straps", []):
+        if strap["metal"] != "TopMetal1":
+            continue
+        band = strap["spine"]
+        band_region = drawing.box_region(*band)
+        if (net & band_region).is_empty():
+            continue
+        yc = (band[1] + band[3]) / 2
+        if not (plate_region.sized(1) & band_region).is_empty():
+            # the plate sits on the strap: beside its end, at the plate's edge that faces the strap;
+            # above or below it, across from the plate's middle
+            if plate[1] < band[3] and plate[3] > band[1]:
+                x = plate[2] if band[2] - plate[2] > plate[0] - band[0] else plate[0]
+            else:
+                x = (plate[0] + plate[2]) / 2
+            x = min(max(x, band[0]), band[2])
+            return dict(found, x=x, y=yc, on="TopMetal1", legs=[], via_r=0.0)
+        pieces = [drawing.db.Region(p) for p in ((net - plate_region) - band_region).each()]
+        near = plate_region.sized(1)
+        joined = [p for p in pieces if not (p & near).is_empty() and not (p.sized(1) & band_region).is_empty()]
+        if not joined:
+            raise WiringError(f"{drawing.name}: {where} shares its TopMetal1 with the {bus['name']} strap, "
+                              "but no piece of it runs from the plate to the strap")
+        path = max(joined, key=lambda p: p.area())
+        meet = _box((path.sized(1) & band_region).bbox(), drawing.dbu)
+        x = min(max((meet[0] + meet[2]) / 2, band[0]), band[2])
+        if meet[2] - meet[0] <= 2 * drawing.dbu:
+            # the path meets an end of the strap
+            x = band[0] if abs(x - band[0]) < abs(x - band[2]) else band[2]
+        y = (meet[1] + meet[3]) / 2
+        legs = route(drawing, net, "TopMetal1", plate, (x, y), where)
+        return dict(found, x=x, y=yc, on="TopMetal1", legs=legs, via_r=0.0)
+    # the via stack nearest the plate under its TopMetal1
+    cuts = drawing.flat(CUTS["Metal5"]) & (net - plate_region)
+    if cuts.is_empty():
+        raise WiringError(f"{drawing.name}: {where} has no cut from TopMetal1 down to Metal5")
+    cx, cy = (plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2
+    groups = []
+    for box in sorted((_box(p.bbox(), drawing.dbu) for p in cuts.each()), key=lambda b: (b[0], b[1])):
+        for group in groups:
+            if any(abs(box[0] - g[0]) <= JOIN_GAP + (g[2] - g[0]) and abs(box[1] - g[1]) <= JOIN_GAP + (g[3] - g[1])
+                   for g in group):
+                group.append(box)
+                break
+        else:
+            groups.append([box])
+
+    def centre(group):
+        return (sum(b[0] + b[2] for b in group) / 2 / len(group), sum(b[1] + b[3] for b in group) / 2 / len(group))
+
+    group = min(groups, key=lambda g: math.hypot(centre(g)[0] - cx, centre(g)[1] - cy))
+    x, y = centre(group)
+    stack = drawing.db.Region()
+    for box in group:
+        stack.insert(drawing.box_region(*box))
+    for metal, polygon, r in _descend(drawing, stack, "TopMetal1", where):
+        on_strap = [s for s in bus.get("straps", []) if s["metal"] == metal
+                    and not (polygon & drawing.box_region(*s["spine"])).is_empty()]
+        if on_strap:
+            band = on_strap[0]["spine"]
+            landing = dict(found, x=min(max(x, band[0]), band[2]), y=(band[1] + band[3]) / 2, on=metal, via_r=r)
+            break
+        if metal == bus["metal"]:
+            if (polygon & net_bus).is_empty():
+                return None
+            landing = dict(found, x=x, y=y, on=metal, via_r=r)
+            break
+    else:
+        return None
+    landing["legs"] = route(drawing, net, "TopMetal1", plate, (x, y), where)
+    return landing
+
+
+def ground_return(drawing, cap, reference):
+    """The drawn path from a cmim's Metal5 bottom plate to a vss label on its net, or None where no vss
+    label is on it. Of several, the label nearest the reference point (the e1 port) is taken, so that
+    the path runs as far toward the stack's emitter as it is drawn. A label on another metal counts
+    where a via stack at the label joins it to the bottom plate's Metal5.
+
+    Returns {"x", "y", "metal", "legs", "via_r", "gap_um"}: legs on Metal5 from the MIM's edge to
+    the label, via_r the label's stack, gap_um the straight distance from the label to the reference,
+    which nothing drawn in the cell bridges."""
+    mim = cap["mim"]
+    net = drawing.polygon_at("Metal5", (mim[0] + mim[2]) / 2, (mim[1] + mim[3]) / 2)
+    ends = []
+    for metal, x, y in drawing.labels("vss"):
+        point = drawing.box_region(x - 0.001, y - 0.001, x + 0.001, y + 0.001)
+        if metal == "Metal5":
+            if not (net & point).is_empty():
+                ends.append((metal, x, y, 0.0))
+            continue
+        # a via stack from the label's metal up or down to Metal5 at the label
+        i, j = sorted((METALS.index(metal), METALS.index("Metal5")))
+        r, joined = 0.0, True
+        for level in METALS[i:j]:
+            reach = drawing.box_region(x - JOIN_GAP, y - JOIN_GAP, x + JOIN_GAP, y + JOIN_GAP)
+            shape = drawing.flat(GDS[level]) & point
+            cuts = drawing.flat(CUTS[level]) & reach
+            if shape.is_empty() or cuts.is_empty():
+                joined = False
+                break
+            r += CUT_OHM[level] / cuts.count()
+        if joined and not (net & point).is_empty():
+            ends.append((metal, x, y, r))
+    if not ends:
+        return None
+    rx, ry = reference
+    metal, x, y, r = min(ends, key=lambda e: math.hypot(e[1] - rx, e[2] - ry))
+    legs = route(drawing, net, "Metal5", mim, (x, y), f"the return of the cmim at ({mim[0]:.2f}, {mim[1]:.2f})")
+    return {"x": x, "y": y, "metal": metal, "legs": legs, "via_r": r, "gap_um": math.hypot(x - rx, y - ry)}
 
 
 def read_stack(path, cell):
@@ -380,24 +602,81 @@ def read_stack(path, cell):
                        [(f"feed_e1_{k}", x, y, m) for k, (m, x, y) in enumerate(e1)]),
         "c1": read_bus(drawing, "c1", "Metal2", c1[0][1:], [(f"q2_{i}", d["E"]) for i, d in enumerate(q2)]),
     }
+    # each Ck where its TopMetal1 meets b2 or a strap of it, and its drawn return to vss
+    taps_b2 = [(f"q2_{i}", d["B"]) for i, d in enumerate(q2)]
+    bare = read_bus(drawing, "b2", "Metal1", b2[0][1:], taps_b2)
     net_b2 = drawing.polygon_at("Metal1", *b2[0][1:])
-    caps = [c for c in capacitor_landings(drawing)
-            if not (net_b2 & drawing.box_region(c[0] - 0.01, c[1] - 0.01, c[0] + 0.01, c[1] + 0.01)).is_empty()]
+    caps = [c for c in (capacitor(drawing, cell_, trans, bare, net_b2) for cell_, trans in drawing.devices("cmim"))
+            if c is not None]
     if not caps:
         raise WiringError(f"{cell}: no cmim lands on the b2 bus")
-    buses["b2"] = read_bus(drawing, "b2", "Metal1", b2[0][1:], [(f"q2_{i}", d["B"]) for i, d in enumerate(q2)],
-                           [(f"ck_{k}", x, y) for k, (x, y, _, _) in enumerate(caps)])
-    buses["b2"]["caps"] = [{"tag": f"ck_{k}", "w": w, "l": l} for k, (_, _, w, l) in enumerate(caps)]
+    feeds = [(f"ck_{k}", c["x"], c["y"], c["on"]) for k, c in enumerate(caps)]
+    buses["b2"] = read_bus(drawing, "b2", "Metal1", b2[0][1:], taps_b2, feeds)
+    reference = min(((x, y) for _, x, y in e1), key=lambda p: p[1])
+    for k, c in enumerate(caps):
+        c["tag"] = f"ck_{k}"
+        c["return"] = ground_return(drawing, c, reference)
+    buses["b2"]["caps"] = caps
     # the c1 tie takes each Q1 collector's current at its column
     buses["c1"]["columns"] = [d["x"] for d in q1]
     return {"gds": path, "cell": cell, "instances": len(q1), "rows": {"q1": ["b1", "e1"], "q2": ["b2", "c1"]},
             "buses": buses}
 
 
+def summary(model):
+    """Lines that say where each Ck was read and what lies in series with it."""
+    lines = []
+    for cap in model["buses"]["b2"].get("caps", []):
+        r, l = series(cap["legs"], cap["via_r"])
+        lines.append(f"{cap['tag']} ({cap['w']:.2f} by {cap['l']:.2f} um) lands on b2's {cap['on']} at x {cap['x']:.3f} um "
+                     f"(b2 runs {model['buses']['b2']['spine'][0]:.3f} to {model['buses']['b2']['spine'][2]:.3f} um): "
+                     f"{r:.4g} ohm and {l * 1e12:.3g} pH from its plate, {len(cap['legs'])} TopMetal1 legs, "
+                     f"{cap['via_r']:.3g} ohm of cuts")
+        ret = cap["return"]
+        if ret is None:
+            lines.append(f"{cap['tag']} return: no vss label on its bottom plate's Metal5; the bottom plate is ideal ground")
+        else:
+            r, l = series(ret["legs"], ret["via_r"])
+            lines.append(f"{cap['tag']} return: to the {ret['metal']} vss label at ({ret['x']:.2f}, {ret['y']:.2f}), "
+                         f"{r:.4g} ohm and {l * 1e12:.3g} pH; that label is {ret['gap_um']:.1f} um from the e1 port, "
+                         "not drawn")
+    for name, bus in model["buses"].items():
+        for k, strap in enumerate(bus.get("straps", [])):
+            lines.append(f"{name} strap{k} on {strap['metal']}: joins at "
+                         + ", ".join(f"{j['x']:.2f}" + ("" if j.get("below") is None else f" (on strap{j['below']})")
+                                     for j in strap["joins"]))
+    return lines
+
+
+def series(legs, via_r):
+    """Resistance (ohm) and partial self inductance (H) of a path's legs and cuts in series."""
+    r, l = via_r, 0.0
+    for leg in legs:
+        r += resistance(leg["metal"], leg["length"], leg["width"])
+        l += bar_inductance(leg["length"], leg["width"], THICKNESS[leg["metal"]])
+    return r, l
+
+
 # the network of a row
 
 def _bar_length(a, b):
     return abs(b - a)
+
+
+def _path(name, start, end, legs, via_r):
+    """Elements of a path in series from node start to node end: its cuts, then each leg as a bar."""
+    parts = ([("via", via_r, 1e-15)] if via_r > 0 else []) + [
+        (f"leg{i}", resistance(leg["metal"], leg["length"], leg["width"]),
+         bar_inductance(leg["length"], leg["width"], THICKNESS[leg["metal"]])) for i, leg in enumerate(legs)]
+    if not parts:
+        # the plate sits on its landing: a short
+        parts = [("short", 1e-6, 1e-15)]
+    elements, node = [], start
+    for i, (part, r, l) in enumerate(parts):
+        after = end if i == len(parts) - 1 else f"{start}_{name}_{i}"
+        elements.append((f"{name}_{part}", node, after, r, l))
+        node = after
+    return elements
 
 
 def network(buses, prefix):
@@ -430,11 +709,13 @@ def network(buses, prefix):
             elements.append((f"{bus['name']}_{link['tag']}", at, end, resistance(metal, length, width_link),
                              bar_inductance(length, width_link, thickness)))
             nodes[bus["name"]][link["tag"]] = end
+        strap_nodes = []
         for k, strap in enumerate(bus.get("straps", [])):
             s_metal, (s1, t1, s2, t2) = strap["metal"], strap["spine"]
             strap_xs = sorted({round(j["x"], 4) for j in strap["joins"]} |
                               {round(f["x"], 4) for f in strap.get("feeds", [])})
             strap_node = {x: f"{prefix}{bus['name']}_strap{k}_s{i}" for i, x in enumerate(strap_xs)}
+            strap_nodes.append(strap_node)
             for i, (a, b) in enumerate(zip(strap_xs, strap_xs[1:])):
                 name = f"{bus['name']}_strap{k}_seg{i}"
                 elements.append((name, strap_node[a], strap_node[b], resistance(s_metal, b - a, t2 - t1),
@@ -442,10 +723,34 @@ def network(buses, prefix):
                 lines.append((name, a, b, (t1 + t2) / 2, centre_height(s_metal), t2 - t1, THICKNESS[s_metal]))
             for feed in strap.get("feeds", []):
                 nodes[bus["name"]][feed["tag"]] = strap_node[round(feed["x"], 4)]
+        for k, strap in enumerate(bus.get("straps", [])):
             for i, join in enumerate(strap["joins"]):
                 x = round(join["x"], 4)
+                below = join.get("below")
+                if below is None:
+                    start = spine_node[x]
+                elif x in strap_nodes[below]:
+                    start = strap_nodes[below][x]
+                else:
+                    raise WiringError(f"{bus['name']}: a join at x {x} stands on strap{below}, which has no node there")
                 # a via stack: its resistance, and an inductance too small to matter beside the bars
-                elements.append((f"{bus['name']}_strap{k}_join{i}", spine_node[x], strap_node[x], join["r"], 1e-15))
+                elements.append((f"{bus['name']}_strap{k}_join{i}", start, strap_nodes[k][x], join["r"], 1e-15))
+        # each capacitor: the drawn metal from its landing to its top plate, and from its bottom plate
+        # to vss where that is drawn (ideal ground where not); these legs' mutual coupling is left out
+        for cap in bus.get("caps", []):
+            tag = cap["tag"]
+            landing = nodes[bus["name"]][tag]
+            nodes[bus["name"]][f"{tag}_landing"] = landing
+            top = f"{prefix}{bus['name']}_{tag}_top"
+            elements += _path(f"{bus['name']}_{tag}_to", landing, top, cap["legs"], cap["via_r"])
+            nodes[bus["name"]][tag] = top
+            ret = cap.get("return")
+            if ret is None:
+                nodes[bus["name"]][f"{tag}_bottom"] = "0"
+            else:
+                bottom = f"{prefix}{bus['name']}_{tag}_bottom"
+                elements += _path(f"{bus['name']}_{tag}_gnd", bottom, "0", ret["legs"], ret["via_r"])
+                nodes[bus["name"]][f"{tag}_bottom"] = bottom
     couplings = []
     inductance = {e[0]: e[4] for e in elements}
     for i, (n1, a1, b1, y1, z1, w1, t1) in enumerate(lines):
@@ -489,6 +794,8 @@ def main(argv=None):
         json.dump(model, f, indent=1)
     print(f"wiring: {args.cell}: {model['instances']} instances a row, buses {', '.join(model['buses'])}: "
           f"written to {os.path.relpath(args.out)}")
+    for line in summary(model):
+        print(f"wiring: {line}")
     return 0
 
 

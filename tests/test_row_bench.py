@@ -93,3 +93,28 @@ def test_printed(tmp_path):
     log.write_text("itotal = nope\n")
     with pytest.raises(BenchError):
         row.printed(log, "itotal")
+
+
+def test_q2_deck_puts_ck_where_drawn():
+    """Ck between its top plate, one TopMetal1 bar from its landing at the strap's left end, and its
+    bottom plate, one Metal5 bar from vss; the base's DC feed at the landing."""
+    b2 = {"name": "b2", "metal": "Metal1", "spine": [0.0, 8.0, 20.0, 9.0],
+          "links": [{"tag": "q2_0", "x": 5.0, "link": None}, {"tag": "q2_1", "x": 15.0, "link": None}],
+          "straps": [{"metal": "TopMetal1", "spine": [0.0, 7.7, 20.0, 9.3], "feeds": [{"tag": "ck_0", "x": 0.0}],
+                      "joins": [{"x": 1.0, "r": 38.2, "below": None}, {"x": 19.0, "r": 38.2, "below": None}]}],
+          "caps": [{"tag": "ck_0", "w": 6.0, "l": 6.0, "via_r": 0.0,
+                    "legs": [{"metal": "TopMetal1", "axis": "x", "a": [-6.2, 8.5], "b": [0.0, 8.5],
+                              "length": 6.2, "width": 2.0}],
+                    "return": {"x": -13.0, "y": 5.5, "metal": "Metal5", "via_r": 0.0, "gap_um": 30.0,
+                               "legs": [{"metal": "Metal5", "axis": "x", "a": [-12.0, 8.5], "b": [-13.0, 8.5],
+                                         "length": 1.0, "width": 10.0}]}}]}
+    c1 = {"name": "c1", "metal": "Metal2", "spine": [4.0, 4.0, 16.0, 5.0], "straps": [], "columns": [5.0, 15.0],
+          "links": [{"tag": "q2_0", "x": 5.0, "link": None}, {"tag": "q2_1", "x": 15.0, "link": None}]}
+    model = {"instances": 2, "buses": {"b2": b2, "c1": c1}}
+    op = {"vc2": 1.0, "instance_a": 1e-3, "vb2": 2.0}
+    deck = row.q2_deck("* header\n", model, op).splitlines()
+    cap = [line for line in deck if line.startswith("xck_0 ")]
+    assert cap == ["xck_0 q2_b2_ck_0_top q2_b2_ck_0_bottom cap_cmim w=6.0000u l=6.0000u"]
+    assert "lbias q2_b2_strap0_s0 bdc 1u" in deck
+    assert "rb2_ck_0_to_leg0 q2_b2_strap0_s0 b2_ck_0_to_leg0_m 0.0558" in deck
+    assert any(line.startswith("lb2_ck_0_gnd_leg0 b2_ck_0_gnd_leg0_m 0 ") for line in deck)

@@ -167,3 +167,89 @@ def test_non_definite_inductance_refused():
     wiring.check_definite(elements, [("a", "b", 0.5)])
     with pytest.raises(WiringError, match="positive definite"):
         wiring.check_definite(elements, [("a", "b", 1.2)])
+
+
+# where each element is drawn: Ck's landing and return, and a feed's stacks on up through a feeder
+
+def test_ck_drawn_at_the_left_end_is_modelled_there(tmp_path):
+    python, gds = synthetic(tmp_path, leave_out="ck_end")
+    result, out = read(python, gds, tmp_path)
+    assert result.returncode == 0, result.stderr
+    buses = json.loads(out.read_text())["buses"]
+    cap = buses["b2"]["caps"][0]
+    # the cmim's TopMetal1 meets b2's strap at its left end (x = 0), not at the bus's middle (x = 20)
+    assert cap["on"] == "TopMetal1" and cap["x"] == pytest.approx(0.0, abs=1e-3)
+    # in series with it: 6.2 um of its 2 um TopMetal1, from the plate's edge to the strap
+    assert len(cap["legs"]) == 1
+    assert cap["legs"][0]["length"] == pytest.approx(6.2) and cap["legs"][0]["width"] == pytest.approx(2.0)
+    # its return: the Metal5 plane from the MIM to the vss label
+    ret = cap["return"]
+    assert ret["metal"] == "Metal5" and (ret["x"], ret["y"]) == pytest.approx((-13.0, 5.5))
+    assert sum(leg["length"] for leg in ret["legs"]) == pytest.approx(1.0 + 3.5)
+    elements, couplings, nodes = wiring.network([buses["b2"], buses["c1"]], "q2_")
+    strap = nodes["b2:spine"]
+    names = {e[0]: e for e in elements}
+    # the landing is the strap's node at x = 0, its first node, and Ck's top is one bar away from it
+    landing = nodes["b2"]["ck_0_landing"]
+    assert landing == "q2_b2_strap0_s0"
+    path = names["b2_ck_0_to_leg0"]
+    assert path[1] == landing and path[2] == nodes["b2"]["ck_0"]
+    assert path[3] == pytest.approx(0.018 * 6.2 / 2.0)
+    assert path[4] == pytest.approx(wiring.bar_inductance(6.2, 2.0, 2.0))
+    assert nodes["b2"]["ck_0_bottom"] != "0"
+    assert [e for e in elements if e[2] == "0" and e[0].startswith("b2_ck_0_gnd")]
+    # the strap from the landing to the first stitch (x = 1) is a bar of its own
+    seg = [e for e in elements if e[0].startswith("b2_strap0_seg") and landing in e[1:3]]
+    assert len(seg) == 1 and seg[0][3] == pytest.approx(0.018 * 1.0 / 1.6)
+    assert min(strap) == pytest.approx(1.0)
+
+
+def test_ck_drawn_at_the_middle_with_a_return_beside_e1(tmp_path):
+    python, gds = synthetic(tmp_path, leave_out="ck_middle")
+    result, out = read(python, gds, tmp_path)
+    assert result.returncode == 0, result.stderr
+    cap = json.loads(out.read_text())["buses"]["b2"]["caps"][0]
+    assert cap["on"] == "TopMetal1" and cap["x"] == pytest.approx(20.0, abs=1e-3)
+    # the neck down from the plate (y = 13.2) to the strap's top edge (y = 9.3)
+    assert [leg["axis"] for leg in cap["legs"]] == ["y"]
+    assert cap["legs"][0]["length"] == pytest.approx(3.9, abs=2e-3) and cap["legs"][0]["width"] == pytest.approx(2.0)
+    ret = cap["return"]
+    assert (ret["x"], ret["y"]) == pytest.approx((44.0, -4.0))
+    # along the row (21 um from the MIM's edge) and down beside the column (20 um) on 3 um Metal5
+    assert [leg["axis"] for leg in ret["legs"]] == ["x", "y"]
+    assert [leg["length"] for leg in ret["legs"]] == pytest.approx([21.0, 20.0])
+    assert ret["legs"][1]["width"] == pytest.approx(3.0)
+
+
+def test_capacitor_without_a_drawn_return(tmp_path):
+    python, gds = synthetic(tmp_path)
+    result, out = read(python, gds, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "no vss label on its bottom plate" in result.stdout
+    buses = json.loads(out.read_text())["buses"]
+    assert buses["b2"]["caps"][0]["return"] is None
+    # the via stack's five single cuts stand in series with Ck: 4 x 9 + 2.2 ohm
+    assert buses["b2"]["caps"][0]["via_r"] == pytest.approx(38.2)
+    _, _, nodes = wiring.network([buses["b2"], buses["c1"]], "q2_")
+    assert nodes["b2"]["ck_0_bottom"] == "0"
+
+
+def test_b1_feed_stacks_go_on_up_to_the_top_strap(tmp_path):
+    python, gds = synthetic(tmp_path, leave_out="b1_feed")
+    result, out = read(python, gds, tmp_path)
+    assert result.returncode == 0, result.stderr
+    straps = json.loads(out.read_text())["buses"]["b1"]["straps"]
+    assert [s["metal"] for s in straps] == ["Metal3", "TopMetal1"]
+    feeder, top = straps
+    assert [j["x"] for j in feeder["joins"]] == pytest.approx([10.0, 30.0])
+    assert feeder["feeds"][0]["x"] == pytest.approx(20.0)
+    # the TopMetal1 strap is joined at the feeder's two stacks, from the feeder up (Via3, Via4, TopVia1),
+    # and at its own stitches from the bus up
+    joins = {round(j["x"], 3): j for j in top["joins"]}
+    assert sorted(joins) == [1.0, 10.0, 30.0, 39.0]
+    assert joins[10.0]["below"] == 0 and joins[10.0]["r"] == pytest.approx(9.0 + 9.0 + 2.2)
+    assert joins[1.0]["below"] is None and joins[1.0]["r"] == pytest.approx(4 * 9.0 + 2.2)
+    buses = json.loads(out.read_text())["buses"]
+    elements, _, nodes = wiring.network([buses["b1"], buses["e1"]], "q1_")
+    join = {e[0]: e for e in elements}["b1_strap1_join1"]
+    assert join[1].startswith("q1_b1_strap0_") and join[2].startswith("q1_b1_strap1_")
