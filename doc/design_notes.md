@@ -208,3 +208,18 @@ The first version's buses gave row_drive_spread 1.00 dB and row_phase_spread 15.
 ## Base-bus straps outgrew the driver's Ck3
 
 The TopMetal1 straps that even out the rows add wiring capacitance to every base bus: output b2 and b3 now carry 18.8 and 21.8 fF to vss (13.9 and 13.8 fF before), the driver's 17.4 and 20.1 fF (12.2 and 12.2 fF), from the core configuration's extraction. Ck was solved beside the old wiring, so the stacked-cell totals are now 5 to 8 fF high, and the driver's Ck3 of 7.9 fF cannot shrink by the 7.9 fF its bus gained. The output stack's Ck were re-solved with the new wiring (design/stacked_cell.py: 78.3 and 22.9 fF, from 83.5 and 32.3 fF). The driver's solve finds no load line that reaches its power with the new wiring, so its Ck stand as solved for the unstrapped buses; a narrower strap on the driver's b2 and b3, or none there (its rows carry a third of the output stack's current), is the next step.
+
+## Row bench put Ck at the middle of its bus
+
+With the base buses strapped in TopMetal1, the row bench modelled the output stack's Ck2 at x 68.5 um, the middle of b2, while the column draws it at the left end (design review, finding 47), and it left out the TopMetal1 joins at the two b1 feed stitches. Cause: design/wiring.py followed the capacitor's TopMetal1 down by every cut that touched its net and took the middle of their bounding box; the Ck strap and b2's TopMetal1 strap are one polygon, stitched along the whole bus, so that box spanned the bus. The strap reader stopped each via stack at the first long bar it met, so the stacks under the Metal5 b1 feeder never reached the TopMetal1 strap above it. Fix: the reader now takes every place from the GDS. A Ck lands where its TopMetal1 meets a TopMetal1 strap of its bus, or else at the via stack nearest its plate, followed down one level at a time by the cuts within a join's reach; the TopMetal1 from the plate's edge to that landing, and the Metal5 from the MIM's edge to the vss label on the bottom plate's net nearest the e1 port, are bars in series with Ck (cross-sections read from the drawing; their mutual coupling to the buses is left out; where no vss label is on the bottom plate, the plate is ideal ground and the wiring log says so). A via stack goes on up through a feeder or strap where cuts continue above it, so each b1 feed stitch joins the Metal5 feeder to the bus and the feeder to the TopMetal1 strap. The wiring log of each row run prints each Ck's landing, its series R and L and its return. Tests build drawn layouts with Ck at one end, at the middle with a return to a vss label beside e1, and a feeder under a strap (tests/cases/wiring/synthetic_stack.py).
+
+On the column as drawn now (Ck2 at the left end), Ck2 lands on the strap's left end at x -1.0 um, with 3.6 um of 2 um TopMetal1 in series (0.033 ohm, 0.97 pH); its return runs 2.1 um of Metal5 plane to the vss label at (-13.47, 2.41) (0.013 ohm, 0.13 pH), and that label is 87 um from the e1 port with nothing drawn between them, which the bench treats as ideal ground. The figure that finding 48 gives for the strap in series with Ck2 (about 1.25 ohm and 37 pH) is not what this reading finds: the strap between Ck2 and each instance is in the bench as the strap's own segments, not lumped with Ck2.
+
+| Corner | Q1 drive, phase | Q2 drive, phase |
+|---|---|---|
+| tt, before (Ck2 at the middle, no TopMetal1 joins at the b1 feeds) | 0.254 dB, 2.11 deg | 0.016 dB, 1.15 deg |
+| tt | 0.264 dB, 2.25 deg | 0.115 dB, 1.67 deg |
+| slow_cold | 0.249 dB, 2.22 deg | 0.113 dB, 1.70 deg |
+| fast_hot | 0.268 dB, 2.25 deg | 0.113 dB, 1.52 deg |
+
+Runs: `signoff sim signoff/papstack28.toml row --corner tt` on the drawn GDS of 761c10d with the former reader (before), and `make row-record ROW_LOG=runs/row_v2_ck_end.log` (`signoff sim signoff/papstack28.toml row --corner CORNER` at tt, slow_cold and fast_hot, drawn GDS of 322fed2, extracted core's operating point, each instance's current in runs/row_v2_ck_end.log). row_drive_spread and row_phase_spread stay met (0.268 dB and 2.25 deg at worst, against 0.5 dB and 3 deg); the Q2 row's spread is now Ck2's end placement, and this record is the one for comparison once the column is redrawn with Ck at the middle and a drawn return beside e1.
