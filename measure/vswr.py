@@ -1,11 +1,13 @@
 """Peak Vce of every stacked position into a mismatched load, from the vswr bench's raw file.
 
 Each waveform is resampled cycle by cycle through a cubic spline. A figure is printed only when
-its tail is settled: the last windows' means are fitted with an exponential of free time
-constant, and what is left to go must stay under SETTLE_MV of peak Vce and SETTLE_DB of load
-power.
+its tail is settled: the last windows' means are fitted with a constant and an exponential of
+free time constant, no longer than SPAN_TAUS times the fitted span, and the most that any time
+constant fitting about as well leaves to go must stay under SETTLE_MV of peak Vce and SETTLE_DB
+of load power.
 """
 import math
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +21,21 @@ from .rawfile import read_raw
 SAMPLES = 128         # uniform samples a cycle
 WINDOW = 10           # cycles in a settling window
 MIN_WINDOWS = 8       # fewest windows the tail fit may use
-TAU_GRID = np.logspace(np.log10(0.2e-9), np.log10(300e-9), 240)  # s, free time constant
+TAU_MIN = 0.2e-9      # s, shortest time constant fitted, under one window's spacing (0.36 ns)
+TAU_POINTS = 240      # time constants tried, log-spaced from TAU_MIN to the span's limit
+# Longest time constant fitted, in fitted spans (250 cycles, 8.6 ns, at the bench's 520).
+# Over a span S an exponential of time constant tau bends from its chord by about S / (8 tau) of
+# its change over S: at 3 S that is 4 %, under a hundredth of a mV for the few tenths of a mV
+# that a settled run still drifts, so the run cannot tell longer time constants from a straight
+# drift, and fitting them only multiplies that drift by tau / S. The earlier limit, 300 ns, read
+# 0.2 mV of drift over 250 cycles as 5 to 6 mV still to come, where the same runs held to 1,500
+# cycles moved by 1.0 mV at most (design review, finding 46). 3 S (26 ns at 520 cycles) lies
+# above the slowest tails fitted in this design (8 to 18 ns, design review finding 34; the bias
+# loops now settle within 3 to 6 ns and the thermal node is about 5 ns), and a straight drift is
+# still read as three times its change over the span: 1.7 mV over 250 cycles is unsettled.
+SPAN_TAUS = 3.0
+F_PLAUSIBLE = 4.0     # a time constant is plausible while its residual stays within this F-ratio
+NOISE_FLOOR = 1e-6    # reading noise (V or dB) assumed when the window means fit exactly
 SETTLE_MV = 5.0       # peak Vce still to come, mV
 SETTLE_DB = 0.02      # load power still to come, dB
 FREQ_TOL = 2e-4       # relative error of the source's frequency against the plan's f0_hz
@@ -60,32 +76,61 @@ def fundamental(xu):
     return 2.0 / SAMPLES * (xu @ e)
 
 
-def rest_to_go(values, spacing):
-    """Change still to come after the last of equally spaced window means, and its tau.
+Tail = namedtuple("Tail", "rest bound tau tau_max")
 
-    values are fitted by a + c exp((t_last - t)/tau) for every tau of TAU_GRID, a and c by
-    least squares; the tau of the least residual wins and -c is what is left to go. A straight
-    drift picks the longest tau and so reads as far from settled.
+
+def _fit(y, age, tau):
+    """a + c exp(age / tau) through y by least squares: (residual sum, -c), -c being what is
+    still to come after the last mean."""
+    basis = np.column_stack([np.ones(len(y)), np.exp(age / tau)])
+    coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    residual = basis @ coef - y
+    return float(residual @ residual), float(-coef[1])
+
+
+def tail_fit(values, spacing):
+    """What is still to come after the last of equally spaced window means: Tail(rest, bound, tau,
+    tau_max).
+
+    values are fitted by a + c exp((t_last - t)/tau), a and c by least squares, for time
+    constants from TAU_MIN to tau_max = SPAN_TAUS times the fitted span. rest is -c of the best
+    fit and tau its time constant. Every tau whose residual lies within F_PLAUSIBLE of the best
+    (over a NOISE_FLOOR) is as plausible, and bound is the largest -c among them, which is what
+    the test holds against its limit: a noisy tail whose best fit happens to be short is judged by
+    the slowest tail that fits it as well. A straight drift fits best at tau_max and so reads as
+    SPAN_TAUS times its change over the span.
     """
     y = np.asarray(values, dtype=float)
     if len(y) < MIN_WINDOWS or not np.all(np.isfinite(y)):
         raise MeasureError(f"{len(y)} settling windows, at least {MIN_WINDOWS} needed")
+    if not spacing > 0:
+        raise MeasureError(f"settling windows {spacing} s apart")
     age = (len(y) - 1 - np.arange(len(y))) * spacing
-
-    def fit(log_tau):
-        basis = np.column_stack([np.ones(len(y)), np.exp(age / math.exp(log_tau))])
-        coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
-        return float(np.sum((basis @ coef - y) ** 2)), float(-coef[1])
-
-    logs = np.log(TAU_GRID)
-    ssr = np.array([fit(x)[0] for x in logs])
+    tau_max = SPAN_TAUS * age[0]
+    logs = np.linspace(math.log(TAU_MIN), math.log(tau_max), TAU_POINTS)
+    fits = [_fit(y, age, math.exp(x)) for x in logs]
+    ssr = np.array([f[0] for f in fits])
     i = int(np.argmin(ssr))
     # refine between the grid's neighbours of the best point
     lo, hi = logs[max(i - 1, 0)], logs[min(i + 1, len(logs) - 1)]
-    best = minimize_scalar(lambda x: fit(x)[0], bounds=(lo, hi), method="bounded",
-                           options={"xatol": 1e-4})
+    best = minimize_scalar(lambda x: _fit(y, age, math.exp(x))[0], bounds=(lo, hi),
+                           method="bounded", options={"xatol": 1e-4})
     x = best.x if best.fun <= ssr[i] else logs[i]
-    return fit(x)[1], math.exp(x)
+    best_ssr, rest = _fit(y, age, math.exp(x))
+
+    dof = max(len(y) - 3, 1)
+    allowed = max(best_ssr, len(y) * NOISE_FLOOR ** 2) * (1 + F_PLAUSIBLE / dof)
+    bound = rest
+    for total, r in fits:
+        if total <= allowed and abs(r) > abs(bound):
+            bound = r
+    return Tail(rest, bound, math.exp(x), tau_max)
+
+
+def rest_to_go(values, spacing):
+    """(rest, tau) of tail_fit: the best fit's change still to come and its time constant."""
+    tail = tail_fit(values, spacing)
+    return tail.rest, tail.tau
 
 
 def analyse(vec, plan):
@@ -142,13 +187,14 @@ def analyse(vec, plan):
     spacing = WINDOW / f0
     notes = [f"source at {fsrc:.7g} Hz; {pin:.3f} dBm available; load "
              f"{zload.real:.2f}{zload.imag:+.2f}j ohm, gamma {abs(g):.3f} at "
-             f"{math.degrees(np.angle(g)):.1f} deg; last {nwin} windows of {WINDOW} cycles fitted",
-             "quantity      last  rest_to_go  tau_ns  settled"]
+             f"{math.degrees(np.angle(g)):.1f} deg; last {nwin} windows of {WINDOW} cycles fitted, "
+             f"time constants up to {SPAN_TAUS * (nwin - 1) * spacing * 1e9:.1f} ns",
+             "quantity      last  rest_to_go       bound  tau_ns  settled"]
     means = pdb.reshape(nwin, WINDOW).mean(axis=1)
-    rest, tau = rest_to_go(means, spacing)
-    power_ok = abs(rest) < SETTLE_DB
-    notes.append(f"pload_dbm {means[-1]:9.4f} {rest:+10.4f} dB {tau * 1e9:7.2f}  "
-                 f"{'yes' if power_ok else 'NO'}")
+    tail = tail_fit(means, spacing)
+    power_ok = abs(tail.bound) < SETTLE_DB
+    notes.append(f"pload_dbm {means[-1]:9.4f} {tail.rest:+10.4f} {tail.bound:+10.4f} dB "
+                 f"{tail.tau * 1e9:7.2f}  {'yes' if power_ok else 'NO'}")
 
     figs = {}
     peaks = {}
@@ -158,12 +204,13 @@ def analyse(vec, plan):
         for k in range(3):
             per_cycle = (nodes[k + 1] - nodes[k]).max(axis=1)
             means = per_cycle.reshape(nwin, WINDOW).mean(axis=1)
-            rest, tau = rest_to_go(means, spacing)
-            ok = abs(rest) * 1e3 < SETTLE_MV
+            tail = tail_fit(means, spacing)
+            ok = abs(tail.bound) * 1e3 < SETTLE_MV
             all_ok &= ok
             name = f"{stack}{k + 1}"
             peak = float(per_cycle[last].max())
-            notes.append(f"vce_{name}      {peak:9.4f} {rest * 1e3:+10.2f} mV {tau * 1e9:7.2f}  "
+            notes.append(f"vce_{name}      {peak:9.4f} {tail.rest * 1e3:+10.2f} "
+                         f"{tail.bound * 1e3:+10.2f} mV {tail.tau * 1e9:7.2f}  "
                          f"{'yes' if ok else 'NO'}")
             if ok:
                 peaks[name] = peak

@@ -23,6 +23,10 @@ RAMP = 20
 VDC = 1.1
 # peak Vce of each position when settled: drv1 drv2 drv3 out1 out2 out3
 PEAKS = (1.30, 1.35, 1.40, 1.80, 1.85, 1.93)
+# the bench's own length (benches/vswr.sp): 520 cycles after a 20-cycle ramp, so the test fits
+# the last 25 windows of 10 cycles, 250 cycles
+BENCH_CYCLES = 520
+FITTED_CYCLES = 250
 
 
 def load_z(phase_deg, mag=0.5):
@@ -32,12 +36,15 @@ def load_z(phase_deg, mag=0.5):
 
 def synth(folder, peaks=PEAKS, phase=90.0, plan_phase=None, tau=1e-9, drift_v=0.05,
           power_drift=0.0, power_tau=None, freq_error=0.0, pin=PIN_DBM, vload_peak=1.0,
-          cycles=CYCLES, per_cycle=45, plan_extra=None, drop=None):
+          cycles=CYCLES, per_cycle=45, plan_extra=None, drop=None, creep_v=0.0, noise_v=0.0,
+          seed=46):
     """Write vswr.raw and vswr_plan.txt.
 
     Each position's Vce is VDC plus a sine whose peak settles to peaks[k] as
     peaks[k] - drift_v exp(-t'/tau) after the ramp; the load voltage's amplitude settles
-    likewise by power_drift (relative) with power_tau.
+    likewise by power_drift (relative) with power_tau. creep_v adds a straight drift of the
+    peaks, creep_v over the last FITTED_CYCLES (ending at peaks[k]), and noise_v a random
+    offset (rms, fixed seed) held over each 10-cycle window, so that each window mean carries it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -57,12 +64,15 @@ def synth(folder, peaks=PEAKS, phase=90.0, plan_phase=None, tau=1e-9, drift_v=0.
     z = load_z(phase)
     vec["v(rfout)"] = vamp * np.sin(w * t)
     vec["i(vload)"] = vamp / abs(z) * np.sin(w * t - np.angle(z))
+    creep = creep_v * (t / T - cycles) / FITTED_CYCLES
+    window = np.minimum(np.floor(t / T / 10).astype(int), cycles // 10)
+    noise = noise_v * np.random.default_rng(seed).standard_normal(cycles // 10 + 1)[window]
     for s, stack in enumerate(("drv", "out")):
         e1, c1, c2, c3 = vswr.STACKS[stack]
         level = np.zeros_like(t)
         vec[e1] = level.copy()
         for k, node in enumerate((c1, c2, c3)):
-            peak = peaks[3 * s + k] - drift_v * np.exp(-after / tau)
+            peak = peaks[3 * s + k] - drift_v * np.exp(-after / tau) + creep + noise
             vce = VDC + ramp * (peak - VDC) * np.sin(w * t + 0.3 * k)
             level = level + vce
             vec[node] = level.copy()
@@ -123,6 +133,52 @@ def test_straight_drift_is_unsettled():
     y = 1.9 + 1e-4 * np.arange(27)                       # 0.1 mV a window, no curvature
     rest, _ = vswr.rest_to_go(y, spacing)
     assert rest * 1e3 > vswr.SETTLE_MV
+
+
+def bench_means(seed=46, creep_v=0.0, noise_v=0.0, tau=None, to_go_v=0.0):
+    """The 25 window means that the bench's 520 cycles leave to the fit, as volts: a straight
+    creep_v over the 250 fitted cycles, noise_v rms (fixed seed), and a tail of time constant tau
+    with to_go_v still to come at the run's end."""
+    n = FITTED_CYCLES // 10
+    centre = (BENCH_CYCLES - FITTED_CYCLES + 10 * np.arange(n) + 5) * T   # each window's middle
+    y = 1.9 + creep_v * (centre / T - BENCH_CYCLES) / FITTED_CYCLES
+    y = y + noise_v * np.random.default_rng(seed).standard_normal(n)
+    if tau:
+        y = y - to_go_v * np.exp((BENCH_CYCLES * T - centre) / tau)
+    return y
+
+
+def test_flat_tail_with_a_small_drift_is_settled():
+    # 0.05 mV of noise and 0.2 mV of drift over the fitted span, thirty fixed seeds: a fit free up
+    # to 300 ns read 14 of these 30 tails as 5.4 to 8.5 mV still to come
+    for seed in range(46, 76):
+        tail = vswr.tail_fit(bench_means(seed, creep_v=0.2e-3, noise_v=0.05e-3), 10 * T)
+        assert tail.tau_max == pytest.approx(3 * 24 * 10 * T)
+        assert abs(tail.bound) * 1e3 < 1.0, seed
+
+
+@pytest.mark.parametrize("noise_v", [0.0, 0.05e-3])
+def test_15ns_tail_with_5mv_to_go_is_unsettled(noise_v):
+    y = bench_means(creep_v=0.0, noise_v=noise_v, tau=15e-9, to_go_v=5e-3)
+    tail = vswr.tail_fit(y, 10 * T)
+    assert abs(tail.bound) * 1e3 >= vswr.SETTLE_MV
+
+
+def test_flat_tail_prints_its_figure(tmp_path):
+    # the same tail as a waveform; with this seed a fit free up to 300 ns withheld the figure,
+    # reading 6.8 mV still to come
+    figs, notes = run(synth(tmp_path, drift_v=0.0, creep_v=0.2e-3, noise_v=0.05e-3,
+                            cycles=BENCH_CYCLES, seed=49))
+    assert figs["vce_vswr_max_v"] == pytest.approx(1.93, abs=2e-4)
+    assert any("last 25 windows" in n for n in notes)
+
+
+def test_15ns_tail_with_5mv_to_go_withholds_the_figure(tmp_path):
+    # 5 mV still to come at the run's end, 500 cycles after the ramp
+    to_go = 5e-3 * math.exp((BENCH_CYCLES - RAMP) * T / 15e-9)
+    figs, notes = run(synth(tmp_path, tau=15e-9, drift_v=to_go, cycles=BENCH_CYCLES))
+    assert "vce_vswr_max_v" not in figs
+    assert any("not printed" in n for n in notes)
 
 
 def test_slow_tail_withholds_the_figure(tmp_path):

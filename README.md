@@ -178,13 +178,13 @@ Magic's extraction is capacitance only, so strap and bus inductance and wire res
 | thermal | command bench: the common-emitter and reference devices found by their nets, 40 ns transient | thermal-node rise of each, reference density |
 | kick | a 1 ns, 50 uA pulse into every common-base base | largest excursion and settling of the bases and the stack currents |
 | trim | 300 ns at each trim code, 100 first, then 000 to 111, read at the end of each | the output stack's current at each code against code 100, the smallest and largest step |
-| vswr | one transient at 28 GHz a phase: -10.5 dBm into a 3:1 load (gamma 0.5) at eight phases, 520 cycles, settled by the free time-constant test | the largest peak Vce of every stacked position, vce_vswr_max_v, the load power |
+| vswr | one transient at 28 GHz a phase: -10.5 dBm into a 3:1 load (gamma 0.5) at eight phases, 520 cycles, settled by a time-constant fit of its last 250 cycles | the largest peak Vce of every stacked position, vce_vswr_max_v, the load power |
 | row | command bench: one position's sixteen output-stack instances with each bus segment's R and partial L read from the GDS, AC at 28 GHz, for the Q1 row and the Q2 row with its Ck | row_drive_spread_db, row_phase_spread_deg |
 | model_ss | command bench: one AC point at 28 GHz in each trim code and disabled, the complex-gain fit, the model at small signal | the model's gain_db at code 100 and at each code |
 | model | command bench: one stepped-drive transient to one step past the 1 dB point, the AM-AM and AM-PM fit, the model over the same steps | pout_error_db, the model's op1db_dbm and its AM-PM there |
 | twotone | two tones 280 MHz apart about 28 GHz, at a back-off from the input 1 dB point; run by `make im3`, no row | IM3 of each side, output power a tone, OIP3 |
 
-The measurement code in `measure/` turns the benches' Touchstone and raw files into figures with numpy and scikit-rf. Each cycle is resampled by a cubic spline before its fundamental is read. A compression step counts only when a fit of its tail with a free time constant (half a cycle to 50 ns) leaves under 0.02 dB to go for every time constant that fits about as well as the best, and a figure whose steps are missing or unsettled is not printed, so its row fails. vswr and the model bench use the same test.
+The measurement code in `measure/` turns the benches' Touchstone and raw files into figures with numpy and scikit-rf. Each cycle is resampled by a cubic spline before its fundamental is read. A compression step counts only when a fit of its tail with a free time constant (half a cycle to 50 ns) leaves under 0.02 dB to go for every time constant that fits about as well as the best, and a figure whose steps are missing or unsettled is not printed, so its row fails. The model bench uses the same test. vswr fits the means of its last 25 ten-cycle windows with time constants up to three times their span (26 ns at 520 cycles), since a run that short cannot tell a slower tail from a straight drift, and prints a figure only when every time constant that fits about as well as the best leaves under 5 mV of peak Vce and 0.02 dB of load power to go.
 
 CPU times, in seconds of analysis from the CI run that the tables quote (every bench beside the others on 8 cores):
 
