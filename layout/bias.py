@@ -198,13 +198,35 @@ RG_L = 3.3
 CCO, CKO, CCD, CKD = 36, 12, 20, 14
 CS = 26
 
-# pmos mirror units: 2 in, 31 and 7 out (the part units are drawn apart)
-PMOS_NETS = {"xmpd": "pdq", "xmpo": "co", "xmpr": "cd"}
+# pmos mirror units: 2 in, 31 and 7 out, and a part unit on each output (co 11.15u, cd 15u wide)
+PMOS_NETS = {"xmpd": "pdq", "xmpo": "co", "xmpr": "cd", "xmpp": "co", "xmph": "cd"}
+PMOS_PART_W = {"xmpp": 11.15, "xmph": PMOS_W * 0.75}
 
 
 def pmos_unit(name, k):
     return (f"{name}_{k}", "pmosHV", {"w": f"{PMOS_W}u", "l": "1u", "ng": 1},
             {"s": "vcc", "d": PMOS_NETS[name], "g": "pd", "ma": PMOS_MA})
+
+
+def pmos_part(name):
+    return (name, "pmosHV", {"w": f"{PMOS_PART_W[name]:g}u", "l": "1u", "ng": 1},
+            {"s": "vcc", "d": PMOS_NETS[name], "g": "pd", "ma": PMOS_MA})
+
+
+def mirror_array():
+    """The pmos mirror's units in common centroid, with the two part units inside it.
+
+    A part unit cannot be mirrored, so each stands beside the middle of the array, next to the odd
+    unit of the other output: xmph (cd) left of xmpo's odd unit (co) and xmpp (co) right of xmpr's
+    odd unit (cd), 6.3 um either side of the middle. Weighted by width, cd's centroid then lies
+    0.25 um from the array's middle and co's 0.02 um, against 8.9 and 1.5 um with the part units
+    drawn past the array's end (88 and 92 um from its middle).
+    """
+    units = common_centroid([("xmpd", 2, pmos_unit), ("xmpo", 31, pmos_unit), ("xmpr", 7, pmos_unit)])
+    names = [unit[0] for unit in units]
+    first, second = names.index("xmpo_0"), names.index("xmpr_0")
+    assert second == first + 1 and first == len(units) // 2 - 1, names
+    return units[:first] + [pmos_part("xmph")] + units[first:second + 1] + [pmos_part("xmpp")] + units[second + 1:]
 
 
 def rows():
@@ -215,7 +237,7 @@ def rows():
                                 ("xst0", 1, switch_unit)])
     cascodes = common_centroid([("xmic", 16, cascode_unit), ("xmcm", 28, cascode_unit), ("xmc2", 4, cascode_unit),
                                 ("xmc1", 2, cascode_unit), ("xmc0", 1, cascode_unit)])
-    mirror = common_centroid([("xmpd", 2, pmos_unit), ("xmpo", 31, pmos_unit), ("xmpr", 7, pmos_unit)])
+    mirror = mirror_array()
     # bottom row: each reference in the corner that faces its stack, its follower beside it, the leg switches
     # between them
     references = [
@@ -244,8 +266,7 @@ def rows():
         ("left", tap("ntap1") + mos("xpfo", "hvp", 4, 2, "dfo", "dfo", "vcc", 4)
          + mos("xpio", "hvp", 14.86, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
         ("middle", tap("ntap1") + with_taps(dummy("hvp", PMOS_W, 1, 2) + mirror + dummy("hvp", PMOS_W, 1, 2), 6, "ntap1")
-         + tap("ntap1") + mos("xmph", "hvp", PMOS_W * 0.75, 1, "cd", "pd", "vcc")
-         + mos("xmpp", "hvp", 11.15, 1, "co", "pd", "vcc") + tap("ntap1")),
+         + tap("ntap1")),
         ("right", tap("ntap1") + mos("xpfd", "hvp", 4, 2, "dfd", "dfd", "vcc", 4)
          + mos("xpid", "hvp", 16.5, 2, "drv_t2", "dfd", "vcc", 4) + tap("ntap1")),
     ]

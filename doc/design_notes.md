@@ -214,3 +214,7 @@ The TopMetal1 straps that even out the rows add wiring capacitance to every base
 The vswr test fitted the means of the last 25 ten-cycle windows (250 cycles, 8.6 ns) with a constant and an exponential whose time constant ran free up to 300 ns, and took the best fit's amplitude as what was still to come. A nearly flat tail with a slow drift fitted best at 300 ns and was read as 35 times its drift over the span: on this version's extraction at fast_hot the top output device drifted by 0.13 to 0.15 mV over the fitted cycles (a third of what the new test reads at its 25.7 ns limit) and was read as 5.46 mV still to come at 67.5 deg and 6.28 mV at 22.5 deg, so vce_vswr_max_v was not printed (signoff sim signoff/papstack28.toml vswr --corner fast_hot --at vswr_phase=67.5, and the 22.5 deg run's waveform read by the earlier measure/vswr.py; design review finding 46 counted 7 of 31 runs). Cause: 8.6 ns of data cannot tell a 300 ns exponential from a straight line, so the fit only multiplied the drift by tau over the span. Fix: the time constant runs up to three times the fitted span (25.7 ns at 520 cycles), above the slowest tails fitted in this design (8 to 18 ns) and the bias loops' and thermal node's 3 to 6 ns, and the test holds the largest amount still to come of every time constant that fits within an F-ratio of 4 of the best (as the compression test does), not the best fit's alone, against the same 5 mV and 0.02 dB. A straight drift still reads as three times its change over the span, so 1.7 mV of drift over 250 cycles is unsettled. Tests at the bench's 520 cycles: a flat tail with 0.05 mV of noise and 0.2 mV of drift settles for each of 30 fixed seeds (bound 0.06 to 0.77 mV; the 300 ns fit read 14 of them as 5.4 to 8.5 mV), and a 15 ns tail with 5 mV still to go at the run's end is refused with and without that noise (bound 5.1 to 8.6 mV). A tail slower than 26 ns with no visible curvature would be read short; the bench's length, not the test, has to cover such a tail.
 
 With the new test, signoff sim signoff/papstack28.toml vswr --corner fast_hot --at vswr_phase=67.5 and the same at 22.5 (extracted stacks and bias, matches as schematic) print every quantity: vce_vswr_max_v 2.1375 V (out3, a miss of the 2.0 V row) and 1.9853 V, pload_dbm 11.743 and 11.008 dBm, with the largest bound 0.94 and 1.04 mV (drv1), in 60.1 and 75.4 s of analysis (24,060 and 27,486 time points, two simulations on the machine). At 22.5 deg and 1,500 cycles (--at vs_cycles=1500, 162.3 s of analysis) every peak moved from its 520-cycle value by no more than its 520-cycle bound (out3 +0.07 mV against 0.46 mV, drv1 +0.66 mV against 1.04 mV), and the load power by 0.0014 dB against 0.0028 dB. measure/compress.py's step test still allows time constants up to a fixed 50 ns, about nine times the 150-cycle half of a 300-cycle step that it fits; it was not changed.
+
+## Mirror part units outside the pmos array
+
+The hv pmos mirror's two part units (xmph, 15u on cd, and xmpp, 11.15u on co) stood past the right end of the interdigitated array and its dummies, 88.6 and 92.1 um from the array's middle; xmph gives 9.7 % of the driver's reference current, and the width-weighted centroid of cd's units lay 8.9 um off the middle (co's 1.5 um), so a gradient across the row would have moved the driver's reference (design review finding 55). Fix (layout/bias.py, mirror_array): each part unit stands inside the array, 6.3 um either side of its middle next to the odd unit of the other output, so cd's centroid lies 0.25 um and co's 0.02 um from the middle; the dummies still close both ends. The block went from 279.2 x 278.5 um, 77,738 um2, to 277.1 x 278.5 um, 77,158 um2 (bias.area_um2 of signoff run signoff/papstack28_core.toml --only drc,lvs, DRC and LVS clean), since the row lost the tap and the two units past the array; the pmos row still sets the width and the capacitor rows and channels the height, so nothing else was compacted. With this layout, extracted: signoff sim signoff/papstack28.toml dcop --corner tt gives pdc_bias 15.95 mW, bias_vbc_max_v -0.258 V, iout_pct 100.02 % (iout_sigma 2.84 % over its 30 samples), and dcop --corner fast_hot --samples 30 gives iout_sigma 3.29 % (iout_pct 100.81 %, bias_vbc_max_v -0.242 V). The same fast_hot run on the previous layout gave 3.46 %, with identical nominal figures; the simulation has no gradients, so that difference is in the draws (30 samples estimate sigma to about 13 %), not the gain the move gives against a gradient.
