@@ -1,4 +1,6 @@
-"""Stack column shared by both stacks: three rows of sixteen npn13G2, Ck and feed resistors at the base buses."""
+"""Stack column shared by both stacks: three rows of sixteen npn13G2 in groups of four, a substrate tie
+between the groups, and Ck with its feed resistor in the middle gap of each base bus, over a Metal5 vss
+return to a vss pin beside the e1 port."""
 from common import VIA_ABOVE, Block, vias_fitting, width_for
 
 # DC current density at 85 C: SG13G2 Process Specification, section 2.15 Maximum Current Densities,
@@ -9,15 +11,24 @@ JMAX_MN = 2.0
 IMAX_VIA = 0.4
 
 INSTANCES = 16
+GROUP = 4                                          # instances between substrate-tie slots in a row
 
-# e1 and b1 feeds, fitted on the row bench (signoff sim row on the drawn GDS: 2.04 deg and 0.23 dB
-# at tt, 2.01 deg at slow_cold, 2.06 deg at fast_hot): the Metal5 e1 feeder 4 um below its bus,
-# since over it its opposed current favoured the middle instances (9.3 deg); joins 3 um outside each
-# half's middle; b1 joined at the third stitch from each end, where the base feed's inductance
-# offsets part of what the e1 quarters leave. A bus twice as wide gave 1.67 deg for 11 um more height.
+# e1 and b1 feeds, fitted on the row bench (signoff sim row on the drawn GDS before the tie slots and
+# the middle Ck: 2.04 deg and 0.23 dB at tt, 2.01 deg at slow_cold, 2.06 deg at fast_hot): the Metal5
+# e1 feeder 4 um below its bus, since over it its opposed current favoured the middle instances
+# (9.3 deg); joins 3 um outside each half's middle; b1 joined at the third stitch from each end, where
+# the base feed's inductance offsets part of what the e1 quarters leave. A bus twice as wide gave
+# 1.67 deg for 11 um more height.
 FEEDER_GAP = 4.0
 E1_SHIFT = -3.0
 B1_TAP = 2
+
+STITCH_HALF = 0.65                                 # half a via-stack stitch, 1.3 um for one TopVia1
+M5_SPACE = 0.3                                     # Metal5 beside a stitch, over the 0.21 um minimum
+SLOT_LINE = 1.0                                    # Metal5 vss line down each tie slot
+SLOT = 2 * STITCH_HALF + 2 * M5_SPACE + SLOT_LINE  # tie slot: a stitch at each flank, the line between
+TIE_Y = (1.3, 2.3)                                 # 1 um ptap1 in a row, between its base bus and c bar
+                                                   # and 0.3 um clear of the b1 bar's Metal4 in row 1
 
 
 def tab(block, metals, x1, y_end, x2, y_bus, net, y_label):
@@ -32,13 +43,20 @@ def tab(block, metals, x1, y_end, x2, y_bus, net, y_label):
         block.label(metal, net, (x1 + x2) / 2, y_label)
 
 
+def tie(block, x, y):
+    """A 1 um ptap1 with its lower left corner at x, y, and a via stack from it up to Metal5."""
+    block.device("ptap1", x, y, w="1u", l="1u")
+    block.stack("Metal1", "Metal5", x, y, x + 1.0, y + 1.0)
+
+
 def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck):
     """Draw one stack; stack_ma is the average current to size its buses for, neck the Metal2
     strap width in um where it crosses a base bus."""
     INSTANCE_MA = stack_ma / INSTANCES
 
-    # e1 and c3 buses, fed from the middle: each half and each of the two tabs carries half the
-    # current, on Metal2 alone up to 5 um and on Metal2 and Metal3 stacked above that
+    # c3 bus, fed from the middle: each half and each of the two tabs carries half the current, on
+    # Metal2 alone up to 5 um and on Metal2 and Metal3 stacked above that (the output stack's c3 is
+    # stacked, the driver's is Metal2 alone); e1 is Metal2 alone on both stacks, below
     half_ma = stack_ma / 2
     bus_metals = ("Metal2",) if width_for(half_ma, JMAX_MN, 0.3) <= 5.0 else ("Metal2", "Metal3")
     BUS_W = width_for(half_ma / len(bus_metals), JMAX_MN, 0.3)
@@ -58,20 +76,29 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
     BAR = (PAD[1] + 0.3, PAD[1] + 1.1)             # c1 and c2 ties, Metal2
     ROW = max(FRAME[3] - FRAME[1], BAR[1] + 0.3 - BASE_BUS[0])
     PITCH = FRAME[2] - FRAME[0]
-    GAP = rfeed_w + 2.0                            # middle gap that holds the feed resistor
-    CAP_X = -4.2                                   # right edge of both MIMs
-    STRAP_X = (-3.0, -1.0)                         # via stack from a base bus to its Ck
+    # Ck's Metal5 plate (MIM plus 0.6 um) fills the middle gap between the stitches at its flanks,
+    # which also leaves room for the feed resistor and a tie each side of it under the plate
+    PLATE_W = max(ck2_side, ck3_side) + 1.2
+    GAP = PLATE_W + 2 * STITCH_HALF + 2 * M5_SPACE
+    TIE_X = rfeed_w / 2 + 0.6                      # gap ties' inner edge from the middle, 0.4 um off EXTBlock
+    assert TIE_X + 1.0 <= PLATE_W / 2
 
     collector_cuts = vias_fitting("Via1", EMITTER[1] - EMITTER[0]) * vias_fitting("Via1", CUTS_Y[1] - CUTS_Y[0])
     assert neck * JMAX_MN >= INSTANCE_MA and collector_cuts * IMAX_VIA >= INSTANCE_MA
     assert (EMITTER[1] - EMITTER[0]) * JMAX_M1 >= INSTANCE_MA
 
+    # instances at the pitch within each group of four; a tie slot between groups, the middle gap
+    # between the halves, so that every row is symmetric about its middle
     block = Block(name)
-    xs = [-FRAME[0] + i * PITCH + (GAP if i >= INSTANCES // 2 else 0) for i in range(INSTANCES)]
+    half = INSTANCES // 2
+    slot_before = [j for j in range(GROUP, INSTANCES, GROUP) if j != half]
+    xs = [-FRAME[0] + i * PITCH + SLOT * sum(j <= i for j in slot_before) + (GAP if i >= half else 0)
+          for i in range(INSTANCES)]
     ys = [k * ROW for k in range(3)]
-    middle = (xs[INSTANCES // 2 - 1] + FRAME[2] + xs[INSTANCES // 2] + FRAME[0]) / 2
+    middle = (xs[half - 1] + FRAME[2] + xs[half] + FRAME[0]) / 2
     right = xs[-1] + FRAME[2]
     necks = [x + STRETCH / 2 for x in xs]
+    slots = [(xs[j - 1] + FRAME[2] + xs[j] + FRAME[0]) / 2 for j in slot_before]
 
     # devices, collector cuts and the Metal2 over them
     for y in ys:
@@ -81,23 +108,27 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
             block.rect("Metal2", x + EMITTER[0], y + CUTS_Y[0], x + EMITTER[1], y + CUTS_Y[1])
             block.vias("Via1", x + EMITTER[0], y + CUTS_Y[0], x + EMITTER[1], y + CUTS_Y[1])
 
-    # base buses, each fed from its middle, with ends that reach the Ck straps
-    for k, y in enumerate(ys):
-        left, far = (STRAP_X[0], right) if k else (0.0, right)
-        block.rect("Metal1", left, y + BASE_BUS[0], far, y + BASE_BUS[1])
+    # base buses, each fed from its middle
+    for y in ys:
+        block.rect("Metal1", 0.0, y + BASE_BUS[0], right, y + BASE_BUS[1])
 
-    # TopMetal1 strap over each base bus, stitched between every pair of instances and at the ends;
-    # 2 um wide, as the Ck strap it meets, which avoids a TopMetal1 notch
-    stitches = [x + FRAME[2] for x in xs[:-1] if abs(x + FRAME[2] - middle) > GAP]
-    stitches = [xs[0] + FRAME[0] + 0.65] + stitches + [right - 0.65]
-    for x in stitches + [middle]:
-        block.stack("Metal1", "TopMetal1", x - 0.65, ys[0] + BASE_BUS[0], x + 0.65, ys[0] + BASE_BUS[1] + 0.5)
+    # TopMetal1 strap over each base bus, stitched between every pair of abutting instances, at both
+    # flanks of each tie slot and of the middle gap, and at the ends; 2 um wide over b1 and 1.64 um
+    # over b2 and b3, where it runs on through Ck's top plate in the middle gap
+    stitches = [xs[0] + FRAME[0] + STITCH_HALF]
+    for i in range(INSTANCES - 1):
+        edge, next_edge = xs[i] + FRAME[2], xs[i + 1] + FRAME[0]
+        stitches += [edge] if abs(next_edge - edge) < 1e-6 else [edge, next_edge]
+    stitches.append(right - STITCH_HALF)
+    for x in stitches:
+        block.stack("Metal1", "TopMetal1", x - STITCH_HALF, ys[0] + BASE_BUS[0], x + STITCH_HALF,
+                    ys[0] + BASE_BUS[1] + 0.5)
     block.rect("TopMetal1", 0.0, ys[0] + BASE_BUS[0] - 0.5, right, ys[0] + BASE_BUS[1] + 0.5)
     for y in ys[1:]:
         yc = y + (BASE_BUS[0] + BASE_BUS[1]) / 2
         for x in stitches:
-            block.stack("Metal1", "TopMetal1", x - 0.65, y + BASE_BUS[0], x + 0.65, yc + 0.82)
-        block.rect("TopMetal1", STRAP_X[0], yc - 0.82, right, yc + 0.82)
+            block.stack("Metal1", "TopMetal1", x - STITCH_HALF, y + BASE_BUS[0], x + STITCH_HALF, yc + 0.82)
+        block.rect("TopMetal1", 0.0, yc - 0.82, right, yc + 0.82)
 
     # c1 and c2 straps: a neck from each collector to the emitter above, tied by a bar
     for k in (0, 1):
@@ -106,9 +137,9 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
         block.rect("Metal2", necks[0] - neck / 2, ys[k] + BAR[0], necks[-1] + neck / 2, ys[k] + BAR[1])
         block.label("Metal2", ("c1", "c2")[k], necks[0], ys[k] + (BAR[0] + BAR[1]) / 2)
 
-    # e1 at the bottom edge on Metal2, joined near the middle of each half to a Metal5 feeder below it
-    # that carries the port at the row's middle: no instance is much more than a quarter row from a
-    # join, and both halves see the same path
+    # e1 at the bottom edge on Metal2 alone, joined near the middle of each half to a Metal5 feeder
+    # below it that carries the port at the row's middle: no instance is much more than a quarter row
+    # from a join, and both halves see the same path
     e1_top = ys[0] + BASE_BUS[0] - 0.55
     for x in necks:
         block.rect("Metal2", x - neck / 2, e1_top, x + neck / 2, ys[0] - 0.5)
@@ -126,13 +157,14 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
     block.label("Metal5", "e1", middle, (feeder[0] + feeder[1]) / 2)
     bottom = feeder[0] - 2.0
 
-    # b1 port at the middle of a Metal5 bar over the first row, joined to the base strap at two stitches
+    # b1 port at the middle of a Metal4 bar over the first row, joined to the base strap at two
+    # stitches; on Metal4 so that Ck's Metal5 return passes over it in the middle gap
     taps = (stitches[B1_TAP], stitches[-1 - B1_TAP])
     feed_y = (ys[0] + BASE_BUS[1] + 0.8, ys[0] + BASE_BUS[1] + 2.0)
     for xt in taps:
-        block.rect("Metal5", xt - 0.65, ys[0] + BASE_BUS[0], xt + 0.65, feed_y[1])
-    block.rect("Metal5", taps[0] - 0.65, feed_y[0], taps[1] + 0.65, feed_y[1])
-    block.label("Metal5", "b1", middle, (feed_y[0] + feed_y[1]) / 2)
+        block.rect("Metal4", xt - STITCH_HALF, ys[0] + BASE_BUS[0], xt + STITCH_HALF, feed_y[1])
+    block.rect("Metal4", taps[0] - STITCH_HALF, feed_y[0], taps[1] + STITCH_HALF, feed_y[1])
+    block.label("Metal4", "b1", middle, (feed_y[0] + feed_y[1]) / 2)
 
     # c3 at the top edge
     c3_bottom = ys[2] + BAR[0]
@@ -154,34 +186,47 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
         block.label("Metal4", port, right + 0.5, y + (PAD[0] + PAD[1]) / 2)
         block.label("Metal1", net, 1.0, y + (BASE_BUS[0] + BASE_BUS[1]) / 2)
 
-    # Ck2 and Ck3 at the left ends of their base buses, bottom plates on the vss plane
-    plane_left = CAP_X - max(ck2_side, ck3_side) - 0.6 - 3.0
-    plane = []
+    # Ck2 and Ck3 centred on the middle of their base bus, over the feed resistor: the bus's TopMetal1
+    # strap runs on through the top plate. Their Metal5 bottom plates lie in one Metal5 plane the
+    # gap's width between the stitches, from Ck3 down over row 1 and the e1 bus to the vss pin,
+    # 0.3 um above the e1 feeder at the e1 port
+    pin_y = (feeder[1] + M5_SPACE, feeder[1] + M5_SPACE + 1.5)
+    plane_top = ys[2] + (BASE_BUS[0] + BASE_BUS[1]) / 2 + ck3_side / 2 + 0.6
     for k, side in ((1, ck2_side), (2, ck3_side)):
         yc = ys[k] + (BASE_BUS[0] + BASE_BUS[1]) / 2
-        block.stack("Metal1", "TopMetal1", STRAP_X[0], yc - 1.0, STRAP_X[1], yc + 1.0)
-        cap = block.device("cmim", CAP_X - side, yc - side / 2, w=f"{side}u", l=f"{side}u")
-        block.rect("TopMetal1", block.extent(cap, "TopMetal1").left, yc - 1.0, STRAP_X[1], yc + 1.0)
-        block.device("ptap1", plane_left + 1.0, yc - 0.5, w="1u", l="1u")
-        block.stack("Metal1", "Metal5", plane_left + 0.7, yc - 0.8, plane_left + 2.3, yc + 0.8)
-        block.label("Metal1", "vss", plane_left + 1.5, yc)
-        plane.append((yc - side / 2 - 0.6, yc + side / 2 + 0.6))
-    block.rect("Metal5", plane_left, plane[0][0], CAP_X + 0.6, plane[1][1])
-    block.label("Metal5", "vss", plane_left + 1.5, plane[0][0] + 1.0)
+        block.device("cmim", middle - side / 2, yc - side / 2, w=f"{side}u", l=f"{side}u")
+    block.rect("Metal5", middle - PLATE_W / 2, pin_y[0], middle + PLATE_W / 2, plane_top)
+    block.label("Metal5", "vss", middle, (pin_y[0] + pin_y[1]) / 2)
 
-    # substrate ties: a ptap strip the column's length under the e1 feeder and over the c3 tabs, and
-    # a tie at both ends of every row, all joined by a Metal1 column at each end
-    tie = 0.8
-    strips = (bottom - 0.6 - tie, c3_bottom + BUS_W + 2.6)
-    columns = (plane_left + 0.7, right + 1.5)
+    # substrate ties: a ptap strip the column's length under the e1 feeder and over the c3 tabs, joined
+    # by a Metal1 column at each end, with a tie at both ends of every row; in every row a tie in each
+    # slot between groups, whose via stack meets a Metal5 line from the slot to a Metal5 rail over the
+    # upper strip, and one each side of the feed resistor in the middle gap, whose stack meets Ck's
+    # plane; the vss pin joins the lower strip by a 2 um Metal3 strap under the e1 feeder
+    tie_h = 0.8
+    strips = (bottom - 0.6 - tie_h, c3_bottom + BUS_W + 2.6)
+    columns = (-3.1, right + 1.5)
     for y0 in strips:
-        block.device("ptap1", 0.0, y0, w=f"{right:.3f}u", l=f"{tie}u")
-        block.rect("Metal1", columns[0], y0 + 0.1, columns[1] + 1.6, y0 + tie - 0.1)
+        block.device("ptap1", 0.0, y0, w=f"{right:.3f}u", l=f"{tie_h}u")
+        block.rect("Metal1", columns[0], y0 + 0.1, columns[1] + 1.6, y0 + tie_h - 0.1)
     for x1 in columns:
-        block.rect("Metal1", x1, strips[0] + 0.1, x1 + 1.6, strips[1] + tie - 0.1)
-    row_ties = [(columns[1] + 0.3, ys[k] + (BASE_BUS[0] + BASE_BUS[1]) / 2) for k in range(3)]
-    row_ties.append((columns[0] + 0.3, ys[0] + (BASE_BUS[0] + BASE_BUS[1]) / 2))
-    for x, yc in row_ties:
-        block.device("ptap1", x, yc - 0.5, w="1u", l="1u")
+        block.rect("Metal1", x1, strips[0] + 0.1, x1 + 1.6, strips[1] + tie_h - 0.1)
+    for y in ys:
+        yc = y + (BASE_BUS[0] + BASE_BUS[1]) / 2
+        for x1 in columns:
+            block.device("ptap1", x1 + 0.3, yc - 0.5, w="1u", l="1u")
+        for xs_ in slots:
+            tie(block, xs_ - 0.5, y + TIE_Y[0])
+        for x1 in (middle - TIE_X - 1.0, middle + TIE_X):
+            tie(block, x1, y + TIE_Y[0])
+    rail = (strips[1] + 0.1, strips[1] + 1.6)
+    block.rect("Metal5", columns[0], rail[0], columns[1] + 1.6, rail[1])
+    for x in [c + 0.8 for c in columns] + slots:
+        block.stack("Metal1", "Metal5", x - 0.5, strips[1] + 0.1, x + 0.5, strips[1] + tie_h - 0.1)
+    for x in slots:
+        block.rect("Metal5", x - SLOT_LINE / 2, ys[0] + TIE_Y[0], x + SLOT_LINE / 2, rail[0])
+    block.stack("Metal3", "Metal5", middle - 1.0, pin_y[0], middle + 1.0, pin_y[1])
+    block.rect("Metal3", middle - 1.0, strips[0] + 0.1, middle + 1.0, pin_y[1])
+    block.stack("Metal1", "Metal3", middle - 1.0, strips[0] + 0.1, middle + 1.0, strips[0] + tie_h - 0.1)
 
     block.write(script)

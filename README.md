@@ -148,7 +148,7 @@ In the CI run that the tables quote, the fit gave am_beta 44.2, 44.5 and 35.6 pe
 
 ## Layout
 
-The drawn core is three leaf cells, each drawn by a short KLayout script that places the kit's PCells and joins them with straight metal (`layout/`, run by `make gds`; the GDS stays in build/gds/). Both stacks come from one column script, `layout/stack_column.py`, with each stack's sizes in its own script. Each position's sixteen instances sit in one row, the three rows one above the other, so each link between positions is a short vertical strap. The stacks are drawn as RF cells. The current buses run on stacked Metal2 and Metal3, sized for the highest average current under drive (34.5 mA, the 3:1 load at fast_hot) with 20 % more, to the kit's DC current density (SG13G2 Process Specification, section 2.15). Every base bus has a TopMetal1 strap stitched to its Metal1 bus between each pair of instances, the e1 bus is fed near the middle of each half from a Metal5 feeder, and b1 is fed from a Metal5 bar joined to its strap at the third stitch from each end, so that the sixteen instances of a row see nearly the same drive (row bench). ptap strips run along the top and bottom of each column and ptaps close every row. The bias block has its references at the edges that face their stacks, the lv multiplier in a common-centroid row and the pmos mirror interdigitated, both with dummies, the chains' ratio resistors side by side at one width with dummies, and its rails sharing tracks where their spans do not overlap, with Metal5 trunks among their straps.
+The drawn core is three leaf cells, each drawn by a short KLayout script that places the kit's PCells and joins them with straight metal (`layout/`, run by `make gds`; the GDS stays in build/gds/). Both stacks come from one column script, `layout/stack_column.py`, with each stack's sizes in its own script. Each position's sixteen instances sit in one row, the three rows one above the other, so each link between positions is a short vertical strap. The stacks are drawn as RF cells. The current buses are sized for the highest average current under drive (34.5 mA, the 3:1 load at fast_hot) with 20 % more, to the kit's DC current density (SG13G2 Process Specification, section 2.15): e1 runs on Metal2 alone in both stacks, c3 on stacked Metal2 and Metal3 in the output stack and on Metal2 alone in the driver, and the c1 and c2 ties on Metal2. Every base bus has a TopMetal1 strap stitched to its Metal1 bus between each pair of abutting instances, the e1 bus is fed near the middle of each half from a Metal5 feeder, and b1 is fed from a Metal4 bar joined to its strap at the third stitch from each end, so that the sixteen instances of a row see nearly the same drive (row bench). Ck2 and Ck3 sit at the middle of their base buses, over the feed resistors in the middle gap, where each bus's TopMetal1 strap runs through the capacitor's top plate; their Metal5 bottom plates form one plane the gap's width that runs down over the first row and the e1 bus to a vss pin beside the e1 port. Each row's instances stand in groups of four with a ptap in the slot between groups (its Metal5 line runs to a rail over the top ptap strip), two ptaps under the Ck plane in the middle gap and one at each end; ptap strips run along the top and bottom of each column. The bias block has its references at the edges that face their stacks, the lv multiplier in a common-centroid row and the pmos mirror interdigitated, both with dummies, the chains' ratio resistors side by side at one width with dummies, and its rails sharing tracks where their spans do not overlap, with Metal5 trunks among their straps.
 
 Sizes are the GDS's bounding boxes, and the device counts and wiring come from LVS and extraction in the CI run that the tables above quote.
 

@@ -208,3 +208,17 @@ The first version's buses gave row_drive_spread 1.00 dB and row_phase_spread 15.
 ## Base-bus straps outgrew the driver's Ck3
 
 The TopMetal1 straps that even out the rows add wiring capacitance to every base bus: output b2 and b3 now carry 18.8 and 21.8 fF to vss (13.9 and 13.8 fF before), the driver's 17.4 and 20.1 fF (12.2 and 12.2 fF), from the core configuration's extraction. Ck was solved beside the old wiring, so the stacked-cell totals are now 5 to 8 fF high, and the driver's Ck3 of 7.9 fF cannot shrink by the 7.9 fF its bus gained. The output stack's Ck were re-solved with the new wiring (design/stacked_cell.py: 78.3 and 22.9 fF, from 83.5 and 32.3 fF). The driver's solve finds no load line that reaches its power with the new wiring, so its Ck stand as solved for the unstrapped buses; a narrower strap on the driver's b2 and b3, or none there (its rows carry a third of the output stack's current), is the next step.
+
+## Ck at the end of its base bus with no drawn ground return, and no tie inside a row
+
+What failed: both stacks drew Ck2 and Ck3 at the left ends of their base buses, reached through a TopMetal1 strap (1.25 ohm and 37 pH in series with the output Ck2, which then acts as 86 fF against 78.3 fF), with their bottom plates on a Metal5 vss plane at the column's left edge, 107 um from the e1 port with no drawn path to it (about 73 pH if closed on 11.4 um Metal5). No substrate tie lay inside a row: eight ties a stack, at the rows' ends and in the two strips, and the farthest common-emitter emitter 26.4 um from a tie's Activ on the output stack (15.0 um on the driver; emitter window centre to the nearest ptap1 Activ, read from the GDS). Cause: the column placed the capacitors and their ground where there was room at its end rather than where the base current and the emitter return meet.
+
+Fix (layout/stack_column.py): each Ck sits at the middle of its base bus over the feed resistor, and the bus's TopMetal1 strap runs through its top plate, so there is no series strap. The middle gap is widened only as far as the larger plate needs between the stitches at its flanks (3.0 to 10.27 um on the output stack, 2.5 to 7.45 um on the driver). Both bottom plates lie in one Metal5 plane the gap's width, which runs down over the first row and the e1 bus to a vss pin 0.3 um above the e1 feeder at the e1 port. From Ck2's plate to the pin that is 17.6 um of 8.37 um Metal5 on the output stack (7.0 pH and 0.19 ohm, Grover's bar formula and 0.088 ohm/sq; 10.0 pH from Ck2's centre) and 10.5 um of 5.55 um on the driver (3.9 pH, 0.17 ohm). The b1 bar moved from Metal5 to Metal4 so that the plane passes over it. Each row's sixteen instances now stand in groups of four at the old pitch, with a 2.9 um slot between the groups that holds a ptap1, a stitch at each flank and a Metal5 line from the tie to a Metal5 rail over the upper strip. Two ptap1 sit under the Ck plane in the middle gap, one each side of the feed resistor, and every row keeps a tie at each end: twenty ties a stack. The farthest emitter is now 15.9 um from a tie on the output stack and 12.0 um on the driver. Every row stays symmetric about its middle. The Ck values are unchanged; they are not yet solved again for the new wiring.
+
+Runs (stacks and bias from the core configuration's extraction, capacitance only; matches and coils from their netlists):
+- `make gds extract`, then `signoff run signoff/papstack28_core.toml --only drc,lvs`: DRC and LVS clean on bias, stack_driver and stack_output. The output stack grew from 157.87 x 60.04 um (9,479 um2) to 159.07 x 60.81 um (9,673 um2), the driver from 124.95 x 40.24 um (5,028 um2) to 126.65 x 41.01 um (5,194 um2).
+- `signoff run signoff/papstack28_core.toml --only faults`: 2 of 2 planted faults caught, with the stack emitter-open patch made again against the new column.
+- Extracted wiring to vss, output stack, before and after: b1 23.1 and 30.4 fF, b2 18.9 and 21.6 fF, b3 21.9 and 25.8 fF, c1 19.0 and 20.6 fF, c2 18.9 and 20.6 fF, c3 41.1 and 48.1 fF, e1 56.8 and 65.3 fF. Driver: b1 22.3 and 28.5, b2 17.4 and 19.9, b3 20.1 and 23.6, c1 14.6 and 15.9, c2 14.5 and 15.9, c3 19.5 and 22.9, e1 20.6 and 23.7 fF. Between nets the largest changes are b1 to e1, 27.2 to 29.5 fF (output) and 16.4 to 18.4 fF (driver); the others by 1.1 fF at most.
+- `signoff sim signoff/papstack28.toml vswr --corner fast_hot --at vswr_phase=45`: the top output device peaks at 2.118 V after the change against 2.086 V before (out1 1.762 and 1.795 V, out2 1.952 and 1.976 V). At `--at vswr_phase=67.5`: 2.192 V after (out1 1.803, out2 1.991 V, settled). Before the change, out3 at 67.5 deg read 2.138 V but was not settled (5.5 mV to go), so that run printed no vce_vswr_max_v; out1 1.821 and out2 2.001 V. The row stays open in signoff/pending. The top device gains about 30 to 55 mV; the cause is not traced yet, but b3 now carries 4 fF more to vss beside the 22.9 fF Ck3, and Ck2 no longer has the strap that made it act as 86 fF. Solving Ck again on the new extraction is the next step.
+- `signoff sim signoff/papstack28.toml sparam --corner tt`: S21 23.24 dB at -186.0 deg, mu 1.160, S11 -12.15 dB, and over 30 seeds a gain sigma of 0.139 dB and a phase sigma of 1.22 deg. Before the change (`--samples 0`): 23.09 dB at -175.4 deg, mu 1.164, S11 -12.23 dB.
+- `signoff sim signoff/papstack28.toml row --corner tt` (design/wiring.py reading the new GDS): row_drive_spread 0.207 dB and row_phase_spread 2.29 deg (Q2 row 0.047 dB and 1.82 deg); slow_cold 0.195 dB and 2.25 deg, fast_hot 0.209 dB and 2.33 deg. Before, at tt: 0.229 dB and 2.03 deg (Q2 row 0.016 dB and 1.15 deg). Both readings put Ck at the middle of b2, where design/wiring.py lands a capacitor (the centre of its strap's cuts down to Metal1), so the earlier figure did not model Ck where it was drawn. The e1 joins and the b1 taps were fitted on the column without the tie slots, and are not fitted again here.
