@@ -3,8 +3,8 @@ from stack_column import draw
 
 # device sizes, as in spice/stack_output.sp
 NX = 2
-CK2_SIDE = 7.17
-CK3_SIDE = 3.85
+CK2_SIDE = 5.72     # 50.0 fF and 8.0 fF: chosen at the worst 3:1 phase on the extracted core (runs/ck_vswr.log)
+CK3_SIDE = 2.255
 RFEED_W = 1.0
 RFEED_L = 4.0
 

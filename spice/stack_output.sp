@@ -58,9 +58,12 @@ xq3o c3 b3 c2 vss npn13G2 Nx=2
 xq3p c3 b3 c2 vss npn13G2 Nx=2
 
 * base terminations
-* Ck is solved beside the extracted wiring of its strapped base bus (19 and 24 fF), so it is the drawn capacitor
-xck2 b2 vss cap_cmim w=7.17u l=7.17u   ; 78.3 fF, stacked-cell plot point "output Q2 at +4.3 dBm"
-xck3 b3 vss cap_cmim w=3.85u l=3.85u   ; 22.9 fF, stacked-cell plot point "output Q3 at +7.2 dBm"
+* Ck sits at the middle of its base bus, beside 21.9 and 27.3 fF of strapped bus wiring (extracted). The stacked-cell
+* method puts 75.8 and 19.4 fF here for the 50 ohm load's 1 dB point; Ck is instead chosen where the peak Vce binds,
+* at the worst phase of the 3:1 load at fast_hot, so that the three positions peak alike there (runs/ck_vswr.log):
+* smaller Ck moves swing down the stack, from Q3 to Q2 and from Q2 to Q1. At 50 ohm the peaks then spread a little more.
+xck2 b2 vss cap_cmim w=5.72u l=5.72u   ; 50.0 fF, balances Q1 and Q2 into 3:1 at 67.5 deg (vswr, fast_hot)
+xck3 b3 vss cap_cmim w=2.255u l=2.255u   ; 8.0 fF, balances Q2 and Q3 there
 xrfeed2 t2 b2 vss rppd w=1u l=4u   ; 1.1 kohm keeps Ib*R near 32 mV at 20 mA, because the top tap sits within 0.1 V of the rail at slow_cold
 xrfeed3 t3 b3 vss rppd w=1u l=4u
 
