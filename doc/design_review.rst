@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started. Each finding is kept here with its failing case, its severity, the fix that went into the design (or the reason for none) and the bench, row, test or recorded run that covers it. Rows, benches and tests are the project's own names (signoff/papstack28.toml, tests/). Findings 1 to 10 come from the review of the plan, 11 to 22 from a review of the first cut and of the plan for the drawn core, 23 to 39 from a review of the built design, and 40 to 44 from a review of the plan for its second version. Two cases from a second reading of the plan for the drawn core, which the design already handled, follow in a table of their own.
+The plan was reviewed against the specification before design work started. Each finding is kept here with its failing case, its severity, the fix that went into the design (or the reason for none) and the bench, row, test or recorded run that covers it. Rows, benches and tests are the project's own names (signoff/papstack28.toml, tests/). Findings 1 to 10 come from the review of the plan, 11 to 22 from a review of the first cut and of the plan for the drawn core, 23 to 39 from a review of the built design, 40 to 44 from a review of the plan for its second version, and 45 to 56 from a review of that version's first part (51 to 54, the model's and the CPU figures' repairs, are planned). Two cases from a second reading of the plan for the drawn core, which the design already handled, follow in a table of their own.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 23
      - Into a 3:1 load at the 50 ohm input 1 dB drive the output stack's top device peaks at 1.86 V at tt and 2.11 V at fast_hot (30 + j40 ohm), past the model's 2.0 V range.
      - high
-     - The output stack at 20 mA on a 65 ohm line (70 ohm put 2.02 V on the middle device at 45 deg, design notes), with Ck re-solved by the stacked-cell script at that point; a vswr bench drives the stage above the 50 ohm input 1 dB point of every corner into 3:1 at eight phases.
-     - vce_vswr_max row (vswr, fast_hot, eight phases, one run a phase); vswr at every corner is in `make crossings`, not run for this version.
+     - The output stack at 20 mA on a 65 ohm line (70 ohm put 2.02 V on the middle device at 45 deg, design notes); a vswr bench drives the stage above the 50 ohm input 1 dB point of every corner into 3:1, now at sixteen phases (finding 45), and the output stack's Ck are chosen at the worst phase so that the three positions peak alike there (1.909 V at 67.5 deg, fast_hot, runs/ck_vswr.log).
+     - vce_vswr_max row (vswr, fast_hot, sixteen phases, one run a phase); vswr at every corner in `make crossings` (runs/crossings.log).
    * - 24
      - compress took 1,265 to 1,350 s of analysis against signoff's 1,800 s, and a CI run with other simulations beside it timed out at all three corners.
      - high
@@ -165,8 +165,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 31
      - Ck at one end of its bus: the nearest output Q2 instance sees -j80.6 ohm, the farthest 8.3 - j66 ohm.
      - medium
-     - The TopMetal1 strap makes the b2 and b3 buses nearly equipotential, so Ck stays at one end: the Q2 row's phase spread fell from 6.8 to 1.19 deg (row bench, tt). The straps add 5 to 8 fF to each base bus, and Ck has not been re-solved for it (signoff/pending, ck_wiring).
-     - row bench (the Q2 row with its Ck where the layout puts it).
+     - Ck2 and Ck3 now sit at the middle of their strapped base buses, with a drawn ground return (finding 48); the Q2 row reads 0.036 dB and 1.83 deg at tt. The output stack's Ck are chosen beside the strapped buses' wiring; the driver's were solved beside its unstrapped buses (signoff/pending, ck_wiring).
+     - row bench (the Q2 row with its Ck where the GDS puts it, runs/row_v2_ck_middle.log).
    * - 32
      - The wiring's inductance is not simulated: the output e1 bus adds 2.6 to 6.3 pH to the 20 pH emitter coil, and lumped estimates of all buses move S21 by -0.3 to -0.6 dB and its phase by -8 to -15 deg.
      - medium
@@ -205,7 +205,7 @@ The plan was reviewed against the specification before design work started. Each
    * - 39
      - Each stack has two substrate ties at the far left of a 155 um row.
      - low
-     - ptap strips along the top and bottom of each column and ptaps at both ends of every row, joined by a Metal1 column at each end; there is no room for ties inside the rows without lengthening the c1 and c2 necks.
+     - ptap strips along the top and bottom of each column, ptaps at both ends of every row, and since finding 56 a ptap between every four instances inside each row.
      - DRC and LVS of the core configuration; the row bench.
    * - 40
      - A 12 mW bias cannot hold a 6 % current sigma: each reference instance at the stack's density costs 2.1 to 2.4 mW, and 6 % needs at least four output-reference instances.
@@ -232,6 +232,66 @@ The plan was reviewed against the specification before design work started. Each
      - medium
      - vswr runs at fast_hot only in CI, one run a phase, and at every corner in `make crossings`; switching times and the detector's spread are make targets; every bench has a CPU line and the whole CI stays under 8,000 s of analysis.
      - The CPU table in the README, from the CI run; the two-core run is in signoff/pending until it is made.
+   * - 45
+     - The vswr row's eight phases miss the worst one: at fast_hot the top output device peaked at 2.139 V between 45 and 90 deg (2.113 V at 90); tt reached 2.015 V, so the row's reason was stale.
+     - high
+     - Sixteen phases, 22.5 deg apart, at fast_hot in CI, with the reason restated from the extracted figures. The output stack's Ck are chosen at the worst phase (67.5 deg) on the extracted core: 50.0 and 8.0 fF instead of the stacked-cell method's 50 ohm values, so that the three positions peak at 1.893, 1.905 and 1.909 V there. The cost is about 1.2 dB of gain and 0.5 dB of OP1dB (8.78 dBm at slow_cold).
+     - vce_vswr_max row at sixteen phases (vswr, fast_hot); runs/ck_vswr.log; tests/test_netlist_ck.py holds the netlist to the chosen Ck; vswr at every corner in `make crossings`.
+   * - 46
+     - The settling test withheld settled figures: a 0.2 mV drift over 250 cycles, fitted at the grid's 300 ns, read as 5 to 6 mV still to go, so 7 of 31 vswr runs printed no figure.
+     - medium
+     - measure/vswr.py fits time constants only up to three times the fitted span (26 ns at 520 cycles), which the run's own length can tell from a drift, and takes the largest rest over every time constant that fits about as well as the best.
+     - tests/test_vswr.py: a flat tail with 0.05 mV of noise and a 0.2 mV drift settles (30 seeds), a 15 ns tail with 5 mV to go does not, as window means and as waveforms; the former 15 ns and known-amplitude tests stay. The vswr row prints all sixteen phases.
+   * - 47
+     - The row bench put Ck at the middle of its base bus while the layout drew it at the left end, and left out the TopMetal1 joins at the b1 feeds.
+     - medium
+     - design/wiring.py reads every element's place from the GDS: each Ck's landing and its TopMetal1 path, its Metal5 return to vss, the feeds and the straps with their joins. Ck is now drawn at the middle of its bus (finding 48).
+     - tests/test_wiring.py: a drawn layout with Ck at one end is modelled there, one with Ck at the middle and its return, feed stacks reaching the strap; row bench before (runs/row_v2_ck_end.log: Q2 row 1.67 deg at tt) and after (runs/row_v2_ck_middle.log: 1.83 deg, Q1 row 2.63 deg).
+   * - 48
+     - Ck's ground plate was 107 um from the e1 port with no drawn path, and a strap put resistance and inductance in series with Ck2.
+     - medium
+     - Ck2 and Ck3 sit at the middle of their buses, where the TopMetal1 strap runs through the top plate; both bottom plates form a Metal5 plane that runs 17.6 um down to a vss pin beside e1 (output stack, 8.37 um wide, about 7 pH).
+     - row bench (the Ck path and return read from the GDS); DRC and LVS of the core configuration. The return in the generated wiring file of every bench is planned (signoff/pending, wiring_rl).
+   * - 49
+     - The README said the buses run on stacked Metal2 and Metal3, but only the output stack's c3 does.
+     - low
+     - README and layout/stack_column.py describe the metals as drawn: e1 on Metal2 alone, c3 on stacked Metal2 and Metal3 in the output stack and on Metal2 in the driver.
+     - reading of layout/stack_column.py against the README.
+   * - 50
+     - Two README figures were the first version's, presented as the CI run's: the envelope model's OP1dB and the 30-seed typical record.
+     - medium
+     - Every README figure names its run and version; the envelope model's paragraph and the 30-seed record are from this version's runs, or marked as older.
+     - README against the CI run's build folder (doc/datasheet.py writes the tables from it).
+   * - 51
+     - The model's AM-AM does not follow the bias code (0.50 dB off at code 000).
+     - high
+     - Planned: code-dependent compression, checked against transistor transients at codes 000 and 111.
+     - Planned.
+   * - 52
+     - The model over-compresses past its fitted drives (1.75 to 2.17 dB low 8 dB past the 1 dB point).
+     - medium
+     - Planned: the fit spans the compression transient's top step, the error printed by region.
+     - Planned.
+   * - 53
+     - The parameter reader still accepts a sign-flipped am_beta, am_beta 1e308, and refuses legal files with no final line end or CR line ends.
+     - low
+     - Planned: am_beta and am_gamma not negative and bounded; a legal last line read.
+     - Planned.
+   * - 54
+     - The CPU figures depend on the machine, and the budget was set on a fast one.
+     - medium
+     - Planned: each CPU table names its machine by the frozen reference run (../shared/cpu-reference), and the whole CI stays under 160 times it.
+     - Planned; the README's CPU table names the reference run of the machine it came from.
+   * - 55
+     - The bias mirror's two part units stood 88 to 92 um outside its array; 29 % of the block was empty inside its rows.
+     - low
+     - The part units sit inside the interdigitated array beside its middle, between the dummies (centroids 0.25 and 0.02 um from the array's middle).
+     - DRC and LVS of the core configuration; iout_sigma row (dcop, 30 seeds); bias.area_um2 (bias_area in signoff/pending while over 50,000 um2).
+   * - 56
+     - No substrate tie inside a 140 um row: the farthest common-emitter instance was 22.6 to 26.4 um from one.
+     - low
+     - Each row's instances stand in groups of four with a ptap in each slot between groups, two ptaps under the Ck plane and one at each end: twenty a stack, the farthest emitter 15.9 um from a tie (output) and 12.0 um (driver).
+     - reading of the GDS; DRC and LVS of the core configuration; row bench.
 
 Two cases came from a second reading of the plan for the drawn core, which the design already handled.
 

@@ -247,3 +247,17 @@ Runs (stacks and bias from the core configuration's extraction, capacitance only
 - `signoff sim signoff/papstack28.toml vswr --corner fast_hot --at vswr_phase=45`: the top output device peaks at 2.118 V after the change against 2.086 V before (out1 1.762 and 1.795 V, out2 1.952 and 1.976 V). At `--at vswr_phase=67.5`: 2.192 V after (out1 1.803, out2 1.991 V, settled). Before the change, out3 at 67.5 deg read 2.138 V but was not settled (5.5 mV to go), so that run printed no vce_vswr_max_v; out1 1.821 and out2 2.001 V. The row stays open in signoff/pending. The top device gains about 30 to 55 mV; the cause is not traced yet, but b3 now carries 4 fF more to vss beside the 22.9 fF Ck3, and Ck2 no longer has the strap that made it act as 86 fF. Solving Ck again on the new extraction is the next step.
 - `signoff sim signoff/papstack28.toml sparam --corner tt`: S21 23.24 dB at -186.0 deg, mu 1.160, S11 -12.15 dB, and over 30 seeds a gain sigma of 0.139 dB and a phase sigma of 1.22 deg. Before the change (`--samples 0`): 23.09 dB at -175.4 deg, mu 1.164, S11 -12.23 dB.
 - `signoff sim signoff/papstack28.toml row --corner tt` (design/wiring.py reading the new GDS): row_drive_spread 0.207 dB and row_phase_spread 2.29 deg (Q2 row 0.047 dB and 1.82 deg); slow_cold 0.195 dB and 2.25 deg, fast_hot 0.209 dB and 2.33 deg. Before, at tt: 0.229 dB and 2.03 deg (Q2 row 0.016 dB and 1.15 deg). Both readings put Ck at the middle of b2, where design/wiring.py lands a capacitor (the centre of its strap's cuts down to Metal1), so the earlier figure did not model Ck where it was drawn. The e1 joins and the b1 taps were fitted on the column without the tie slots, and are not fitted again here.
+
+## Top output device under 2.0 V into 3:1: Ck chosen at the worst phase
+
+What failed: with the stacks' Ck at the middle of their buses and still at the stacked-cell method's 50 ohm values (78.3 and 22.9 fF), the top output device peaked at 2.192 V into 3:1 at 67.5 deg at fast_hot, and the sixteen-phase row put the worst phase between the old eight (entry above; first part: 2.139 V). Cause: the stacked-cell method sizes Ck for equal swing at the 50 ohm 1 dB point, where the peaks are only about 1.6 V, and into a high-impedance load at this drive the stack runs out of voltage, so what sets the largest peak is how the total swing splits between the three positions. At 67.5 deg the split was 1.80, 1.99 and 2.19 V from the bottom up. A smaller Ck lets its base follow more of the swing, which moves swing down the stack: Ck3 from Q3 to Q2, Ck2 from Q2 to Q1. A 5 ohm resistor between vcc and the output choke lowered only the top device, by its own DC drop (2.012 V), and was not taken.
+
+Fix: Ck of the output stack chosen at the worst phase on the extracted core, so that the three positions peak alike there: Ck2 5.72 um (50.0 fF) and Ck3 2.255 um (8.0 fF), beside 21.9 and 27.3 fF of strapped bus wiring. Twelve vswr runs at 67.5 deg are in runs/ck_vswr.log; the balanced point is a floor near 1.91 V, where pushing either Ck further raises the position below. design/stacked_cell.py still prints and plots the method's 50 ohm Ck (75.8 and 19.4 fF with the new wiring) and names the chosen ones, and tests/test_netlist_ck.py holds the netlist to them.
+
+Runs (extracted stacks and bias, matches and coils as schematic, in a copy of the tree with the chosen Ck drawn at 5.716 and 2.247 um, 0.1 fF under the committed grid values):
+- `signoff sim signoff/papstack28.toml vswr --corner fast_hot` (sixteen phases, every figure settled): vce_vswr_max 1.909 V at 67.5 deg and 1.907 V at 90 deg, 1.56 to 1.88 V at the other fourteen; out1, out2, out3 at 67.5 deg 1.893, 1.905 and 1.909 V. At tt (`--at vswr_phase=67.5,90`): 1.757 and 1.775 V.
+- `signoff sim signoff/papstack28.toml compress --corner slow_cold`: OP1dB 8.78 dBm (9.32 dBm with the former Ck, CI of 8e502af), gain 21.30 dB, vce_peak_spread 8.2 % (5.2 %), vce_peak_max 1.49 V, psat 12.33 dBm; 408 s of analysis beside other runs.
+- `signoff sim signoff/papstack28.toml sparam --corner tt`: S21 22.08 dB (23.24 dB with the former Ck on the same column), mu 1.192, S11 -12.42 dB, gain sigma 0.172 dB and phase sigma 1.22 deg over 30 seeds.
+- `make row-record ROW_LOG=runs/row_v2_ck_middle.log` (drawn 4e94077): row_drive_spread 0.232, 0.220 and 0.235 dB and row_phase_spread 2.63, 2.60 and 2.64 deg at tt, slow_cold and fast_hot, all from the Q1 row; the Q2 row 0.036 dB and 1.83 deg at tt. The Q1 row's phase spread grew from 2.25 deg (runs/row_v2_ck_end.log) with the tie slots, which lengthen the row by 8.7 um; the e1 joins and b1 taps were not fitted again.
+
+The cost is about 1.2 dB of gain and 0.5 dB of OP1dB, which stays above the second version's 8.5 dBm aim at slow_cold.
