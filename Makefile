@@ -7,7 +7,7 @@ CONFIG  := signoff/papstack28.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(filter-out layout/common.py layout/stack_column.py,$(wildcard layout/*.py))
 
-.PHONY: setup check gds extract test signoff typical sparam dcop enable loopgain thermal kick trim model_ss model mismatch-tt crossings im3 datasheet stacked-cell row-record clean
+.PHONY: setup check gds extract test signoff typical sparam dcop enable loopgain thermal kick trim model_ss model mismatch-tt crossings im3 datasheet cpu-table stacked-cell row-record clean
 
 # tests and sign-off, as CI runs them
 check: setup
@@ -93,6 +93,11 @@ RUN ?= build/signoff
 RUN_NAME ?= local
 datasheet: setup
 	$(PYTHON) doc/datasheet.py $(RUN) --run "$(RUN_NAME)" --datasheet doc/datasheet.md --readme README.md
+
+# the README's CPU table from a whole sign-off run (RUN), with the machine-speed reference run of the
+# machine it ran on (CPU_REF, seconds) and a line saying which machine and how (MACHINE)
+cpu-table: setup
+	$(PYTHON) doc/cpu_table.py $(RUN) --reference $(CPU_REF) --machine "$(MACHINE)" --readme README.md
 
 # the row bench at each corner on the drawn output stack, with each instance's collector current, into
 # ROW_LOG (first version: runs/row_first_version.log); misses are recorded too
