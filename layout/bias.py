@@ -40,6 +40,7 @@ PIN_MA = {"npn": 0.6, "chain": 1.2, "other": 0.3}
 RAIL_SPACE = 0.3     # Metal4 and Metal5 space 0.21 um (0.24 um beside a wide rail)
 UNIT_SPACE = 0.6     # between placed units of a row
 GROUP_SPACE = 4.0
+BAND_COVER = 2       # rows above a capacitor band that its plates may reach
 TRUNK_SPACE = 0.6
 
 
@@ -274,30 +275,26 @@ def rows():
         ("left", tap("ntap1") + with_taps(mos("xswo", "hvp", 20, 0.45, "notop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswo2", "hvp", 20, 0.45, "nbo", "enb", "out_t3", 8), 4, "ntap1")
          + tap("ntap1")),
-        ("middle", cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
+        ("left", cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
         ("middle", tap("ntap1") + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
          + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
          + tap("ntap1")),
         ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref") + tap()),
-        ("middle", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xccd", CCD, "cd", "vss")),
+        ("right", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss")),
         ("right", tap("ntap1") + with_taps(mos("xswd2", "hvp", 20, 0.45, "nbd", "enb", "drv_t3", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswd", "hvp", 20, 0.45, "ndtop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1")),
     ]
-    feed_o = []
-    for k in range(1, 6):
-        feed_o += res(f"xrfoa{k}", "rppd", 1, 2.5, "bus_o" if k == 1 else f"rfoa{k - 1}", "out_b1" if k == 5 else f"rfoa{k}")
-    for k in range(1, 6):
-        feed_o += res(f"xrfob{k}", "rppd", 1, 2.5, "bus_o" if k == 1 else f"rfob{k - 1}", "out_b1" if k == 5 else f"rfob{k}")
+    # the output feed: two strings of five units in parallel, each joined end to end in Metal1
+    feed_o = series("xrfoa", "rppd", 1, 2.5, 5, "bus_o", "out_b1") + series("xrfob", "rppd", 1, 2.5, 5, "bus_o", "out_b1")
     # loop resistors: feeds, level shifts and trickles
     resistors = [
         ("left", tap() + feed_o + series("xrbfo", "rppd", 1, 2.5, 16, "bus_o", "bro") + tap()),
         ("left", tap() + series("xrcfo", "rppd", 1, 4, 6, "out_t2", "bco") + series("xtro", "rhigh", 0.5, 17.5, 2, "vcc", "co")
          + series("xrso", "rppd", 0.5, 23.25, 4, "co", "fgo") + series("xrko", "rhigh", 0.5, 15, 3, "fgo", "vss") + tap()),
-        ("middle", cap("xcco", CCO, "co", "vss")),
         ("middle", tap() + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
         ("right", tap() + series("xtrd", "rhigh", 0.5, 15, 2, "vcc", "cd") + series("xrsd", "rppd", 0.5, 23.25, 4, "cd", "fgd")
-         + res("xrkd", "rhigh", 0.5, 35, "vss", "fgd") + tap()),
+         + series("xrkd", "rhigh", 0.5, 17.5, 2, "fgd", "vss") + tap()),
         ("right", tap() + series("xrcfd", "rppd", 0.5, 4, 8, "drv_t2", "bcd") + res("xrfd", "rppd", 0.5, 4, "drv_b1", "bus_d")
          + series("xrbfd", "rppd", 0.5, 4, 8, "bus_d", "brd") + tap()),
     ]
@@ -310,14 +307,15 @@ def rows():
          + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D, RATIO_D_W)
          + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
     ]
-    # the 3 pF tap bypasses in the top row
-    bypass_caps = [
-        ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss")),
-        ("middle", cap("xcso", CS, "co", "fgo") + cap("xcsd", CS, "cd", "fgd")),
-        ("right", cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
-    ]
-    return [("npn", references), ("npn", multiplier_row), ("nmos", nmos_hv), ("pmos", pmos_hv),
-            ("pmos", switches_hv), ("res", resistors), ("npn", chains), ("cap", bypass_caps)]
+    # capacitors over the device rows: each band is a row of the capacitors' pins alone, and their plates lie over
+    # the rows above it, at x (um from the left edge) where no Metal5 trunk has to pass
+    loop_caps = ("band", [(88.0, cap("xcco", CCO, "co", "vss")), (150.0, cap("xcso", CS, "co", "fgo")),
+                          (199.0, cap("xcsd", CS, "cd", "fgd"))])
+    low_caps = ("band", [(89.0, cap("xct2o", 45, "out_t2", "vss")), (141.0, cap("xct2d", 45, "drv_t2", "vss"))])
+    high_caps = ("band", [(89.0, cap("xct3o", 45, "out_t3", "vss")), (141.0, cap("xct3d", 45, "drv_t3", "vss")),
+                          (199.0, cap("xccd", CCD, "cd", "vss"))])
+    return [loop_caps, ("npn", references), ("npn", multiplier_row), ("nmos", nmos_hv), low_caps, ("pmos", pmos_hv),
+            ("pmos", switches_hv), high_caps, ("res", resistors), ("npn", chains)]
 
 
 class Pin:
@@ -443,6 +441,8 @@ def main():
 
     width = 0.0
     for kind, units in layout_rows:
+        if kind == "band":
+            continue
         sides = {"left": 0.0, "middle": 0.0, "right": 0.0}
         for align, group in units:
             sides[align] += span_of(kind, group) + GROUP_SPACE
@@ -456,14 +456,18 @@ def main():
         cursor["right"] = width - sum(span_of(kind, group) + GROUP_SPACE for group in right_groups) + GROUP_SPACE
         for g, (align, group) in enumerate(units):
             space = space_of(group)
-            x = cursor[align]
+            x = align if kind == "band" else cursor[align]
             for u, unit in enumerate(group):
                 box = unit[3]
                 x_of[(r, g, u)] = snap(x - box.left)
                 x += box.width() + space
-            cursor[align] = x - space + GROUP_SPACE
+            if kind != "band":
+                cursor[align] = x - space + GROUP_SPACE
         low = min(unit[5] for align, group in units for unit in group)
         high = max(unit[6] for align, group in units for unit in group)
+        if kind == "band":
+            # a band is as tall as its capacitors' pins; the plates lie over the rows above
+            high = max(p.pad[3] - unit[3].bottom for align, group in units for unit in group for p in unit[4])
         row_extent.append((low, high))
 
     # rails: channel k lies under row k; its lower half takes the up pins of row k-1, its upper half the down
@@ -497,8 +501,10 @@ def main():
                 if unit[1] != "cmim":
                     continue
                 x = x_of[(r, g, u)]
-                # the plates, crossed by a trunk from below the row to above it
-                blocked.append((x + unit[3].left - 1.0, x + unit[3].right + 1.0, r + 0.5, r + 0.5))
+                # the plates, crossed by a trunk from below the row to above it; a band's plates cover the
+                # channels of the next BAND_COVER rows
+                top = r + BAND_COVER if kind == "band" else r + 0.5
+                blocked.append((x + unit[3].left - 1.0, x + unit[3].right + 1.0, r + 0.5, top))
                 for pin in unit[4]:
                     blocked.append((x + pin.pad[0] - 1.0, x + pin.pad[2] + 1.0, r, r + 0.5))
     trunk_x = {}
@@ -543,8 +549,10 @@ def main():
 
     rail_y = {}          # (channel, half, net) -> (y1, y2)
     row_base = []
+    channel_y = []       # where each channel starts
     y = 0.0
     for r in range(len(layout_rows) + 1):
+        channel_y.append(y)
         for half in (0, 1):
             for lane_width, members in tracks.get((r, half), []):
                 y += RAIL_SPACE
@@ -556,6 +564,13 @@ def main():
             low, high = row_extent[r]
             row_base.append(snap(y - low))
             y += high - low + 1.0
+
+    # a band's plates end below the first channel whose trunks may pass over them
+    for r, (kind, units) in enumerate(layout_rows):
+        if kind == "band":
+            for g, (_, group) in enumerate(units):
+                for unit in group:
+                    assert row_base[r] + unit[3].height() + 0.6 <= channel_y[r + BAND_COVER + 1], unit[0]
 
     # devices, risers and straps
     links = {}           # series links between neighbouring resistor units, in Metal1
