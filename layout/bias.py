@@ -38,9 +38,9 @@ STRAP_NPN = 0.8      # collector and emitter straps of an npn13G2, 1.6 mA
 # resistor's ends at ff 85 C 3.465 V, and every other pin
 PIN_MA = {"npn": 0.6, "chain": 1.2, "other": 0.3}
 RAIL_SPACE = 0.3     # Metal4 and Metal5 space 0.21 um (0.24 um beside a wide rail)
+ROW_SPACE = 0.3      # from a row's pads to the nearest rail: only the capacitors' risers hold Metal4 in a row
 UNIT_SPACE = 0.6     # between placed units of a row
 GROUP_SPACE = 4.0
-BAND_COVER = 2       # rows above a capacitor band that its plates may reach
 TRUNK_SPACE = 0.6
 
 
@@ -248,39 +248,37 @@ def rows():
         ("right", tap() + npn("xqfd", "cfd", "fgd", "bus_d") + tap()),
         ("right", tap() + reference("d", 2, "cd", "bcd", "ed", "brd") + tap()),
     ]
+    vbe_o = ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
+             + npn("xmo3", "no3", "no3b", "vss") + tap())
+    vbe_d = ("right", tap() + npn("xmd1", "nd1", "nd1b", "drv_t2") + npn("xmd2", "nd2", "nd2b", "nd3")
+             + npn("xmd3", "nd3", "nd3b", "vss") + tap())
     multiplier_row = [
-        ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
-         + npn("xmo3", "no3", "no3b", "vss") + tap()),
-        ("right", tap() + npn("xmd1", "nd1", "nd1b", "drv_t2") + npn("xmd2", "nd2", "nd2b", "nd3")
-         + npn("xmd3", "nd3", "nd3b", "vss") + tap()),
         ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 8) + tap()),
     ]
     nmos_hv = [
-        ("left", tap() + mos("xmfco", "hvn", 10, 0.5, "dfo", "out_t3", "cfo") + tap()),
         ("middle", tap() + with_taps(dummy("hvn", 1.25, 2, 2) + cascodes + dummy("hvn", 1.25, 2, 2), 8) + tap()),
-        ("middle", tap() + mos("xmgs", "hvn", 1, 0.45, "g2", "enb", "vss")
-         + mos("xinv1", "hvn", 4, 0.45, "enb1", "en", "vss") + mos("xinv2n", "hvn", 1, 0.45, "en2", "enb1", "vss")
-         + mos("xinv3n", "hvn", 4, 0.45, "enb", "en2", "vss") + tap()),
-        ("right", tap() + mos("xmfcd", "hvn", 10, 0.5, "dfd", "drv_t3", "cfd") + tap()),
     ]
+    enable_n = ("middle", tap() + mos("xmgs", "hvn", 1, 0.45, "g2", "enb", "vss")
+                + mos("xinv1", "hvn", 4, 0.45, "enb1", "en", "vss") + mos("xinv2n", "hvn", 1, 0.45, "en2", "enb1", "vss")
+                + mos("xinv3n", "hvn", 4, 0.45, "enb", "en2", "vss") + tap())
     pmos_hv = [
-        ("left", tap("ntap1") + mos("xpfo", "hvp", 4, 2, "dfo", "dfo", "vcc", 4)
-         + mos("xpio", "hvp", 14.86, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
+        ("left", tap() + mos("xmfco", "hvn", 10, 0.5, "dfo", "out_t3", "cfo") + tap()),
         ("middle", tap("ntap1") + with_taps(dummy("hvp", PMOS_W, 1, 2) + mirror + dummy("hvp", PMOS_W, 1, 2), 6, "ntap1")
          + tap("ntap1")),
-        ("right", tap("ntap1") + mos("xpfd", "hvp", 4, 2, "dfd", "dfd", "vcc", 4)
-         + mos("xpid", "hvp", 16.5, 2, "drv_t2", "dfd", "vcc", 4) + tap("ntap1")),
+        ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref") + tap()),
+        ("right", tap() + mos("xmfcd", "hvn", 10, 0.5, "dfd", "drv_t3", "cfd") + tap()),
     ]
     switches_hv = [
         ("left", tap("ntap1") + with_taps(mos("xswo", "hvp", 20, 0.45, "notop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswo2", "hvp", 20, 0.45, "nbo", "enb", "out_t3", 8), 4, "ntap1")
          + tap("ntap1")),
-        ("left", cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
+        ("left", tap("ntap1") + mos("xpfo", "hvp", 4, 2, "dfo", "dfo", "vcc", 4)
+         + mos("xpio", "hvp", 14.86, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
         ("middle", tap("ntap1") + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
          + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
          + tap("ntap1")),
-        ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref") + tap()),
-        ("right", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss")),
+        ("right", tap("ntap1") + mos("xpfd", "hvp", 4, 2, "dfd", "dfd", "vcc", 4)
+         + mos("xpid", "hvp", 16.5, 2, "drv_t2", "dfd", "vcc", 4) + tap("ntap1")),
         ("right", tap("ntap1") + with_taps(mos("xswd2", "hvp", 20, 0.45, "nbd", "enb", "drv_t3", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswd", "hvp", 20, 0.45, "ndtop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1")),
@@ -292,7 +290,10 @@ def rows():
         ("left", tap() + feed_o + series("xrbfo", "rppd", 1, 2.5, 16, "bus_o", "bro") + tap()),
         ("left", tap() + series("xrcfo", "rppd", 1, 4, 6, "out_t2", "bco") + series("xtro", "rhigh", 0.5, 17.5, 2, "vcc", "co")
          + series("xrso", "rppd", 0.5, 23.25, 4, "co", "fgo") + series("xrko", "rhigh", 0.5, 15, 3, "fgo", "vss") + tap()),
-        ("middle", tap() + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
+        vbe_o,
+        ("middle", tap() + series("xrinv1", "rhigh", 0.5, 20, 5, "vcc", "enb1") + tap()),
+        enable_n,
+        vbe_d,
         ("right", tap() + series("xtrd", "rhigh", 0.5, 15, 2, "vcc", "cd") + series("xrsd", "rppd", 0.5, 23.25, 4, "cd", "fgd")
          + series("xrkd", "rhigh", 0.5, 17.5, 2, "fgd", "vss") + tap()),
         ("right", tap() + series("xrcfd", "rppd", 0.5, 4, 8, "drv_t2", "bcd") + res("xrfd", "rppd", 0.5, 4, "drv_b1", "bus_d")
@@ -309,9 +310,10 @@ def rows():
     ]
     # capacitors over the device rows: each band is a row of the capacitors' pins alone, and their plates lie over
     # the rows above it, at x (um from the left edge) where no Metal5 trunk has to pass
-    loop_caps = ("band", [(88.0, cap("xcco", CCO, "co", "vss")), (150.0, cap("xcso", CS, "co", "fgo")),
+    loop_caps = ("band", [(40.0, cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")), (88.0, cap("xcco", CCO, "co", "vss")), (150.0, cap("xcso", CS, "co", "fgo")),
                           (199.0, cap("xcsd", CS, "cd", "fgd"))])
-    low_caps = ("band", [(89.0, cap("xct2o", 45, "out_t2", "vss")), (141.0, cap("xct2d", 45, "drv_t2", "vss"))])
+    low_caps = ("band", [(89.0, cap("xct2o", 45, "out_t2", "vss")), (141.0, cap("xct2d", 45, "drv_t2", "vss")),
+                         (199.0, cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss"))])
     high_caps = ("band", [(89.0, cap("xct3o", 45, "out_t3", "vss")), (141.0, cap("xct3d", 45, "drv_t3", "vss")),
                           (199.0, cap("xccd", CCD, "cd", "vss"))])
     return [loop_caps, ("npn", references), ("npn", multiplier_row), ("nmos", nmos_hv), low_caps, ("pmos", pmos_hv),
@@ -418,7 +420,7 @@ def main():
         for align, group in groups:
             group_units = []
             widths = [float(params["w"][:-1]) for _, pcell, params, _ in group if pcell in ("nmosHV", "pmosHV")]
-            tallest = max(widths) if kind in ("nmos", "pmos") and widths else 1.0
+            tallest = max(widths) if widths else 1.0
             for name, pcell, params, nets in group:
                 if pcell in ("ptap1", "ntap1"):
                     params = dict(params, l=f"{max(1.0, tallest):g}u")
@@ -446,14 +448,16 @@ def main():
         sides = {"left": 0.0, "middle": 0.0, "right": 0.0}
         for align, group in units:
             sides[align] += span_of(kind, group) + GROUP_SPACE
-        width = max(width, 2 * max(sides["left"], sides["right"]) + sides["middle"] + GROUP_SPACE)
+        width = max(width, sides["left"] + sides["middle"] + sides["right"] + GROUP_SPACE)
     x_of = {}
     row_extent = []
     for r, (kind, units) in enumerate(layout_rows):
         middle = sum(span_of(kind, group) + GROUP_SPACE for align, group in units if align == "middle") - GROUP_SPACE
-        cursor = {"left": 0.0, "middle": (width - middle) / 2, "right": None}
-        right_groups = [group for align, group in units if align == "right"]
-        cursor["right"] = width - sum(span_of(kind, group) + GROUP_SPACE for group in right_groups) + GROUP_SPACE
+        left = sum(span_of(kind, group) + GROUP_SPACE for align, group in units if align == "left")
+        right = sum(span_of(kind, group) + GROUP_SPACE for align, group in units if align == "right")
+        # the middle groups are centred where the edge groups leave room, else pushed aside by the wider edge
+        cursor = {"left": 0.0, "middle": min(max((width - middle) / 2, left), width - right - middle), "right": None}
+        cursor["right"] = width - right + GROUP_SPACE
         for g, (align, group) in enumerate(units):
             space = space_of(group)
             x = align if kind == "band" else cursor[align]
@@ -489,88 +493,95 @@ def main():
                     span[0] = min(span[0], cx - pin.strap / 2)
                     span[1] = max(span[1], cx + pin.strap / 2)
 
-    # trunks: the rails of a net in more than one channel half are joined by a vertical Metal5 trunk near the
-    # middle of its straps; Metal5 is free in the rows and channels, except at the capacitors' risers
-    by_net = {}
-    for key, span in spans.items():
-        by_net.setdefault(key[2], []).append((key, span))
-    blocked = []         # (x1, x2, first channel, last channel) already taken on Metal5
-    for r, (kind, units) in enumerate(layout_rows):
-        for g, (_, group) in enumerate(units):
-            for u, unit in enumerate(group):
-                if unit[1] != "cmim":
-                    continue
-                x = x_of[(r, g, u)]
-                # the plates, crossed by a trunk from below the row to above it; a band's plates cover the
-                # channels of the next BAND_COVER rows
-                top = r + BAND_COVER if kind == "band" else r + 0.5
-                blocked.append((x + unit[3].left - 1.0, x + unit[3].right + 1.0, r + 0.5, top))
-                for pin in unit[4]:
-                    blocked.append((x + pin.pad[0] - 1.0, x + pin.pad[2] + 1.0, r, r + 0.5))
-    trunk_x = {}
-    for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
-        entries = by_net[net]
-        if len(entries) < 2:
-            continue
-        w = rail_width(net)
-        lo_ch, hi_ch = min(k[0] for k, _ in entries), max(k[0] for k, _ in entries)
-        centres = sorted((s[0] + s[1]) / 2 for _, s in entries)
-        want = centres[len(centres) // 2]
-        for step in range(4000):
-            tx1 = snap(want + (step // 2 + 1) * 0.5 * (1 if step % 2 else -1) - w / 2) if step else snap(want - w / 2)
-            tx2 = tx1 + w
-            if all(tx2 + TRUNK_SPACE <= a or tx1 >= b + TRUNK_SPACE or hi_ch < c1 or lo_ch > c2
-                   for a, b, c1, c2 in blocked):
-                break
-        else:
-            raise RuntimeError(f"no room for the trunk of {net}")
-        blocked.append((tx1, tx2, lo_ch, hi_ch))
-        trunk_x[net] = (tx1, tx2)
-        for key, span in entries:
-            span[0], span[1] = min(span[0], tx1), max(span[1], tx2)
-
-    # a rail carries at most its own pins' currents to its trunk, and at most the net's whole current
-    def key_width(key):
-        current = min(NET_MA.get(key[2], 0.3), load[key])
-        return max(0.5, math.ceil((current / JMAX_MN) * 10 - 1e-9) / 10)
-
-    # tracks: first fit, widest rails first
-    tracks = {}          # (channel, half) -> list of [width, [(x1, x2, key)]]
-    for key in sorted(spans, key=lambda k: (-key_width(k), spans[k][0], k)):
-        x1, x2 = spans[key]
-        lanes = tracks.setdefault(key[:2], [])
-        for lane in lanes:
-            if all(x2 + RAIL_SPACE <= a or x1 >= b + RAIL_SPACE for a, b, _ in lane[1]):
-                lane[1].append((x1, x2, key))
-                lane[0] = max(lane[0], key_width(key))
-                break
-        else:
-            lanes.append([key_width(key), [(x1, x2, key)]])
-
-    rail_y = {}          # (channel, half, net) -> (y1, y2)
-    row_base = []
-    channel_y = []       # where each channel starts
-    y = 0.0
-    for r in range(len(layout_rows) + 1):
-        channel_y.append(y)
-        for half in (0, 1):
-            for lane_width, members in tracks.get((r, half), []):
-                y += RAIL_SPACE
-                for _, _, key in members:
-                    rail_y[key] = (snap(y), snap(y + key_width(key)))
-                y += lane_width
-        y += 1.0
-        if r < len(layout_rows):
-            low, high = row_extent[r]
-            row_base.append(snap(y - low))
-            y += high - low + 1.0
-
-    # a band's plates end below the first channel whose trunks may pass over them
-    for r, (kind, units) in enumerate(layout_rows):
-        if kind == "band":
+    # a band's plates block the trunks over the channels they reach (cover: rows above the band), found by
+    # routing again with more cover until every plate ends below the first channel whose trunks may pass
+    cover = {r: 1 for r, (kind, _) in enumerate(layout_rows) if kind == "band"}
+    straps = spans
+    while True:
+        spans = {key: list(span) for key, span in straps.items()}
+        # trunks: the rails of a net in more than one channel half are joined by a vertical Metal5 trunk near the
+        # middle of its straps; Metal5 is free in the rows and channels, except at the capacitors' risers
+        by_net = {}
+        for key, span in spans.items():
+            by_net.setdefault(key[2], []).append((key, span))
+        blocked = []         # (x1, x2, first channel, last channel) already taken on Metal5
+        for r, (kind, units) in enumerate(layout_rows):
             for g, (_, group) in enumerate(units):
-                for unit in group:
-                    assert row_base[r] + unit[3].height() + 0.6 <= channel_y[r + BAND_COVER + 1], unit[0]
+                for u, unit in enumerate(group):
+                    if unit[1] != "cmim":
+                        continue
+                    x = x_of[(r, g, u)]
+                    # the plates, crossed by a trunk from below the row to above it; a band's plates cover the
+                    # channels of the next cover[r] rows
+                    top = r + cover[r] if kind == "band" else r + 0.5
+                    blocked.append((x + unit[3].left - 1.0, x + unit[3].right + 1.0, r + 0.5, top))
+                    for pin in unit[4]:
+                        blocked.append((x + pin.pad[0] - 1.0, x + pin.pad[2] + 1.0, r, r + 0.5))
+        trunk_x = {}
+        for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
+            entries = by_net[net]
+            if len(entries) < 2:
+                continue
+            w = rail_width(net)
+            lo_ch, hi_ch = min(k[0] for k, _ in entries), max(k[0] for k, _ in entries)
+            centres = sorted((s[0] + s[1]) / 2 for _, s in entries)
+            want = centres[len(centres) // 2]
+            for step in range(4000):
+                tx1 = snap(want + (step // 2 + 1) * 0.5 * (1 if step % 2 else -1) - w / 2) if step else snap(want - w / 2)
+                tx2 = tx1 + w
+                if all(tx2 + TRUNK_SPACE <= a or tx1 >= b + TRUNK_SPACE or hi_ch < c1 or lo_ch > c2
+                       for a, b, c1, c2 in blocked):
+                    break
+            else:
+                raise RuntimeError(f"no room for the trunk of {net}")
+            blocked.append((tx1, tx2, lo_ch, hi_ch))
+            trunk_x[net] = (tx1, tx2)
+            for key, span in entries:
+                span[0], span[1] = min(span[0], tx1), max(span[1], tx2)
+
+        # a rail carries at most its own pins' currents to its trunk, and at most the net's whole current
+        def key_width(key):
+            current = min(NET_MA.get(key[2], 0.3), load[key])
+            return max(0.5, math.ceil((current / JMAX_MN) * 10 - 1e-9) / 10)
+
+        # tracks: first fit, widest rails first
+        tracks = {}          # (channel, half) -> list of [width, [(x1, x2, key)]]
+        for key in sorted(spans, key=lambda k: (-key_width(k), spans[k][0], k)):
+            x1, x2 = spans[key]
+            lanes = tracks.setdefault(key[:2], [])
+            for lane in lanes:
+                if all(x2 + RAIL_SPACE <= a or x1 >= b + RAIL_SPACE for a, b, _ in lane[1]):
+                    lane[1].append((x1, x2, key))
+                    lane[0] = max(lane[0], key_width(key))
+                    break
+            else:
+                lanes.append([key_width(key), [(x1, x2, key)]])
+
+        rail_y = {}          # (channel, half, net) -> (y1, y2)
+        row_base = []
+        channel_y = []       # where each channel starts
+        y = 0.0
+        for r in range(len(layout_rows) + 1):
+            channel_y.append(y)
+            for half in (0, 1):
+                for lane_width, members in tracks.get((r, half), []):
+                    y += RAIL_SPACE
+                    for _, _, key in members:
+                        rail_y[key] = (snap(y), snap(y + key_width(key)))
+                    y += lane_width
+            y += ROW_SPACE
+            if r < len(layout_rows):
+                low, high = row_extent[r]
+                row_base.append(snap(y - low))
+                y += high - low + ROW_SPACE
+
+        reach = {r: r + cover[r] + 1 for r in cover}
+        short = [r for r in cover if any(row_base[r] + unit[3].height() + 0.6 > channel_y[reach[r]]
+                                         for _, group in layout_rows[r][1] for unit in group)]
+        if not short:
+            break
+        for r in short:
+            cover[r] += 1
 
     # devices, risers and straps
     links = {}           # series links between neighbouring resistor units, in Metal1
@@ -601,15 +612,15 @@ def main():
 
         # one NWell over each pmos group and one thick-oxide layer over each hv group, so that no gap between
         # units falls under the wells' and the oxide's spacing rules
-        if kind in ("nmos", "pmos"):
+        if kind != "band":
             for g, (_, group) in enumerate(units):
-                if not any(unit[1] in ("nmos", "nmosHV", "pmosHV") for unit in group):
+                if not any(unit[1] in ("nmosHV", "pmosHV") for unit in group):
                     continue
                 first, last = x_of[(r, g, 0)] + group[0][3].left, x_of[(r, g, len(group) - 1)] + group[-1][3].right
                 tall = max(unit[3].height() for unit in group)
                 block.top.shapes(block.layout.layer(44, 0)).insert(
                     pyadbox(first - 0.3, base - 0.3, last + 0.3, base + tall + 0.3))
-                if kind == "pmos":
+                if any(unit[1] == "pmosHV" for unit in group):
                     block.top.shapes(block.layout.layer(31, 0)).insert(
                         pyadbox(first - 0.8, base - 0.8, last + 0.8, base + tall + 0.8))
 
