@@ -5,12 +5,17 @@ import pya
 
 from common import Block, vias_fitting, snap
 
-# Floor plan, bottom to top: the references with their followers and the leg switches, the lv multiplier between
-# the chains' Vbe multipliers, the hv nmos row, the hv pmos mirror, the chain switches, the loops' resistors, the
-# divider chains' resistors and the 3 pF tap bypasses; the loops' capacitors fill the middle of the rows tall enough
-# for them. The left edge faces the output stack and holds its loop and chain, the right edge faces the driver stack
-# and holds the driver's. Each reference takes the bottom corner of its edge, level with its stack's common-emitter
-# row; the bypass capacitors take the top edge, towards the common-base bases they feed.
+# Floor plan, bottom to top: the references with their followers and the leg switches, the lv multiplier, the hv
+# nmos cascodes, the hv pmos mirror with the followers' cascodes and the mirror's resistors, the chain switches with
+# the beta helpers' pmos, the loops' resistors with the chains' Vbe multipliers and the enable nmos, and the divider
+# chains' resistors. The left edge faces the output stack and holds its loop and chain, the right edge faces the
+# driver stack and holds the driver's. Each reference takes the bottom corner of its edge, level with its stack's
+# common-emitter row.
+#
+# Capacitors: every MIM lies over device rows (the kit's MIM rules, MIM.a to MIM.g, keep no device out from under a
+# MIM; the rows use Metal1 to Metal4 only). A band is a thin row of the capacitors' pins, and their plates cover the
+# rows above it: the loops' capacitors over the references and the multiplier, the 3 pF t2 bypasses over the pmos
+# rows, the t3 bypasses over the resistor and chain rows, each loop's capacitors on its own side of the middle.
 #
 # Wiring: each pin rises on a via stack to a vertical Metal3 strap that ends on its net's Metal4 rail, in the
 # channel above the row (drains, sources, collectors, upper resistor ends) or below it (gates, bases, emitters,
@@ -239,8 +244,8 @@ def rows():
     cascodes = common_centroid([("xmic", 16, cascode_unit), ("xmcm", 28, cascode_unit), ("xmc2", 4, cascode_unit),
                                 ("xmc1", 2, cascode_unit), ("xmc0", 1, cascode_unit)])
     mirror = mirror_array()
-    # bottom row: each reference in the corner that faces its stack, its follower beside it, the leg switches
-    # between them
+    # bottom device row: each reference in the corner that faces its stack, its follower beside it, the leg
+    # switches between them
     references = [
         ("left", tap() + reference("o", 5, "co", "bco", "eo", "bro") + tap()),
         ("left", tap() + npn("xqfo", "cfo", "fgo", "bus_o") + tap()),
@@ -285,7 +290,9 @@ def rows():
     ]
     # the output feed: two strings of five units in parallel, each joined end to end in Metal1
     feed_o = series("xrfoa", "rppd", 1, 2.5, 5, "bus_o", "out_b1") + series("xrfob", "rppd", 1, 2.5, 5, "bus_o", "out_b1")
-    # loop resistors: feeds, level shifts and trickles
+    # loop resistors: feeds, level shifts and trickles. A resistor that the schematic writes as one device is drawn as
+    # equal units in series (xtro, xtrd, xrkd, xrinv1), no unit longer than the shift's 23.25 um units that set the
+    # row's height; LVS merges the series units
     resistors = [
         ("left", tap() + feed_o + series("xrbfo", "rppd", 1, 2.5, 16, "bus_o", "bro") + tap()),
         ("left", tap() + series("xrcfo", "rppd", 1, 4, 6, "out_t2", "bco") + series("xtro", "rhigh", 0.5, 17.5, 2, "vcc", "co")
@@ -308,9 +315,10 @@ def rows():
          + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D, RATIO_D_W)
          + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
     ]
-    # capacitors over the device rows: each band is a row of the capacitors' pins alone, and their plates lie over
-    # the rows above it, at x (um from the left edge) where no Metal5 trunk has to pass
-    loop_caps = ("band", [(40.0, cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")), (88.0, cap("xcco", CCO, "co", "vss")), (150.0, cap("xcso", CS, "co", "fgo")),
+    # capacitor bands: each group at x um from the left edge, in the columns that the trunks leave free (the
+    # trunks gather over the edge groups and over the multiplier's middle; a trunk crossing a plate moves aside)
+    loop_caps = ("band", [(40.0, cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
+                          (88.0, cap("xcco", CCO, "co", "vss")), (150.0, cap("xcso", CS, "co", "fgo")),
                           (199.0, cap("xcsd", CS, "cd", "fgd"))])
     low_caps = ("band", [(89.0, cap("xct2o", 45, "out_t2", "vss")), (141.0, cap("xct2d", 45, "drv_t2", "vss")),
                          (199.0, cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss"))])
