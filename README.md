@@ -148,7 +148,7 @@ In the CI run that the tables quote, the fit gave am_beta 44.2, 44.5 and 35.6 pe
 
 ## Layout
 
-The drawn core is three leaf cells, each drawn by a short KLayout script that places the kit's PCells and joins them with straight metal (`layout/`, run by `make gds`; the GDS stays in build/gds/). Both stacks come from one column script, `layout/stack_column.py`, with each stack's sizes in its own script. Each position's sixteen instances sit in one row, the three rows one above the other, so each link between positions is a short vertical strap. The stacks are drawn as RF cells. The current buses run on stacked Metal2 and Metal3, sized for the highest average current under drive (34.5 mA, the 3:1 load at fast_hot) with 20 % more, to the kit's DC current density (SG13G2 Process Specification, section 2.15). Every base bus has a TopMetal1 strap stitched to its Metal1 bus between each pair of instances, the e1 bus is fed near the middle of each half from a Metal5 feeder, and b1 is fed from a Metal5 bar joined to its strap at the third stitch from each end, so that the sixteen instances of a row see nearly the same drive (row bench). ptap strips run along the top and bottom of each column and ptaps close every row. The bias block has its references at the edges that face their stacks, the lv multiplier in a common-centroid row and the pmos mirror interdigitated with its two part units beside its middle, both with dummies, the chains' ratio resistors side by side at one width with dummies, and its rails sharing tracks where their spans do not overlap, with Metal5 trunks among their straps.
+The drawn core is three leaf cells, each drawn by a short KLayout script that places the kit's PCells and joins them with straight metal (`layout/`, run by `make gds`; the GDS stays in build/gds/). Both stacks come from one column script, `layout/stack_column.py`, with each stack's sizes in its own script. Each position's sixteen instances sit in one row, the three rows one above the other, so each link between positions is a short vertical strap. The stacks are drawn as RF cells. The current buses run on stacked Metal2 and Metal3, sized for the highest average current under drive (34.5 mA, the 3:1 load at fast_hot) with 20 % more, to the kit's DC current density (SG13G2 Process Specification, section 2.15). Every base bus has a TopMetal1 strap stitched to its Metal1 bus between each pair of instances, the e1 bus is fed near the middle of each half from a Metal5 feeder, and b1 is fed from a Metal5 bar joined to its strap at the third stitch from each end, so that the sixteen instances of a row see nearly the same drive (row bench). ptap strips run along the top and bottom of each column and ptaps close every row. The bias block has its references at the edges that face their stacks, the lv multiplier in a common-centroid row and the pmos mirror interdigitated with its two part units beside its middle, both with dummies, the chains' ratio resistors side by side at one width with dummies, its capacitors over the device rows, and its rails sharing tracks where their spans do not overlap, with Metal5 trunks among their straps.
 
 Sizes are the GDS's bounding boxes, and the device counts and wiring come from LVS and extraction in the CI run that the tables above quote.
 
@@ -158,7 +158,7 @@ Sizes are the GDS's bounding boxes, and the device counts and wiring come from L
 | stack_driver | 125.0 x 40.2 | 5,028 | 52 | 209 fF |
 | bias | 279.2 x 278.5 | 77,738 | 459 | 3380 fF |
 
-The bias block is 77,738 um2 against the plan's 50,000 um2 (signoff/pending, bias_area): the routing channels and the row of 3 pF tap bypass capacitors take most of it.
+The bias block has since been redrawn with its capacitors over the device rows: 239.3 x 206.1 um, 49,335 um2, within the plan's 50,000 um2 (signoff run signoff/papstack28_core.toml --only drc,lvs, DRC and LVS clean; 3,543 fF of extracted wiring). The table keeps the CI run's figures.
 
 ![stack_output](doc/layout_stack_output.png)
 ![stack_driver](doc/layout_stack_driver.png)
@@ -206,7 +206,7 @@ That is about 11,000 s of analysis before the faults (which rerun model_ss, and 
 
 ## Open items
 
-signoff/pending is the list of what is open, and CI prints it. In short: the 3:1 overstress row (vce_vswr_max, 2.11 V against 2.0 V at fast_hot, with its attempts), the bias block's area (77,738 um2 against 50,000 um2), the driver's margin to its own compression at fast_hot (2.0 dB against the plan's 4 dB), the driver's Ck beside its strapped buses, the CPU budgets and the two-core run, the crossed corners on this version, and the parts of the plan not built yet: the wiring's R and L in every bench, the intercell match's loss, the drawn matches and the macro, the low-power mode, switching times, EVM, the power detector and the datasheet's second edition.
+signoff/pending is the list of what is open, and CI prints it. In short: the 3:1 overstress row (vce_vswr_max, 2.11 V against 2.0 V at fast_hot, with its attempts), the driver's margin to its own compression at fast_hot (2.0 dB against the plan's 4 dB), the driver's Ck beside its strapped buses, the CPU budgets and the two-core run, the crossed corners on this version, and the parts of the plan not built yet: the wiring's R and L in every bench, the intercell match's loss, the drawn matches and the macro, the low-power mode, switching times, EVM, the power detector and the datasheet's second edition.
 
 ## Repository
 

@@ -233,3 +233,31 @@ With the new test, signoff sim signoff/papstack28.toml vswr --corner fast_hot --
 ## Mirror part units outside the pmos array
 
 The hv pmos mirror's two part units (xmph, 15u on cd, and xmpp, 11.15u on co) stood past the right end of the interdigitated array and its dummies, 88.6 and 92.1 um from the array's middle; xmph gives 9.7 % of the driver's reference current, and the width-weighted centroid of cd's units lay 8.9 um off the middle (co's 1.5 um), so a gradient across the row would have moved the driver's reference (design review finding 55). Fix (layout/bias.py, mirror_array): each part unit stands inside the array, 6.3 um either side of its middle next to the odd unit of the other output, so cd's centroid lies 0.25 um and co's 0.02 um from the middle; the dummies still close both ends. The block went from 279.2 x 278.5 um, 77,738 um2, to 277.1 x 278.5 um, 77,158 um2 (bias.area_um2 of signoff run signoff/papstack28_core.toml --only drc,lvs, DRC and LVS clean), since the row lost the tap and the two units past the array; the pmos row still sets the width and the capacitor rows and channels the height, so nothing else was compacted. With this layout, extracted: signoff sim signoff/papstack28.toml dcop --corner tt gives pdc_bias 15.95 mW, bias_vbc_max_v -0.258 V, iout_pct 100.02 % (iout_sigma 2.84 % over its 30 samples), and dcop --corner fast_hot --samples 30 gives iout_sigma 3.29 % (iout_pct 100.81 %, bias_vbc_max_v -0.242 V). The same fast_hot run on the previous layout gave 3.46 %, with identical nominal figures; the simulation has no gradients, so that difference is in the draws (30 samples estimate sigma to about 13 %), not the gain the move gives against a gradient.
+
+## Bias block over the plan's area with its capacitors in rows
+
+The bias block drew 277.1 x 278.5 um, 77,158 um2, against the plan's 50,000 um2 (design review finding 55). Cause: each MIM was a device of a row and set that row's height (the 36 um loop capacitor made the resistor row 40.8 um tall, the row of 45 um bypass capacitors took 49.8 um), and every row's middle was centred between its edge groups, so the mirror row, with the beta helpers' pmos at both ends, set a width of 275 um where most rows used 200 to 225 um.
+
+Fix (layout/bias.py):
+- Every MIM lies over device rows. A band is a row of the capacitors' pins alone (2.6 um), and their plates cover the rows above it; a trunk whose channels a plate covers moves to a free column beside it, and the script widens a band's cover until every plate ends below the first channel whose trunks may pass over it. The kit's MIM rules (MIM.a to MIM.g) keep no device from under a MIM, and the rows use Metal1 to Metal4 only. Three bands: the loops' capacitors over the references and the multiplier, the t2 bypasses with the driver loop's xckd and xcffd over the two pmos rows, and the t3 bypasses with xccd over the resistor and chain rows; each loop's capacitors stay on its side of the middle.
+- Groups moved to even out the rows: the chains' Vbe multipliers and the enable nmos into the resistor row, the followers' hv nmos cascodes and the mirror's rpd and rg into the mirror row, the beta helpers' pmos beside the chain switches. A row's middle groups are centred where the edge groups leave room, else pushed aside by the wider edge. The references keep the bottom corners of the edges that face their stacks, and the multiplier, cascode and mirror arrays their common-centroid order and dummies.
+- Resistors that the schematic writes as one device are drawn as equal units in series, as xtro and xtrd already were: xrkd (35 um) as two 17.5 um units, xrinv1 (100 um) as five 20 um units instead of four 25 um units, so that the level shift's 23.25 um units set the resistor row's height. The output feed's two strings of five units are joined by Metal1 links instead of rails for their inner nodes. spice/bias.sp is unchanged; LVS merges the series units.
+- A row's pads stand 0.3 um from the nearest rail instead of 1.0 um, since only the capacitors' risers put Metal4 in a row.
+
+The block is now 239.3 x 206.1 um, 49,335 um2 (bias.area_um2 of `signoff run signoff/papstack28_core.toml --only drc,lvs`, DRC and LVS clean), with 3,543 fF of extracted wiring against 3,382 fF. What sets it now, at the block's 239.3 um width: the device rows, 96.7 um of height and about 23,100 um2 (resistor row 26.6 um, set by the shift's rppd units; mirror row 22.9 um; chain-switch row 22.8 um; references 8.7, chains 7.9, cascodes 4.0 and multiplier 3.8 um); the three bands, 7.8 um and about 1,900 um2; and the channels, 85 rail tracks with their spaces, 101.6 um and about 24,300 um2. The width is the resistor row (233.1 um of groups and spaces), the cascode array (232.4 um) and the chain-switch row (230.5 um), and 6 um of trunks beyond the right edge's groups. The 11,600 um2 of capacitor plates take no area of their own.
+
+The planted shift-capacitor fault (tests/faults/bias_shift_cap_grounded.patch) was regenerated for the new script the way its header says: xcso's bottom plate on vss in spice/bias.sp and layout/bias.py alike, and the diff of the two files. `signoff run signoff/papstack28_core.toml --only faults` caught both faults (`PASS faults 2 of 2 items passed, 128 s`): the emitter left off its bus by lvs of stack_output, and the shift fault by bias_loop_overshoot, 53.7 to 110.2 % against 10 % at the three corners.
+
+Each run below is `signoff sim signoff/papstack28.toml BENCH --corner CORNER` on the extracted bias (bias_merged) and extracted stacks, before (commit 2d0c14f, 77,158 um2) and after (49,335 um2):
+
+| Run | Before | After |
+|---|---|---|
+| dcop, tt: pdc_bias, bias_vbc_max_v, iout_pct, iout_sigma (30 samples) | 15.949 mW, -0.2581 V, 100.02 %, 2.84 % | 15.949 mW, -0.2581 V, 100.02 %, 2.83 % |
+| loopgain, tt: loop_pm_out (crossing), loop_pm_drv (crossing) | 74.30 deg (675 MHz), 73.64 deg (305 MHz) | 77.33 deg (788 MHz), 99.17 deg (200 MHz) |
+| loopgain, fast_hot: the same | 70.63 deg (575 MHz), 67.41 deg (229 MHz) | 72.00 deg (661 MHz), 87.57 deg (139 MHz) |
+| enable, fast_hot: vce_disabled, vce_en_rise, vce_en_fall | 1.2396, 1.3392, 1.4147 V | 1.2396, 1.3220, 1.4154 V |
+| enable, fast_hot: overshoot (output, driver), settle_ns, pdis | 0.354 %, 0.029 %, 39.0 ns, 1.870 mW | 0.490 %, 0.003 %, 38.4 ns, 1.872 mW |
+| trim, tt: step min to max, code 000, code 111 | 3.1225 to 3.1315 %, 87.50 %, 109.39 % | 3.1223 to 3.1329 %, 87.50 %, 109.39 % |
+| dcop, fast_hot, --samples 30: iout_sigma, iout_pct, bias_vbc_max_v (pdc_bias printed only) | 3.46 %, 100.81 %, -0.2422 V (19.02 mW) | 3.24 %, 100.81 %, -0.2422 V (19.02 mW) |
+
+Every row holds. The driver loop's crossing fell and its margin rose at both corners: brd and bus_d, the driver reference's base and its feed, now carry 39 and 35 fF of wiring against 60 and 53 fF, so xcffd's lead across the feed now acts near the crossing; this was not traced further. The before run of dcop at fast_hot over 30 samples gave 3.46 %, not the 3.29 % that the previous entry quotes for the same layout. The core configuration's own rows (bias_loop_overshoot and the stacks' Vce rows) were not rerun on this layout, only its drc, lvs and faults checks.
