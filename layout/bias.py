@@ -5,12 +5,17 @@ import pya
 
 from common import Block, vias_fitting, snap
 
-# Floor plan, bottom to top: the references with their followers and the leg switches, the lv multiplier between
-# the chains' Vbe multipliers, the hv nmos row, the hv pmos mirror, the chain switches, the loops' resistors, the
-# divider chains' resistors and the 3 pF tap bypasses; the loops' capacitors fill the middle of the rows tall enough
-# for them. The left edge faces the output stack and holds its loop and chain, the right edge faces the driver stack
-# and holds the driver's. Each reference takes the bottom corner of its edge, level with its stack's common-emitter
-# row; the bypass capacitors take the top edge, towards the common-base bases they feed.
+# Floor plan, bottom to top: the references with their followers and the leg switches, the lv multiplier, the hv
+# nmos cascodes, the hv pmos mirror with the followers' cascodes and the mirror's resistors, the chain switches with
+# the beta helpers' pmos, the loops' resistors with the chains' Vbe multipliers and the enable nmos, and the divider
+# chains' resistors. The left edge faces the output stack and holds its loop and chain, the right edge faces the
+# driver stack and holds the driver's. Each reference takes the bottom corner of its edge, level with its stack's
+# common-emitter row.
+#
+# Capacitors: every MIM lies over device rows (the kit's MIM rules, MIM.a to MIM.g, keep no device out from under a
+# MIM; the rows use Metal1 to Metal4 only). A band is a thin row of the capacitors' pins, and their plates cover the
+# rows above it: the loops' capacitors over the references and the multiplier, the 3 pF t2 bypasses over the pmos
+# rows, the t3 bypasses over the resistor and chain rows, each loop's capacitors on its own side of the middle.
 #
 # Wiring: each pin rises on a via stack to a vertical Metal3 strap that ends on its net's Metal4 rail, in the
 # channel above the row (drains, sources, collectors, upper resistor ends) or below it (gates, bases, emitters,
@@ -38,6 +43,7 @@ STRAP_NPN = 0.8      # collector and emitter straps of an npn13G2, 1.6 mA
 # resistor's ends at ff 85 C 3.465 V, and every other pin
 PIN_MA = {"npn": 0.6, "chain": 1.2, "other": 0.3}
 RAIL_SPACE = 0.3     # Metal4 and Metal5 space 0.21 um (0.24 um beside a wide rail)
+ROW_SPACE = 0.3      # from a row's pads to the nearest rail: only the capacitors' risers hold Metal4 in a row
 UNIT_SPACE = 0.6     # between placed units of a row
 GROUP_SPACE = 4.0
 TRUNK_SPACE = 0.6
@@ -238,8 +244,8 @@ def rows():
     cascodes = common_centroid([("xmic", 16, cascode_unit), ("xmcm", 28, cascode_unit), ("xmc2", 4, cascode_unit),
                                 ("xmc1", 2, cascode_unit), ("xmc0", 1, cascode_unit)])
     mirror = mirror_array()
-    # bottom row: each reference in the corner that faces its stack, its follower beside it, the leg switches
-    # between them
+    # bottom device row: each reference in the corner that faces its stack, its follower beside it, the leg
+    # switches between them
     references = [
         ("left", tap() + reference("o", 5, "co", "bco", "eo", "bro") + tap()),
         ("left", tap() + npn("xqfo", "cfo", "fgo", "bus_o") + tap()),
@@ -247,57 +253,56 @@ def rows():
         ("right", tap() + npn("xqfd", "cfd", "fgd", "bus_d") + tap()),
         ("right", tap() + reference("d", 2, "cd", "bcd", "ed", "brd") + tap()),
     ]
+    vbe_o = ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
+             + npn("xmo3", "no3", "no3b", "vss") + tap())
+    vbe_d = ("right", tap() + npn("xmd1", "nd1", "nd1b", "drv_t2") + npn("xmd2", "nd2", "nd2b", "nd3")
+             + npn("xmd3", "nd3", "nd3b", "vss") + tap())
     multiplier_row = [
-        ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
-         + npn("xmo3", "no3", "no3b", "vss") + tap()),
-        ("right", tap() + npn("xmd1", "nd1", "nd1b", "drv_t2") + npn("xmd2", "nd2", "nd2b", "nd3")
-         + npn("xmd3", "nd3", "nd3b", "vss") + tap()),
         ("middle", tap() + with_taps(dummy("lv", 1, 2, 2) + multiplier + dummy("lv", 1, 2, 2), 8) + tap()),
     ]
     nmos_hv = [
-        ("left", tap() + mos("xmfco", "hvn", 10, 0.5, "dfo", "out_t3", "cfo") + tap()),
         ("middle", tap() + with_taps(dummy("hvn", 1.25, 2, 2) + cascodes + dummy("hvn", 1.25, 2, 2), 8) + tap()),
-        ("middle", tap() + mos("xmgs", "hvn", 1, 0.45, "g2", "enb", "vss")
-         + mos("xinv1", "hvn", 4, 0.45, "enb1", "en", "vss") + mos("xinv2n", "hvn", 1, 0.45, "en2", "enb1", "vss")
-         + mos("xinv3n", "hvn", 4, 0.45, "enb", "en2", "vss") + tap()),
-        ("right", tap() + mos("xmfcd", "hvn", 10, 0.5, "dfd", "drv_t3", "cfd") + tap()),
     ]
+    enable_n = ("middle", tap() + mos("xmgs", "hvn", 1, 0.45, "g2", "enb", "vss")
+                + mos("xinv1", "hvn", 4, 0.45, "enb1", "en", "vss") + mos("xinv2n", "hvn", 1, 0.45, "en2", "enb1", "vss")
+                + mos("xinv3n", "hvn", 4, 0.45, "enb", "en2", "vss") + tap())
     pmos_hv = [
-        ("left", tap("ntap1") + mos("xpfo", "hvp", 4, 2, "dfo", "dfo", "vcc", 4)
-         + mos("xpio", "hvp", 14.86, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
+        ("left", tap() + mos("xmfco", "hvn", 10, 0.5, "dfo", "out_t3", "cfo") + tap()),
         ("middle", tap("ntap1") + with_taps(dummy("hvp", PMOS_W, 1, 2) + mirror + dummy("hvp", PMOS_W, 1, 2), 6, "ntap1")
          + tap("ntap1")),
-        ("right", tap("ntap1") + mos("xpfd", "hvp", 4, 2, "dfd", "dfd", "vcc", 4)
-         + mos("xpid", "hvp", 16.5, 2, "drv_t2", "dfd", "vcc", 4) + tap("ntap1")),
+        ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref") + tap()),
+        ("right", tap() + mos("xmfcd", "hvn", 10, 0.5, "dfd", "drv_t3", "cfd") + tap()),
     ]
     switches_hv = [
         ("left", tap("ntap1") + with_taps(mos("xswo", "hvp", 20, 0.45, "notop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswo2", "hvp", 20, 0.45, "nbo", "enb", "out_t3", 8), 4, "ntap1")
          + tap("ntap1")),
-        ("middle", cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
+        ("left", tap("ntap1") + mos("xpfo", "hvp", 4, 2, "dfo", "dfo", "vcc", 4)
+         + mos("xpio", "hvp", 14.86, 2, "out_t2", "dfo", "vcc", 4) + tap("ntap1")),
         ("middle", tap("ntap1") + mos("xmpu", "hvp", 1, 0.45, "pd", "en2", "vcc")
          + mos("xinv2p", "hvp", 2, 0.45, "en2", "enb1", "vcc") + mos("xinv3p", "hvp", 8, 0.45, "enb", "en2", "vcc")
          + tap("ntap1")),
-        ("middle", tap() + res("xrpd", "rppd", 1, 8, "pd", "pdq") + res("xrg", "rhigh", 0.5, RG_L, "g2", "iref") + tap()),
-        ("middle", cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss") + cap("xccd", CCD, "cd", "vss")),
+        ("right", tap("ntap1") + mos("xpfd", "hvp", 4, 2, "dfd", "dfd", "vcc", 4)
+         + mos("xpid", "hvp", 16.5, 2, "drv_t2", "dfd", "vcc", 4) + tap("ntap1")),
         ("right", tap("ntap1") + with_taps(mos("xswd2", "hvp", 20, 0.45, "nbd", "enb", "drv_t3", 8), 4, "ntap1")
          + tap("ntap1") + with_taps(mos("xswd", "hvp", 20, 0.45, "ndtop", "enb", "vcc", 8), 4, "ntap1")
          + tap("ntap1")),
     ]
-    feed_o = []
-    for k in range(1, 6):
-        feed_o += res(f"xrfoa{k}", "rppd", 1, 2.5, "bus_o" if k == 1 else f"rfoa{k - 1}", "out_b1" if k == 5 else f"rfoa{k}")
-    for k in range(1, 6):
-        feed_o += res(f"xrfob{k}", "rppd", 1, 2.5, "bus_o" if k == 1 else f"rfob{k - 1}", "out_b1" if k == 5 else f"rfob{k}")
-    # loop resistors: feeds, level shifts and trickles
+    # the output feed: two strings of five units in parallel, each joined end to end in Metal1
+    feed_o = series("xrfoa", "rppd", 1, 2.5, 5, "bus_o", "out_b1") + series("xrfob", "rppd", 1, 2.5, 5, "bus_o", "out_b1")
+    # loop resistors: feeds, level shifts and trickles. A resistor that the schematic writes as one device is drawn as
+    # equal units in series (xtro, xtrd, xrkd, xrinv1), no unit longer than the shift's 23.25 um units that set the
+    # row's height; LVS merges the series units
     resistors = [
         ("left", tap() + feed_o + series("xrbfo", "rppd", 1, 2.5, 16, "bus_o", "bro") + tap()),
         ("left", tap() + series("xrcfo", "rppd", 1, 4, 6, "out_t2", "bco") + series("xtro", "rhigh", 0.5, 17.5, 2, "vcc", "co")
          + series("xrso", "rppd", 0.5, 23.25, 4, "co", "fgo") + series("xrko", "rhigh", 0.5, 15, 3, "fgo", "vss") + tap()),
-        ("middle", cap("xcco", CCO, "co", "vss")),
-        ("middle", tap() + series("xrinv1", "rhigh", 0.5, 25, 4, "vcc", "enb1") + tap()),
+        vbe_o,
+        ("middle", tap() + series("xrinv1", "rhigh", 0.5, 20, 5, "vcc", "enb1") + tap()),
+        enable_n,
+        vbe_d,
         ("right", tap() + series("xtrd", "rhigh", 0.5, 15, 2, "vcc", "cd") + series("xrsd", "rppd", 0.5, 23.25, 4, "cd", "fgd")
-         + res("xrkd", "rhigh", 0.5, 35, "vss", "fgd") + tap()),
+         + series("xrkd", "rhigh", 0.5, 17.5, 2, "fgd", "vss") + tap()),
         ("right", tap() + series("xrcfd", "rppd", 0.5, 4, 8, "drv_t2", "bcd") + res("xrfd", "rppd", 0.5, 4, "drv_b1", "bus_d")
          + series("xrbfd", "rppd", 0.5, 4, 8, "bus_d", "brd") + tap()),
     ]
@@ -310,14 +315,17 @@ def rows():
          + ratio_chain("d", "ndtop", "drv_t3", "nbd", "nd1", "drv_t2", "nd2", RATIO_D, RATIO_D_W)
          + res("xrxd2", "rhigh", 0.5, RXD[1], "nbd", "drv_t3") + res("xrxd", "rhigh", 0.5, RXD[0], "ndtop", "vcc") + tap()),
     ]
-    # the 3 pF tap bypasses in the top row
-    bypass_caps = [
-        ("left", cap("xct3o", 45, "out_t3", "vss") + cap("xct2o", 45, "out_t2", "vss")),
-        ("middle", cap("xcso", CS, "co", "fgo") + cap("xcsd", CS, "cd", "fgd")),
-        ("right", cap("xct2d", 45, "drv_t2", "vss") + cap("xct3d", 45, "drv_t3", "vss")),
-    ]
-    return [("npn", references), ("npn", multiplier_row), ("nmos", nmos_hv), ("pmos", pmos_hv),
-            ("pmos", switches_hv), ("res", resistors), ("npn", chains), ("cap", bypass_caps)]
+    # capacitor bands: each group at x um from the left edge, in the columns that the trunks leave free (the
+    # trunks gather over the edge groups and over the multiplier's middle; a trunk crossing a plate moves aside)
+    loop_caps = ("band", [(40.0, cap("xcko", CKO, "fgo", "vss") + cap("xcffo", 8, "bus_o", "bro")),
+                          (88.0, cap("xcco", CCO, "co", "vss")), (150.0, cap("xcso", CS, "co", "fgo")),
+                          (199.0, cap("xcsd", CS, "cd", "fgd"))])
+    low_caps = ("band", [(89.0, cap("xct2o", 45, "out_t2", "vss")), (141.0, cap("xct2d", 45, "drv_t2", "vss")),
+                         (199.0, cap("xcffd", 6, "bus_d", "brd") + cap("xckd", CKD, "fgd", "vss"))])
+    high_caps = ("band", [(89.0, cap("xct3o", 45, "out_t3", "vss")), (141.0, cap("xct3d", 45, "drv_t3", "vss")),
+                          (199.0, cap("xccd", CCD, "cd", "vss"))])
+    return [loop_caps, ("npn", references), ("npn", multiplier_row), ("nmos", nmos_hv), low_caps, ("pmos", pmos_hv),
+            ("pmos", switches_hv), high_caps, ("res", resistors), ("npn", chains)]
 
 
 class Pin:
@@ -420,7 +428,7 @@ def main():
         for align, group in groups:
             group_units = []
             widths = [float(params["w"][:-1]) for _, pcell, params, _ in group if pcell in ("nmosHV", "pmosHV")]
-            tallest = max(widths) if kind in ("nmos", "pmos") and widths else 1.0
+            tallest = max(widths) if widths else 1.0
             for name, pcell, params, nets in group:
                 if pcell in ("ptap1", "ntap1"):
                     params = dict(params, l=f"{max(1.0, tallest):g}u")
@@ -443,27 +451,35 @@ def main():
 
     width = 0.0
     for kind, units in layout_rows:
+        if kind == "band":
+            continue
         sides = {"left": 0.0, "middle": 0.0, "right": 0.0}
         for align, group in units:
             sides[align] += span_of(kind, group) + GROUP_SPACE
-        width = max(width, 2 * max(sides["left"], sides["right"]) + sides["middle"] + GROUP_SPACE)
+        width = max(width, sides["left"] + sides["middle"] + sides["right"] + GROUP_SPACE)
     x_of = {}
     row_extent = []
     for r, (kind, units) in enumerate(layout_rows):
         middle = sum(span_of(kind, group) + GROUP_SPACE for align, group in units if align == "middle") - GROUP_SPACE
-        cursor = {"left": 0.0, "middle": (width - middle) / 2, "right": None}
-        right_groups = [group for align, group in units if align == "right"]
-        cursor["right"] = width - sum(span_of(kind, group) + GROUP_SPACE for group in right_groups) + GROUP_SPACE
+        left = sum(span_of(kind, group) + GROUP_SPACE for align, group in units if align == "left")
+        right = sum(span_of(kind, group) + GROUP_SPACE for align, group in units if align == "right")
+        # the middle groups are centred where the edge groups leave room, else pushed aside by the wider edge
+        cursor = {"left": 0.0, "middle": min(max((width - middle) / 2, left), width - right - middle), "right": None}
+        cursor["right"] = width - right + GROUP_SPACE
         for g, (align, group) in enumerate(units):
             space = space_of(group)
-            x = cursor[align]
+            x = align if kind == "band" else cursor[align]
             for u, unit in enumerate(group):
                 box = unit[3]
                 x_of[(r, g, u)] = snap(x - box.left)
                 x += box.width() + space
-            cursor[align] = x - space + GROUP_SPACE
+            if kind != "band":
+                cursor[align] = x - space + GROUP_SPACE
         low = min(unit[5] for align, group in units for unit in group)
         high = max(unit[6] for align, group in units for unit in group)
+        if kind == "band":
+            # a band is as tall as its capacitors' pins; the plates lie over the rows above
+            high = max(p.pad[3] - unit[3].bottom for align, group in units for unit in group for p in unit[4])
         row_extent.append((low, high))
 
     # rails: channel k lies under row k; its lower half takes the up pins of row k-1, its upper half the down
@@ -485,77 +501,95 @@ def main():
                     span[0] = min(span[0], cx - pin.strap / 2)
                     span[1] = max(span[1], cx + pin.strap / 2)
 
-    # trunks: the rails of a net in more than one channel half are joined by a vertical Metal5 trunk near the
-    # middle of its straps; Metal5 is free in the rows and channels, except at the capacitors' risers
-    by_net = {}
-    for key, span in spans.items():
-        by_net.setdefault(key[2], []).append((key, span))
-    blocked = []         # (x1, x2, first channel, last channel) already taken on Metal5
-    for r, (kind, units) in enumerate(layout_rows):
-        for g, (_, group) in enumerate(units):
-            for u, unit in enumerate(group):
-                if unit[1] != "cmim":
-                    continue
-                x = x_of[(r, g, u)]
-                # the plates, crossed by a trunk from below the row to above it
-                blocked.append((x + unit[3].left - 1.0, x + unit[3].right + 1.0, r + 0.5, r + 0.5))
-                for pin in unit[4]:
-                    blocked.append((x + pin.pad[0] - 1.0, x + pin.pad[2] + 1.0, r, r + 0.5))
-    trunk_x = {}
-    for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
-        entries = by_net[net]
-        if len(entries) < 2:
-            continue
-        w = rail_width(net)
-        lo_ch, hi_ch = min(k[0] for k, _ in entries), max(k[0] for k, _ in entries)
-        centres = sorted((s[0] + s[1]) / 2 for _, s in entries)
-        want = centres[len(centres) // 2]
-        for step in range(4000):
-            tx1 = snap(want + (step // 2 + 1) * 0.5 * (1 if step % 2 else -1) - w / 2) if step else snap(want - w / 2)
-            tx2 = tx1 + w
-            if all(tx2 + TRUNK_SPACE <= a or tx1 >= b + TRUNK_SPACE or hi_ch < c1 or lo_ch > c2
-                   for a, b, c1, c2 in blocked):
-                break
-        else:
-            raise RuntimeError(f"no room for the trunk of {net}")
-        blocked.append((tx1, tx2, lo_ch, hi_ch))
-        trunk_x[net] = (tx1, tx2)
-        for key, span in entries:
-            span[0], span[1] = min(span[0], tx1), max(span[1], tx2)
+    # a band's plates block the trunks over the channels they reach (cover: rows above the band), found by
+    # routing again with more cover until every plate ends below the first channel whose trunks may pass
+    cover = {r: 1 for r, (kind, _) in enumerate(layout_rows) if kind == "band"}
+    straps = spans
+    while True:
+        spans = {key: list(span) for key, span in straps.items()}
+        # trunks: the rails of a net in more than one channel half are joined by a vertical Metal5 trunk near the
+        # middle of its straps; Metal5 is free in the rows and channels, except at the capacitors' risers
+        by_net = {}
+        for key, span in spans.items():
+            by_net.setdefault(key[2], []).append((key, span))
+        blocked = []         # (x1, x2, first channel, last channel) already taken on Metal5
+        for r, (kind, units) in enumerate(layout_rows):
+            for g, (_, group) in enumerate(units):
+                for u, unit in enumerate(group):
+                    if unit[1] != "cmim":
+                        continue
+                    x = x_of[(r, g, u)]
+                    # the plates, crossed by a trunk from below the row to above it; a band's plates cover the
+                    # channels of the next cover[r] rows
+                    top = r + cover[r] if kind == "band" else r + 0.5
+                    blocked.append((x + unit[3].left - 1.0, x + unit[3].right + 1.0, r + 0.5, top))
+                    for pin in unit[4]:
+                        blocked.append((x + pin.pad[0] - 1.0, x + pin.pad[2] + 1.0, r, r + 0.5))
+        trunk_x = {}
+        for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
+            entries = by_net[net]
+            if len(entries) < 2:
+                continue
+            w = rail_width(net)
+            lo_ch, hi_ch = min(k[0] for k, _ in entries), max(k[0] for k, _ in entries)
+            centres = sorted((s[0] + s[1]) / 2 for _, s in entries)
+            want = centres[len(centres) // 2]
+            for step in range(4000):
+                tx1 = snap(want + (step // 2 + 1) * 0.5 * (1 if step % 2 else -1) - w / 2) if step else snap(want - w / 2)
+                tx2 = tx1 + w
+                if all(tx2 + TRUNK_SPACE <= a or tx1 >= b + TRUNK_SPACE or hi_ch < c1 or lo_ch > c2
+                       for a, b, c1, c2 in blocked):
+                    break
+            else:
+                raise RuntimeError(f"no room for the trunk of {net}")
+            blocked.append((tx1, tx2, lo_ch, hi_ch))
+            trunk_x[net] = (tx1, tx2)
+            for key, span in entries:
+                span[0], span[1] = min(span[0], tx1), max(span[1], tx2)
 
-    # a rail carries at most its own pins' currents to its trunk, and at most the net's whole current
-    def key_width(key):
-        current = min(NET_MA.get(key[2], 0.3), load[key])
-        return max(0.5, math.ceil((current / JMAX_MN) * 10 - 1e-9) / 10)
+        # a rail carries at most its own pins' currents to its trunk, and at most the net's whole current
+        def key_width(key):
+            current = min(NET_MA.get(key[2], 0.3), load[key])
+            return max(0.5, math.ceil((current / JMAX_MN) * 10 - 1e-9) / 10)
 
-    # tracks: first fit, widest rails first
-    tracks = {}          # (channel, half) -> list of [width, [(x1, x2, key)]]
-    for key in sorted(spans, key=lambda k: (-key_width(k), spans[k][0], k)):
-        x1, x2 = spans[key]
-        lanes = tracks.setdefault(key[:2], [])
-        for lane in lanes:
-            if all(x2 + RAIL_SPACE <= a or x1 >= b + RAIL_SPACE for a, b, _ in lane[1]):
-                lane[1].append((x1, x2, key))
-                lane[0] = max(lane[0], key_width(key))
-                break
-        else:
-            lanes.append([key_width(key), [(x1, x2, key)]])
+        # tracks: first fit, widest rails first
+        tracks = {}          # (channel, half) -> list of [width, [(x1, x2, key)]]
+        for key in sorted(spans, key=lambda k: (-key_width(k), spans[k][0], k)):
+            x1, x2 = spans[key]
+            lanes = tracks.setdefault(key[:2], [])
+            for lane in lanes:
+                if all(x2 + RAIL_SPACE <= a or x1 >= b + RAIL_SPACE for a, b, _ in lane[1]):
+                    lane[1].append((x1, x2, key))
+                    lane[0] = max(lane[0], key_width(key))
+                    break
+            else:
+                lanes.append([key_width(key), [(x1, x2, key)]])
 
-    rail_y = {}          # (channel, half, net) -> (y1, y2)
-    row_base = []
-    y = 0.0
-    for r in range(len(layout_rows) + 1):
-        for half in (0, 1):
-            for lane_width, members in tracks.get((r, half), []):
-                y += RAIL_SPACE
-                for _, _, key in members:
-                    rail_y[key] = (snap(y), snap(y + key_width(key)))
-                y += lane_width
-        y += 1.0
-        if r < len(layout_rows):
-            low, high = row_extent[r]
-            row_base.append(snap(y - low))
-            y += high - low + 1.0
+        rail_y = {}          # (channel, half, net) -> (y1, y2)
+        row_base = []
+        channel_y = []       # where each channel starts
+        y = 0.0
+        for r in range(len(layout_rows) + 1):
+            channel_y.append(y)
+            for half in (0, 1):
+                for lane_width, members in tracks.get((r, half), []):
+                    y += RAIL_SPACE
+                    for _, _, key in members:
+                        rail_y[key] = (snap(y), snap(y + key_width(key)))
+                    y += lane_width
+            y += ROW_SPACE
+            if r < len(layout_rows):
+                low, high = row_extent[r]
+                row_base.append(snap(y - low))
+                y += high - low + ROW_SPACE
+
+        reach = {r: r + cover[r] + 1 for r in cover}
+        short = [r for r in cover if any(row_base[r] + unit[3].height() + 0.6 > channel_y[reach[r]]
+                                         for _, group in layout_rows[r][1] for unit in group)]
+        if not short:
+            break
+        for r in short:
+            cover[r] += 1
 
     # devices, risers and straps
     links = {}           # series links between neighbouring resistor units, in Metal1
@@ -586,15 +620,15 @@ def main():
 
         # one NWell over each pmos group and one thick-oxide layer over each hv group, so that no gap between
         # units falls under the wells' and the oxide's spacing rules
-        if kind in ("nmos", "pmos"):
+        if kind != "band":
             for g, (_, group) in enumerate(units):
-                if not any(unit[1] in ("nmos", "nmosHV", "pmosHV") for unit in group):
+                if not any(unit[1] in ("nmosHV", "pmosHV") for unit in group):
                     continue
                 first, last = x_of[(r, g, 0)] + group[0][3].left, x_of[(r, g, len(group) - 1)] + group[-1][3].right
                 tall = max(unit[3].height() for unit in group)
                 block.top.shapes(block.layout.layer(44, 0)).insert(
                     pyadbox(first - 0.3, base - 0.3, last + 0.3, base + tall + 0.3))
-                if kind == "pmos":
+                if any(unit[1] == "pmosHV" for unit in group):
                     block.top.shapes(block.layout.layer(31, 0)).insert(
                         pyadbox(first - 0.8, base - 0.8, last + 0.8, base + tall + 0.8))
 

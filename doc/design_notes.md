@@ -261,3 +261,31 @@ Runs (extracted stacks and bias, matches and coils as schematic, in a copy of th
 - `make row-record ROW_LOG=runs/row_v2_ck_middle.log` (drawn 4e94077): row_drive_spread 0.232, 0.220 and 0.235 dB and row_phase_spread 2.63, 2.60 and 2.64 deg at tt, slow_cold and fast_hot, all from the Q1 row; the Q2 row 0.036 dB and 1.83 deg at tt. The Q1 row's phase spread grew from 2.25 deg (runs/row_v2_ck_end.log) with the tie slots, which lengthen the row by 8.7 um; the e1 joins and b1 taps were not fitted again.
 
 The cost is about 1.2 dB of gain and 0.5 dB of OP1dB, which stays above the second version's 8.5 dBm aim at slow_cold.
+
+## Bias block over the plan's area with its capacitors in rows
+
+The bias block drew 277.1 x 278.5 um, 77,158 um2, against the plan's 50,000 um2 (design review finding 55). Cause: each MIM was a device of a row and set that row's height (the 36 um loop capacitor made the resistor row 40.8 um tall, the row of 45 um bypass capacitors took 49.8 um), and every row's middle was centred between its edge groups, so the mirror row, with the beta helpers' pmos at both ends, set a width of 275 um where most rows used 200 to 225 um.
+
+Fix (layout/bias.py):
+- Every MIM lies over device rows. A band is a row of the capacitors' pins alone (2.6 um), and their plates cover the rows above it; a trunk whose channels a plate covers moves to a free column beside it, and the script widens a band's cover until every plate ends below the first channel whose trunks may pass over it. The kit's MIM rules (MIM.a to MIM.g) keep no device from under a MIM, and the rows use Metal1 to Metal4 only. Three bands: the loops' capacitors over the references and the multiplier, the t2 bypasses with the driver loop's xckd and xcffd over the two pmos rows, and the t3 bypasses with xccd over the resistor and chain rows; each loop's capacitors stay on its side of the middle.
+- Groups moved to even out the rows: the chains' Vbe multipliers and the enable nmos into the resistor row, the followers' hv nmos cascodes and the mirror's rpd and rg into the mirror row, the beta helpers' pmos beside the chain switches. A row's middle groups are centred where the edge groups leave room, else pushed aside by the wider edge. The references keep the bottom corners of the edges that face their stacks, and the multiplier, cascode and mirror arrays their common-centroid order and dummies.
+- Resistors that the schematic writes as one device are drawn as equal units in series, as xtro and xtrd already were: xrkd (35 um) as two 17.5 um units, xrinv1 (100 um) as five 20 um units instead of four 25 um units, so that the level shift's 23.25 um units set the resistor row's height. The output feed's two strings of five units are joined by Metal1 links instead of rails for their inner nodes. spice/bias.sp is unchanged; LVS merges the series units.
+- A row's pads stand 0.3 um from the nearest rail instead of 1.0 um, since only the capacitors' risers put Metal4 in a row.
+
+The block is now 239.3 x 206.1 um, 49,335 um2 (bias.area_um2 of `signoff run signoff/papstack28_core.toml --only drc,lvs`, DRC and LVS clean), with 3,543 fF of extracted wiring against 3,382 fF. What sets it now, at the block's 239.3 um width: the device rows, 96.7 um of height and about 23,100 um2 (resistor row 26.6 um, set by the shift's rppd units; mirror row 22.9 um; chain-switch row 22.8 um; references 8.7, chains 7.9, cascodes 4.0 and multiplier 3.8 um); the three bands, 7.8 um and about 1,900 um2; and the channels, 85 rail tracks with their spaces, 101.6 um and about 24,300 um2. The width is the resistor row (233.1 um of groups and spaces), the cascode array (232.4 um) and the chain-switch row (230.5 um), and 6 um of trunks beyond the right edge's groups. The 11,600 um2 of capacitor plates take no area of their own.
+
+The planted shift-capacitor fault (tests/faults/bias_shift_cap_grounded.patch) was regenerated for the new script the way its header says: xcso's bottom plate on vss in spice/bias.sp and layout/bias.py alike, and the diff of the two files. `signoff run signoff/papstack28_core.toml --only faults` caught both faults (`PASS faults 2 of 2 items passed, 128 s`): the emitter left off its bus by lvs of stack_output, and the shift fault by bias_loop_overshoot, 53.7 to 110.2 % against 10 % at the three corners.
+
+Each run below is `signoff sim signoff/papstack28.toml BENCH --corner CORNER` on the extracted bias (bias_merged) and extracted stacks, before (commit 2d0c14f, 77,158 um2) and after (49,335 um2):
+
+| Run | Before | After |
+|---|---|---|
+| dcop, tt: pdc_bias, bias_vbc_max_v, iout_pct, iout_sigma (30 samples) | 15.949 mW, -0.2581 V, 100.02 %, 2.84 % | 15.949 mW, -0.2581 V, 100.02 %, 2.83 % |
+| loopgain, tt: loop_pm_out (crossing), loop_pm_drv (crossing) | 74.30 deg (675 MHz), 73.64 deg (305 MHz) | 77.33 deg (788 MHz), 99.17 deg (200 MHz) |
+| loopgain, fast_hot: the same | 70.63 deg (575 MHz), 67.41 deg (229 MHz) | 72.00 deg (661 MHz), 87.57 deg (139 MHz) |
+| enable, fast_hot: vce_disabled, vce_en_rise, vce_en_fall | 1.2396, 1.3392, 1.4147 V | 1.2396, 1.3220, 1.4154 V |
+| enable, fast_hot: overshoot (output, driver), settle_ns, pdis | 0.354 %, 0.029 %, 39.0 ns, 1.870 mW | 0.490 %, 0.003 %, 38.4 ns, 1.872 mW |
+| trim, tt: step min to max, code 000, code 111 | 3.1225 to 3.1315 %, 87.50 %, 109.39 % | 3.1223 to 3.1329 %, 87.50 %, 109.39 % |
+| dcop, fast_hot, --samples 30: iout_sigma, iout_pct, bias_vbc_max_v (pdc_bias printed only) | 3.46 %, 100.81 %, -0.2422 V (19.02 mW) | 3.24 %, 100.81 %, -0.2422 V (19.02 mW) |
+
+Every row holds. The driver loop's crossing fell and its margin rose at both corners: brd and bus_d, the driver reference's base and its feed, now carry 39 and 35 fF of wiring against 60 and 53 fF, so xcffd's lead across the feed now acts near the crossing; this was not traced further. The before run of dcop at fast_hot over 30 samples gave 3.46 %, not the 3.29 % that the previous entry quotes for the same layout. The core configuration's own rows (bias_loop_overshoot and the stacks' Vce rows) were not rerun on this layout, only its drc, lvs and faults checks.
