@@ -190,8 +190,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 36
      - The bias block is 503 by 375 um with 8.8 % of it covered by devices, and its references 320 um apart.
      - low
-     - The bias is redrawn in rows whose rails share tracks where their spans do not overlap, with Metal5 trunks among their straps and each rail sized for its own pins' current: 77,738 um2 (279 by 278 um), against 226,990 um2 at the second version's first drawing and the plan's 50,000 um2.
-     - The core configuration's bias.area_um2 (lvs); bias_area in signoff/pending.
+     - The bias is redrawn in rows whose rails share tracks where their spans do not overlap, with Metal5 trunks among their straps and each rail sized for its own pins' current, and its capacitors lie over the device rows: 49,335 um2 (239 by 206 um), against 226,990 um2 at the second version's first drawing and the plan's 50,000 um2.
+     - The core configuration's bias.area_um2 (lvs).
    * - 37
      - The trim step falls 6 % short: the switch drop of the switched legs alone, the cascode node moving 37 mV over the codes, and the pmos mirror's channel-length modulation.
      - low
@@ -285,8 +285,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 55
      - The bias mirror's two part units stood 88 to 92 um outside its array; 29 % of the block was empty inside its rows.
      - low
-     - The part units sit inside the interdigitated array beside its middle, between the dummies (centroids 0.25 and 0.02 um from the array's middle).
-     - DRC and LVS of the core configuration; iout_sigma row (dcop, 30 seeds); bias.area_um2 (bias_area in signoff/pending while over 50,000 um2).
+     - The part units sit inside the interdigitated array beside its middle, between the dummies (centroids 0.25 and 0.02 um from the array's middle); the block is compacted to 49,335 um2 with its capacitors over the device rows.
+     - DRC and LVS of the core configuration; iout_sigma row (dcop, 30 seeds); bias.area_um2 (49,335 um2 with the capacitors over the rows).
    * - 56
      - No substrate tie inside a 140 um row: the farthest common-emitter instance was 22.6 to 26.4 um from one.
      - low
