@@ -117,7 +117,7 @@ Each stack is three positions in series across the rail, a common-emitter positi
 
 The output stack works into a 65 ohm load line at 20 mA. That limits the stack on its current with about 0.43 V of swing a device into 50 ohm, so the peak Vce at the OP1dB drive stays well under the 2.0 V to which the kit's model was measured, and the load line is low enough that a 3:1 load mismatch raises the swing less (vswr bench). The first version ran 16 mA on a 100 ohm line; in current limit P1dB goes as I^2 R and the swing as I R, so more current on a lower line buys output power and margin together. The common-base devices are fed at their emitters by the devices below, so when avalanche turns their base current around near the top of the swing it only lifts each base by its IR drop in the feed; compress prints that shift.
 
-The base capacitors come from the stacked-cell method of the stacked-PA paper (section IV-A, equations (5) to (12), base read for gate). `design/stacked_cell.py` fits the equivalent circuit of one npn13G2 instance (Cbe, Rbe, Cbc, Rbc, Cce, Rce, Lce, gm0 and tau) to ngspice Y-parameters around 28 GHz, scales it to a position, and evaluates each cell's added power and optimum base termination against input power, with Zk as the feed resistor in parallel with Ck and the extracted wiring of the base bus. Ck2 and Ck3 of each stack are read off doc/stacked_cell.png at the power each cell sees at the output stack's 1 dB point, and each netlist comment names its plot point. The method gives Ck of 78.3 and 22.9 fF for the output stack beside 19 and 24 fF of strapped base-bus wiring, and 29.1 and 7.9 fF for the driver, which were solved beside its unstrapped buses (12 fF); the driver's straps added 5 to 8 fF that the solve cannot take back (`make stacked-cell`, typical models, design notes).
+The base capacitors come from the stacked-cell method of the stacked-PA paper (section IV-A, equations (5) to (12), base read for gate). `design/stacked_cell.py` fits the equivalent circuit of one npn13G2 instance (Cbe, Rbe, Cbc, Rbc, Cce, Rce, Lce, gm0 and tau) to ngspice Y-parameters around 28 GHz, scales it to a position, and evaluates each cell's added power and optimum base termination against input power, with Zk as the feed resistor in parallel with Ck and the extracted wiring of the base bus. The driver's Ck2 and Ck3 are read off doc/stacked_cell.png at the power each cell sees at the output stack's 1 dB point, and each netlist comment names its plot point: 29.1 and 7.9 fF, solved beside its unstrapped buses (12 fF); the driver's straps added 5 to 8 fF that the solve cannot take back (`make stacked-cell`, typical models, design notes). For the output stack the method gives 75.8 and 19.4 fF beside 21.9 and 27.3 fF of strapped base-bus wiring, but there the peak Vce into a 3:1 load binds, not the 50 ohm swing: at this drive and supply the stack runs out of voltage into a high-impedance load, and the largest peak is set by how the total swing splits between the positions. A smaller Ck lets its base follow more of the swing and moves swing down the stack, so the output stack's Ck are chosen at the worst phase on the extracted core, 50.0 and 8.0 fF, where its three positions peak at 1.893, 1.905 and 1.909 V at fast_hot (runs/ck_vswr.log). The plot marks them beside the method's points; at 50 ohm the peaks then spread a little more, and the stage gives up about 1.2 dB of gain and 0.5 dB of OP1dB.
 
 ![Added power and optimum Ck against drive](doc/stacked_cell.png)
 
@@ -178,7 +178,7 @@ Magic's extraction is capacitance only, so strap and bus inductance and wire res
 | thermal | command bench: the common-emitter and reference devices found by their nets, 40 ns transient | thermal-node rise of each, reference density |
 | kick | a 1 ns, 50 uA pulse into every common-base base | largest excursion and settling of the bases and the stack currents |
 | trim | 300 ns at each trim code, 100 first, then 000 to 111, read at the end of each | the output stack's current at each code against code 100, the smallest and largest step |
-| vswr | one transient at 28 GHz a phase: -10.5 dBm into a 3:1 load (gamma 0.5) at eight phases, 520 cycles, settled by a time-constant fit of its last 250 cycles | the largest peak Vce of every stacked position, vce_vswr_max_v, the load power |
+| vswr | one transient at 28 GHz a phase: -10.5 dBm into a 3:1 load (gamma 0.5) at sixteen phases 22.5 deg apart, 520 cycles, settled by a time-constant fit of its last 250 cycles | the largest peak Vce of every stacked position, vce_vswr_max_v, the load power |
 | row | command bench: one position's sixteen output-stack instances with each bus segment's R and partial L read from the GDS, AC at 28 GHz, for the Q1 row and the Q2 row with its Ck | row_drive_spread_db, row_phase_spread_deg |
 | model_ss | command bench: one AC point at 28 GHz in each trim code and disabled, the complex-gain fit, the model at small signal | the model's gain_db at code 100 and at each code |
 | model | command bench: one stepped-drive transient to one step past the 1 dB point, the AM-AM and AM-PM fit, the model over the same steps | pout_error_db, the model's op1db_dbm and its AM-PM there |
