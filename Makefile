@@ -7,7 +7,7 @@ CONFIG  := signoff/papstack28.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(filter-out layout/common.py layout/stack_column.py,$(wildcard layout/*.py))
 
-.PHONY: setup check gds extract test signoff typical sparam dcop enable loopgain thermal kick trim model_ss model mismatch-tt crossings im3 datasheet cpu-table stacked-cell row-record clean
+.PHONY: setup check gds extract wiring test signoff typical sparam dcop enable loopgain thermal kick trim model_ss model mismatch-tt crossings im3 datasheet cpu-table stacked-cell row-record clean
 
 # tests and sign-off, as CI runs them
 check: setup
@@ -30,6 +30,11 @@ gds:
 extract: gds
 	$(SIGNOFF) extract signoff/papstack28_core.toml bias stack_driver stack_output
 	$(PYTHON) extract/merge_parallel.py build/extracted/bias.spice build/extracted/bias_merged.spice
+
+# spice/wiring.sp, generated from the drawn stacks' GDS: the series R and L of each stack's b1, e1 and c3 buses,
+# which the top level includes so that every bench sees them (design/wiring_spice.py)
+wiring: gds
+	$(PYTHON_EXE) design/wiring_spice.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -83,8 +83,8 @@ rload rfout 0 {cx_rl}
 
 .control
 save time v(dbm) v(src) v(rfout)
-+ v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3) v(xpa.drv_e1) v(xpa.xdrv.b2) v(xpa.xdrv.b3)
-+ v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3) v(xpa.out_e1) v(xpa.xout.b2) v(xpa.xout.b3)
++ v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3_row) v(xpa.drv_e1_row) v(xpa.xdrv.b2) v(xpa.xdrv.b3)
++ v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3_row) v(xpa.out_e1_row) v(xpa.xout.b2) v(xpa.xout.b3)
 + l.xpa.xle_drv.lcoil#branch l.xpa.xle_out.lcoil#branch
 echo "f0_hz $&cx_f0" > compress_plan.txt
 echo "rsrc_ohm $&cx_rs" >> compress_plan.txt

@@ -29,8 +29,8 @@ rtrim0 t0src trim0 1k
 
 .control
 save v(vcc) i(vvcc) v(iref)
-save v(xpa.drv_e1) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3)
-save v(xpa.out_e1) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3)
+save v(xpa.drv_e1_row) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3_row)
+save v(xpa.out_e1_row) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3_row)
 save l.xpa.xle_drv.lcoil#branch l.xpa.xle_out.lcoil#branch
 * the reference cascodes' collectors and bases, nets labelled in the bias layout
 save v(xpa.xbias.co) v(xpa.xbias.bco) v(xpa.xbias.cd) v(xpa.xbias.bcd)
@@ -49,14 +49,14 @@ if drift gt (1e-3 * abs(l.xpa.xle_out.lcoil#branch[n]))
   echo "dcop: the output stack current still moves at 40 ns, so no figure is printed"
 else
 * Vce of the six stacked positions, and a third of each stack's span (top collector to bottom emitter)
-  let vce1_drv = v(xpa.xdrv.c1)[n] - v(xpa.drv_e1)[n]
+  let vce1_drv = v(xpa.xdrv.c1)[n] - v(xpa.drv_e1_row)[n]
   let vce2_drv = v(xpa.xdrv.c2)[n] - v(xpa.xdrv.c1)[n]
-  let vce3_drv = v(xpa.drv_c3)[n] - v(xpa.xdrv.c2)[n]
-  let vce1_out = v(xpa.xout.c1)[n] - v(xpa.out_e1)[n]
+  let vce3_drv = v(xpa.drv_c3_row)[n] - v(xpa.xdrv.c2)[n]
+  let vce1_out = v(xpa.xout.c1)[n] - v(xpa.out_e1_row)[n]
   let vce2_out = v(xpa.xout.c2)[n] - v(xpa.xout.c1)[n]
-  let vce3_out = v(xpa.out_c3)[n] - v(xpa.xout.c2)[n]
-  let third_drv = (v(xpa.drv_c3)[n] - v(xpa.drv_e1)[n]) / 3
-  let third_out = (v(xpa.out_c3)[n] - v(xpa.out_e1)[n]) / 3
+  let vce3_out = v(xpa.out_c3_row)[n] - v(xpa.xout.c2)[n]
+  let third_drv = (v(xpa.drv_c3_row)[n] - v(xpa.drv_e1_row)[n]) / 3
+  let third_out = (v(xpa.out_c3_row)[n] - v(xpa.out_e1_row)[n]) / 3
   let errs = vector(6)
   let errs[0] = abs(vce1_drv - third_drv) / third_drv
   let errs[1] = abs(vce2_drv - third_drv) / third_drv

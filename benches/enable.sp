@@ -29,8 +29,8 @@ rtrim0 t0src trim0 1k
 
 .control
 save v(vcc) i(vvcc) v(iref)
-save v(xpa.drv_e1) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3)
-save v(xpa.out_e1) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3)
+save v(xpa.drv_e1_row) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3_row)
+save v(xpa.out_e1_row) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3_row)
 save v(xpa.xbias.eo) v(xpa.xbias.co) v(xpa.xbias.ed) v(xpa.xbias.cd)
 save l.xpa.xle_out.lcoil#branch l.xpa.xle_drv.lcoil#branch
 tran 50p 230n
@@ -44,12 +44,12 @@ else
   let pwr = -i(vvcc) * v(vcc) + v(iref) * 100e-6
   let pdis_mw = 1e3 * mean(pwr * dis) / mean(dis)
 * Vce of every stacked position and of both references' two devices
-  let vce_drv1 = v(xpa.xdrv.c1) - v(xpa.drv_e1)
+  let vce_drv1 = v(xpa.xdrv.c1) - v(xpa.drv_e1_row)
   let vce_drv2 = v(xpa.xdrv.c2) - v(xpa.xdrv.c1)
-  let vce_drv3 = v(xpa.drv_c3) - v(xpa.xdrv.c2)
-  let vce_out1 = v(xpa.xout.c1) - v(xpa.out_e1)
+  let vce_drv3 = v(xpa.drv_c3_row) - v(xpa.xdrv.c2)
+  let vce_out1 = v(xpa.xout.c1) - v(xpa.out_e1_row)
   let vce_out2 = v(xpa.xout.c2) - v(xpa.xout.c1)
-  let vce_out3 = v(xpa.out_c3) - v(xpa.xout.c2)
+  let vce_out3 = v(xpa.out_c3_row) - v(xpa.xout.c2)
   let vce_refo = v(xpa.xbias.eo)
   let vce_caso = v(xpa.xbias.co) - v(xpa.xbias.eo)
   let vce_refd = v(xpa.xbias.ed)

@@ -24,9 +24,9 @@ VB_SWEEP = (0.70, 1.05, 0.5e-3)
 # stack operating point: 40 ns from the operating point of the whole driver, read at the end, as dcop
 OPERATING_POINT = """
 .control
-save l.xpa.xle_out.lcoil#branch v(xpa.out_e1) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.xout.b2)
+save l.xpa.xle_out.lcoil#branch v(xpa.out_e1_row) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.xout.b2)
 tran 50p 40n
-wrdata row_op.txt l.xpa.xle_out.lcoil#branch v(xpa.out_e1) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.xout.b2)
+wrdata row_op.txt l.xpa.xle_out.lcoil#branch v(xpa.out_e1_row) v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.xout.b2)
 .endc
 .end
 """

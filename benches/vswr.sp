@@ -74,8 +74,8 @@ rsrc src rfin {vs_rs}
 
 .control
 save time v(src) v(rfout) i(vload)
-+ v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3) v(xpa.drv_e1)
-+ v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3) v(xpa.out_e1)
++ v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3_row) v(xpa.drv_e1_row)
++ v(xpa.xout.c1) v(xpa.xout.c2) v(xpa.out_c3_row) v(xpa.out_e1_row)
 echo "f0_hz $&vs_f0" > vswr_plan.txt
 echo "rsrc_ohm $&vs_rs" >> vswr_plan.txt
 echo "pin_dbm $&vs_pin" >> vswr_plan.txt

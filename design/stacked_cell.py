@@ -510,6 +510,20 @@ def _wl_um(par: dict) -> tuple:
     return spice_value(par["w"]) * 1e6, spice_value(par["l"]) * 1e6
 
 
+def e1_bus_l(spice_dir: Path, cell: str) -> float:
+    """The e1 bus's inductance (H) that the generated wiring file puts in series with the emitter coil, or 0
+    where the top level includes no wiring file: the coil and the bus make the stack's emitter inductance."""
+    top = (spice_dir / "papstack28.sp").read_text()
+    if not re.search(r"^\.include\s+wiring\.sp\s*$", top, re.M | re.I):
+        return 0.0
+    text = (spice_dir / "wiring.sp").read_text()
+    body = re.search(rf"^\.subckt\s+wiring_{cell}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    hit = re.search(r"^le1\s+\S+\s+\S+\s+(\S+)", body.group(1), re.M | re.I) if body else None
+    if not hit:
+        sys.exit(f"spice/wiring.sp: no le1 in wiring_{cell}; run make wiring")
+    return spice_value(hit.group(1))
+
+
 def read_netlists(spice_dir: Path = SPICE) -> dict:
     """The parts of the drawn design this script needs, from the netlists as they stand."""
     top_path = spice_dir / "papstack28.sp"
@@ -535,7 +549,7 @@ def read_netlists(spice_dir: Path = SPICE) -> dict:
             ck_now=[_wl_um(_need(inst, f"xck{k}", path)[1]) for k in (2, 3)],
             cwire_b=list(WIRING[name]["b"]),
             cwire_c=list(WIRING[name]["c"]),
-            le=spice_value(_need(top, le_inst, top_path)[1]["l"]),
+            le=spice_value(_need(top, le_inst, top_path)[1]["l"]) + e1_bus_l(spice_dir, fname[:-3]),
         )
     p_in = spice_dir / "match_inter.sp"
     inter = _instances(p_in)

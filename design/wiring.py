@@ -93,6 +93,27 @@ def resistance(metal, length, width):
     return SHEET[metal] * length / width
 
 
+def conductor(metals):
+    """(sheet resistance ohm/sq, thickness um, height of the middle um) of one outline drawn on each of
+    metals and joined along its length by cuts: the sheets in parallel, and for the inductance one bar
+    from the lowest metal's bottom to the highest's top."""
+    for metal in metals:
+        if metal not in SHEET:
+            raise WiringError(f"no sheet resistance for {metal}")
+    low, high = min(metals, key=METALS.index), max(metals, key=METALS.index)
+    bottom = centre_height(low) - THICKNESS[low] / 2
+    top = centre_height(high) + THICKNESS[high] / 2
+    return 1 / sum(1 / SHEET[m] for m in metals), top - bottom, (top + bottom) / 2
+
+
+def bus_conductor(bus, feed=False):
+    """The bus's (sheet, thickness, height): its own metal, or its stack of metals for the spine and the
+    labelled tabs of a stacked bus (the taps' strips are on the bus's own metal alone)."""
+    if bus.get("stack") and (feed or feed is None):
+        return conductor(bus["stack"])
+    return SHEET[bus["metal"]], THICKNESS[bus["metal"]], centre_height(bus["metal"])
+
+
 # the GDS
 
 def _box(box, dbu):
@@ -623,6 +644,47 @@ def read_stack(path, cell):
             "buses": buses}
 
 
+def read_collector_bus(path, cell):
+    """The c3 bus of a drawn stack: the bus over the top row's collectors, read on the metal of its
+    labelled tabs, with a strip from each collector's cuts and a link to each tab's label. A bar of the
+    bus's own outline on a metal above it, joined to it by cuts along its length, is one conductor with
+    it (a stacked bus, bus["stack"]), not a strap."""
+    drawing = Drawing(path, cell)
+    rows = npn_rows(drawing)
+    if len(rows) < 3:
+        raise WiringError(f"{cell}: {len(rows)} rows of npn13G2, three needed")
+    labels = drawing.labels("c3")
+    lowest = min((METALS.index(m) for m, _, _ in labels), default=None)
+    if lowest is None:
+        raise WiringError(f"{cell}: no label c3")
+    metal = METALS[lowest]
+    feeds = sorted({(round(x, 4), round(y, 4)) for m, x, y in labels if m == metal})
+    net = drawing.polygon_at(metal, *feeds[0])
+    # each collector's strip on the bus's metal: the net over the column of its Metal1 C strip, tapped
+    # at the middle of the cuts under it
+    spine = spine_of(drawing, net)
+    taps = []
+    for i, device in enumerate(rows[-1]):
+        c = device["C"]
+        strip = net & drawing.box_region(c[0], c[1], c[2], spine[1])
+        if strip.is_empty():
+            raise WiringError(f"{cell}: the collector of q3_{i} does not reach the c3 bus on {metal}")
+        cuts = drawing.flat(CUTS[METALS[lowest - 1]]) & strip if lowest > 0 else drawing.db.Region()
+        if cuts.is_empty():
+            raise WiringError(f"{cell}: the c3 strip of q3_{i} has no cut down to its collector")
+        sx1, sy1, sx2, _ = _box(strip.bbox(), drawing.dbu)
+        cy = (cuts.bbox().bottom + cuts.bbox().top) / 2 * drawing.dbu
+        taps.append((f"q3_{i}", (sx1, sy1, sx2, cy)))
+    bus = read_bus(drawing, "c3", metal, feeds[0], taps, [(f"feed_c3_{k}", x, y) for k, (x, y) in enumerate(feeds)])
+    stacked = [s for s in bus["straps"] if all(abs(a - b) < 0.01 for a, b in zip(s["spine"], bus["spine"]))]
+    if stacked:
+        bus["stack"] = [metal] + [s["metal"] for s in stacked]
+        bus["straps"] = [s for s in bus["straps"] if s not in stacked]
+    if bus["straps"]:
+        raise WiringError(f"{cell}: the c3 bus has a strap that is not its own outline; the reader takes none")
+    return bus
+
+
 def summary(model):
     """Lines that say where each Ck was read and what lies in series with it."""
     lines = []
@@ -688,15 +750,16 @@ def network(buses, prefix):
     elements, lines, nodes = [], [], {}
     for bus in buses:
         metal, (x1, y1, x2, y2) = bus["metal"], bus["spine"]
-        width, thickness = y2 - y1, THICKNESS[metal]
+        sheet, thickness, height = bus_conductor(bus, None)
+        width = y2 - y1
         joins = [join for strap in bus.get("straps", []) for join in strap["joins"]]
         xs = sorted({round(link["x"], 4) for link in bus["links"]} | {round(j["x"], 4) for j in joins})
         spine_node = {x: f"{prefix}{bus['name']}_s{i}" for i, x in enumerate(xs)}
         for i, (a, b) in enumerate(zip(xs, xs[1:])):
             name = f"{bus['name']}_seg{i}"
-            elements.append((name, spine_node[a], spine_node[b], resistance(metal, b - a, width),
+            elements.append((name, spine_node[a], spine_node[b], sheet * resistance(metal, b - a, width) / SHEET[metal],
                              bar_inductance(b - a, width, thickness)))
-            lines.append((name, a, b, (y1 + y2) / 2, centre_height(metal), width, thickness))
+            lines.append((name, a, b, (y1 + y2) / 2, height, width, thickness))
         nodes[bus["name"]] = {}
         nodes[bus["name"] + ":spine"] = spine_node
         for link in bus["links"]:
@@ -706,8 +769,10 @@ def network(buses, prefix):
                 continue
             length, width_link = link["link"]
             end = f"{prefix}{bus['name']}_{link['tag']}"
-            elements.append((f"{bus['name']}_{link['tag']}", at, end, resistance(metal, length, width_link),
-                             bar_inductance(length, width_link, thickness)))
+            link_sheet, link_thickness, _ = bus_conductor(bus, link["tag"].startswith("feed"))
+            elements.append((f"{bus['name']}_{link['tag']}", at, end,
+                             link_sheet * resistance(metal, length, width_link) / SHEET[metal],
+                             bar_inductance(length, width_link, link_thickness)))
             nodes[bus["name"]][link["tag"]] = end
         strap_nodes = []
         for k, strap in enumerate(bus.get("straps", [])):

@@ -36,8 +36,8 @@ SS_SPREAD_DB = 0.25   # the small-signal steps must agree within this
 FLAT = 1e-6           # dB: v(dbm) standing still
 
 STACKS = {
-    "drv": ("v(xpa.drv_e1)", "v(xpa.xdrv.c1)", "v(xpa.xdrv.c2)", "v(xpa.drv_c3)"),
-    "out": ("v(xpa.out_e1)", "v(xpa.xout.c1)", "v(xpa.xout.c2)", "v(xpa.out_c3)"),
+    "drv": ("v(xpa.drv_e1_row)", "v(xpa.xdrv.c1)", "v(xpa.xdrv.c2)", "v(xpa.drv_c3_row)"),
+    "out": ("v(xpa.out_e1_row)", "v(xpa.xout.c1)", "v(xpa.xout.c2)", "v(xpa.out_c3_row)"),
 }
 # emitter coils' branch currents, as ngspice names them in a raw file and in a save line
 CURRENTS = {
@@ -408,7 +408,7 @@ def analyse(vec, plan):
         notes.append(f"vce spread worst at {where}, highest peak at {at}, "
                      f"step at {sj['pin']:.3f} dBm")
         # stage compression hint: each stage's fundamental voltage gain against small signal
-        drv, _, _ = per_cycle(t, vec["v(xpa.drv_c3)"], f0, ncyc)
+        drv, _, _ = per_cycle(t, vec["v(xpa.drv_c3_row)"], f0, ncyc)
         def vg(num, den, s):
             sl = slice(s["stop"] - WINDOW, s["stop"])
             return float(np.mean(np.abs(num[sl])) / np.mean(np.abs(den[sl])))

@@ -45,8 +45,8 @@ PHASE_TOL_DEG = 2.0   # load reflection angle against the plan
 Z0 = 50.0
 
 STACKS = {
-    "drv": ("v(xpa.drv_e1)", "v(xpa.xdrv.c1)", "v(xpa.xdrv.c2)", "v(xpa.drv_c3)"),
-    "out": ("v(xpa.out_e1)", "v(xpa.xout.c1)", "v(xpa.xout.c2)", "v(xpa.out_c3)"),
+    "drv": ("v(xpa.drv_e1_row)", "v(xpa.xdrv.c1)", "v(xpa.xdrv.c2)", "v(xpa.drv_c3_row)"),
+    "out": ("v(xpa.out_e1_row)", "v(xpa.xout.c1)", "v(xpa.xout.c2)", "v(xpa.out_c3_row)"),
 }
 NEEDED = ("time", "v(src)", "v(rfout)", "i(vload)") + tuple(n for s in STACKS.values() for n in s)
 PLAN_KEYS = ("f0_hz", "rsrc_ohm", "pin_dbm", "cycles", "ramp_cycles", "phase_deg", "gamma_mag")

@@ -201,10 +201,10 @@ def synth_compress(folder):
         nodes = [np.zeros_like(t)]
         for swing in SWING:
             nodes.append(nodes[-1] + 1.1 + swing * output)
-        vec[f"v(xpa.{stack}_e1)"] = nodes[0]
+        vec[f"v(xpa.{stack}_e1_row)"] = nodes[0]
         vec[f"v(xpa.{stage}.c1)"] = nodes[1]
         vec[f"v(xpa.{stage}.c2)"] = nodes[2]
-        vec[f"v(xpa.{stack}_c3)"] = nodes[3]
+        vec[f"v(xpa.{stack}_c3_row)"] = nodes[3]
     write_raw(folder / "compress.raw", vec)
     (folder / "compress_plan.txt").write_text(
         f"f0_hz {F0:.10e}\nrsrc_ohm 50\nrload_ohm 50\ncycles {cycles}\n"

@@ -83,7 +83,7 @@ def synth(folder, dwell_small=90, dwell_big=90, tau_cycles=5.0, drift_db=0.3,
              + 0.1 * vo * np.sin(3 * w * t) + 0.01)
     vec = {"time": t, "v(dbm)": dbm, "v(src)": src, "v(rfout)": rfout}
     # stacks: Vce_i = VCE_DC + a_i * vo * sin: the peaks, and their spread, follow the drive
-    for name, swing, e in (("drv", drv_swing, "drv_e1"), ("out", out_swing, "out_e1")):
+    for name, swing, e in (("drv", drv_swing, "drv_e1_row"), ("out", out_swing, "out_e1_row")):
         e1 = 0.02 * np.sin(w * t)
         acc = e1.copy()
         nodes = [e1]
@@ -95,7 +95,7 @@ def synth(folder, dwell_small=90, dwell_big=90, tau_cycles=5.0, drift_db=0.3,
         vec[f"v(xpa.{e})"] = nodes[0]
         vec[f"v(xpa.{stage}.c1)"] = nodes[1]
         vec[f"v(xpa.{stage}.c2)"] = nodes[2]
-        vec[f"v(xpa.{name}_c3)"] = nodes[3]
+        vec[f"v(xpa.{name}_c3_row)"] = nodes[3]
         vec[f"v(xpa.{stage}.b2)"] = 1.6 + base_mv[name][0] * 1e-3 * vo
         vec[f"v(xpa.{stage}.b3)"] = 2.4 + base_mv[name][1] * 1e-3 * vo
     # stack currents through the emitter coils, with a 28 GHz ripple that the cycle mean removes

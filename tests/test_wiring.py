@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -253,3 +254,66 @@ def test_b1_feed_stacks_go_on_up_to_the_top_strap(tmp_path):
     elements, _, nodes = wiring.network([buses["b1"], buses["e1"]], "q1_")
     join = {e[0]: e for e in elements}["b1_strap1_join1"]
     assert join[1].startswith("q1_b1_strap0_") and join[2].startswith("q1_b1_strap1_")
+
+
+# the generated wiring file of the top level (design/wiring_spice.py)
+
+def test_reduction_of_a_chain_tapped_at_each_node():
+    from design import wiring_spice as ws
+    w = ws.OMEGA
+    # a feed at a, taps at b and c: the first segment carries the whole current, the second half of it
+    elements = [("s1", "a", "b", 1.0, 10e-12), ("s2", "b", "c", 2.0, 4e-12)]
+    z = ws.port_impedances(elements, [], [("p", ["a"], ["b", "c"])])
+    z1, z2 = 1.0 + 1j * w * 10e-12, 2.0 + 1j * w * 4e-12
+    assert z[0, 0] == pytest.approx(z1 + z2 / 4, rel=1e-9)
+
+
+def test_reduction_of_two_coupled_buses():
+    from design import wiring_spice as ws
+    w = ws.OMEGA
+    elements = [("s1", "a", "b", 0.5, 20e-12), ("s2", "c", "d", 0.25, 5e-12)]
+    z = ws.port_impedances(elements, [("s1", "s2", -0.4)], [("p", ["a"], ["b"]), ("q", ["c"], ["d"])])
+    m = -0.4 * math.sqrt(20e-12 * 5e-12)
+    assert z[0, 0] == pytest.approx(0.5 + 1j * w * 20e-12, rel=1e-9)
+    assert z[1, 1] == pytest.approx(0.25 + 1j * w * 5e-12, rel=1e-9)
+    assert z[0, 1] == pytest.approx(1j * w * m, rel=1e-9)
+    assert z[1, 0] == pytest.approx(z[0, 1], rel=1e-9)
+
+
+def test_rfcmim_equations_at_a_valid_size():
+    from design import wiring_spice as ws
+    # cap_rfcmim at 10 by 10 um with a 2 um feed, by hand from the model's equations: lplate 0.353158 * 10 +
+    # 0.485684 pH, lfeed 6.03468 + 0.814268 - 0.821243 ln 2 / ln 1.55 pH, rmim 0.0463973 + 0.00219577 +
+    # 0.480646 + 0.0307712 + 0.00217076 ohm
+    cap = ws.rfcmim(10.0, 10.0, 2.0)
+    assert cap["lplate"] == pytest.approx(4.017264e-12, rel=1e-6)
+    assert cap["lfeed"] == pytest.approx((6.84894 - 0.821243 * math.log(2) / math.log(1.55)) * 1e-12, rel=1e-6)
+    assert cap["c"] == pytest.approx(150e-15 + 1.6e-15, rel=1e-9)
+    assert cap["in_range"]
+    # in series: the plate and a feed on each side, less a little of the skin branch's inductance
+    assert cap["lplate"] + 2 * cap["lfeed"] - 1.9e-12 < cap["l_series"] < cap["lplate"] + 2 * cap["lfeed"]
+    rskin, lskin = 0.154618 + 0.0702016, (1.18545 + 0.695462) * 1e-12
+    skin = 1 / (1 / rskin + 1 / (1j * ws.OMEGA * lskin))
+    assert cap["r_series"] == pytest.approx(0.5621810 + skin.real, rel=1e-6)
+    assert cap["l_series"] == pytest.approx(cap["lplate"] + 2 * cap["lfeed"] - lskin + skin.imag / ws.OMEGA, rel=1e-6)
+    assert not ws.rfcmim(5.72, 5.72, 1.64)["in_range"]
+
+
+def test_committed_wiring_file_is_fresh():
+    # the tests run after make extract, so the drawn stacks' GDS is there; a missing one fails here
+    python = reader_python()
+    for cell in ("stack_driver", "stack_output"):
+        assert (ROOT / "build" / "gds" / f"{cell}.gds").is_file(), f"no build/gds/{cell}.gds: run make extract"
+    result = subprocess.run([python, str(ROOT / "design" / "wiring_spice.py"), "--check"],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_top_level_puts_the_wiring_at_every_stack_port():
+    text = (ROOT / "spice" / "papstack28.sp").read_text()
+    assert re.search(r"^\.include\s+wiring\.sp\s*$", text, re.M)
+    for stage, cell in (("drv", "stack_driver"), ("out", "stack_output")):
+        ports = " ".join(f"{stage}_{p}" for p in ("b1", "e1", "c3"))
+        rows = " ".join(f"{stage}_{p}_row" for p in ("b1", "e1", "c3"))
+        assert re.search(rf"^x{stage}\s+{rows}\s+{stage}_t2\s+{stage}_t3\s+vss\s+{cell}\b", text, re.M)
+        assert re.search(rf"^xwire_{stage}\s+{ports}\s+{rows}\s+wiring_{cell}\b", text, re.M)
