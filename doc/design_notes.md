@@ -289,3 +289,25 @@ Each run below is `signoff sim signoff/papstack28.toml BENCH --corner CORNER` on
 | dcop, fast_hot, --samples 30: iout_sigma, iout_pct, bias_vbc_max_v (pdc_bias printed only) | 3.46 %, 100.81 %, -0.2422 V (19.02 mW) | 3.24 %, 100.81 %, -0.2422 V (19.02 mW) |
 
 Every row holds. The driver loop's crossing fell and its margin rose at both corners: brd and bus_d, the driver reference's base and its feed, now carry 39 and 35 fF of wiring against 60 and 53 fF, so xcffd's lead across the feed now acts near the crossing; this was not traced further. The before run of dcop at fast_hot over 30 samples gave 3.46 %, not the 3.29 % that the previous entry quotes for the same layout. The core configuration's own rows (bias_loop_overshoot and the stacks' Vce rows) were not rerun on this layout, only its drc, lvs and faults checks.
+
+## Wiring R and L in every bench
+
+What was missing: Magic's extraction is capacitance only, so no bench of the whole driver saw a wire's resistance or inductance (design review, findings 32, 33 and 42). Fix: design/wiring_spice.py (`make wiring`) reads b1, e1 and c3 of each drawn stack from its GDS through design/wiring.py (the row bench's segments, with R from the sheet and cut resistances of the SG13G2 Process Specification, sections 2.13 and 2.14, and partial self and mutual L by Grover's and Ruehli's closed forms; the output stack's c3, drawn on Metal2 and Metal3 joined along its length, as one bar of both sheets), and writes spice/wiring.sp: for each stack one series R and L a port, with the mutual L between the three ports as coupling factors. The reduction drives a unit current into a port's labels (tied together, as the level above joins them) that leaves in sixteen equal parts at its instances, and takes the mean drop from the labels to the instances, at 28 GHz: the port's impedance into the sixteen instances in parallel less the ideal bus's, in the limit where an instance's impedance is large against the bus's. A check with finite instances (base 16 x (14.5 - j4.8) ohm, emitter 20.8 ohm, the output stack's lowest) moves the output stack's e1 from 0.213 to 0.233 ohm and from 7.84 to 7.81 pH, and b1 by 6 mohm and 0.04 pH (printed by `make wiring`). The top level puts each stack between its ports' nets and the new nets drv_*_row and out_*_row, which the benches now probe for every Vce, and each emitter coil is the stack's former emitter inductance less its e1 bus: xle_drv 60.38 pH (70 pH less 9.62 pH) and xle_out 12.16 pH (20 pH less 7.84 pH). design/stacked_cell.py adds the e1 bus back to the coil it reads.
+
+The buses, from the drawn GDS (spice/wiring.sp): driver b1 2.74 ohm and 13.98 pH, e1 0.98 ohm and 9.62 pH, c3 0.33 ohm and 6.27 pH; output stack b1 3.20 ohm and 18.19 pH, e1 0.21 ohm and 7.84 pH, c3 0.10 ohm and 6.31 pH; mutual coupling 0.05 to 0.11. Most of each b1's resistance is the via stacks at its two feed stitches (Via1 to Via3 at 9 ohm a cut, section 2.14), and most of the driver's e1 is its two joins to the Metal5 feeder and the feeder itself.
+
+Each Ck sits inside the extracted stack between its base bus and vss, so its feed and plate inductance cannot go in series at a port; spice/wiring.sp records it from the cap_rfcmim model's equations (IHP SG13G2 ngspice models, capacitor models, section rfcmim; plate, a feed on each side and the skin branch, taken below the model's 7 um range with the drawn 1.64 um TopMetal1 strap as the feed): 11.0 to 12.6 pH and 0.75 to 0.78 ohm a Ck. At 28 GHz that makes the output stack's Ck2 act as 51.0 fF against its 50.0 fF (51.7 fF with its drawn 8.84 pH Metal5 return), the driver's Ck2 as 29.4 fF (29.5 fF) against 29.1 fF, and each Ck3 within 0.01 fF. By the Ck runs at 67.5 deg (runs/ck_vswr.log: Ck2 from 49.9 to 54.9 fF raised the middle output device by 29 mV and lowered the bottom one by 10 mV), 1.7 fF would raise the middle device by about 10 mV and lower the bottom one by about 3 mV. The intercell series capacitor (7.55 um, 86.7 fF, within the model's range) would carry 12.7 pH and 0.69 ohm and act as 89.8 fF; it is not placed, since it belongs to the intercell match, which is being drawn.
+
+Runs, extracted stacks and bias, matches and coils as schematic, `signoff sim signoff/papstack28.toml BENCH --corner CORNER` (--samples 0 where the bench has samples). Without the wiring: sparam, dcop and row run on a copy of 33288e3, compress and vswr from the entry above; with it: this tree.
+
+| Bench, corner | Figure | Without wiring | With wiring |
+|---|---|---|---|
+| sparam, tt | S21, phase, mu, worst S11 | 22.20 dB, -184.0 deg, 1.197, -12.45 dB | 20.81 dB, -191.6 deg, 1.191, -13.76 dB |
+| sparam, slow_cold | S21, phase, mu, worst S11 | 21.45 dB, -201.6 deg, 1.188, -14.58 dB | 20.05 dB, -208.1 deg, 1.183, -15.74 dB |
+| sparam, fast_hot | S21, phase, mu, worst S11 | 22.75 dB, -161.1 deg, 1.210, -10.90 dB | 21.47 dB, -169.7 deg, 1.203, -12.04 dB |
+| compress, slow_cold | OP1dB, gain, vce_peak_max, vce_peak_spread, psat | 8.78 dBm, 21.30 dB, 1.49 V, 8.2 %, 12.33 dBm (entry above) | 8.14 dBm, 20.00 dB, 1.479 V, 7.8 %, 11.27 dBm |
+| vswr, fast_hot, sixteen phases (two runs of eight, --at vswr_phase=...) | vce_vswr_max; out1, out2, out3 at that phase | 1.909 V at 67.5 deg; 1.893, 1.905, 1.909 V (entry above) | 1.818 V at 67.5 deg (1.811 V at 90 deg, 1.53 to 1.80 V at the other fourteen, all settled); 1.796, 1.818, 1.805 V |
+| dcop, tt | output and driver stack current, pdc, vce_error | 20.00 and 6.09 mA, 102.0 mW, 1.44 % | 19.23 and 5.52 mA, 97.6 mW, 1.71 % |
+| row, tt | row_drive_spread, row_phase_spread | 0.232 dB, 2.63 deg | 0.237 dB, 2.64 deg |
+
+Where S21 went, at tt (sparam in scratch copies of the tree with parts of spice/wiring.sp cut out): the inductance alone (every R at 1 micro-ohm) gives 22.56 dB and -192.6 deg, +0.36 dB and -8.6 deg; the resistance alone (every L at zero, the coils at 70 and 20 pH) gives 20.44 dB and -183.4 deg; the output stack's b1 resistance alone costs 0.68 dB (21.49 dB with it at 1 micro-ohm). The stacks' currents fall because the bias references, which hold their own Vbe, do not see the e1 buses' DC drop: 0.98 ohm at 6 mA on the driver (about 6 mV) and 0.21 ohm at 20 mA on the output stack (about 4 mV). Every specification row and vce_vswr_max stay met, so nothing was retuned. Open: the b1 feeds' via stacks (about 3 ohm in series with the output stack's base) and the e1 joins could be widened, and the bias could restore the stacks' currents; psat at slow_cold fell under the stretch row's 12 dBm, which is judged at tt only and was not run there.
