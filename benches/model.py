@@ -17,12 +17,15 @@ from measure.rawfile import read_raw  # noqa: E402
 
 F0 = 28e9
 RS = RL = 50.0
-IP1 = -12.5   # dBm, the compress plan's input 1 dB point at typical
+# dBm, about the typical input 1 dB point of the extracted core with the wiring file in (compress read -11.8 dBm at
+# tt before the wiring, CI of eea6ac0, and the wiring's 1.3 to 1.4 dB of lost gain moves it up by about 0.7 dB)
+IP1 = -11.5
 # (dB from IP1, cycles). Three small-signal steps, then a climb to one step past the 1 dB point at the fastest
-# corner. measure.compress's free time-constant fit judges every step; with the bias loops' tail cut it leaves
+# corner: fast_hot's input 1 dB point lies about 0.7 dB above typical's, and with the plan's top at IP1 + 2 it
+# had no step past it in that CI run, so the climb goes to IP1 + 3. measure.compress's free time-constant fit judges every step; with the bias loops' tail cut it leaves
 # under 0.02 dB to go at 250 to 300 cycles a step (tt, extracted core).
 PLAN = [(-25, 150), (-20, 70), (-15, 70), (-8, 150), (-4, 250), (-2, 300), (-1, 300), (0, 300), (1, 300),
-        (2, 300)]
+        (2, 300), (3, 300)]
 SMALL_STEPS = 3
 FINE_DB = 0.01   # drive step of the model's own 1 dB search
 
