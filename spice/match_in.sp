@@ -1,17 +1,18 @@
-* input match
-.subckt match_in rfin base vss
+* input match: its capacitor and resistor, as drawn (layout/match_in.py)
+* The two coils are lumped models in the top level (spice/papstack28.sp): the stabiliser coil from rfin to
+* stab (1 nH) and the series coil from lser to the driver's base (0.05 nH). rfin, lser and stab are their
+* terminals.
+.subckt match_in rfin lser stab vss
 
-* low-frequency stabiliser
-* About 78 ohm behind 1 nH: loads the source below about 5 GHz, where the stacks still have
+* low-frequency stabiliser resistor
+* About 78 ohm behind the 1 nH coil: loads the source below about 5 GHz, where the stacks still have
 * gain, and is a 5 mS shunt at 28 GHz.
-xlstab rfin stab coil l=1n
 xrstab stab vss vss rppd w=4u l=1.2u
 
-* dc block and series match
-* The driver base with 70 pH of emitter coil is about 37 + j12 ohm at 28 GHz, close enough
-* to 50 ohm behind a 1 pF block (-j5.7 ohm). The short series coil adds +j8.8 ohm, which does
-* not cancel that reactance; it turns the reflection so that the worst S11 over 27 to 29 GHz is
-* -15.0 dB instead of -14.4 dB without it (sparam at tt, stacks extracted).
-xcblock rfin mid cap_cmim w=26u l=26u
-xlseries mid base coil l=0.05n
+* dc block
+* 1 pF (26 um a side, inside the RF MIM's 7 to 75 um) as the kit's RF MIM, which carries its plate's and
+* feed's inductance and loss. The bottom plate (MINUS, with the model's substrate network to bn) faces the
+* 50 ohm port. wfeed is the model's default 2 um, which is what Magic's extraction (w and l only) simulates,
+* and what is drawn.
+xcblock lser rfin vss cap_rfcmim w=26u l=26u wfeed=2u
 .ends match_in

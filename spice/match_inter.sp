@@ -1,12 +1,11 @@
-* intercell match
-.subckt match_inter in out vcc vss
-
-* driver collector feed
-* 0.2 nH resonates the driver's 50 fF output and 19 fF of extracted wiring on its c3 together with
-* the capacitive susceptance of the series branch, leaving about 250 ohm of load line.
-xchoke vcc in coil l=0.2n
+* intercell match: its series capacitor, as drawn (layout/match_inter.py)
+* The driver collector's feed choke (0.2 nH from vcc to in) is a lumped coil in the top level
+* (spice/papstack28.sp); in is its terminal.
+.subckt match_inter in out vss
 
 * series capacitor, also the dc block
 * 86 fF takes the output stack's base (about 14.5 - j4.8 ohm at 20 mA, AC at tt) to within 4 % of the 250 ohm line.
+* cap_cmim: the RF MIM is valid from 7 um a side (about 75 fF and up with its feed), so this stays the plain MIM.
+* vss is the cell's substrate tie.
 xcseries in out cap_cmim w=7.55u l=7.55u
 .ends match_inter

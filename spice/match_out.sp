@@ -1,22 +1,17 @@
-* output match
-.subckt match_out in rfout vcc vss
+* output match: its capacitor and resistor, as drawn (layout/match_out.py)
+* The three coils are lumped models in the top level (spice/papstack28.sp): the collector feed choke from
+* vcc to c3 (0.465 nH), the series coil from c3 to lser (0.17 nH) and the stabiliser coil from rfout to
+* stab (1.5 nH). lser, rfout and stab are their terminals.
+.subckt match_out lser rfout stab vss
 
-* output collector feed
-* 0.465 nH takes up the part of the stack's output capacitance (79 fF of devices and 46 fF of
-* extracted wiring on c3, 22 mS at 28 GHz) that the series branch leaves.
-xchoke vcc in coil l=0.465n
+* dc block
+* 1 pF (26 um a side) as the kit's RF MIM, with its plate's and feed's inductance and loss. The bottom
+* plate (MINUS, with the model's substrate network to bn) faces the 50 ohm port. wfeed is the model's
+* default 2 um, which is what Magic's extraction (w and l only) simulates, and what is drawn.
+xcblock lser rfout vss cap_rfcmim w=26u l=26u wfeed=2u
 
-* series branch to 50 ohm
-* 0.17 nH and the 1 pF block in series with the 50 ohm load give, with the choke's loss, 64 ohm
-* in parallel at c3 (AC at tt), the output load line. The stack then limits on its 20 mA with
-* about 0.43 V of swing a device, against the 100 ohm line's 0.53 V at 16 mA. A 70 ohm line put
-* the middle device at 2.02 V into a 3:1 load at 45 deg at fast_hot (vswr, schematic).
-xlseries in mid coil l=0.17n
-xcblock mid rfout cap_cmim w=26u l=26u
-
-* low-frequency stabiliser
-* Terminates the output below a few GHz, where the block above leaves it open, so mu
-* stays above 1.1 at the low end; about 0.15 dB of loss at 28 GHz.
-xlstab rfout stab coil l=1.5n
+* low-frequency stabiliser resistor
+* Behind the 1.5 nH coil, terminates the output below a few GHz, where the block above leaves it open,
+* so mu stays above 1.1 at the low end; about 0.15 dB of loss at 28 GHz.
 xrstab stab vss vss rppd w=4u l=1.2u
 .ends match_out
