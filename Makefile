@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG  := signoff/papstack28.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS := $(filter-out layout/common.py layout/stack_column.py,$(wildcard layout/*.py))
+LAYOUTS := $(filter-out layout/common.py layout/stack_column.py layout/match_block.py,$(wildcard layout/*.py))
 
 .PHONY: setup check gds extract test signoff typical sparam dcop enable loopgain thermal kick trim model_ss model mismatch-tt crossings im3 datasheet cpu-table stacked-cell row-record clean
 
@@ -28,7 +28,7 @@ gds:
 
 # extracted netlists of the drawn blocks; the bias block's parallel MOS units merged into m
 extract: gds
-	$(SIGNOFF) extract signoff/papstack28_core.toml bias stack_driver stack_output
+	$(SIGNOFF) extract signoff/papstack28_core.toml bias stack_driver stack_output match_in match_inter match_out
 	$(PYTHON) extract/merge_parallel.py build/extracted/bias.spice build/extracted/bias_merged.spice
 
 test: setup

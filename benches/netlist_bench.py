@@ -8,12 +8,9 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 
-# the top level and the undrawn blocks
+# the top level and the undrawn blocks (the coils); every other block comes from $SIGNOFF_NETLIST
 INCLUDES = """
 .include {root}/spice/papstack28.sp
-.include {root}/spice/match_in.sp
-.include {root}/spice/match_inter.sp
-.include {root}/spice/match_out.sp
 .include {root}/spice/coil.sp
 """
 

@@ -537,17 +537,19 @@ def read_netlists(spice_dir: Path = SPICE) -> dict:
             cwire_c=list(WIRING[name]["c"]),
             le=spice_value(_need(top, le_inst, top_path)[1]["l"]),
         )
+    # the matches' capacitors and resistors from their cells, their coils from the top level; the
+    # output block, a cap_rfcmim, is taken as a plain MIM of its size here (its feed's few pH left out)
     p_in = spice_dir / "match_inter.sp"
     inter = _instances(p_in)
-    design_in["inter"] = dict(choke_l=spice_value(_need(inter, "xchoke", p_in)[1]["l"]),
+    design_in["inter"] = dict(choke_l=spice_value(_need(top, "xchoke_drv", top_path)[1]["l"]),
                               cap_wl=_wl_um(_need(inter, "xcseries", p_in)[1]))
     p_out = spice_dir / "match_out.sp"
     outm = _instances(p_out)
-    design_in["out"] = dict(choke_l=spice_value(_need(outm, "xchoke", p_out)[1]["l"]),
-                            series_l=spice_value(_need(outm, "xlseries", p_out)[1]["l"]),
+    design_in["out"] = dict(choke_l=spice_value(_need(top, "xchoke_out", top_path)[1]["l"]),
+                            series_l=spice_value(_need(top, "xlseries_out", top_path)[1]["l"]),
                             cap_wl=_wl_um(_need(outm, "xcblock", p_out)[1]),
-                            stab_l=(spice_value(outm["xlstab"][1]["l"])
-                                    if "xlstab" in outm else None),
+                            stab_l=(spice_value(top["xlstab_out"][1]["l"])
+                                    if "xlstab_out" in top else None),
                             stab_r=(_wl_um(outm["xrstab"][1]) if "xrstab" in outm else None))
     return design_in
 

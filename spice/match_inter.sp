@@ -5,7 +5,8 @@
 
 * series capacitor, also the dc block
 * 86 fF takes the output stack's base (about 14.5 - j4.8 ohm at 20 mA, AC at tt) to within 4 % of the 250 ohm line.
-* cap_cmim: the RF MIM is valid from 7 um a side (about 75 fF and up with its feed), so this stays the plain MIM.
+* A plain cap_cmim like each Ck: the planted fault's decade-small 8.6 fF could not be drawn as the RF MIM, which
+* is valid from 7 um a side (about 75 fF and up).
 * vss is the cell's substrate tie.
 xcseries in out cap_cmim w=7.55u l=7.55u
 .ends match_inter

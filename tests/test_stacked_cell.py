@@ -300,7 +300,8 @@ def _write_design(d: Path, per_position=sc.N_PAR):
     d.mkdir()
     (d / "papstack28.sp").write_text(
         "* top\n.subckt papstack28 a b\nxle_drv drv_e1 vss coil l=70p\n"
-        "xle_out out_e1 vss\n+ coil l=20p\n.ends\n")
+        "xle_out out_e1 vss\n+ coil l=20p\nxchoke_drv vcc drv_c3 coil l=0.256n ; a comment\n"
+        "xchoke_out vcc out_c3 coil l=1.15n\nxlseries_out out_c3 out_lser coil l=0.4n\n.ends\n")
     for fname, nx, w, ck in (("stack_output.sp", 4, "1u", "8u"),
                              ("stack_driver.sp", 2, "0.5u", "6u")):
         lines = ["* stack", ".subckt s b1 e1 c3 t2 t3 vss"]
@@ -314,11 +315,9 @@ def _write_design(d: Path, per_position=sc.N_PAR):
                   ".ends"]
         (d / fname).write_text("\n".join(lines) + "\n")
     (d / "match_inter.sp").write_text(
-        ".subckt match_inter in out vcc vss\nxchoke vcc in coil l=0.256n\n"
-        "xcseries in out cap_cmim w=7.55u l=7.55u\n.ends\n")
+        ".subckt match_inter in out vss\nxcseries in out cap_cmim w=7.55u l=7.55u\n.ends\n")
     (d / "match_out.sp").write_text(
-        ".subckt match_out in rfout vcc vss\nxchoke vcc in coil l=1.15n\n"
-        "xlseries in mid coil l=0.4n\nxcblock mid rfout cap_cmim w=26u l=26u\n.ends\n")
+        ".subckt match_out lser rfout stab vss\nxcblock lser rfout vss cap_rfcmim w=26u l=26u wfeed=2u\n.ends\n")
 
 
 def test_read_netlists(tmp_path):
@@ -332,6 +331,7 @@ def test_read_netlists(tmp_path):
     assert net["output"]["cwire_b"] == [pytest.approx(c) for c in sc.WIRING["output"]["b"]]
     assert net["driver"]["cwire_c"] == [pytest.approx(c) for c in sc.WIRING["driver"]["c"]]
     assert net["inter"]["choke_l"] == pytest.approx(0.256e-9)
+    assert net["out"]["choke_l"] == pytest.approx(1.15e-9) and net["out"]["series_l"] == pytest.approx(0.4e-9)
     assert net["inter"]["cap_wl"] == (pytest.approx(7.55), pytest.approx(7.55))
     assert net["out"]["stab_l"] is None and net["out"]["stab_r"] is None
 
