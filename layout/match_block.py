@@ -23,11 +23,11 @@ def draw(name, script, plus, minus, stab):
     block.device("rfcmim", 0.0, 0.0, w=f"{SIDE}u", l=f"{SIDE}u", wfeed=f"{WFEED}u")
     feed = (mid - WFEED / 2, mid + WFEED / 2)
 
-    # top plate: the TopMetal1 feed on the left runs on to its pad
-    block.rect("TopMetal1", -RING - PAD, feed[0], -RING, feed[1])
+    # top plate: the TopMetal1 feed on the left runs on to its pad (1 um over the PCell's feed)
+    block.rect("TopMetal1", -RING - PAD, feed[0], -RING + 1.0, feed[1])
     block.label("TopMetal1", plus, -RING - PAD / 2, mid)
-    # bottom plate: the Metal5 feed on the right runs on to its pad
-    block.rect("Metal5", SIDE + RING, feed[0], SIDE + RING + PAD, feed[1])
+    # bottom plate: the Metal5 feed on the right runs on to its pad (1 um over the PCell's feed)
+    block.rect("Metal5", SIDE + RING - 1.0, feed[0], SIDE + RING + PAD, feed[1])
     block.label("Metal5", minus, SIDE + RING + PAD / 2, mid)
     # the ring is the cell's vss and substrate tie
     block.label("Metal1", "vss", mid, -RING + 1.0)

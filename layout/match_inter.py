@@ -12,11 +12,12 @@ if __name__ == "__main__":
     block = Block("match_inter")
     mid = SIDE / 2
     block.device("cmim", 0.0, 0.0, w=f"{SIDE}u", l=f"{SIDE}u")
-    # top plate (in, the driver's collector) on TopMetal1 to the left
-    block.rect("TopMetal1", -PLATE - PAD, mid - FEED_W / 2, 0.0, mid + FEED_W / 2)
+    # top plate (in, the driver's collector) on TopMetal1 to the left, from the plate's middle so that it
+    # lands on the PCell's top plate whatever its size
+    block.rect("TopMetal1", -PLATE - PAD, mid - FEED_W / 2, mid, mid + FEED_W / 2)
     block.label("TopMetal1", "in", -PLATE - PAD / 2, mid)
-    # bottom plate (out, the output stack's base) on Metal5 to the right
-    block.rect("Metal5", SIDE + PLATE, mid - FEED_W / 2, SIDE + PLATE + PAD, mid + FEED_W / 2)
+    # bottom plate (out, the output stack's base) on Metal5 to the right, from the plate's middle
+    block.rect("Metal5", mid, mid - FEED_W / 2, SIDE + PLATE + PAD, mid + FEED_W / 2)
     block.label("Metal5", "out", SIDE + PLATE + PAD / 2, mid)
     # a substrate tie below the plate, the cell's vss
     block.device("ptap1", mid - 0.5, -PLATE - 2.0, w="1u", l="1u")
