@@ -1,6 +1,6 @@
 # papstack28
 
-papstack28 is the power-amplifier driver of one channel of a 28 GHz phased-array transmitter on IHP SG13G2. Two class-A stages of series-stacked npn13G2 share one 3.3 V rail: a driver stack at 6 mA and an output stack at 20 mA, each three devices high so that no device holds more than about 1.1 V of DC collector-emitter bias. Lumped matches with Q-15 coils take a 50 ohm drive in and deliver into a 50 ohm load. A beta-helper bias block multiplies the 100 uA reference current, mirrors it into both stacks at equal density, and has a 3-bit trim and an enable. The active core (both stacks with their base capacitors, and the bias block) is drawn from the kit's own PCells and simulated from its extraction.
+papstack28 is the power-amplifier driver of one channel of a 28 GHz phased-array transmitter on IHP SG13G2. Two class-A stages of series-stacked npn13G2 share one 3.3 V rail: a driver stack at 6 mA and an output stack at 20 mA, each three devices high so that no device holds more than about 1.1 V of DC collector-emitter bias. Lumped matches with Q-15 coils take a 50 ohm drive in and deliver into a 50 ohm load. A beta-helper bias block multiplies the 100 uA reference current, mirrors it into both stacks at equal density, and has a 3-bit trim and an enable. The active core (both stacks with their base capacitors, and the bias block) and the matches' capacitors and resistors are drawn from the kit's own PCells and simulated from their extraction; the coils are lumped models.
 
 ```
                  vcc ─────────┬──────────────────────┬───────────────┐
@@ -123,6 +123,8 @@ The base capacitors come from the stacked-cell method of the stacked-PA paper (s
 
 The matches are lumped. The input match is a 1 pF DC block and a 0.05 nH series coil into the driver base, which the emitter coil already brings near 40 ohm (a scratch S-parameter run of the first-cut schematic). The intercell match feeds the driver collector through a 0.2 nH choke and reaches the output base through an 86 fF series capacitor, which presents about 250 ohm to the driver. The output match feeds the output collector through 0.465 nH and reaches 50 ohm through 0.17 nH and a 1 pF block, which gives 64 ohm in parallel at c3. Both chokes resonate the stacks' output capacitance together with the extracted wiring on c3 (46 fF output, 19 fF driver). Each port has a low-frequency stabiliser, a coil in series with about 78 ohm to ground, which keeps mu above 1.15 from 1 to 100 GHz.
 
+Since the CI run that the tables quote, the matches are drawn: each is a leaf cell of its capacitors and resistors, with its coils' terminals as pins, and the coils are lumped models in the top level (spice/papstack28.sp). The two 1 pF blocks are the kit's RF MIM (cap_rfcmim), which carries its plate's and feed's inductance and loss; the 86 fF intercell capacitor stays a plain cap_cmim like each Ck. With the drawn matches S21 at typical is 21.89 dB against 22.20 dB, its phase -201.3 deg against -184.0 deg, mu 1.216 and S11 -11.73 dB (`signoff sim signoff/papstack28.toml sparam --corner tt`), OP1dB at slow_cold 8.55 dBm against 8.78 dBm (`compress --corner slow_cold`), and the largest peak Vce into 3:1 at fast_hot 1.861 and 1.882 V at 67.5 and 90 deg (`vswr --at vswr_phase=...`, two phases only). The core configuration has a row on each match alone with its coils, the loss into its design load at 28 GHz (match bench): 0.66 to 0.71 dB for the input match, 0.76 to 0.80 dB for the output match, and 1.96 to 2.56 dB for the intercell match, whose choke's loss beside the driver's line holds it over the 1 dB that the review asked; three attempts at other lines and sections did not bring it under 1 dB at every corner (signoff/pending, design notes).
+
 Coils are `spice/coil.sp`, a lumped model that is not a kit device and stays outside the drawn core. It keeps only the top metal's DC resistance in series (0.8 ohm/nH) and sets Q to 15 at 28 GHz with a parallel resistor, so that a choke drops a few mV of the rail.
 
 The bias block multiplies iref by 2 in lv nmos units (32 units at code 100: 28 fixed and 4, 2 and 1 switched for the trim). Every leg has its own hv cascode and a matched per-unit switch, the fixed units' switches always on, so every leg drops the same few mV and the step stays within 1 % of the design's 3.125 %. An hv pmos mirror then gives x16 (3.2 mA) to the output stack's reference and x3.75 (0.75 mA) to the driver's; a resistor between the pmos diode's drain and gate cancels the mirror's output conductance across the codes. Each reference is a few separate Nx=1 npn13G2 at its stack's common-emitter density (five for the output stack, two for the driver), held at the stack's Q1 Vce by a cascode from the stack's own t2 tap, so that density, Vce and self-heating track; the output stack's current spread over mismatch is about 3 % (iout_sigma), and the block takes about 16 mW at tt.
@@ -148,7 +150,7 @@ In the CI run that the tables quote, the fit gave am_beta 44.2, 44.5 and 35.6 pe
 
 ## Layout
 
-The drawn core is three leaf cells, each drawn by a short KLayout script that places the kit's PCells and joins them with straight metal (`layout/`, run by `make gds`; the GDS stays in build/gds/). Both stacks come from one column script, `layout/stack_column.py`, with each stack's sizes in its own script. Each position's sixteen instances sit in one row, the three rows one above the other, so each link between positions is a short vertical strap. The stacks are drawn as RF cells. The current buses are sized for the highest average current under drive (34.5 mA, the 3:1 load at fast_hot) with 20 % more, to the kit's DC current density (SG13G2 Process Specification, section 2.15): e1 runs on Metal2 alone in both stacks, c3 on stacked Metal2 and Metal3 in the output stack and on Metal2 alone in the driver, and the c1 and c2 ties on Metal2. Every base bus has a TopMetal1 strap stitched to its Metal1 bus between each pair of abutting instances, the e1 bus is fed near the middle of each half from a Metal5 feeder, and b1 is fed from a Metal4 bar joined to its strap at the third stitch from each end, so that the sixteen instances of a row see nearly the same drive (row bench). Ck2 and Ck3 sit at the middle of their base buses, over the feed resistors in the middle gap, where each bus's TopMetal1 strap runs through the capacitor's top plate; their Metal5 bottom plates form one plane the gap's width that runs down over the first row and the e1 bus to a vss pin beside the e1 port. Each row's instances stand in groups of four with a ptap in the slot between groups (its Metal5 line runs to a rail over the top ptap strip), two ptaps under the Ck plane in the middle gap and one at each end; ptap strips run along the top and bottom of each column. The bias block has its references at the edges that face their stacks, the lv multiplier in a common-centroid row and the pmos mirror interdigitated with its two part units inside the array beside its middle, both with dummies, the chains' ratio resistors side by side at one width with dummies, its capacitors over the device rows, and its rails sharing tracks where their spans do not overlap, with Metal5 trunks among their straps.
+The drawn core is six leaf cells, each drawn by a short KLayout script that places the kit's PCells and joins them with straight metal (`layout/`, run by `make gds`; the GDS stays in build/gds/). Both stacks come from one column script, `layout/stack_column.py`, with each stack's sizes in its own script. Each position's sixteen instances sit in one row, the three rows one above the other, so each link between positions is a short vertical strap. The stacks are drawn as RF cells. The current buses are sized for the highest average current under drive (34.5 mA, the 3:1 load at fast_hot) with 20 % more, to the kit's DC current density (SG13G2 Process Specification, section 2.15): e1 runs on Metal2 alone in both stacks, c3 on stacked Metal2 and Metal3 in the output stack and on Metal2 alone in the driver, and the c1 and c2 ties on Metal2. Every base bus has a TopMetal1 strap stitched to its Metal1 bus between each pair of abutting instances, the e1 bus is fed near the middle of each half from a Metal5 feeder, and b1 is fed from a Metal4 bar joined to its strap at the third stitch from each end, so that the sixteen instances of a row see nearly the same drive (row bench). Ck2 and Ck3 sit at the middle of their base buses, over the feed resistors in the middle gap, where each bus's TopMetal1 strap runs through the capacitor's top plate; their Metal5 bottom plates form one plane the gap's width that runs down over the first row and the e1 bus to a vss pin beside the e1 port. Each row's instances stand in groups of four with a ptap in the slot between groups (its Metal5 line runs to a rail over the top ptap strip), two ptaps under the Ck plane in the middle gap and one at each end; ptap strips run along the top and bottom of each column. The bias block has its references at the edges that face their stacks, the lv multiplier in a common-centroid row and the pmos mirror interdigitated with its two part units inside the array beside its middle, both with dummies, the chains' ratio resistors side by side at one width with dummies, its capacitors over the device rows, and its rails sharing tracks where their spans do not overlap, with Metal5 trunks among their straps. The input and output matches (layout/match_in.py and layout/match_out.py, from layout/match_block.py) are each the RF MIM block with its own ptap ring, which is the cell's vss, its top plate's TopMetal1 feed and its bottom plate's Metal5 feed run on to pins, and the stabiliser's rppd below the ring, joined to it at one end and carried up to a Metal5 pin at the other, 1,890.9 um2; the intercell match is its MIM with a TopMetal1 and a Metal5 pin and a ptap tie, 159 um2 (signoff run signoff/papstack28_core.toml --only drc,lvs, DRC and LVS clean).
 
 Sizes are the GDS's bounding boxes, and the device counts and wiring come from LVS and extraction in the CI run that the tables above quote.
 
@@ -163,6 +165,9 @@ The bias block has since been redrawn with its capacitors over the device rows: 
 ![stack_output](doc/layout_stack_output.png)
 ![stack_driver](doc/layout_stack_driver.png)
 ![bias](doc/layout_bias.png)
+![match_in](doc/layout_match_in.png)
+![match_inter](doc/layout_match_inter.png)
+![match_out](doc/layout_match_out.png)
 
 Magic's extraction is capacitance only, so strap and bus inductance and wire resistance are not simulated in the benches of the whole driver. The row bench takes each bus segment's R and partial L from the GDS (design/wiring.py, by Grover's and Ruehli's formulas) for one position's sixteen instances; the design notes estimate the rest, and the heating between neighbouring instances that the kit's model leaves out. For the models configuration the bias block's extraction has its parallel MOS units merged back into m (`extract/merge_parallel.py`), since forty separate PSP instances of one mirror made the compression transient run past signoff's 30 minutes; the wiring capacitance and every npn13G2 stay as extracted.
 
@@ -182,6 +187,7 @@ Magic's extraction is capacitance only, so strap and bus inductance and wire res
 | row | command bench: one position's sixteen output-stack instances with each bus segment's R and partial L read from the GDS, AC at 28 GHz, for the Q1 row and the Q2 row with its Ck | row_drive_spread_db, row_phase_spread_deg |
 | model_ss | command bench: one AC point at 28 GHz in each trim code and disabled, the complex-gain fit, the model at small signal | the model's gain_db at code 100 and at each code |
 | model | command bench: one stepped-drive transient to one step past the 1 dB point, the AM-AM and AM-PM fit, the model over the same steps | pout_error_db, the model's op1db_dbm and its AM-PM there |
+| match | core configuration: each drawn match alone with its lumped coils, AC at 28 GHz, from a source into its design load (the driver's base 37 + j12 ohm, the output base 14.5 - j4.8 ohm, 50 ohm) | match_in_loss_db, match_inter_loss_db, match_out_loss_db: the power entering the match over the power its load takes |
 | twotone | two tones 280 MHz apart about 28 GHz, at a back-off from the input 1 dB point; run by `make im3`, no row | IM3 of each side, output power a tone, OIP3 |
 
 The measurement code in `measure/` turns the benches' Touchstone and raw files into figures with numpy and scikit-rf. Each cycle is resampled by a cubic spline before its fundamental is read. A compression step counts only when a fit of its tail with a free time constant (half a cycle to 50 ns) leaves under 0.02 dB to go for every time constant that fits about as well as the best, and a figure whose steps are missing or unsettled is not printed, so its row fails. The model bench uses the same test. vswr fits the means of its last 25 ten-cycle windows with time constants up to three times their span (26 ns at 520 cycles), since a run that short cannot tell a slower tail from a straight drift, and prints a figure only when every time constant that fits about as well as the best leaves under 5 mV of peak Vce and 0.02 dB of load power to go.
@@ -208,7 +214,7 @@ That is about 11,000 s of analysis before the faults (which rerun model_ss, and 
 
 ## Open items
 
-signoff/pending is the list of what is open, and CI prints it. In short: the 3:1 overstress row (vce_vswr_max, 2.11 V against 2.0 V at fast_hot, with its attempts), the driver's margin to its own compression at fast_hot (2.0 dB against the plan's 4 dB), the driver's Ck beside its strapped buses, the CPU budgets and the two-core run, the crossed corners on this version, and the parts of the plan not built yet: the wiring's R and L in every bench, the intercell match's loss, the drawn matches and the macro, the low-power mode, switching times, EVM, the power detector and the datasheet's second edition.
+signoff/pending is the list of what is open, and CI prints it. In short: the 3:1 overstress row (vce_vswr_max, 2.11 V against 2.0 V at fast_hot, with its attempts), the driver's margin to its own compression at fast_hot (2.0 dB against the plan's 4 dB), the driver's Ck beside its strapped buses, the CPU budgets and the two-core run, the crossed corners on this version, and the parts of the plan not built yet: the wiring's R and L in every bench, the intercell match's loss (a row of the core configuration), the macro, the low-power mode, switching times, EVM, the power detector and the datasheet's second edition.
 
 ## Repository
 

@@ -289,3 +289,37 @@ Each run below is `signoff sim signoff/papstack28.toml BENCH --corner CORNER` on
 | dcop, fast_hot, --samples 30: iout_sigma, iout_pct, bias_vbc_max_v (pdc_bias printed only) | 3.46 %, 100.81 %, -0.2422 V (19.02 mW) | 3.24 %, 100.81 %, -0.2422 V (19.02 mW) |
 
 Every row holds. The driver loop's crossing fell and its margin rose at both corners: brd and bus_d, the driver reference's base and its feed, now carry 39 and 35 fF of wiring against 60 and 53 fF, so xcffd's lead across the feed now acts near the crossing; this was not traced further. The before run of dcop at fast_hot over 30 samples gave 3.46 %, not the 3.29 % that the previous entry quotes for the same layout. The core configuration's own rows (bias_loop_overshoot and the stacks' Vce rows) were not rerun on this layout, only its drc, lvs and faults checks.
+
+## Matches drawn: what the RF MIM blocks and the drawn pads moved
+
+The three matches are now leaf cells of their capacitors and resistors (layout/match_in.py, match_inter.py and match_out.py, with layout/match_block.py shared by the two with a 1 pF block); their six coils are lumped models in the top level with the values they had. Each 1 pF block is the kit's RF MIM (cap_rfcmim, 26 um a side, the model's default 2 um feed, which is what Magic's extraction of w and l simulates), its bottom plate, which carries the model's substrate network, on the 50 ohm port; the 86 fF intercell capacitor stays a cap_cmim. DRC and LVS clean (`signoff run signoff/papstack28_core.toml --only drc,lvs`): match_in and match_out 1,890.9 um2 each, match_inter 159 um2.
+
+What failed: nothing failed a row, but the whole driver lost gain and its input match at each step. Each run is `signoff sim signoff/papstack28.toml sparam --corner tt` on the extracted bias and stacks, coils as lumped models:
+
+| Matches | S21 | S21 phase | mu_min | S11 max | gain, phase sigma (30 seeds) |
+|---|---|---|---|---|---|
+| as before (schematic, cap_cmim blocks), coils in the matches | 22.200 dB | -183.97 deg | 1.1967 | -12.45 dB | 0.209 dB, 1.14 deg |
+| coils moved to the top level, blocks still cap_cmim (schematic) | 22.200 dB | -183.97 deg | 1.1967 | -12.45 dB | not run |
+| cap_rfcmim blocks (schematic) | 22.010 dB | -193.03 deg | 1.2179 | -12.26 dB | not run |
+| drawn, from their extraction | 21.886 dB | -201.25 deg | 1.2163 | -11.73 dB | 0.206 dB, 1.26 deg |
+
+Cause: by the model's equations at 26 um and a 2 um feed, each RF MIM puts about 16 pH (plate 9.7 pH, feed 6.9 pH) and about 0.9 ohm in series with its 1 pF, against the plain MIM's 55 mohm, and 9.8 fF through 555 ohm to the substrate on its bottom plate: -0.19 dB and -9 deg in all. The drawn pads add 9.3 fF to vss on each 50 ohm port, 4.4 fF on each block's coil side and 2.6 fF on each stabiliser's: another -0.12 dB and -8 deg, and S11 from -12.26 to -11.73 dB. The S21 phase stays inside the fixed window that measure/sparam.py prints it in (-367 to -7 deg).
+
+With the drawn matches (extracted): `signoff sim signoff/papstack28.toml compress --corner slow_cold` gave OP1dB 8.55 dBm (8.78 before), gain 21.06 dB, psat 12.13 dBm, vce_peak_max 1.479 V, vce_peak_spread 8.7 %; `signoff sim signoff/papstack28.toml model_ss --corner tt` 21.886 dB, equal to S21. Each match alone with its lumped coils (`signoff sim signoff/papstack28_core.toml match --corner CORNER`, extracted, tt, slow_cold, fast_hot): the input match loses 0.685, 0.708 and 0.659 dB, the intercell match 2.227, 1.956 and 2.565 dB, the output match 0.781, 0.798 and 0.763 dB (its row's 0.8 dB holds at slow_cold by 0.002 dB; the schematic gives 0.810 dB there).
+
+`signoff sim signoff/papstack28.toml vswr --corner fast_hot --at vswr_phase=67.5` (and `90`) gave 1.861 and 1.882 V (1.909 and 1.907 V before), the top two output devices lower by the drive that the blocks lose; the other fourteen phases and the other corners were not rerun.
+
+## Intercell fault's small capacitor left open in its drawn cell
+
+What failed: with the planted intercell fault patched into the netlist and the layout script alike, LVS of match_inter failed ("port in lacks 1 cap_cmim top plate") and model_ss at tt gave -30.1 dB: the cell held an open, not 8.6 fF. Cause: the TopMetal1 feed stopped at the plate's edge, which the PCell's top plate of a 7.55 um MIM reaches and that of a 2.34 um MIM does not. Fix: each feed of match_inter runs from the middle of its plate, and the RF MIM's feeds of the other two cells overlap the PCell's feed by 1 um. With the patch, LVS passes and `signoff sim signoff/papstack28.toml model_ss --corner tt` gives -1.73 dB (21.89 dB without it), so the fault is caught by model_gain (10 dB); the patch now carries both files and the fault's build is `make gds`.
+
+## Intercell match loses 2.0 to 2.6 dB, and three attempts at 1 dB
+
+What failed: the intercell match loses 2.227, 1.956 and 2.565 dB at tt, slow_cold and fast_hot (match bench, extracted), against the 1 dB that the design review's finding 38 asks; the finding's 1.68 dB took 252 ohm as the line beside the choke. Cause: the 86 fF branch into the output base (13.99 - j4.44 ohm in the whole driver at tt, scratch AC run of the sparam deck with ammeters) is 361 ohm in parallel, and the 0.2 nH choke's 528 ohm of parallel loss beside it leaves 214 ohm at the driver's collector, so the choke takes 361/528 of what the base gets: 2.29 dB in that scratch run. A Q-15 coil that resonates the driver's 69 fF at that line alone costs about 0.8 dB, and an L-section from about 200 ohm to 14.5 ohm puts a loaded Q near 4 into one of its coils, about 1.1 dB more (10 log(1 + Q/15)); the cap corner moves the branch and with it the figure.
+
+Attempts, each run as `signoff sim signoff/papstack28_core.toml match --corner CORNER --schematic` on a copy of spice/match_inter.sp and the bench's coil lines (tt, slow_cold, fast_hot; the committed design gives 2.248, 1.972 and 2.592 dB that way):
+1. Low-pass L-section at about the present line (202 ohm): the 1 pF RF MIM block at the driver's collector, a 0.4 nH series coil into the output base, a 31 fF shunt MIM (4.5 um) at the collector with the driver's own 69 fF, and a 2 nH feed choke: 1.581, 1.583 and 1.578 dB. The series coil carries the section's Q at the 14.5 ohm side.
+2. The same at a 140 ohm line (0.33 nH, 48 fF shunt MIM of 5.65 um): 1.344, 1.347 and 1.341 dB.
+3. The present high-pass section at a 74 ohm line: a 200 fF series MIM (11.5 um) and a 0.152 nH choke: 0.898, 0.798 and 1.027 dB, over 1 dB at fast_hot. The whole driver with it (match_inter as schematic, every other block drawn and extracted, each run `signoff sim signoff/papstack28.toml BENCH --corner CORNER`): sparam S21 21.24 dB at tt (mu 1.194, S11 -12.43 dB) and 20.25 dB at slow_cold (mu 1.186, S11 -12.77 dB); compress at slow_cold OP1dB 8.96 dBm (8.55 dBm as drawn), gain 20.20 dB, vce_peak_max 1.543 V, vce_peak_spread 10.1 %, the driver's swing 0.365 V at the 1 dB point against 0.588 V; vswr at fast_hot (`--at vswr_phase=67.5`, `90`) 1.841 and 1.883 V.
+
+Not reached in three attempts, so the intercell match stands as drawn (86 fF, 0.2 nH), and the core configuration's match_inter_loss row stays open in signoff/pending with the third attempt's figures as the best.
