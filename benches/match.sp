@@ -31,6 +31,7 @@ xchoke_n c3n 0 coil l=0.2n
 voutn bn ln dc 0
 rln ln mn 14.5
 cln mn 0 {1/(2*3.14159265*28e9*4.8)}
+rdcn mn 0 1g   ; a DC path for the load's nodes behind the series capacitor, 1e-8 of the load's admittance
 
 * output match, from the output stack's collector into the 50 ohm port
 vso so 0 dc 0 ac 1
