@@ -127,9 +127,10 @@ def render(gds, png, caption, width=1100, height=560):
     box = top.dbbox()
     top.shapes(layout.layer(255, 0)).insert(pya.DText(caption, box.left, box.bottom - 2.0))
     view.add_missing_layers()
-    # PCell annotation text hidden, port labels kept
+    # PCell annotation text and the RF MIM's no-extraction markers (purpose 28, which cover it) hidden,
+    # port labels kept
     for entry in view.each_layer():
-        if entry.source_layer == 63:
+        if entry.source_layer == 63 or entry.source_datatype == 28:
             entry.visible = False
     view.zoom_fit()
     view.save_image(png, width, height)
