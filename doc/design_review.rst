@@ -170,13 +170,13 @@ The plan was reviewed against the specification before design work started. Each
    * - 32
      - The wiring's inductance is not simulated: the output e1 bus adds 2.6 to 6.3 pH to the 20 pH emitter coil, and lumped estimates of all buses move S21 by -0.3 to -0.6 dB and its phase by -8 to -15 deg.
      - medium
-     - Planned: a script computes the wiring's R and L from the drawn GDS and writes a generated SPICE file that every bench includes; each emitter coil is reduced by its bus.
-     - Planned (signoff/pending, wiring_rl): sparam and every bench with the generated file.
+     - design/wiring_spice.py reads each stack's b1, e1 and c3 buses from the drawn GDS (R from the sheet and cut resistances, partial L by Grover's and Ruehli's formulas) and writes spice/wiring.sp, one series R and L a port with their coupling, which the top level puts between each stack and its nets, so every bench sees it; each emitter coil is reduced by its e1 bus (60.38 and 12.16 pH). S21 fell by 1.3 to 1.4 dB, mostly in the b1 feeds' via resistance.
+     - tests/test_wiring.py (the committed file equals a fresh one from the GDS; the reduction's known answers; the top level puts it at every stack port); every row of the models configuration with the file in.
    * - 33
      - The 1 pF DC blocks are simulated without the feed and plate inductance that the kit's cap_rfcmim model gives a MIM (10 to 15 pH is 1.8 to 2.6 ohm at 28 GHz against the block's 5.7 ohm).
      - medium
-     - Planned: the 1 pF DC blocks become cap_rfcmim; the smaller capacitors keep cap_cmim with their inductance in the generated wiring file (finding 42).
-     - Planned (signoff/pending, wiring_rl): sparam.
+     - The 1 pF DC blocks are cap_rfcmim in the drawn input and output matches. The smaller capacitors stay cap_cmim (finding 42); their feed and plate inductance from cap_rfcmim's equations (11 to 13 pH) is recorded, not simulated, since they sit inside extracted cells.
+     - sparam and every bench (matches drawn and extracted); wiring_rl in signoff/pending for the recorded inductance.
    * - 34
      - The settling test assumed a 5 ns tail where a free fit finds 10 to 18 ns, and linear interpolation read every cycle's amplitude 0.014 dB low.
      - medium
@@ -200,8 +200,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 38
      - The intercell match loses 1.68 dB, a third of the driver's power, in its 0.2 nH choke's parallel loss beside a 252 ohm load line.
      - low
-     - Not changed in this version: match_inter still loses about 1.7 dB. A topology that loses under 1 dB is planned with the drawn matches.
-     - Planned (signoff/pending, match_inter_loss).
+     - The drawn intercell match loses 2.23, 1.96 and 2.56 dB (the finding's 1.68 dB took 252 ohm where the series branch presents 361 ohm). Three attempts are recorded in the design notes; the best, a high-pass section at a 74 ohm line, reads 0.90, 0.80 and 1.03 dB on the schematic, so the match stands as drawn.
+     - match_inter_loss row (match bench, core configuration), open in signoff/pending with its attempts.
    * - 39
      - Each stack has two substrate ties at the far left of a 155 um row.
      - low
@@ -220,8 +220,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 42
      - The kit's cap_rfcmim is valid from 7 to 75 um a side, so no Ck and not the model fault's 8.6 fF can be drawn as one.
      - high
-     - Only the 1 pF DC blocks become cap_rfcmim; each Ck and the intercell capacitor stay cap_cmim with their feed and plate inductance in the generated wiring file.
-     - Planned (signoff/pending, wiring_rl).
+     - Only the 1 pF DC blocks became cap_rfcmim; each Ck and the intercell capacitor stay cap_cmim. Their feed and plate inductance is computed from cap_rfcmim's equations and recorded in the generated wiring file's header, not simulated, since they sit inside extracted cells (output Ck2 would act as 51.0 fF against 50.0 fF).
+     - tests/test_wiring.py (cap_rfcmim's equations at a valid size); wiring_rl in signoff/pending.
    * - 43
      - The macro cannot be a listed cell of the existing configurations: a listed cell gets LVS and extraction and is then what the benches simulate, and the macro holds inductor PCells that Magic cannot extract.
      - medium
