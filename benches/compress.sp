@@ -25,10 +25,11 @@ rtrim0 trim0_s trim0 1k
 
 * drive plan
 * Three small-signal steps, then 1 dB steps from cx_ip1-2 to cx_ip1+3 and one step at cx_ip1+6 for
-* psat, where cx_ip1 is the input 1 dB point at typical; move it when the gain moves. Each large step
+* psat, where cx_ip1 is the input 1 dB point at typical; move it when the gain moves (about -11.5 dBm on the
+* extracted core with the wiring file in; -11.8 dBm before it, CI of eea6ac0). Each large step
 * dwells about 11 ns (16 ns at the top), and measure.compress judges every step by a free time-constant
 * fit of its tail. With the bias loops' tail cut, the fit leaves under 0.01 dB to go on every step.
-.param cx_ip1 = -12.5
+.param cx_ip1 = -11.5
 .param cx_f0 = 28e9
 .param cx_tc = {1/cx_f0}
 .param cx_rs = 50
@@ -79,7 +80,9 @@ rsrc src rfin {cx_rs}
 rload rfout 0 {cx_rl}
 
 * trapezoidal, because gear damps the 28 GHz matches; T/45 reads the gain within 0.04 dB of T/200
-.options method=trap reltol=1e-4 klu
+* ngspice's default sparse solver: KLU found no operating point of the extracted core with the wiring file and
+* the drawn matches at tt or fast_hot (singular at the output stack's c2), and ran no faster where it did (design notes)
+.options method=trap reltol=1e-4
 
 .control
 save time v(dbm) v(src) v(rfout)

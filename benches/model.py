@@ -17,25 +17,26 @@ from measure.rawfile import read_raw  # noqa: E402
 
 F0 = 28e9
 RS = RL = 50.0
-# dBm, about the typical input 1 dB point of the extracted core with the wiring file in (compress read -11.8 dBm at
-# tt before the wiring, CI of eea6ac0, and the wiring's 1.3 to 1.4 dB of lost gain moves it up by about 0.7 dB)
-IP1 = -11.5
+# dBm: the plan's reference drive, 0.5 dB above the extracted core's typical input 1 dB point with the wiring
+# file in (about -11.5 dBm; compress read -11.8 dBm before the wiring, CI of eea6ac0), so that fast_hot's, about
+# 0.7 dB above typical's, still has a step past it (with -12.5 dBm it had none in that run)
+IP1 = -11.0
 # (dB from IP1, cycles). Three small-signal steps, then a climb to one step past the 1 dB point at the fastest
-# corner: fast_hot's input 1 dB point lies about 0.7 dB above typical's, and with the plan's top at IP1 + 2 it
-# had no step past it in that CI run, so the climb goes to IP1 + 3. measure.compress's free time-constant fit judges every step; with the bias loops' tail cut it leaves
+# corner. measure.compress's free time-constant fit judges every step; with the bias loops' tail cut it leaves
 # under 0.02 dB to go at 250 to 300 cycles a step (tt, extracted core).
 PLAN = [(-25, 150), (-20, 70), (-15, 70), (-8, 150), (-4, 250), (-2, 300), (-1, 300), (0, 300), (1, 300),
-        (2, 300), (3, 300)]
+        (2, 300)]
 SMALL_STEPS = 3
 FINE_DB = 0.01   # drive step of the model's own 1 dB search
 
-# the source: open-circuit amplitude sqrt(8 Rs Pavs) behind Rs, as the compress bench
+# the source: open-circuit amplitude sqrt(8 Rs Pavs) behind Rs, as the compress bench; ngspice's default sparse solver,
+# as compress (KLU found no operating point of the extracted core with the wiring file and the drawn matches)
 DRIVE = """
 vdbm dbm 0 pwl({pwl})
 bsrc src 0 v = sqrt(8*{rs}*1e-3*exp(0.2302585092994046*v(dbm)))*sin(6.283185307179586*{f0}*time)
 rsrc src rfin {rs}
 rload rfout 0 {rl}
-.options method=trap reltol=1e-4 klu
+.options method=trap reltol=1e-4
 .control
 save time v(dbm) v(src) v(rfout)
 tran {tmax} {tstop} 0 {tmax}

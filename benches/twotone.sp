@@ -28,7 +28,7 @@ rtrim0 trim0_s trim0 1k
 * 203) repeat every 7.142857 ns, 200 cycles of 28 GHz. tt_backoff sets the total available power of
 * both tones below tt_ip1, the input 1 dB point at typical. The first 25 ns let the bias, the
 * coupling capacitors and the kit's 5 ns thermal node settle, then two common periods are recorded.
-.param tt_ip1 = -12.5
+.param tt_ip1 = -11.5
 .param tt_backoff = 10
 .param tt_bin = 140e6
 .param tt_k1 = 199
@@ -64,7 +64,9 @@ rsrc src rfin {tt_rs}
 rload rfout 0 {tt_rl}
 
 * trapezoidal, because gear damps the 28 GHz matches
-.options method=trap reltol=1e-4 klu
+* ngspice's default sparse solver: KLU found no operating point of the extracted core with the wiring file and
+* the drawn matches at tt or fast_hot (singular at the output stack's c2), and ran no faster where it did (design notes)
+.options method=trap reltol=1e-4
 
 .control
 save time v(src) v(rfout)

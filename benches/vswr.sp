@@ -70,7 +70,9 @@ bsrc src 0 v = v(ramp)*sqrt(8*{vs_rs}*1e-3*exp(0.2302585092994046*{vs_pin}))*sin
 rsrc src rfin {vs_rs}
 
 * trapezoidal, because gear damps the 28 GHz matches
-.options method=trap reltol=1e-4 klu
+* ngspice's default sparse solver: KLU found no operating point of the extracted core with the wiring file and
+* the drawn matches at tt or fast_hot (singular at the output stack's c2), and ran no faster where it did (design notes)
+.options method=trap reltol=1e-4
 
 .control
 save time v(src) v(rfout) i(vload)

@@ -15,7 +15,7 @@ import model  # noqa: E402
 from netlist_bench import BenchError  # noqa: E402
 
 G0 = cmath.rect(10 ** (22.0 / 20), math.radians(170.0))
-BETA = 34.5       # 1/V^2: 1 dB compression near -11.5 dBm available, the plan's IP1
+BETA = 30.7       # 1/V^2: 1 dB compression near -11.0 dBm available, the plan's IP1
 ALPHA = 5.0       # rad/V^2: about 0.8 deg of AM-PM at the 1 dB point
 SAMPLES = 40      # time points a cycle
 

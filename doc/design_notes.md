@@ -345,3 +345,7 @@ Attempts, each run as `signoff sim signoff/papstack28_core.toml match --corner C
 3. The present high-pass section at a 74 ohm line: a 200 fF series MIM (11.5 um) and a 0.152 nH choke: 0.898, 0.798 and 1.027 dB, over 1 dB at fast_hot. The whole driver with it (match_inter as schematic, every other block drawn and extracted, each run `signoff sim signoff/papstack28.toml BENCH --corner CORNER`): sparam S21 21.24 dB at tt (mu 1.194, S11 -12.43 dB) and 20.25 dB at slow_cold (mu 1.186, S11 -12.77 dB); compress at slow_cold OP1dB 8.96 dBm (8.55 dBm as drawn), gain 20.20 dB, vce_peak_max 1.543 V, vce_peak_spread 10.1 %, the driver's swing 0.365 V at the 1 dB point against 0.588 V; vswr at fast_hot (`--at vswr_phase=67.5`, `90`) 1.841 and 1.883 V.
 
 Not reached in three attempts, so the intercell match stands as drawn (86 fF, 0.2 nH), and the core configuration's match_inter_loss row stays open in signoff/pending with the third attempt's figures as the best.
+
+## KLU found no operating point with the wiring file and the drawn matches
+
+What failed: with the generated wiring file and the drawn matches both in the top level, `signoff sim signoff/papstack28.toml compress --corner fast_hot` stopped before its transient: "Transient op failed, timestep too small", after gmin and source stepping failed, with a singular matrix reported at the output stack's c2. The same deck's operating point alone failed with KLU and converged with ngspice's default sparse solver, at fast_hot and at tt (scratch runs of the bench's own run.sp with `op`). Each of the two changes alone had run with KLU. Cause: not traced beyond the solver; KLU's pivoting on this matrix, as the earlier entry on the AC states found for the small-signal states. Fix: compress, vswr, model and twotone use the default solver. On the deck with the wiring file alone, 150 cycles of the compression transient at slow_cold took 7.44 s with either solver (scratch runs, one core each), so nothing is lost.
