@@ -345,3 +345,9 @@ Attempts, each run as `signoff sim signoff/papstack28_core.toml match --corner C
 3. The present high-pass section at a 74 ohm line: a 200 fF series MIM (11.5 um) and a 0.152 nH choke: 0.898, 0.798 and 1.027 dB, over 1 dB at fast_hot. The whole driver with it (match_inter as schematic, every other block drawn and extracted, each run `signoff sim signoff/papstack28.toml BENCH --corner CORNER`): sparam S21 21.24 dB at tt (mu 1.194, S11 -12.43 dB) and 20.25 dB at slow_cold (mu 1.186, S11 -12.77 dB); compress at slow_cold OP1dB 8.96 dBm (8.55 dBm as drawn), gain 20.20 dB, vce_peak_max 1.543 V, vce_peak_spread 10.1 %, the driver's swing 0.365 V at the 1 dB point against 0.588 V; vswr at fast_hot (`--at vswr_phase=67.5`, `90`) 1.841 and 1.883 V.
 
 Not reached in three attempts, so the intercell match stands as drawn (86 fF, 0.2 nH), and the core configuration's match_inter_loss row stays open in signoff/pending with the third attempt's figures as the best.
+
+## The macro, first part
+
+The macro's LVS schematic is spice/papstack28_macro.sp: the top level without its eight coils (each coil's terminals are macro pins) and without the generated wiring's R and L, which model metal that is one net in the layout and which LVS would refuse as elements. So that every bench keeps simulating the leaf cells, papstack28.sp does not instantiate it; tests/test_macro_netlist.py checks that both connect the same leaf instances to the same nets once the wiring's ports are joined and the coils taken out (it fails with one stack terminal moved to another net). layout/macro/macro.py places the six leaf cells by instance from build/gds/ and finds, from each cell's connectivity, a via stack to TopMetal2 for every port (`/opt/eda/bin/python3 layout/macro/macro.py`: 46 via stacks for the 36 ports; no DRC was run on it).
+
+What stood in the way: every leaf cell's ports are labels on inner metal, and TopMetal1 covers most of them (the stacks' base straps, the bias block's MIM top plates), so a port rises only where Metal5 and TopMetal1 leave a 3 um pad clear of other nets. The bias block's trim0 is a 0.3 um Metal4 stub between the trim1 and trim2 rails with one such place, which the search takes first. Each stack's t2 and t3 run out past the cell's edge on their own Metal4 instead. Open: the eight coils' sites (inductor2 footprints from 84 to 152 um across at Q-15 widths, 92 um at the PCell's smallest), the wiring between the ports, the rails, pins, LEF and the macro's configuration (signoff/pending).
