@@ -349,3 +349,9 @@ Not reached in three attempts, so the intercell match stands as drawn (86 fF, 0.
 ## KLU found no operating point with the wiring file and the drawn matches
 
 What failed: with the generated wiring file and the drawn matches both in the top level, `signoff sim signoff/papstack28.toml compress --corner fast_hot` stopped before its transient: "Transient op failed, timestep too small", after gmin and source stepping failed, with a singular matrix reported at the output stack's c2. The same deck's operating point alone failed with KLU and converged with ngspice's default sparse solver, at fast_hot and at tt (scratch runs of the bench's own run.sp with `op`). Each of the two changes alone had run with KLU. Cause: not traced beyond the solver; KLU's pivoting on this matrix, as the earlier entry on the AC states found for the small-signal states. Fix: compress, vswr, model and twotone use the default solver. On the deck with the wiring file alone, 150 cycles of the compression transient at slow_cold took 7.44 s with either solver (scratch runs, one core each), so nothing is lost.
+
+## The macro, first part
+
+The macro's LVS schematic is spice/papstack28_macro.sp: the top level without its eight coils (each coil's terminals are macro pins) and without the generated wiring's R and L, which model metal that is one net in the layout and which LVS would refuse as elements. So that every bench keeps simulating the leaf cells, papstack28.sp does not instantiate it; tests/test_macro_netlist.py checks that both connect the same leaf instances to the same nets once the wiring's ports are joined and the coils taken out (it fails with one stack terminal moved to another net). layout/macro/macro.py places the six leaf cells by instance from build/gds/ and finds, from each cell's connectivity, a via stack to TopMetal2 for every port (`/opt/eda/bin/python3 layout/macro/macro.py`: 46 via stacks for the 36 ports; no DRC was run on it).
+
+What stood in the way: every leaf cell's ports are labels on inner metal, and TopMetal1 covers most of them (the stacks' base straps, the bias block's MIM top plates), so a port rises only where Metal5 and TopMetal1 leave a 3 um pad clear of other nets. The bias block's trim0 is a 0.3 um Metal4 stub between the trim1 and trim2 rails with one such place, which the search takes first. Each stack's t2 and t3 run out past the cell's edge on their own Metal4 instead. Open: the eight coils' sites (inductor2 footprints from 84 to 152 um across at Q-15 widths, 92 um at the PCell's smallest), the wiring between the ports, the rails, pins, LEF and the macro's configuration (signoff/pending).
