@@ -24,10 +24,10 @@ rtrim1 trim1_s trim1 1k
 rtrim0 trim0_s trim0 1k
 
 * drive
-* -10.5 dBm available, above the 50 ohm input 1 dB point of every corner on the extracted core
-* (compress: -12.6 dBm at tt, -12.3 dBm at slow_cold, -12.2 dBm at fast_hot), so that the output stack is driven at or
+* -9.5 dBm available, above the 50 ohm input 1 dB point of every corner on the extracted core with the wiring file
+* and the drawn matches (compress: -10.3 dBm at fast_hot, the highest), so that the output stack is driven at or
 * past its compression point whatever the load.
-.param vs_pin = -10.5
+.param vs_pin = -9.5
 .param vs_f0 = 28e9
 .param vs_tc = {1/vs_f0}
 .param vs_rs = 50
