@@ -305,6 +305,49 @@ def _clusters(boxes):
     return groups
 
 
+def plates(drawing):
+    """Boxes of every cmim's TopMetal1 top plate."""
+    found = []
+    for cell, trans in drawing.devices("cmim"):
+        found += drawing.device_boxes(cell, trans, GDS["TopMetal1"])
+    return found
+
+
+def through_plates(drawing, polygon, bar, tops, tol=1e-6):
+    """A bar of an upper metal's polygon, run on along its band through each capacitor top plate that
+    meets an end of it, spans the band and is part of the polygon, and on along the collinear bar beyond
+    that plate: a strap that a plate splits is one strap, the plate a part of it. A plate at the strap's
+    end with nothing of the band beyond it adds nothing."""
+    x1, y1, x2, y2 = bar
+    far = 1e4
+    grown = True
+    while grown:
+        grown = False
+        for top in tops:
+            if not (top[1] <= y1 + tol and top[3] >= y2 - tol):
+                continue
+            if not (drawing.box_region(*top) - polygon).is_empty():
+                continue
+            for side in (1, -1):
+                end = x2 if side > 0 else x1
+                edge = top[2] if side > 0 else top[0]
+                if not top[0] - tol <= end <= top[2] + tol or (edge - end) * side <= tol:
+                    continue
+                probe = drawing.box_region(edge, y1, edge + far, y2) if side > 0 else \
+                    drawing.box_region(edge - far, y1, edge, y2)
+                beyond = [_box(p.bbox(), drawing.dbu) for p in (polygon & probe).merged().each()]
+                beyond = [b for b in beyond if abs((b[0] if side > 0 else b[2]) - edge) < 2 * drawing.dbu
+                          and b[1] <= y1 + tol and b[3] >= y2 - tol]
+                if not beyond:
+                    continue
+                if side > 0:
+                    x2 = beyond[0][2]
+                else:
+                    x1 = beyond[0][0]
+                grown = True
+    return (x1, y1, x2, y2)
+
+
 def straps_of(drawing, metal, spine):
     """Bars on upper metals that run along a spine and are joined to it by stacks of cuts.
 
@@ -312,9 +355,11 @@ def straps_of(drawing, metal, spine):
     from the level it stands on, each level's cuts in parallel, and below is that level: None for the
     spine, else the index of the strap it stands on. A stack goes on up through a strap where cuts
     continue above it within a join's reach, so that one stack can join a feeder and a strap above it.
-    A stack that stops short of a long bar joins nothing."""
+    A stack that stops short of a long bar joins nothing. A TopMetal1 strap drawn as collinear bars
+    joined through a capacitor's top plate is one strap over its whole run (through_plates)."""
     straps = []
     level = METALS.index(metal)
+    tops = plates(drawing)
     reach = drawing.box_region(*spine)
     # [(x, r since the level below, region of the stack's top cuts, level below)] for each group of
     # cuts standing on the spine
@@ -334,6 +379,8 @@ def straps_of(drawing, metal, spine):
                 slabs = drawing.db.Region(polygon).decompose_trapezoids_to_region(drawing.db.Polygon.TD_htrapezoids)
                 widest = max((_box(p.bbox(), drawing.dbu) for p in slabs.each()), key=lambda b: b[2] - b[0])
                 on = drawing.db.Region(polygon)
+                if upper == "TopMetal1":
+                    widest = through_plates(drawing, on, widest, tops)
                 if widest[2] - widest[0] >= STRAP_SHARE * (spine[2] - spine[0]):
                     found.setdefault(widest, []).append({"x": x, "r": r, "below": below})
                     nxt, r_next = ("strap", widest), 0.0
@@ -493,6 +540,9 @@ def capacitor(drawing, cell, trans, bus, net_bus):
             # above or below it, across from the plate's middle
             if plate[1] < band[3] and plate[3] > band[1]:
                 x = plate[2] if band[2] - plate[2] > plate[0] - band[0] else plate[0]
+                if band[0] < plate[0] - 1e-6 and band[2] > plate[2] + 1e-6:
+                    # the strap runs on through the plate to both sides: the plate's middle
+                    x = (plate[0] + plate[2]) / 2
             else:
                 x = (plate[0] + plate[2]) / 2
             x = min(max(x, band[0]), band[2])

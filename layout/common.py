@@ -39,8 +39,10 @@ def snap(value):
     return round(round(value / 0.005) * 0.005, 3)
 
 
-def vias_fitting(via, length):
-    size, space, enclosure = CUT[via]
+def vias_fitting(via, length, enclosure=None):
+    """Cuts of a via in a row along length, inside the metals' enclosure (the via's own unless given)."""
+    size, space, own = CUT[via]
+    enclosure = own if enclosure is None else enclosure
     return max(0, math.floor((length - 2 * enclosure + space) / (size + space) + 1e-9))
 
 
@@ -80,11 +82,13 @@ class Block:
     def label(self, metal, text, x, y):
         self.top.shapes(self.layer(metal, 25)).insert(pya.DText(text, x, y))
 
-    def vias(self, via, x1, y1, x2, y2):
-        """A centred array of cuts inside a box whose metals above and below are drawn by the caller."""
+    def vias(self, via, x1, y1, x2, y2, enclosure=None):
+        """A centred array of cuts inside a box whose metals above and below are drawn by the caller; the
+        cuts keep the via's own enclosure from the box's edges unless another is given (0 for a box that
+        is already the window the metals leave)."""
         size, space, _ = CUT[via]
         x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-        nx, ny = vias_fitting(via, x2 - x1), vias_fitting(via, y2 - y1)
+        nx, ny = vias_fitting(via, x2 - x1, enclosure), vias_fitting(via, y2 - y1, enclosure)
         if nx < 1 or ny < 1:
             raise ValueError(f"no room for {via} in {x1},{y1},{x2},{y2}")
         pitch = size + space

@@ -1,7 +1,7 @@
 """Stack column shared by both stacks: three rows of sixteen npn13G2 in groups of four, a substrate tie
 between the groups, and Ck with its feed resistor in the middle gap of each base bus, over a Metal5 vss
 return to a vss pin beside the e1 port."""
-from common import VIA_ABOVE, Block, vias_fitting, width_for
+from common import CUT, VIA_ABOVE, Block, snap, vias_fitting, width_for
 
 # DC current density at 85 C: SG13G2 Process Specification, section 2.15 Maximum Current Densities,
 # Metal1 1 mA/um above 0.36 um, Metal2 to Metal5 2 mA/um above 0.3 um, Via1 to Via4 0.4 mA a cut.
@@ -9,6 +9,15 @@ from common import VIA_ABOVE, Block, vias_fitting, width_for
 JMAX_M1 = 1.0
 JMAX_MN = 2.0
 IMAX_VIA = 0.4
+
+# Via resistance a cut, typical: the same document, section 2.14 (Contact & Via Resistances), Via1 to Via4
+# 9 ohm (RVIA1 to RVIA4) and TopVia1 2.2 ohm (RTV1); design/wiring.py reads the drawn cuts with these.
+# Every via stack on an RF current path (the stitches of the base straps, the b1 feed taps, the e1 joins)
+# therefore takes as many cuts as its metals hold: a stack of n cuts a level costs 9/n ohm a level.
+R_VIA = 9.0
+R_TOPVIA = 2.2
+TV1_M5_ENCLOSURE = 0.1                             # TV1.c; TopMetal1's 0.42 um (TV1.d) is the strap's
+TV1_TM1_ENCLOSURE = 0.42
 
 INSTANCES = 16
 GROUP = 4                                          # instances between substrate-tie slots in a row
@@ -22,8 +31,11 @@ GROUP = 4                                          # instances between substrate
 FEEDER_GAP = 4.0
 E1_SHIFT = -3.0
 B1_TAP = 2
+JOIN_W = 11.4                                      # um along the e1 bus: the output stack's joins, on which the
+                                                   # quarters were fitted
 
-STITCH_HALF = 0.65                                 # half a via-stack stitch, 1.3 um for one TopVia1
+STITCH_HALF = 0.65                                 # a stitch's reach into a tie slot or the middle gap
+EMITTER_SPACE = 0.3                                # a stitch's Metal2 from an emitter's, over Mn.e's 0.24 um
 M5_SPACE = 0.3                                     # Metal5 beside a stitch, over the 0.21 um minimum
 SLOT_LINE = 1.0                                    # Metal5 vss line down each tie slot
 SLOT = 2 * STITCH_HALF + 2 * M5_SPACE + SLOT_LINE  # tie slot: a stitch at each flank, the line between
@@ -114,20 +126,46 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
 
     # TopMetal1 strap over each base bus, stitched between every pair of abutting instances, at both
     # flanks of each tie slot and of the middle gap, and at the ends; 2 um wide over b1 and 1.64 um
-    # over b2 and b3, where it runs on through Ck's top plate in the middle gap
-    stitches = [xs[0] + FRAME[0] + STITCH_HALF]
+    # over b2 and b3, where it runs on through Ck's top plate in the middle gap. Each stitch reaches
+    # into an instance up to EMITTER_SPACE from its Metal2 emitter (which the stitch's top overlaps in
+    # height), and STITCH_HALF into a slot or the gap, whose Metal5 line or plane lies beside it: 4.25 um
+    # between abutting instances (9 by 3 cuts a level, five TopVia1, 0.33 + 0.33 + 0.33 + 0.33 + 0.44 ohm
+    # from the bus to the strap, against 1 + 1 + 1 + 1 + 2.2 ohm for the 1.3 um stitch with one TopVia1),
+    # 2.775 um at a flank and 2.125 um at an end. No row grows: the stitches stay inside the frames.
+    reach = EMITTER[0] - FRAME[0] - EMITTER_SPACE
+    stitches = [(0.0, xs[0] + FRAME[0] + reach)]
     for i in range(INSTANCES - 1):
         edge, next_edge = xs[i] + FRAME[2], xs[i + 1] + FRAME[0]
-        stitches += [edge] if abs(next_edge - edge) < 1e-6 else [edge, next_edge]
-    stitches.append(right - STITCH_HALF)
-    for x in stitches:
-        block.stack("Metal1", "TopMetal1", x - STITCH_HALF, ys[0] + BASE_BUS[0], x + STITCH_HALF,
-                    ys[0] + BASE_BUS[1] + 0.5)
-    block.rect("TopMetal1", 0.0, ys[0] + BASE_BUS[0] - 0.5, right, ys[0] + BASE_BUS[1] + 0.5)
+        if abs(next_edge - edge) < 1e-6:
+            stitches.append((edge - reach, edge + reach))
+        else:
+            stitches += [(edge - reach, edge + STITCH_HALF), (next_edge - STITCH_HALF, next_edge + reach)]
+    stitches.append((right - reach, right))
+
+    def stitch(x1, x2, y1, y2, strap):
+        """A via stack from the base bus to its TopMetal1 strap (strap: its bottom and top): Via1 to
+        Via4 filling the box, and TopVia1 filling what Metal5 (TV1.c) and the strap (TV1.d) leave."""
+        block.stack("Metal1", "Metal5", x1, y1, x2, y2)
+        block.rect("TopMetal1", x1, y1, x2, y2)
+        window = [x1 + TV1_M5_ENCLOSURE, max(y1 + TV1_M5_ENCLOSURE, strap[0] + TV1_TM1_ENCLOSURE),
+                  x2 - TV1_M5_ENCLOSURE, min(y2 - TV1_M5_ENCLOSURE, strap[1] - TV1_TM1_ENCLOSURE)]
+        # the centred array's first cut on the drawing grid, so that every space stays the full 0.42 um
+        # (TV1.b) where the cuts would otherwise fall half a grid step off and round apart unevenly
+        size, space, _ = CUT["TopVia1"]
+        for lo, hi in ((0, 2), (1, 3)):
+            span = vias_fitting("TopVia1", window[hi] - window[lo], 0.0) * (size + space) - space
+            window[lo] = snap((window[lo] + window[hi] - span) / 2)
+            window[hi] = window[lo] + span
+        return block.vias("TopVia1", *window, 0.0)
+
+    strap_b1 = (ys[0] + BASE_BUS[0] - 0.5, ys[0] + BASE_BUS[1] + 0.5)
+    for x1, x2 in stitches:
+        stitch(x1, x2, ys[0] + BASE_BUS[0], ys[0] + BASE_BUS[1] + 0.5, strap_b1)
+    block.rect("TopMetal1", 0.0, strap_b1[0], right, strap_b1[1])
     for y in ys[1:]:
         yc = y + (BASE_BUS[0] + BASE_BUS[1]) / 2
-        for x in stitches:
-            block.stack("Metal1", "TopMetal1", x - STITCH_HALF, y + BASE_BUS[0], x + STITCH_HALF, yc + 0.82)
+        for x1, x2 in stitches:
+            stitch(x1, x2, y + BASE_BUS[0], yc + 0.82, (yc - 0.82, yc + 0.82))
         block.rect("TopMetal1", 0.0, yc - 0.82, right, yc + 0.82)
 
     # c1 and c2 straps: a neck from each collector to the emitter above, tied by a bar
@@ -146,24 +184,33 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
     E1_W = width_for(half_ma, JMAX_MN, 0.3)
     block.rect("Metal2", 0.0, e1_top - E1_W, right, e1_top)
     quarters = ((0.0 + middle) / 2 + E1_SHIFT, (middle + right) / 2 - E1_SHIFT)
-    # each join and feeder half carries half the stack current
+    # each join and feeder half carries half the stack current; a join (its via stack on the bus and its
+    # Metal5 leg down to the feeder) is at least JOIN_W along the bus, wider than the current needs where
+    # the feeder is narrow (the driver's 2.9 um), since its three levels of cuts are 9/n ohm each: at
+    # JOIN_W, 24 by 6 cuts a level on the driver's 2.9 um bus, 0.19 ohm a join against 0.75 ohm for
+    # 6 by 6; the output stack's 11.4 um joins hold 24 by 24 cuts a level (0.05 ohm)
     FEEDER_W = width_for(half_ma, JMAX_MN, 0.3)
+    join_w = max(FEEDER_W, JOIN_W)
+    join_cuts = vias_fitting("Via2", join_w) * vias_fitting("Via2", E1_W)
+    assert join_cuts * IMAX_VIA >= half_ma
     feeder = (e1_top - E1_W - FEEDER_GAP - FEEDER_W, e1_top - E1_W - FEEDER_GAP)
     for xq in quarters:
-        block.stack("Metal2", "Metal5", xq - FEEDER_W / 2, e1_top - E1_W, xq + FEEDER_W / 2, e1_top)
-        block.rect("Metal5", xq - FEEDER_W / 2, feeder[0], xq + FEEDER_W / 2, e1_top - E1_W)
-    block.rect("Metal5", min(quarters[0], middle / 2) - FEEDER_W / 2, feeder[0],
-               max(quarters[1], (middle + right) / 2) + FEEDER_W / 2, feeder[1])
+        block.stack("Metal2", "Metal5", xq - join_w / 2, e1_top - E1_W, xq + join_w / 2, e1_top)
+        block.rect("Metal5", xq - join_w / 2, feeder[0], xq + join_w / 2, e1_top - E1_W)
+    block.rect("Metal5", min(quarters[0], middle / 2) - join_w / 2, feeder[0],
+               max(quarters[1], (middle + right) / 2) + join_w / 2, feeder[1])
     block.label("Metal5", "e1", middle, (feeder[0] + feeder[1]) / 2)
     bottom = feeder[0] - 2.0
 
     # b1 port at the middle of a Metal4 bar over the first row, joined to the base strap at two
     # stitches; on Metal4 so that Ck's Metal5 return passes over it in the middle gap
+    # stitch at each tap: its stack carries the feed down to the bus and up to the TopMetal1 strap, and
+    # the tap is the stitch's full width on Metal4 so that every cut of the stack takes part
     taps = (stitches[B1_TAP], stitches[-1 - B1_TAP])
     feed_y = (ys[0] + BASE_BUS[1] + 0.8, ys[0] + BASE_BUS[1] + 2.0)
-    for xt in taps:
-        block.rect("Metal4", xt - STITCH_HALF, ys[0] + BASE_BUS[0], xt + STITCH_HALF, feed_y[1])
-    block.rect("Metal4", taps[0] - STITCH_HALF, feed_y[0], taps[1] + STITCH_HALF, feed_y[1])
+    for x1, x2 in taps:
+        block.rect("Metal4", x1, ys[0] + BASE_BUS[0], x2, feed_y[1])
+    block.rect("Metal4", taps[0][0], feed_y[0], taps[1][1], feed_y[1])
     block.label("Metal4", "b1", middle, (feed_y[0] + feed_y[1]) / 2)
 
     # c3 at the top edge

@@ -222,6 +222,30 @@ def test_ck_drawn_at_the_middle_with_a_return_beside_e1(tmp_path):
     assert ret["legs"][1]["width"] == pytest.approx(3.0)
 
 
+def test_strap_split_by_a_plate_is_one_strap(tmp_path):
+    python, gds = synthetic(tmp_path, leave_out="ck_split")
+    result, out = read(python, gds, tmp_path)
+    assert result.returncode == 0, result.stderr
+    buses = json.loads(out.read_text())["buses"]
+    # each bar alone is 17.2 um of the 40 um bus, under the half that makes a strap; joined through the
+    # plate they are one strap over the whole bus, stitched at its four stacks (four Via and a TopVia1)
+    straps = buses["b2"]["straps"]
+    assert len(straps) == 1 and straps[0]["metal"] == "TopMetal1"
+    assert straps[0]["spine"] == pytest.approx([0.0, 7.7, 40.0, 9.3])
+    assert [j["x"] for j in straps[0]["joins"]] == pytest.approx([1.0, 10.0, 30.0, 39.0])
+    assert all(j["r"] == pytest.approx(4 * 9.0 + 2.2) and j["below"] is None for j in straps[0]["joins"])
+    # Ck lands on the strap at its plate's middle, with nothing in series: no via stack, no leg
+    cap = buses["b2"]["caps"][0]
+    assert cap["on"] == "TopMetal1" and cap["x"] == pytest.approx(20.0, abs=1e-3)
+    assert cap["legs"] == [] and cap["via_r"] == 0.0
+    elements, _, nodes = wiring.network([buses["b2"], buses["c1"]], "q2_")
+    landing = nodes["b2"]["ck_0_landing"]
+    assert landing.startswith("q2_b2_strap0_")
+    # the strap runs through the plate: a TopMetal1 segment from each neighbouring stitch to the landing
+    segs = [e for e in elements if e[0].startswith("b2_strap0_seg") and landing in e[1:3]]
+    assert sorted(round(e[3], 6) for e in segs) == pytest.approx([0.018 * 10 / 1.6] * 2)
+
+
 def test_capacitor_without_a_drawn_return(tmp_path):
     python, gds = synthetic(tmp_path)
     result, out = read(python, gds, tmp_path)

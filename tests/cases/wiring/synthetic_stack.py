@@ -14,6 +14,9 @@ capacitor's cuts, for the tests that must fail, or draws a variant:
   ck_middle  the same strap with the cmim above b2 at the row's middle (plate x = 17.2 to 22.8), its 2 um
              TopMetal1 neck coming down onto the strap at x = 20; a 3 um Metal5 return from the bottom
              plate down to a Metal5 vss label beside e1 at (44, -4)
+  ck_split   b2's 1.6 um TopMetal1 strap drawn as two bars, x = 0 to 17.2 and 22.8 to 40 (each under half
+             the bus), joined through the top plate of a cmim centred on b2 at x = 20 (plate x = 17.2 to
+             22.8, over the strap's whole height), stitched at x = 1, 10, 30 and 39
 """
 import sys
 
@@ -92,12 +95,23 @@ def main(path, leave_out=""):
     label("c1", "Metal2", xs[0], 4.5)
 
     cap = layout.create_cell("cmim")
-    if leave_out in ("ck_end", "ck_middle"):
+    if leave_out == "ck_split":
+        for x1, x2 in ((0.0, 17.2), (22.8, right)):
+            box(top, "TopMetal1", x1, ROW - 2.3, x2, ROW - 0.7)
+        for x in (1.0, 10.0, 30.0, 39.0):
+            stack(x, ROW - 1.5)
+        box(cap, "MIM", 17.0, ROW - 4.5, 23.0, ROW + 1.5)
+        box(cap, "TopMetal1", 17.2, ROW - 4.3, 22.8, ROW + 1.3)
+        box(cap, "Metal5", 16.4, ROW - 5.1, 23.6, ROW + 2.1)
+        top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(0, 0)))
+    elif leave_out in ("ck_end", "ck_middle"):
         # b2's TopMetal1 strap, stitched away from the capacitor's landing
         box(top, "TopMetal1", 0.0, ROW - 2.3, right, ROW - 0.7)
         for x in (1.0, 10.0, 30.0, 39.0):
             stack(x, ROW - 1.5)
-    if leave_out == "ck_end":
+    if leave_out == "ck_split":
+        pass
+    elif leave_out == "ck_end":
         box(cap, "MIM", -12.0, ROW - 4.0, -6.0, ROW + 2.0)
         box(cap, "TopMetal1", -11.8, ROW - 3.8, -6.2, ROW + 1.8)
         box(cap, "Metal5", -12.6, ROW - 4.6, -5.4, ROW + 2.6)
