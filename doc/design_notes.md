@@ -311,3 +311,28 @@ Runs, extracted stacks and bias, matches and coils as schematic, `signoff sim si
 | row, tt | row_drive_spread, row_phase_spread | 0.232 dB, 2.63 deg | 0.237 dB, 2.64 deg |
 
 Where S21 went, at tt (sparam in scratch copies of the tree with parts of spice/wiring.sp cut out): the inductance alone (every R at 1 micro-ohm) gives 22.56 dB and -192.6 deg, +0.36 dB and -8.6 deg; the resistance alone (every L at zero, the coils at 70 and 20 pH) gives 20.44 dB and -183.4 deg; the output stack's b1 resistance alone costs 0.68 dB (21.49 dB with it at 1 micro-ohm). The stacks' currents fall because the bias references, which hold their own Vbe, do not see the e1 buses' DC drop: 0.98 ohm at 6 mA on the driver (about 6 mV) and 0.21 ohm at 20 mA on the output stack (about 4 mV). Every specification row and vce_vswr_max stay met, so nothing was retuned. Open: the b1 feeds' via stacks (about 3 ohm in series with the output stack's base) and the e1 joins could be widened, and the bias could restore the stacks' currents; psat at slow_cold fell under the stretch row's 12 dBm, which is judged at tt only and was not run there.
+
+## Stacks' port resistance at the stitches and joins, and Ck behind one stitch in the row bench
+
+What failed: with the wiring in every bench (entry above), b1 read 2.74 ohm on the driver and 3.20 ohm on the output stack, and the driver's e1 0.98 ohm; S21 fell 1.4 dB at tt and the stack currents to 19.23 and 5.52 mA. Cause: every stitch of the base straps was 1.3 um wide, 3 by 3 cuts a level and one TopVia1 (1 + 1 + 1 + 1 + 2.2 ohm from the bus to the TopMetal1 strap, SG13G2 Process Specification, section 2.14); the b1 feed taps were such stitches; the driver's e1 joins were as wide as its 2.9 um feeder, 6 by 6 cuts a level (0.75 ohm a join). The cuts were about a third of b1, not most of it: with every cut at zero ohm design/wiring.py reads b1 as 1.80 ohm (driver) and 2.25 ohm (output), which is the 1.2 um Metal4 feed bar from the b1 port to the two taps (about 58 um each way on the output stack). The earlier entry's "most of each b1's resistance is the via stacks" was wrong on this. Separately, the row bench put the output stack's Ck2 behind a single stitch (6.2 ohm of cuts): design/wiring.py took a strap only where one bar ran over half the bus, and the TopMetal1 strap of b2 is read as two halves of 73.19 um on the 151.42 um bus, split by Ck2's top plate.
+
+Fix (layout/stack_column.py): each stitch reaches into an instance up to 0.3 um from its Metal2 emitter (over Mn.e's 0.24 um), and as before 0.65 um into a tie slot or the middle gap: 4.25 um between abutting instances (9 by 3 cuts a level, five TopVia1 placed by Metal5's 0.1 um and the strap's 0.42 um enclosure, TV1.c and TV1.d: 0.33 ohm a level and 0.44 ohm for TopVia1), 2.775 um at a flank and 2.125 um at an end. Each b1 tap's Metal4 is its stitch's width. The e1 joins and their Metal5 legs are at least 11.4 um along the bus (the output stack's joins, on which the quarters were fitted): 24 by 6 cuts a level on the driver, 0.19 ohm a join; the output stack's were already 24 by 24. The c3 tabs already held as many cuts as their metal allows and the reader treats the stacked c3 as one conductor, so they are unchanged. No row pitch and no cell outline changed (stack_driver 5,193.9 um2, stack_output 9,584.9 um2), and every row stays symmetric about its middle (the stitches' cut centres pair about 75.71 um on the output stack). design/wiring.py: a TopMetal1 strap runs on through a cmim's top plate that spans its band and meets its end, to the collinear bar beyond (through_plates), and a Ck whose plate lies inside its strap lands at the plate's middle. tests/test_wiring.py reads a drawn case (tests/cases/wiring/synthetic_stack.py, ck_split): two bars of 17.2 um on a 40 um bus joined through a plate are one strap with four stitches, and Ck lands on it at x = 20 um with nothing in series. layout/common.py's via arrays take an enclosure other than the via's own.
+
+The buses now (make wiring, spice/wiring.sp): driver b1 2.07 ohm and 14.03 pH, e1 0.70 ohm and 9.61 pH; output stack b1 2.53 ohm and 18.25 pH, e1 0.21 ohm and 7.84 pH; c3 unchanged. Of these, cuts are 0.28 ohm of each b1 and 0.09 ohm of the driver's e1; the rest of b1 is the Metal4 feed bar, which a stitch's 0.3 um space below it and the slot ties above it hold at 1.2 um. The driver's e1 inductance moved from 9.619 to 9.613 pH (the b1 strap's loops, whose cuts now carry more induced current), so make wiring asks for xle_drv 60.39 pH against the top level's 60.38 pH and the wiring file's freshness test fails on that alone; the top level's coil was not changed here.
+
+The wider stitches add wiring capacitance (core configuration's extraction, before and after, output stack): b1 to e1 29.5 and 38.3 fF, b2 to c1 19.2 and 25.8 fF, b3 to c2 19.2 and 25.7 fF, b3 to vss 25.1 and 30.4 fF, b2 to vss 21.3 and 25.8 fF, b1 to vss 29.5 and 32.7 fF; the driver's b1 to e1 18.4 and 29.5 fF, b2 to c1 and b3 to c2 13.5 and 20.3 fF. The base-emitter additions on Q2 and Q3 move the Ck division that balanced the output stack's three peaks into 3:1, which is why the top device now peaks higher.
+
+Runs, `signoff sim signoff/papstack28.toml BENCH --corner CORNER`, extracted stacks and bias, matches and coils as schematic; before is the entry above (main with the wiring), after is the layout of fd424f7 (this tree):
+
+| Bench, corner | Figure | Before | After |
+|---|---|---|---|
+| sparam, tt | S21, phase, mu, worst S11 | 20.81 dB, -191.6 deg, 1.191, -13.76 dB | 21.51 dB, -193.1 deg, 1.181, -12.43 dB (gain sigma 0.217 dB, phase sigma 1.16 deg over 30 seeds) |
+| dcop, tt | output and driver stack current, pdc, vce_error | 19.23 and 5.52 mA, 97.6 mW, 1.71 % | 19.24 and 5.67 mA (iout_pct 96.18 %), 98.1 mW, 1.71 % |
+| compress, slow_cold | OP1dB, gain, vce_peak_max, vce_peak_spread, psat | 8.14 dBm, 20.00 dB, 1.479 V, 7.8 %, 11.27 dBm | 8.43 dBm, 20.70 dB, 1.485 V, 7.5 %, 11.83 dBm |
+| vswr, fast_hot, 67.5 deg (`--at vswr_phase=67.5`) | vce_vswr_max; out1, out2, out3; pload | 1.818 V; 1.796, 1.818, 1.805 V | 1.939 V; 1.801, 1.849, 1.939 V; 10.40 dBm |
+| vswr, fast_hot, 90 deg (`--at vswr_phase=90`) | vce_vswr_max; out1, out2, out3; pload | 1.811 V | 1.946 V; 1.806, 1.835, 1.946 V; 10.57 dBm |
+| row, tt | row_drive_spread, row_phase_spread (Q1 row); Q2 row | 0.237 dB, 2.64 deg; Q2 row 0.036 dB, 1.83 deg in the make row-record run before the wiring | 0.234 dB, 2.85 deg; 0.037 dB, 0.32 deg (Ck2 on the strap at 75.71 um) |
+
+Every row stays met. vce_vswr_max lost 121 to 135 mV of its margin to the 2.0 V row at both phases (1.946 V at 90 deg, out3), and row_phase_spread 0.21 deg of its margin to 3 deg; the other fourteen vswr phases and the row bench at slow_cold and fast_hot were not run. The stack currents stay 3.8 % (output, 19.24 mA against 20 mA) and 5.5 % (driver, 5.67 mA against 6 mA) under their design values at tt; the bias was not changed. An emitter resistance in each reference equal in drop to its stack's DC emitter path (e1 bus and the emitter coil's DC resistance, 0.213 + 0.010 ohm on the output stack and 0.696 + 0.048 ohm on the driver) scales by the stack's current over the reference's: 6.4 x 0.223 = 1.43 ohm in the output reference's common emitter (7.1 ohm in each of its five units), 8 x 0.744 = 5.95 ohm in the driver reference's (11.9 ohm in each of its two units).
+
+Also run: `make gds extract`; `signoff run signoff/papstack28_core.toml --only drc,lvs` (DRC and LVS clean on bias, stack_driver and stack_output; a first try put TopVia1 cuts half a grid step off and failed TV1.b by 5 nm, so the stitch's TopVia1 array now starts on the grid); `signoff run signoff/papstack28_core.toml --only faults -j 2`: 2 of 2 planted faults caught (`PASS faults 2 of 2 items passed, 218 s`), with tests/faults/stack_emitter_open.patch made again against the new column (its context moved).
