@@ -14,7 +14,7 @@ xlstab_in rfin in_stab coil l=1n         ; with about 78 ohm of rppd, loads the 
 xlseries_in in_lser drv_b1 coil l=0.05n  ; from the block to the driver's base, for S11 over the band
 xdrv drv_b1_row drv_e1_row drv_c3_row drv_t2 drv_t3 vss stack_driver
 xwire_drv drv_b1 drv_e1 drv_c3 drv_b1_row drv_e1_row drv_c3_row wiring_stack_driver   ; drawn buses' R and L (generated)
-xle_drv drv_e1 vss coil l=60.38p   ; 70 pH with the e1 bus's 9.62 pH (wiring.sp): lifts the driver input near 40 ohm, and its share does not scale with device area
+xle_drv drv_e1 vss coil l=60.39p   ; 70 pH with the e1 bus's 9.61 pH (wiring.sp): lifts the driver input near 40 ohm, and its share does not scale with device area
 
 * output stage
 xmatch_inter drv_c3 out_b1 vss match_inter
