@@ -247,3 +247,15 @@ Runs (stacks and bias from the core configuration's extraction, capacitance only
 - `signoff sim signoff/papstack28.toml vswr --corner fast_hot --at vswr_phase=45`: the top output device peaks at 2.118 V after the change against 2.086 V before (out1 1.762 and 1.795 V, out2 1.952 and 1.976 V). At `--at vswr_phase=67.5`: 2.192 V after (out1 1.803, out2 1.991 V, settled). Before the change, out3 at 67.5 deg read 2.138 V but was not settled (5.5 mV to go), so that run printed no vce_vswr_max_v; out1 1.821 and out2 2.001 V. The row stays open in signoff/pending. The top device gains about 30 to 55 mV; the cause is not traced yet, but b3 now carries 4 fF more to vss beside the 22.9 fF Ck3, and Ck2 no longer has the strap that made it act as 86 fF. Solving Ck again on the new extraction is the next step.
 - `signoff sim signoff/papstack28.toml sparam --corner tt`: S21 23.24 dB at -186.0 deg, mu 1.160, S11 -12.15 dB, and over 30 seeds a gain sigma of 0.139 dB and a phase sigma of 1.22 deg. Before the change (`--samples 0`): 23.09 dB at -175.4 deg, mu 1.164, S11 -12.23 dB.
 - `signoff sim signoff/papstack28.toml row --corner tt` (design/wiring.py reading the new GDS): row_drive_spread 0.207 dB and row_phase_spread 2.29 deg (Q2 row 0.047 dB and 1.82 deg); slow_cold 0.195 dB and 2.25 deg, fast_hot 0.209 dB and 2.33 deg. Before, at tt: 0.229 dB and 2.03 deg (Q2 row 0.016 dB and 1.15 deg). Both readings put Ck at the middle of b2, where design/wiring.py lands a capacitor (the centre of its strap's cuts down to Metal1), so the earlier figure did not model Ck where it was drawn. The e1 joins and the b1 taps were fitted on the column without the tie slots, and are not fitted again here.
+
+## Crossed corners on the second version
+
+`make crossings` ran sparam, dcop, enable, loopgain, thermal, trim, model_ss, vswr (sixteen phases) and row at the four crossings of signoff/papstack28.toml (slow_cold at 85 C and at 3.465 V, fast_hot at -40 C and at 3.135 V) and at the two corners of crossings/papstack28.toml with the passives against the transistors, on the drawn core's extraction with the matches and coils as schematic (runs/crossings.log). 137 of the 142 verdicts (24 rows, each at six corners, pdc_bias at the four crossings of signoff/papstack28.toml alone) were met; four rows missed and one was not measured:
+
+- vce_en_rise, 1.547 V against 1.45 V at hbt_slow_passives_fast (`signoff sim crossings/papstack28.toml enable --corner hbt_slow_passives_fast`). The device is the driver reference's cascode (cd to ed): a scratch copy of that run's deck with each device's peak printed gives 1.547 V 23 ns after en rises, when the mirror's current reaches cd (2.57 V) before the driver stack draws its current, and 1.387 V once settled. At slow_cold, the same transistors at the same temperature and supply with the passives at wcs, the same cascode peaks at 1.384 V and settles at 1.205 V (`signoff sim signoff/papstack28.toml enable --corner slow_cold`, same scratch prints): cd settles 0.17 V higher with the passives at bcs (2.447 against 2.273 V, ed 1.07 V in both), and the turn-on step of cd, about 0.16 V, adds to it. As far as these runs show, the passives' corner raises cd's settled level; the likeliest part is the level shift between cd and the follower's base, rppd over rhigh, whose ratio moves with the resistors' corner, which no run here isolated. Not fixed.
+- trim_step_max, 3.182 % against 3.156 % at hbt_fast_passives_slow (`signoff sim crossings/papstack28.toml trim --corner hbt_fast_passives_slow`). The steps grow with the code, 3.142 % from 000 to 001 and 3.18 % from 110 to 111; at fast_hot, the same transistors with the passives at bcs, they are 3.124 to 3.138 % (`signoff sim signoff/papstack28.toml trim --corner fast_hot`). As far as these runs show, the passives' corner alone moves the largest step from 3.138 to 3.182 %; the likeliest part is the 2.1 kohm rppd between the pmos diode's drain and gate, whose drop grows with the code to correct each step and would correct too much at wcs, which no run here isolated. Not fixed.
+- vce_vswr_max, 2.225 V against 2.0 V at fast_hot at -40 C, 90 deg, on the top output device (`signoff sim signoff/papstack28.toml vswr --corner fast_hot --at temp=-40`); six of the sixteen phases, 22.5 to 135 deg, are over 2.0 V, and at 67.5 deg all three output devices are (2.114, 2.158 and 2.216 V). The load takes 13.4 dBm at 90 deg, against 12.3 dBm at hbt_fast_passives_slow (2.082 V there): as far as the runs show, the cold crossing's higher gain (S21 25.7 dB against 24.2 dB, sparam at the same two corners) drives the output stack further at the bench's fixed -10.5 dBm. This is the open vce_vswr_max row of signoff/pending, worse at the cold crossing.
+- vce_vswr_max at hbt_fast_passives_slow was not measured: at 270 deg the load power still had 0.0201 dB to go against the settling test's 0.02 dB after the bench's 520 cycles, so vce_vswr_max_v was withheld (every peak Vce settled, the largest 1.587 V). Three other phases there are over 2.0 V: 2.063 V at 67.5 deg, 2.082 V at 90 deg and 2.033 V at 112.5 deg. With 1,000 cycles (`signoff sim crossings/papstack28.toml vswr --corner hbt_fast_passives_slow --at vswr_phase=270 --at vs_cycles=1000`) the 270 deg run settles at 1.588 V.
+- row_phase_spread, 3.485 deg against 3 deg at fast_hot at -40 C (`signoff sim signoff/papstack28.toml row --corner fast_hot --at temp=-40`), from the Q1 row (Q2 row 1.54 deg), against 2.645 deg at fast_hot (`signoff sim signoff/papstack28.toml row --corner fast_hot`) with the same instance current (1.253 and 1.260 mA) and 2.11 to 2.65 deg at the other crossings. The cause was not traced further.
+
+The largest vce_vswr_max is 2.225 V at fast_hot at -40 C and 90 deg. The make target took 60 minutes of wall time with at most two simulations at once.
