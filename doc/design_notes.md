@@ -380,3 +380,15 @@ Runs, `signoff sim signoff/papstack28.toml BENCH --corner CORNER`, extracted sta
 Every row stays met. vce_vswr_max lost 121 to 135 mV of its margin to the 2.0 V row at both phases (1.946 V at 90 deg, out3), and row_phase_spread 0.21 deg of its margin to 3 deg; the other fourteen vswr phases and the row bench at slow_cold and fast_hot were not run. The stack currents stay 3.8 % (output, 19.24 mA against 20 mA) and 5.5 % (driver, 5.67 mA against 6 mA) under their design values at tt; the bias was not changed. An emitter resistance in each reference equal in drop to its stack's DC emitter path (e1 bus and the emitter coil's DC resistance, 0.213 + 0.010 ohm on the output stack and 0.696 + 0.048 ohm on the driver) scales by the stack's current over the reference's: 6.4 x 0.223 = 1.43 ohm in the output reference's common emitter (7.1 ohm in each of its five units), 8 x 0.744 = 5.95 ohm in the driver reference's (11.9 ohm in each of its two units).
 
 Also run: `make gds extract`; `signoff run signoff/papstack28_core.toml --only drc,lvs` (DRC and LVS clean on bias, stack_driver and stack_output; a first try put TopVia1 cuts half a grid step off and failed TV1.b by 5 nm, so the stitch's TopVia1 array now starts on the grid); `signoff run signoff/papstack28_core.toml --only faults -j 2`: 2 of 2 planted faults caught (`PASS faults 2 of 2 items passed, 218 s`), with tests/faults/stack_emitter_open.patch made again against the new column (its context moved).
+
+## Crossed corners on the second version
+
+`make crossings` ran sparam, dcop, enable, loopgain, thermal, trim, model_ss, vswr (sixteen phases) and row at the four crossings of signoff/papstack28.toml (slow_cold at 85 C and at 3.465 V, fast_hot at -40 C and at 3.135 V) and at the two corners of crossings/papstack28.toml with the passives against the transistors, on the drawn core's extraction with the matches and coils as schematic (runs/crossings.log). 137 of the 142 verdicts (24 rows, each at six corners, pdc_bias at the four crossings of signoff/papstack28.toml alone) were met; four rows missed and one was not measured:
+
+- vce_en_rise, 1.547 V against 1.45 V at hbt_slow_passives_fast (`signoff sim crossings/papstack28.toml enable --corner hbt_slow_passives_fast`). The device is the driver reference's cascode (cd to ed): a scratch copy of that run's deck with each device's peak printed gives 1.547 V 23 ns after en rises, when the mirror's current reaches cd (2.57 V) before the driver stack draws its current, and 1.387 V once settled. At slow_cold, the same transistors at the same temperature and supply with the passives at wcs, the same cascode peaks at 1.384 V and settles at 1.205 V (`signoff sim signoff/papstack28.toml enable --corner slow_cold`, same scratch prints): cd settles 0.17 V higher with the passives at bcs (2.447 against 2.273 V, ed 1.07 V in both), and the turn-on step of cd, about 0.16 V, adds to it. As far as these runs show, the passives' corner raises cd's settled level; the likeliest part is the level shift between cd and the follower's base, rppd over rhigh, whose ratio moves with the resistors' corner, which no run here isolated. Not fixed.
+- trim_step_max, 3.182 % against 3.156 % at hbt_fast_passives_slow (`signoff sim crossings/papstack28.toml trim --corner hbt_fast_passives_slow`). The steps grow with the code, 3.142 % from 000 to 001 and 3.18 % from 110 to 111; at fast_hot, the same transistors with the passives at bcs, they are 3.124 to 3.138 % (`signoff sim signoff/papstack28.toml trim --corner fast_hot`). As far as these runs show, the passives' corner alone moves the largest step from 3.138 to 3.182 %; the likeliest part is the 2.1 kohm rppd between the pmos diode's drain and gate, whose drop grows with the code to correct each step and would correct too much at wcs, which no run here isolated. Not fixed.
+- vce_vswr_max, 2.225 V against 2.0 V at fast_hot at -40 C, 90 deg, on the top output device (`signoff sim signoff/papstack28.toml vswr --corner fast_hot --at temp=-40`); six of the sixteen phases, 22.5 to 135 deg, are over 2.0 V, and at 67.5 deg all three output devices are (2.114, 2.158 and 2.216 V). The load takes 13.4 dBm at 90 deg, against 12.3 dBm at hbt_fast_passives_slow (2.082 V there): as far as the runs show, the cold crossing's higher gain (S21 25.7 dB against 24.2 dB, sparam at the same two corners) drives the output stack further at the bench's fixed -10.5 dBm. This is the open vce_vswr_max row of signoff/pending, worse at the cold crossing.
+- vce_vswr_max at hbt_fast_passives_slow was not measured: at 270 deg the load power still had 0.0201 dB to go against the settling test's 0.02 dB after the bench's 520 cycles, so vce_vswr_max_v was withheld (every peak Vce settled, the largest 1.587 V). Three other phases there are over 2.0 V: 2.063 V at 67.5 deg, 2.082 V at 90 deg and 2.033 V at 112.5 deg. With 1,000 cycles (`signoff sim crossings/papstack28.toml vswr --corner hbt_fast_passives_slow --at vswr_phase=270 --at vs_cycles=1000`) the 270 deg run settles at 1.588 V.
+- row_phase_spread, 3.485 deg against 3 deg at fast_hot at -40 C (`signoff sim signoff/papstack28.toml row --corner fast_hot --at temp=-40`), from the Q1 row (Q2 row 1.54 deg), against 2.645 deg at fast_hot (`signoff sim signoff/papstack28.toml row --corner fast_hot`) with the same instance current (1.253 and 1.260 mA) and 2.11 to 2.65 deg at the other crossings. The cause was not traced further.
+
+The largest vce_vswr_max is 2.225 V at fast_hot at -40 C and 90 deg. The make target took 60 minutes of wall time with at most two simulations at once.
