@@ -64,7 +64,7 @@ VKNEE = 0.38
 # values are those of its unstrapped buses: with the straps' 17.9 and 21.9 fF no load line of the
 # driver reaches its power, so its Ck stand as solved before (design notes).
 WIRING = {
-    "output": dict(b=(21.85e-15, 27.28e-15), c=(20.78e-15, 22.65e-15)),
+    "output": dict(b=(26.68e-15, 33.42e-15), c=(19.82e-15, 21.70e-15)),
     "driver": dict(b=(12.38e-15, 12.59e-15), c=(15.21e-15, 16.36e-15)),
 }
 
@@ -73,8 +73,8 @@ WIRING = {
 # three positions' peaks there (runs/ck_vswr.log). The report prints the method's Ck beside them.
 # {(stack, cell): (side um, where it was chosen)}
 CHOSEN_ELSEWHERE = {
-    ("output", 2): (5.72, "3:1 at 67.5 deg, fast_hot, runs/ck_vswr.log"),
-    ("output", 3): (2.255, "3:1 at 67.5 deg, fast_hot, runs/ck_vswr.log"),
+    ("output", 2): (5.11, "3:1 at 90 deg, fast_hot, runs/ck_vswr.log"),
+    ("output", 3): (1.58, "3:1 at 90 deg, fast_hot, runs/ck_vswr.log"),
 }
 
 # Everything else is read from the netlists at run time (read_netlists): Nx and the count

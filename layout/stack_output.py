@@ -3,8 +3,8 @@ from stack_column import draw
 
 # device sizes, as in spice/stack_output.sp
 NX = 2
-CK2_SIDE = 5.72     # 50.0 fF and 8.0 fF: chosen at the worst 3:1 phase on the extracted core (runs/ck_vswr.log)
-CK3_SIDE = 2.255
+CK2_SIDE = 5.11      # 40.0 fF and 4.0 fF: chosen at the worst 3:1 phase on the extracted core (runs/ck_vswr.log)
+CK3_SIDE = 1.58
 RFEED_W = 1.0
 RFEED_L = 4.0
 

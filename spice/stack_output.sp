@@ -58,12 +58,12 @@ xq3o c3 b3 c2 vss npn13G2 Nx=2
 xq3p c3 b3 c2 vss npn13G2 Nx=2
 
 * base terminations
-* Ck sits at the middle of its base bus, beside 21.9 and 27.3 fF of strapped bus wiring (extracted). The stacked-cell
-* method puts 75.8 and 19.4 fF here for the 50 ohm load's 1 dB point; Ck is instead chosen where the peak Vce binds,
+* Ck sits at the middle of its base bus, beside 26.7 and 33.4 fF of strapped bus wiring (extracted). The stacked-cell
+* method puts 70.9 and 13.2 fF here for the 50 ohm load's 1 dB point; Ck is instead chosen where the peak Vce binds,
 * at the worst phase of the 3:1 load at fast_hot, so that the three positions peak alike there (runs/ck_vswr.log):
 * smaller Ck moves swing down the stack, from Q3 to Q2 and from Q2 to Q1. At 50 ohm the peaks then spread a little more.
-xck2 b2 vss cap_cmim w=5.72u l=5.72u   ; 50.0 fF, balances Q1 and Q2 into 3:1 at 67.5 deg (vswr, fast_hot)
-xck3 b3 vss cap_cmim w=2.255u l=2.255u   ; 8.0 fF, balances Q2 and Q3 there
+xck2 b2 vss cap_cmim w=5.11u l=5.11u   ; 40.0 fF, with Ck3 brings Q1 and Q3 within 15 mV into 3:1 at 90 deg (vswr, fast_hot)
+xck3 b3 vss cap_cmim w=1.58u l=1.58u   ; 4.0 fF, twice the smallest legal cap_cmim; Q3 still peaks highest there, Q2 lowest
 xrfeed2 t2 b2 vss rppd w=1u l=4u   ; 1.1 kohm keeps Ib*R near 32 mV at 20 mA, because the top tap sits within 0.1 V of the rail at slow_cold
 xrfeed3 t3 b3 vss rppd w=1u l=4u
 
