@@ -1,16 +1,25 @@
-"""papstack28 macro, first part: every drawn leaf cell placed by instance from its GDS in build/gds/, and each
-of their ports raised to TopMetal2, which no leaf cell uses, on a via stack placed where every metal between is
-clear of the cell's other nets (or at the end of a straight piece of the port's own metal run out past the
-cell's edge where no such place exists). Every cell's size and pins are read from its GDS at run time: each
+"""papstack28 macro: every drawn leaf cell placed by instance from its GDS in build/gds/, the eight coils' sites,
+the vcc and vss rails, the wiring and the pins; writes build/gds/papstack28_macro.gds, doc/layout_papstack28_macro.png
+and the LEF abstract build/lef/papstack28_macro.lef (run by `make gds` after the leaf cells).
+
+Ports: each leaf cell's ports rise to TopMetal2, which no leaf cell uses, on a via stack placed where every metal
+between is clear of the cell's other nets (or at the end of a straight piece of the port's own metal run out past
+the cell's edge where no such place exists). Every cell's size and pins are read from its GDS at run time: each
 port net's shapes come from KLayout's connectivity of the cell's metals and labels.
 
-Not yet drawn: the coils' sites (site() below draws one, but no site is placed), the TopMetal1 and TopMetal2
-wires between the ports, the vcc and vss rails, the macro's pins and the LEF abstract. The script is not run
-by `make gds` (this folder keeps it out of the Makefile's LAYOUTS) and its GDS has no configuration yet.
+Coil sites: the kit's inductor2 PCell at each coil's value gives the keep-out octagon, drawn on the no-fill
+layers of every metal and of Activ and GatPoly; nothing of the macro is drawn inside a site's box. Each coil's
+two terminals are TopMetal2 pins labelled with their nets (the macro's LVS schematic, spice/papstack28_macro.sp,
+has them as pins; the level above joins them through its coils). The coils are simulated as lumped models.
 
-Floor plan (signal left to right): rfin on the left edge, the input match, the driver stack, the intercell
-match, the output stack, the output match, rfout on the right edge; the bias block below the two stacks,
-mirrored so that the driver's reference loop is on the driver's side and the output's on the output stack's.
+Floor plan, from the bottom: the logic, vcc and vss pins on the bottom edge and the vss rail; a row with the
+input stabiliser and series coils, the two emitter coils under their stacks' emitter pads and the bias block;
+channel A; the RF row (rfin on the left edge, the input match, the driver stack, the intercell match in the gap,
+the output stack, the output match, rfout on the right edge); channel B; a row with the two chokes over their
+stacks' collector pads, the output series coil and the output stabiliser coil. Every pad or terminal reaches its
+net's TopMetal1 track in the channel next to it by a straight TopMetal2 stub, with TopVia2 where they meet; vss
+and vcc rise from channel A to channel B right of the output stack. The script checks the spacing between nets
+on the two top metals and that no wire enters a site before it writes anything, and stops on a finding.
 """
 import math
 import os
@@ -58,7 +67,7 @@ TEXT = (63, 0)
 
 DROP = 3.0                 # via-stack pad to TopMetal2: one TopVia2 and 3 x 3 TopVia1 (10 and 12.6 mA)
 WIRE = 4.0                 # TopMetal1 and TopMetal2 wires: 60 mA and more, above every net's current
-RAIL = 8.0                 # vcc and vss rails on TopMetal2, 128 mA
+RAIL = 8.0                 # the vss rail along the bottom on TopMetal1: 120 mA, twice the macro's supply current
 GAP = 6.0                  # between a wire and another net's wire or cell, over TopMetal2's 2 um space
 
 # coils (spice/papstack28.sp): the kit's two-port inductor PCell (inductor2), 4 um TopMetal2 at the PCell's
@@ -200,11 +209,13 @@ def find_drops(nets, every, net, count, claimed, side, half=WIRE / 2 + 2.5):
             cx = box.center().x
             column = pya.Box(cx - um(half), bbox.bottom - um(50), cx + um(half), box.top) if side == "down" \
                 else pya.Box(cx - um(half), box.bottom, cx + um(half), bbox.top + um(50))
-            if any(other != net and column.overlaps(c) for other, c in claimed):
+            if any(other != net and (column.overlaps(c) or box.enlarged(um(GAP), um(GAP)).overlaps(c))
+                   for other, c in claimed):
                 continue
             if any(f[0].enlarged(um(GAP), um(GAP)).overlaps(box) for f in found):
                 continue
-            found.append((box, start, core.bbox(), None))
+            found.append((box, start, core, None))
+            claimed.append((net, column))          # a later port's pad may not sit in this column either
         if len(found) >= count:
             break
     if not found:
@@ -258,6 +269,9 @@ class Macro(Block):
         self.wires = {}            # net: [(metal, DBox)] of the macro's own metal, for the LEF and checks
         self.pins = {}             # net: [(metal, DBox)] labelled
         self.sites = []            # (name, DBox of the keep-out)
+        self.terms = {}            # coil name: {net: ("TopMetal2", terminal DBox)}
+        self.routes = []           # (net, metal, DBox) of the wiring between cells, for the checks below
+        self.placed = {}           # via: [DBox] of the cuts drawn by this script
 
     def lay(self, metal):
         return self.layout.layer(GDS[metal], 0)
@@ -268,7 +282,9 @@ class Macro(Block):
         self.wires.setdefault(net, []).append((metal, b))
         return b
 
-    def cuts(self, via, b):
+    def cuts(self, via, b, inside=None):
+        """A centred array of cuts in the box b (um); where inside (a Region in dbu) is given, only the cuts
+        that lie wholly in it."""
         size, space, below, above = CUT[via]
         enc = max(below, above)
         nx = max(0, math.floor((b.width() - 2 * enc + space) / (size + space) + 1e-9))
@@ -279,22 +295,28 @@ class Macro(Block):
         x0 = (b.left + b.right - (nx * pitch - space)) / 2
         y0 = (b.bottom + b.top - (ny * pitch - space)) / 2
         shapes = self.top.shapes(self.lay(via))
+        count = 0
         for i in range(nx):
             for j in range(ny):
                 x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
-                shapes.insert(pya.DBox(x, y, x + size, y + size))
-        return nx * ny
+                cut = pya.DBox(x, y, x + size, y + size)
+                if inside is not None and not (pya.Region(cut.to_itype(0.001)) - inside).is_empty():
+                    continue
+                # where two via squares of one net overlap, a cut too near one already drawn is left out
+                near = cut.enlarged(space - 0.001, space - 0.001)
+                if any(near.overlaps(c) for c in self.placed.setdefault(via, [])):
+                    count += any(b.contains(c.p1) and b.contains(c.p2) and near.overlaps(c) for c in self.placed[via])
+                    continue
+                self.placed[via].append(cut)
+                shapes.insert(cut)
+                count += 1
+        if count < 1:
+            raise ValueError(f"no {via} cut fits in {b}")
+        return count
 
     def pin(self, net, metal, b):
         self.pins.setdefault(net, []).append((metal, b))
         self.top.shapes(self.layout.layer(GDS[metal], 25)).insert(pya.DText(net, b.center().x, b.center().y))
-
-    def tm2_to_tm1(self, net, x, y, half):
-        """TopMetal1 and TopMetal2 squares at x, y joined by TopVia2."""
-        b = pya.DBox(x - half, y - half, x + half, y + half)
-        self.box(net, "TopMetal1", b.left, b.bottom, b.right, b.top)
-        self.box(net, "TopMetal2", b.left, b.bottom, b.right, b.top)
-        self.cuts("TopVia2", b)
 
     def place(self, path, x, y, mirror=False, rot=0):
         """A leaf cell from its GDS, with the lower left corner of its box at x, y; returns the instance's
@@ -328,7 +350,10 @@ def drop_stack(macro, net, trans, box, start, core, ext):
         macro.box(net, start, b.left, b.bottom, b.right, b.top)
         macro.cuts(VIAS[METALS.index(start)], b)
     else:
-        macro.cuts(VIAS[METALS.index(start)], dbox(core, trans))
+        # the first cuts only where the net's own metal encloses them by the via's endcap enclosure
+        inside = core.merged().sized(-um(CUT[VIAS[METALS.index(start)]][2])).transformed(
+            trans.to_itrans(0.001))
+        macro.cuts(VIAS[METALS.index(start)], dbox(core.bbox(), trans), inside)
     levels = METALS[METALS.index(start):]
     for i, metal in enumerate(levels):
         if i > 0:
@@ -357,6 +382,7 @@ def site(macro, name, x, y, flip):
     bb = keep.transformed(trans)
     trans = pya.DCplxTrans(pya.DVector(snap(x - bb.left), snap(y - bb.bottom))) * trans
     outline = octagon.to_dtype(lay.dbu).transformed(trans)
+    outline = pya.DPolygon([pya.DPoint(snap(p.x), snap(p.y)) for p in outline.each_point_hull()])
     for layer, purpose in NOFILL:
         macro.top.shapes(macro.layout.layer(layer, purpose)).insert(outline)
     box = keep.transformed(trans)
@@ -372,37 +398,48 @@ def site(macro, name, x, y, flip):
         # the terminal pad: the PCell's pin box, 4 um long outside the keep-out
         y1, y2 = (t.bottom - 3.0, box.bottom) if not flip else (box.top, t.top + 3.0)
         b = macro.box(net, term_layer, t.left, y1, t.right, y2)
-        macro.pin(net, term_layer, b)
-        out[net] = (term_layer, b)
+        if term_layer == "TopMetal1":          # the pin on TopMetal2 over it, joined by TopVia2
+            macro.box(net, "TopMetal2", b.left, b.bottom, b.right, b.top)
+            macro.cuts("TopVia2", b)
+        macro.pin(net, "TopMetal2", b)
+        out[net] = ("TopMetal2", b)
+    macro.terms[name] = out
     return out
 
 
 def width_for(net):
+    """A track's or stub's width: the net's current at TopMetal1's density with 1 um more, at least WIRE."""
     return max(WIRE, math.ceil(NET_MA.get(net, SIGNAL_MA) / JMAX["TopMetal1"] + 1))
 
 
-def stub(macro, net, pad, y, w):
-    """A vertical TopMetal2 wire from a pad (metal, DBox) to the level y, with TopVia2 where the pad is
-    TopMetal1."""
-    metal, b = pad
-    x = b.center().x
-    if metal == "TopMetal1":
-        macro.box(net, "TopMetal2", b.left, b.bottom, b.right, b.top)
-        macro.cuts("TopVia2", b)
-    macro.box(net, "TopMetal2", x - w / 2, min(b.bottom, y - w / 2), x + w / 2, max(b.top, y + w / 2))
-    return x
+# which way each port's column runs from its pad: to the channel below the cell ("down") or above it ("up")
+UP = {("bias", p) for p in ["drv_b1", "drv_t2", "drv_t3", "out_b1", "out_t2", "out_t3"]} | \
+     {("stack_driver", "c3"), ("stack_driver", "vss"), ("stack_output", "c3"), ("stack_output", "vss"),
+      ("match_in", "vss"),
+      ("match_out", "lser"), ("match_out", "rfout"), ("match_out", "stab"), ("match_out", "vss")}
+
+PITCH_GAP = 6.0            # between two tracks of a channel, and between a row and the channel's first track
 
 
-def join(macro, net, pads, y, extra_x=()):
-    """Every pad joined by a vertical TopMetal2 stub to a TopMetal1 trunk at y, with TopVia2 at each stub."""
-    w = width_for(net)
-    xs = [stub(macro, net, pad, y, w) for pad in pads] + list(extra_x)
-    macro.box(net, "TopMetal1", min(xs) - w / 2, y - w / 2, max(xs) + w / 2, y + w / 2)
-    for x in xs:
-        b = pya.DBox(x - w / 2, y - w / 2, x + w / 2, y + w / 2)
-        macro.box(net, "TopMetal2", b.left, b.bottom, b.right, b.top)
-        n = macro.cuts("TopVia2", b)
-        assert n * IMAX_CUT["TopVia2"] >= NET_MA.get(net, SIGNAL_MA), net
+class Channel:
+    """Horizontal TopMetal1 tracks between two rows, each held by one net over an x interval; a track is
+    shared by nets whose intervals lie GAP apart."""
+
+    def __init__(self, y0):
+        self.y0 = y0
+        self.tracks = []           # [y, width, [(x1, x2, net)]]
+
+    def take(self, net, x1, x2, w):
+        for t in self.tracks:
+            if t[1] >= w and all(x2 + w / 2 + GAP < a or x1 - w / 2 - GAP > b for a, b, _ in t[2]):
+                t[2].append((x1, x2, net))
+                return t[0]
+        y = (self.tracks[-1][0] + self.tracks[-1][1] / 2 if self.tracks else self.y0) + PITCH_GAP + w / 2
+        self.tracks.append([y, w, [(x1, x2, net)]])
+        return y
+
+    def top(self):
+        return self.tracks[-1][0] + self.tracks[-1][1] / 2 + PITCH_GAP if self.tracks else self.y0
 
 
 def main():
@@ -416,32 +453,15 @@ def main():
     def dims(name):
         return sizes[name].width(), sizes[name].height()
 
-    # floor plan
-    wb, hb = dims("bias")
-    wd, hd = dims("stack_driver")
-    wo, ho = dims("stack_output")
-    wm, hm = dims("match_in")
-    y_bias = 40.0                       # over the vss rail and the logic pins' stubs
-    y_stack = y_bias + hb + 80.0        # channel for the reference feeds between the bias and the stacks
-    gap = 70.0                          # between the stacks: the intercell match, under its choke
-    x_drv = 20.0 + wm + 10.0 + 100.0    # the input match and its series coil's site to the left
-    x_out = x_drv + wd + gap
-    x_bias = (x_drv + wd + x_out) / 2 - wb / 2
-    place = {
-        "match_in": (20.0, y_stack, True),
-        "stack_driver": (x_drv, y_stack, True),
-        "match_inter": (x_drv + wd + (gap - dims("match_inter")[0]) / 2, y_stack + hd + 20.0, False),
-        "stack_output": (x_out, y_stack, False),
-        "match_out": (x_out + wo + 120.0, y_stack, False),
-        "bias": (x_bias, y_bias, True),
-    }
-    trans = {}
-    for name, (x, y, mirror) in place.items():
-        trans[name], _ = macro.place(os.path.join("build", "gds", name + ".gds"), x, y, mirror=mirror)
+    # coil sites' sizes: a scratch macro draws each once
+    scratch = Macro()
+    ssize = {}
+    for name in COILS:
+        site(scratch, name, 300.0 * len(scratch.sites), 0.0, False)
+        ssize[name] = (scratch.sites[-1][1].width(), scratch.sites[-1][1].height())
 
-    # ports rise to TopMetal2
-    pads = {}
-    claimed = []
+    # ports rise to TopMetal2, in each cell's own frame
+    cellpads = {}
     for name in ["stack_driver", "stack_output", "match_in", "match_inter", "match_out", "bias"]:
         lay = pya.Layout()
         lay.read(os.path.join("build", "gds", name + ".gds"))
@@ -452,19 +472,355 @@ def main():
                 raise SystemExit(f"{SCRIPT}: {name} has no labelled net {port}")
             count = max(1, math.ceil(NET_MA.get(net, SIGNAL_MA) / 10.0)) if name.startswith("stack") and \
                 port in ("e1", "c3") else 1
-            side = "up" if port in ("c3",) else "down"
+            side = "up" if (name, port) in UP else "down"
             found = find_drops(nets, every, port, count, claimed, side, width_for(net) / 2 + 2.5)
             if not found:
                 raise SystemExit(f"{SCRIPT}: no via-stack site for {name}.{port}")
             for box, start, core, ext in found:
-                b = drop_stack(macro, net, trans[name], box, start, core, ext)
-                pads.setdefault(net, []).append(("TopMetal2", b))
                 claimed.append((port, box if ext is None else ext))
-            print(f"{SCRIPT}: {name}.{port} ({net}): {len(found)} site(s) from {found[0][1]}")
-    for net, plist in sorted(pads.items()):
-        print(net, [(round(b.center().x, 1), round(b.center().y, 1)) for _, b in plist])
+            cellpads[(name, port)] = (net, side, found)
+
+    MIRROR = {"match_in": True, "stack_driver": True, "match_inter": False, "stack_output": False,
+              "match_out": False, "bias": False}
+
+    def pads_of(name, trans):
+        """{port: [TopMetal2 pad DBox]} of a placed cell, drawing its via stacks."""
+        out = {}
+        for (cell, port), (net, side, found) in cellpads.items():
+            if cell == name:
+                out[port] = [drop_stack(macro, net, trans, box, start, core, ext) for box, start, core, ext in found]
+        return out
+
+    def rel(name, port, mirror):
+        """Centre of a port's first pad relative to the cell's placed lower left corner."""
+        trans = pya.DCplxTrans(1.0, 180 if mirror else 0, mirror, 0, 0)
+        bb = sizes[name].transformed(trans)
+        c = dbox(cellpads[(name, port)][2][0][0], trans).center()
+        return c.x - bb.left, c.y - bb.bottom
+
+    def px_rel(cell, port):
+        trans = pya.DCplxTrans(1.0, 180 if MIRROR[cell] else 0, MIRROR[cell], 0, 0)
+        bb = sizes[cell].transformed(trans)
+        return [dbox(f[0], trans).center().x - bb.left for f in cellpads[(cell, port)][2]]
+
+    # sites' terminal x, relative to the keep-out box's left edge: the top row's terminals on the bottom face,
+    # the bottom row's (turned by half a turn) on the top face
+    term_rel = {}
+    flipped = Macro()
+    for name in COILS:
+        flip = name in ("lstab_in", "lseries_in", "le_drv", "le_out")
+        site(flipped, name, 300.0 * len(flipped.sites), 0.0, flip)     # apart, each on its own
+        b = flipped.sites[-1][1]
+        for net, (metal, t) in flipped.terms[name].items():
+            term_rel[(name, net)] = t.center().x - b.left
+
+    # floor plan, from the bottom: the logic pins and the vss rail; the bottom row (the input stabiliser and
+    # series coils, the two emitter coils under their stacks' emitter pads, the bias block); channel A; the
+    # RF row (rfin, input match, driver, intercell match, output stack, output match, rfout); channel B; the
+    # top row (the two chokes over their stacks' collectors, the output series and stabiliser coils).
+    wb, hb = dims("bias")
+    wd, hd = dims("stack_driver")
+    wo, ho = dims("stack_output")
+    wm, hm = dims("match_in")
+    y_rail = 16.0                       # centre of the vss rail (RAIL wide), under the trim pins' pads
+    y_bias = 44.0                       # over the rail; the trim pins' pads lie up to 9 um below the block
+    top_a = y_bias + hb                 # the bottom row's top: sites top-aligned with the bias block
+    xs = {"lstab_in": 0.0}
+    xs["lseries_in"] = xs["lstab_in"] + ssize["lstab_in"][0] + 10.0      # 10 um between keep-out boxes
+    xs["le_drv"] = xs["lseries_in"] + ssize["lseries_in"][0] + 25.0      # the driver's t2 column between
+    xs["le_out"] = xs["le_drv"] + ssize["le_drv"][0] + 40.0               # the stacks' gap above
+    xs["bias"] = xs["le_out"] + ssize["le_out"][0] + 10.0
+    # stacks: emitter pads over their coil's emitter terminal
+    # the stacks: each emitter coil's emitter terminal under its stack's leftmost emitter pad (its vss terminal,
+    # 6.1 um to the left, clear of the pads' columns)
+    x_drv = xs["le_drv"] + term_rel[("le_drv", "drv_e1")] - min(px_rel("stack_driver", "e1"))
+    x_out = max(xs["le_out"] + term_rel[("le_out", "out_e1")] - min(px_rel("stack_output", "e1")),
+                x_drv + wd + 36.0)                                       # room for the intercell match
+    # the input match with its series-coil pad over the series coil's terminal
+    x_min = xs["lseries_in"] + term_rel[("lseries_in", "in_lser")] - rel("match_in", "lser", True)[0]
+    # terminals going to channel A (below the RF row) and channel B (above it): net: [(x, cell or site, port)]
+    gap_x = x_drv + wd + 4.0                                             # the intercell match in the gap
+    x_mi = gap_x + (x_out - x_drv - wd - 8.0 - dims("match_inter")[0]) / 2
+    # the bias block moved right until each column it raises to channel A is 12 um from the stacks' columns
+    # coming down into it
+    down = [x_drv + v for p in ("b1", "e1", "t2", "t3") for v in px_rel("stack_driver", p)] + \
+        [x_out + v for p in ("b1", "e1", "t2", "t3") for v in px_rel("stack_output", p)]
+    ups = [v for p in ("drv_b1", "drv_t2", "drv_t3", "out_b1", "out_t2", "out_t3", "vcc") for v in px_rel("bias", p)]
+    while any(abs(xs["bias"] + u - d) < 12.0 for u in ups for d in down):
+        xs["bias"] += 1.0
+    # vss and vcc from channel A up to channel B, right of the output stack and its t2 pad
+    x_link_0 = max(x_out + wo, x_out + max(px_rel("stack_output", "t2"))) + 14.0
+    x_link_rail = xs["le_drv"] + ssize["le_drv"][0] + 20.0             # vss from channel A down to the rail
+    # top row: each choke over its stack's collector pads, then the output series and stabiliser coils
+    tx = {}
+    tx["choke_drv"] = x_drv + min(px_rel("stack_driver", "c3")) - term_rel[("choke_drv", "drv_c3")]
+    c3_out = px_rel("stack_output", "c3")
+    tx["choke_out"] = max(x_out + sum(c3_out) / len(c3_out) - term_rel[("choke_out", "out_c3")],
+                          tx["choke_drv"] + ssize["choke_drv"][0] + 10.0)
+    tx["lseries_out"] = tx["choke_out"] + ssize["choke_out"][0] + 10.0
+    tx["lstab_out"] = tx["lseries_out"] + ssize["lseries_out"][0] + 10.0
+    x_mo = max(tx["lseries_out"] + term_rel[("lseries_out", "out_lser")] - rel("match_out", "lser", False)[0],
+               x_link_0 + 24.0)              # room for the two links
+    x_cell = {"match_in": x_min, "stack_driver": x_drv, "match_inter": x_mi, "stack_output": x_out,
+              "match_out": x_mo, "bias": xs["bias"]}
+
+    def px(cell, port):
+        trans = pya.DCplxTrans(1.0, 180 if MIRROR[cell] else 0, MIRROR[cell], 0, 0)
+        bb = sizes[cell].transformed(trans)
+        return [dbox(f[0], trans).center().x - bb.left + x_cell[cell] for f in cellpads[(cell, port)][2]]
+
+    def columns():
+        A, B = {}, {}
+        for (cell, port), (net, side, found) in cellpads.items():
+          if cell == "bias":
+              if port in ("drv_b1", "drv_t2", "drv_t3", "out_b1", "out_t2", "out_t3", "vcc"):
+                  A.setdefault(net, []).extend(px(cell, port))
+          elif cell == "match_inter":
+              (B if port in ("in", "vss") else A).setdefault(net, []).extend(px(cell, port))
+          else:
+              (B if (cell, port) in UP else A).setdefault(net, []).extend(px(cell, port))
+        for name in ["lstab_in", "lseries_in", "le_drv", "le_out"]:
+            for net in COILS[name][1:]:
+                A.setdefault(net, []).append(xs[name] + term_rel[(name, net)])
+        for name in ["choke_drv", "choke_out", "lseries_out", "lstab_out"]:
+            for net in COILS[name][1:]:
+                B.setdefault(net, []).append(tx[name] + term_rel[(name, net)])
+        # vss and vcc rise from channel A to channel B at the first places right of the output stack that are
+        # 12 um from every other column
+        taken = [v for d in (A, B) for vals in d.values() for v in vals]
+        x_link_vss = x_link_0
+        while any(abs(x_link_vss - v) < 12.0 for v in taken):
+            x_link_vss += 1.0
+        x_link_vcc = x_link_vss + 12.0
+        while any(abs(x_link_vcc - v) < 12.0 for v in taken):
+            x_link_vcc += 1.0
+        return A, B, x_link_vss, x_link_vcc
+
+    # the output match moved right until both links have room left of it
+    while True:
+        A, B, x_link_vss, x_link_vcc = columns()
+        if x_link_vcc + 12.0 < x_cell["match_out"]:
+            break
+        x_cell["match_out"] += 1.0
+    x_mo = x_cell["match_out"]
+    A["vss"] += [x_link_vss, x_link_rail]
+    B["vss"].append(x_link_vss)
+    A["vcc"].append(x_link_vcc)
+    B["vcc"].append(x_link_vcc)
+    A["rfin"].append(0.0)               # the rfin pin on the left edge
+    x_right = max(xs["bias"] + wb, tx["lstab_out"] + ssize["lstab_out"][0], x_mo + wm) + 10.0
+    B["rfout"].append(x_right)          # the rfout pin on the right edge
+
+    chan_a, chan_b = Channel(top_a), None
+    # vss takes channel A's lowest track: the emitter coils' vss terminals sit beside their emitter terminals
+    # and rise no further than it, under the stacks' emitter pads coming down
+    ya = {net: chan_a.take(net, min(v), max(v), width_for(net))
+          for net, v in sorted(A.items(), key=lambda kv: (kv[0] != "vss", min(kv[1])))}
+    y_rf = chan_a.top()
+    h_rf = max(hd, ho, hm)
+    chan_b = Channel(y_rf + h_rf)
+    yb = {net: chan_b.take(net, min(v), max(v), width_for(net))
+          for net, v in sorted(B.items(), key=lambda kv: min(kv[1]))}
+    top_b = chan_b.top()
+
+    # cells and sites
+    trans = {}
+    y_cell = {"match_in": y_rf, "stack_driver": y_rf, "stack_output": y_rf, "match_out": y_rf, "bias": y_bias,
+              "match_inter": y_rf + (ho - dims("match_inter")[1]) / 2}
+    pads = {}
+    for name in CELLS:
+        trans[name], _ = macro.place(os.path.join("build", "gds", name + ".gds"), x_cell[name], y_cell[name],
+                                     mirror=MIRROR[name])
+        for port, boxes in pads_of(name, trans[name]).items():
+            pads[(name, port)] = boxes
+    for name in ["lstab_in", "lseries_in", "le_drv", "le_out"]:
+        site(macro, name, xs[name], top_a - ssize[name][1], True)
+    for name in ["choke_drv", "choke_out", "lseries_out", "lstab_out"]:
+        site(macro, name, tx[name], top_b, False)
+
+    def route(net, metal, x1, y1, x2, y2):
+        b = macro.box(net, metal, x1, y1, x2, y2)
+        macro.routes.append((net, metal, b))
+        return b
+
+    def drop(net, x, y_from, y_to, w, ws, amps):
+        """A TopMetal2 stub from y_from to a TopMetal1 track at y_to (w wide), with TopVia2 where they meet."""
+        size, space, below, above = CUT["TopVia2"]
+        cols = math.floor((ws - 2 * below + space) / (size + space) + 1e-9)
+        rows = math.ceil(amps / IMAX_CUT["TopVia2"] / cols - 1e-9)
+        h = max(w, snap(rows * (size + space) - space + 2 * below + 0.01))   # taller than the track where
+        # the stub's width holds too few cuts for its current
+        route(net, "TopMetal2", x - ws / 2, min(y_from, y_to - h / 2), x + ws / 2, max(y_from, y_to + h / 2))
+        b = pya.DBox(x - ws / 2, y_to - h / 2, x + ws / 2, y_to + h / 2)
+        # TopMetal1 on to the pad or terminal where it would end nearer to it than TopMetal1's space (a notch)
+        t1 = pya.DBox(b.left, min(b.bottom, y_from) if y_from < b.bottom and b.bottom - y_from < 2.5 else b.bottom,
+                      b.right, max(b.top, y_from) if y_from > b.top and y_from - b.top < 2.5 else b.top)
+        route(net, "TopMetal1", t1.left, t1.bottom, t1.right, t1.top)
+        n = macro.cuts("TopVia2", b)
+        assert n * IMAX_CUT["TopVia2"] >= amps, (net, n, amps)
+
+    def pin(net, b):
+        macro.pin(net, "TopMetal2", b)
+
+    # every pad and terminal to its channel's track, and the tracks
+    for chan, ys in (("A", ya), ("B", yb)):
+        for net, y in ys.items():
+            w = width_for(net)
+            xs_net = []
+            for (cell, port), boxes in pads.items():
+                pnet = CELLS[cell][port]
+                if pnet != net:
+                    continue
+                go = ("B" if port in ("in", "vss") else "A") if cell == "match_inter" else \
+                    ("A" if cell == "bias" else ("B" if (cell, port) in UP else "A"))
+                if cell == "bias" and port not in ("drv_b1", "drv_t2", "drv_t3", "out_b1", "out_t2", "out_t3", "vcc"):
+                    continue
+                if go != chan:
+                    continue
+                # a pad's current: a stack's e1 and c3 share it among their pads; the bias block's supply pads
+                # carry its own; every other port a signal's
+                amps = NET_MA[net] / len(boxes) if cell.startswith("stack") and port in ("e1", "c3") else \
+                    BIAS_MA if cell == "bias" and port in ("vcc", "vss") else SIGNAL_MA
+                for b in boxes:
+                    drop(net, b.center().x, b.center().y, y, w, max(WIRE, math.ceil(amps / JMAX["TopMetal2"])), amps)
+                    xs_net.append(b.center().x)
+            for name, terms in macro.terms.items():
+                if net in terms and ((chan == "A") == (name in ("lstab_in", "lseries_in", "le_drv", "le_out"))):
+                    t = terms[net][1]
+                    # a coil carries its stack node's current (a choke its stack's, an emitter coil its
+                    # stack's), not the whole rail's
+                    amps = max(NET_MA.get(n, SIGNAL_MA) for n in COILS[name][1:] if n not in ("vcc", "vss"))
+                    drop(net, t.center().x, t.top if chan == "A" else t.bottom, y, w, t.width(), amps)
+                    xs_net.append(t.center().x)
+            if net == "vss":
+                for xl in ([x_link_vss, x_link_rail] if chan == "A" else [x_link_vss]):
+                    drop(net, xl, y, y, w, w, NET_MA["vss"])
+                    xs_net.append(xl)
+            if net == "vcc":
+                drop(net, x_link_vcc, y, y, w, w, NET_MA["vcc"])
+                xs_net.append(x_link_vcc)
+            if net == "rfin":
+                xs_net.append(w / 2)
+                drop(net, w / 2, y, y, w, w, SIGNAL_MA)
+                pin(net, route(net, "TopMetal2", 0.0, y - w / 2, w, y + w / 2))
+            if net == "rfout":
+                xs_net.append(x_right - w / 2)
+                drop(net, x_right - w / 2, y, y, w, w, SIGNAL_MA)
+                pin(net, route(net, "TopMetal2", x_right - w, y - w / 2, x_right, y + w / 2))
+            route(net, "TopMetal1", min(xs_net) - w / 2, y - w / 2, max(xs_net) + w / 2, y + w / 2)
+    # the links between the channels, and vss down to the rail
+    for net, xl in (("vss", x_link_vss), ("vcc", x_link_vcc)):
+        w = width_for(net)
+        route(net, "TopMetal2", xl - w / 2, ya[net] - w / 2, xl + w / 2, yb[net] + w / 2)
+    # the bottom: the vss rail from the link to the bias block's vss column, and every logic, vcc and vss pin
+    # straight down to the bottom edge from its pad
+    w = RAIL
+    route("vss", "TopMetal2", x_link_rail - w / 2, y_rail - w / 2, x_link_rail + w / 2, ya["vss"] + w / 2)
+    rail_x = [x_link_rail]
+    for port in ["vss", "vcc", "iref", "en", "trim2", "trim1", "trim0"]:
+        b = pads[("bias", port)][0]
+        net = CELLS["bias"][port]
+        wp = width_for(net)
+        x = b.center().x
+        route(net, "TopMetal2", x - wp / 2, 0.0, x + wp / 2, b.center().y)
+        pin(net, route(net, "TopMetal2", x - wp / 2, 0.0, x + wp / 2, wp))
+        if port == "vss":
+            rail_x.append(x)
+            sq = pya.DBox(x - wp / 2, y_rail - w / 2, x + wp / 2, y_rail + w / 2)
+            route(net, "TopMetal1", sq.left, sq.bottom, sq.right, sq.top)
+            macro.cuts("TopVia2", sq)
+    sq = pya.DBox(x_link_rail - w / 2, y_rail - w / 2, x_link_rail + w / 2, y_rail + w / 2)
+    route("vss", "TopMetal1", sq.left, sq.bottom, sq.right, sq.top)
+    macro.cuts("TopVia2", sq)
+    route("vss", "TopMetal1", min(rail_x) - w / 2, y_rail - w / 2, max(rail_x) + w / 2, y_rail + w / 2)
+
+    problems = check(macro)
     macro.write(SCRIPT)
-    return macro, trans, pads
+    write_lef(macro, os.path.join("build", "lef", NAME + ".lef"))
+    if problems:
+        raise SystemExit(f"{SCRIPT}: {len(problems)} wiring findings")
+    return macro
+
+
+# LEF pin kinds: (DIRECTION, USE); coil terminals and RF pins are analog
+PIN_USE = {"rfin": ("INPUT", "ANALOG"), "rfout": ("OUTPUT", "ANALOG"), "vcc": ("INOUT", "POWER"),
+           "vss": ("INOUT", "GROUND"), "iref": ("INPUT", "ANALOG"), "en": ("INPUT", "SIGNAL"),
+           "trim2": ("INPUT", "SIGNAL"), "trim1": ("INPUT", "SIGNAL"), "trim0": ("INPUT", "SIGNAL")}
+
+
+def write_lef(macro, path):
+    """The macro's LEF abstract: its box from the origin, every labelled pin shape as a PIN port on its metal, and
+    obstructions covering everything else: the whole box on Metal1 to TopMetal1 (the leaf cells and the
+    wiring's TopMetal1), and each TopMetal2 shape that is not a pin."""
+    box = macro.top.dbbox()
+    assert box.left >= 0 and box.bottom >= 0, box
+    w, h = math.ceil(box.right / 0.005) * 0.005, math.ceil(box.top / 0.005) * 0.005
+    pin_region = pya.Region()
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"# generated by {SCRIPT} with build/gds/{NAME}.gds", f"MACRO {NAME}", "  CLASS BLOCK ;",
+             "  ORIGIN 0 0 ;", f"  FOREIGN {NAME} 0 0 ;", f"  SIZE {w:.3f} BY {h:.3f} ;"]
+    for net in PINS + COIL_PINS:
+        direction, use = PIN_USE.get(net, ("INOUT", "ANALOG"))
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for metal, b in macro.pins[net]:
+            lines += [f"      LAYER {metal} ;", f"        RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;"]
+            pin_region.insert(b.to_itype(0.001))
+        lines += ["    END", f"  END {net}"]
+    lines += ["  OBS"]
+    for metal in METALS[:-1]:
+        lines += [f"    LAYER {metal} ;", f"      RECT 0.000 0.000 {w:.3f} {h:.3f} ;"]
+    tm2 = pya.Region(macro.top.begin_shapes_rec(macro.lay("TopMetal2"))).merged() - pin_region
+    lines += ["    LAYER TopMetal2 ;"]
+    for poly in tm2.each():
+        for part in poly.decompose_trapezoids():
+            b = part.bbox().to_dtype(0.001)
+            lines += [f"      RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;"]
+    lines += ["  END", f"END {NAME}", "", "END LIBRARY", ""]
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write("\n".join(lines))
+    print(f"{SCRIPT}: wrote {path}")
+
+
+def check(macro):
+    """Spacing of the wiring between nets on TopMetal1 and TopMetal2, and wiring clear of the leaf cells'
+    TopMetal1 and of the coils' keep-out boxes; any finding stops the script."""
+    problems = []
+    for metal in ["TopMetal1", "TopMetal2"]:
+        regs = {}
+        for net, shapes in macro.wires.items():
+            for m, b in shapes:
+                if m == metal:
+                    regs.setdefault(net, pya.Region()).insert(b.to_itype(0.001))
+        names = sorted(regs)
+        for i, a in enumerate(names):
+            ra = regs[a].merged().sized(um(SPACE[metal]) - 1)
+            for bnet in names[i + 1:]:
+                hit = ra & regs[bnet]
+                if not hit.is_empty():
+                    hb = hit.bbox().to_dtype(0.001)
+                    near = hb.enlarged(SPACE[metal], SPACE[metal])
+                    sa = [str(b) for m, b in macro.wires[a] if m == metal and near.overlaps(b)]
+                    sb = [str(b) for m, b in macro.wires[bnet] if m == metal and b.enlarged(0.01, 0.01).overlaps(hb)]
+                    problems.append(f"{metal} {a} near {bnet} at {hb}: {sa[:3]} / {sb[:3]}")
+    leaf = pya.Region(macro.top.begin_shapes_rec(macro.lay("TopMetal1")))
+    own = pya.Region()
+    for net, shapes in macro.wires.items():
+        for m, b in shapes:
+            if m == "TopMetal1":
+                own.insert(b.to_itype(0.001))
+    leaf = leaf - own
+    for net, metal, b in macro.routes:
+        if metal == "TopMetal1":
+            hit = pya.Region(b.to_itype(0.001)).sized(um(SPACE[metal]) - 1) & leaf
+            if not hit.is_empty():
+                problems.append(f"TopMetal1 wire of {net} near a leaf cell's TopMetal1 at {hit.bbox().to_dtype(0.001)}")
+        for name, site_box in macro.sites:
+            if site_box.enlarged(-0.01, -0.01).overlaps(b):
+                problems.append(f"{metal} wire of {net} in {name}'s keep-out at {b}")
+    for p in problems:
+        print(f"{SCRIPT}: {p}")
+    return problems
 
 
 if __name__ == "__main__":
