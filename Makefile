@@ -22,9 +22,11 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
 	mkdir -p build && touch $@
 
-# GDS of each drawn block into build/gds/ and its PNG into doc/, by a python with the klayout module
+# GDS of each drawn block into build/gds/ and its PNG into doc/, by a python with the klayout module; then the
+# macro, which places the leaf cells from build/gds/ and writes its LEF abstract to build/lef/
 gds:
 	@for script in $(LAYOUTS); do echo "$(PYTHON_EXE) $$script"; $(PYTHON_EXE) $$script || exit 1; done
+	$(PYTHON_EXE) layout/macro/macro.py
 
 # extracted netlists of the drawn blocks; the bias block's parallel MOS units merged into m
 extract: gds
