@@ -366,6 +366,10 @@ def drop_stack(macro, net, trans, box, start, core, ext):
     return b
 
 
+BOTTOM = ("lseries_in", "le_drv", "le_out")                            # coils in the bottom row, turned
+TOP = ("lstab_in", "choke_drv", "choke_out", "lseries_out", "lstab_out")  # coils in the top row
+
+
 def site(macro, name, x, y, flip):
     """A coil's keep-out footprint from the kit's inductor PCell at its value, with the lower left corner of its
     box at x, y, terminals on the bottom face (or the top face when flip); returns {net: terminal DBox}."""
@@ -415,7 +419,7 @@ def width_for(net):
 # which way each port's column runs from its pad: to the channel below the cell ("down") or above it ("up")
 UP = {("bias", p) for p in ["drv_b1", "drv_t2", "drv_t3", "out_b1", "out_t2", "out_t3"]} | \
      {("stack_driver", "c3"), ("stack_driver", "vss"), ("stack_output", "c3"), ("stack_output", "vss"),
-      ("match_in", "vss"),
+      ("match_in", "vss"), ("match_in", "rfin"), ("match_in", "stab"),
       ("match_out", "lser"), ("match_out", "rfout"), ("match_out", "stab"), ("match_out", "vss")}
 
 PITCH_GAP = 6.0            # between two tracks of a channel, and between a row and the channel's first track
@@ -508,7 +512,7 @@ def main():
     term_rel = {}
     flipped = Macro()
     for name in COILS:
-        flip = name in ("lstab_in", "lseries_in", "le_drv", "le_out")
+        flip = name in BOTTOM
         site(flipped, name, 300.0 * len(flipped.sites), 0.0, flip)     # apart, each on its own
         b = flipped.sites[-1][1]
         for net, (metal, t) in flipped.terms[name].items():
@@ -525,19 +529,48 @@ def main():
     y_rail = 16.0                       # centre of the vss rail (RAIL wide), under the trim pins' pads
     y_bias = 44.0                       # over the rail; the trim pins' pads lie up to 9 um below the block
     top_a = y_bias + hb                 # the bottom row's top: sites top-aligned with the bias block
-    xs = {"lstab_in": 0.0}
-    xs["lseries_in"] = xs["lstab_in"] + ssize["lstab_in"][0] + 10.0      # 10 um between keep-out boxes
-    xs["le_drv"] = xs["lseries_in"] + ssize["lseries_in"][0] + 25.0      # the driver's t2 column between
-    xs["le_out"] = xs["le_drv"] + ssize["le_drv"][0] + 40.0               # the stacks' gap above
-    xs["bias"] = xs["le_out"] + ssize["le_out"][0] + 10.0
-    # stacks: emitter pads over their coil's emitter terminal
-    # the stacks: each emitter coil's emitter terminal under its stack's leftmost emitter pad (its vss terminal,
-    # 6.1 um to the left, clear of the pads' columns)
-    x_drv = xs["le_drv"] + term_rel[("le_drv", "drv_e1")] - min(px_rel("stack_driver", "e1"))
-    x_out = max(xs["le_out"] + term_rel[("le_out", "out_e1")] - min(px_rel("stack_output", "e1")),
-                x_drv + wd + 36.0)                                       # room for the intercell match
-    # the input match with its series-coil pad over the series coil's terminal
-    x_min = xs["lseries_in"] + term_rel[("lseries_in", "in_lser")] - rel("match_in", "lser", True)[0]
+    # the bottom row starts at x0, as far right as the driver's choke needs to clear the input stabiliser
+    # coil's site at the top row's left end, and further where that coil finds no place for its terminals
+    x_start = 0.0
+    while True:
+        x0 = x_start
+        for _ in range(2):
+            xs = {"lseries_in": x0}
+            xs["le_drv"] = xs["lseries_in"] + ssize["lseries_in"][0] + 25.0  # the driver's t2 column between
+            xs["le_out"] = xs["le_drv"] + ssize["le_drv"][0] + 40.0           # the stacks' gap above
+            xs["bias"] = xs["le_out"] + ssize["le_out"][0] + 10.0             # 10 um between keep-out boxes
+            # the stacks: each emitter coil's emitter terminal under its stack's leftmost emitter pad (its vss
+            # terminal, 6.1 um to the left, clear of the pads' columns)
+            x_drv = xs["le_drv"] + term_rel[("le_drv", "drv_e1")] - min(px_rel("stack_driver", "e1"))
+            x_out = max(xs["le_out"] + term_rel[("le_out", "out_e1")] - min(px_rel("stack_output", "e1")),
+                        x_drv + wd + 36.0)                                   # room for the intercell match
+            # the driver's choke with its collector terminal over the driver's leftmost collector pad
+            choke_drv = x_drv + min(px_rel("stack_driver", "c3")) - term_rel[("choke_drv", "drv_c3")]
+            x0 += max(0.0, ssize["lstab_in"][0] + 10.0 - choke_drv)
+        # the input match with its series-coil pad over the series coil's terminal
+        x_min = xs["lseries_in"] + term_rel[("lseries_in", "in_lser")] - rel("match_in", "lser", True)[0]
+        # the input stabiliser coil where its two terminals lie nearest the input match's rfin and stab pads, 10 um
+        # from the match's other columns, and clear of the driver's choke
+        mi = {CELLS["match_in"][p]: x_min + min(px_rel("match_in", p)) for p in ("rfin", "stab", "vss")}
+        best = None
+        room = choke_drv - 10.0 - ssize["lstab_in"][0]
+        cands = [k / 2 for k in range(int(2 * room) + 1)] + \
+            [snap(mi[n] - term_rel[("lstab_in", n)]) for n in COILS["lstab_in"][1:]]
+        for x in cands:
+            if not 0.0 <= x <= room:
+                continue
+            terms = {n: x + term_rel[("lstab_in", n)] for n in COILS["lstab_in"][1:]}
+            if any(abs(t - v) < 10.0 for n, t in terms.items() for m, v in mi.items() if m != n):
+                continue
+            # a terminal's column on its pad's column, or far enough from it to leave no notch between them
+            if any(0.01 < abs(t - mi[n]) < 6.5 for n, t in terms.items()):
+                continue
+            cost = sum(abs(t - mi[n]) for n, t in terms.items())
+            if best is None or cost < best[0]:
+                best = (cost, x)
+        if best is not None:
+            break
+        x_start += 5.0
     # terminals going to channel A (below the RF row) and channel B (above it): net: [(x, cell or site, port)]
     gap_x = x_drv + wd + 4.0                                             # the intercell match in the gap
     x_mi = gap_x + (x_out - x_drv - wd - 8.0 - dims("match_inter")[0]) / 2
@@ -551,9 +584,10 @@ def main():
     # vss and vcc from channel A up to channel B, right of the output stack and its t2 pad
     x_link_0 = max(x_out + wo, x_out + max(px_rel("stack_output", "t2"))) + 14.0
     x_link_rail = xs["le_drv"] + ssize["le_drv"][0] + 20.0             # vss from channel A down to the rail
-    # top row: each choke over its stack's collector pads, then the output series and stabiliser coils
-    tx = {}
-    tx["choke_drv"] = x_drv + min(px_rel("stack_driver", "c3")) - term_rel[("choke_drv", "drv_c3")]
+    # top row: the input stabiliser coil, each choke over its stack's collector pads, then the output series
+    # and stabiliser coils
+    tx = {"lstab_in": best[1]}
+    tx["choke_drv"] = choke_drv
     c3_out = px_rel("stack_output", "c3")
     tx["choke_out"] = max(x_out + sum(c3_out) / len(c3_out) - term_rel[("choke_out", "out_c3")],
                           tx["choke_drv"] + ssize["choke_drv"][0] + 10.0)
@@ -579,10 +613,10 @@ def main():
               (B if port in ("in", "vss") else A).setdefault(net, []).extend(px(cell, port))
           else:
               (B if (cell, port) in UP else A).setdefault(net, []).extend(px(cell, port))
-        for name in ["lstab_in", "lseries_in", "le_drv", "le_out"]:
+        for name in BOTTOM:
             for net in COILS[name][1:]:
                 A.setdefault(net, []).append(xs[name] + term_rel[(name, net)])
-        for name in ["choke_drv", "choke_out", "lseries_out", "lstab_out"]:
+        for name in TOP:
             for net in COILS[name][1:]:
                 B.setdefault(net, []).append(tx[name] + term_rel[(name, net)])
         # vss and vcc rise from channel A to channel B at the first places right of the output stack that are
@@ -607,7 +641,7 @@ def main():
     B["vss"].append(x_link_vss)
     A["vcc"].append(x_link_vcc)
     B["vcc"].append(x_link_vcc)
-    A["rfin"].append(0.0)               # the rfin pin on the left edge
+    B["rfin"].append(0.0)               # the rfin pin on the left edge
     x_right = max(xs["bias"] + wb, tx["lstab_out"] + ssize["lstab_out"][0], x_mo + wm) + 10.0
     B["rfout"].append(x_right)          # the rfout pin on the right edge
 
@@ -633,9 +667,9 @@ def main():
                                      mirror=MIRROR[name])
         for port, boxes in pads_of(name, trans[name]).items():
             pads[(name, port)] = boxes
-    for name in ["lstab_in", "lseries_in", "le_drv", "le_out"]:
+    for name in BOTTOM:
         site(macro, name, xs[name], top_a - ssize[name][1], True)
-    for name in ["choke_drv", "choke_out", "lseries_out", "lstab_out"]:
+    for name in TOP:
         site(macro, name, tx[name], top_b, False)
 
     def route(net, metal, x1, y1, x2, y2):
@@ -685,7 +719,7 @@ def main():
                     drop(net, b.center().x, b.center().y, y, w, max(WIRE, math.ceil(amps / JMAX["TopMetal2"])), amps)
                     xs_net.append(b.center().x)
             for name, terms in macro.terms.items():
-                if net in terms and ((chan == "A") == (name in ("lstab_in", "lseries_in", "le_drv", "le_out"))):
+                if net in terms and ((chan == "A") == (name in BOTTOM)):
                     t = terms[net][1]
                     # a coil carries its stack node's current (a choke its stack's, an emitter coil its
                     # stack's), not the whole rail's
