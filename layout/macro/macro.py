@@ -484,8 +484,12 @@ def main():
                 claimed.append((port, box if ext is None else ext))
             cellpads[(name, port)] = (net, side, found)
 
+    # mirrored left for right: the input match with its rfin pad on the left, the driver with b1, e1 and c3 at
+    # its end next to the intercell gap, and the bias block with the driver's feeds on its left, nearer the
+    # driver (the driver's base gets 60 fF of macro wiring so, against 89 fF unmirrored; papstack28_macro
+    # extracted, signoff extract signoff/papstack28_macro.toml papstack28_macro)
     MIRROR = {"match_in": True, "stack_driver": True, "match_inter": False, "stack_output": False,
-              "match_out": False, "bias": False}
+              "match_out": False, "bias": True}
 
     def pads_of(name, trans):
         """{port: [TopMetal2 pad DBox]} of a placed cell, drawing its via stacks."""
