@@ -13,10 +13,10 @@ two terminals are TopMetal2 pins labelled with their nets (the macro's LVS schem
 has them as pins; the level above joins them through its coils). The coils are simulated as lumped models.
 
 Floor plan, from the bottom: the logic, vcc and vss pins on the bottom edge and the vss rail; a row with the
-input stabiliser and series coils, the two emitter coils under their stacks' emitter pads and the bias block;
-channel A; the RF row (rfin on the left edge, the input match, the driver stack, the intercell match in the gap,
-the output stack, the output match, rfout on the right edge); channel B; a row with the two chokes over their
-stacks' collector pads, the output series coil and the output stabiliser coil. Every pad or terminal reaches its
+input series coil, the two emitter coils under their stacks' emitter pads and the bias block; channel A; the RF
+row (rfin on the left edge, the input match, the driver stack, the intercell match in the gap, the output stack,
+the output match, rfout on the right edge); channel B; a row with the input stabiliser coil, the two chokes over
+their stacks' collector pads, the output series coil and the output stabiliser coil. Every pad or terminal reaches its
 net's TopMetal1 track in the channel next to it by a straight TopMetal2 stub, with TopVia2 where they meet; vss
 and vcc rise from channel A to channel B right of the output stack. The script checks the spacing between nets
 on the two top metals and that no wire enters a site before it writes anything, and stops on a finding.

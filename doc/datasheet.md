@@ -135,3 +135,7 @@ The drawn core is three leaf cells placed from the kit's own PCells. Their sizes
 ![stack_output](layout_stack_output.png)
 ![stack_driver](layout_stack_driver.png)
 ![bias](layout_bias.png)
+
+The macro places the six leaf cells with the eight coils' sites (keep-out areas whose terminals are pins; the coils are lumped models), its rails, wiring and pins: 832.5 x 595.3 um, 495,606 um2 (`signoff run signoff/papstack28_macro.toml`, DRC, LVS and LEF clean; the area is the drawn GDS's bounding box).
+
+![papstack28_macro](layout_papstack28_macro.png)

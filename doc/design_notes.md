@@ -355,3 +355,16 @@ What failed: with the generated wiring file and the drawn matches both in the to
 The macro's LVS schematic is spice/papstack28_macro.sp: the top level without its eight coils (each coil's terminals are macro pins) and without the generated wiring's R and L, which model metal that is one net in the layout and which LVS would refuse as elements. So that every bench keeps simulating the leaf cells, papstack28.sp does not instantiate it; tests/test_macro_netlist.py checks that both connect the same leaf instances to the same nets once the wiring's ports are joined and the coils taken out (it fails with one stack terminal moved to another net). layout/macro/macro.py places the six leaf cells by instance from build/gds/ and finds, from each cell's connectivity, a via stack to TopMetal2 for every port (`/opt/eda/bin/python3 layout/macro/macro.py`: 46 via stacks for the 36 ports; no DRC was run on it).
 
 What stood in the way: every leaf cell's ports are labels on inner metal, and TopMetal1 covers most of them (the stacks' base straps, the bias block's MIM top plates), so a port rises only where Metal5 and TopMetal1 leave a 3 um pad clear of other nets. The bias block's trim0 is a 0.3 um Metal4 stub between the trim1 and trim2 rails with one such place, which the search takes first. Each stack's t2 and t3 run out past the cell's edge on their own Metal4 instead. Open: the eight coils' sites (inductor2 footprints from 84 to 152 um across at Q-15 widths, 92 um at the PCell's smallest), the wiring between the ports, the rails, pins, LEF and the macro's configuration (signoff/pending).
+
+## The macro, second part: coil sites, wiring, rails, pins, LEF and its configuration
+
+layout/macro/macro.py now draws the whole macro (`make gds` runs it after the leaf cells): the eight coils' sites as the kit's inductor2 keep-out octagons on the no-fill layers, each coil's two terminals as labelled TopMetal2 pins; every pad or terminal joined by a straight TopMetal2 stub to its net's TopMetal1 track in the channel beside the RF row (channel A below it, B above it), with TopVia2 cut for the current; vss and vcc rising from A to B right of the output stack; the logic, vcc and vss pins on the bottom edge with an 8 um TopMetal1 vss rail; and the LEF abstract (build/lef/papstack28_macro.lef: the box, each labelled pin, the whole box as obstruction on Metal1 to TopMetal1 and every other TopMetal2 shape). The emitter coils sit under their stacks' leftmost emitter pads and the chokes over their leftmost collector pads, so each terminal's stub is the pad's own column; the bias block is right of the output stack's emitter coil, mirrored so that the driver's feeds leave from its left. Before it writes anything the script checks the spacing between nets on TopMetal1 and TopMetal2, the wiring against the leaf cells' TopMetal1, and that no wire enters a site. `signoff run signoff/papstack28_macro.toml` (kind analog, corners as the core's, one project row): SIGNOFF PASS, DRC, LVS, extraction and lef clean; 832.5 x 595.3 um, 495,606 um2; 4,767 fF of extracted wiring; macro_pdc 102.05 mW at tt (benches/macro_dcop.sp, the extracted macro with its eight lumped coils; the top level's dcop gives 102 mW). A configuration with no [[spec]] row fails its spec check, hence that row; it holds the locked pdc row's limit and corner.
+
+What failed on the way, and the fix (each seen in `signoff run signoff/papstack28_macro.toml --only drc,lvs` on the GDS of the time):
+- The first part's via stacks, alone: 6 V1.c1 and 15 V2.c1 endcap findings, because the first cut array was centred in the bounding box of the pad's overlap with the port's metal, which is not all metal where the overlap is not a rectangle; cuts now go only where the net's metal encloses them by the endcap enclosure. The bias block's en and trim0 pads lay 0.1 um apart (M5.b, TM1.b, TM2.b), because the search kept a new column off earlier pads but not a new pad off earlier columns; each column found is now claimed as well.
+- The site outlines were off the 5 nm grid (12 nofill Offgrid findings on each layer): the PCell's octagon moved by the site's offset; its points are snapped.
+- 28 TV2.b findings where two via squares of one net overlap (a pad's stub and a link at one x); a cut nearer than 1.06 um to one already drawn is left out, and the square counts the cuts it holds.
+- TM1.b and TM2.b notches of one net: the TopMetal1 of a two-turn coil's terminal ended 1 um short of its stub's junction square, which now runs on to it; and the input stabiliser's rfin terminal stood 1.2 um beside the match's rfin column, so its terminals are placed on a pad's column or at least 6.5 um from it.
+- LVS shorted out_t2 to vcc: the bias block's vcc column rose in the output stack's t2 column. The bias block now moves right until every column it raises is 12 um from those the stacks bring down, and the links find their x 12 um from every column.
+
+Open: the macro's own wiring is in no RF bench. Its extraction (`signoff extract signoff/papstack28_macro.toml papstack28_macro`, capacitance only, Magic) against the leaf cells' own extractions adds 60.5 fF to drv_b1 (the bias feed across to the driver; 88.6 fF with the bias block unmirrored), 62.7 fF to out_b1, 40.9 fF to out_c3, 20.5 fF to drv_c3, 11.4 and 17.3 fF to the two e1 nets, 17.4 fF to rfin and 31.3 fF to rfout, with the tracks' series inductance on top (a 4 um TopMetal1 track 100 um long has about 75 pH of partial inductance, against the output's 12 pH emitter coil; not computed for the macro). At 28 GHz 60 fF is about -j95 ohm across the driver's 37 + j12 ohm base, so the matches will need retuning once a bench sees it. Not run: density and antenna rules, any bench on the macro but its DC power. The two planted faults of the core configuration were applied in copies of the project: `make gds` there drew the macro without a finding.
