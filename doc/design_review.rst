@@ -170,7 +170,7 @@ The plan was reviewed against the specification before design work started. Each
    * - 32
      - The wiring's inductance is not simulated: the output e1 bus adds 2.6 to 6.3 pH to the 20 pH emitter coil, and lumped estimates of all buses move S21 by -0.3 to -0.6 dB and its phase by -8 to -15 deg.
      - medium
-     - design/wiring_spice.py reads each stack's b1, e1 and c3 buses from the drawn GDS (R from the sheet and cut resistances, partial L by Grover's and Ruehli's formulas) and writes spice/wiring.sp, one series R and L a port with their coupling, which the top level puts between each stack and its nets, so every bench sees it; each emitter coil is reduced by its e1 bus (60.38 and 12.16 pH). S21 fell by 1.3 to 1.4 dB, mostly in the b1 feeds' via resistance.
+     - design/wiring_spice.py reads each stack's b1, e1 and c3 buses from the drawn GDS (R from the sheet and cut resistances, partial L by Grover's and Ruehli's formulas) and writes spice/wiring.sp, one series R and L a port with their coupling, which the top level puts between each stack and its nets, so every bench sees it; each emitter coil is reduced by its e1 bus (60.39 and 12.21 pH). S21 fell by 1.3 to 1.4 dB; via arrays at the b1 feeds and e1 joins took back about 0.7 dB, and the rest is mostly b1's Metal4 feed bar.
      - tests/test_wiring.py (the committed file equals a fresh one from the GDS; the reduction's known answers; the top level puts it at every stack port); every row of the models configuration with the file in.
    * - 33
      - The 1 pF DC blocks are simulated without the feed and plate inductance that the kit's cap_rfcmim model gives a MIM (10 to 15 pH is 1.8 to 2.6 ohm at 28 GHz against the block's 5.7 ohm).

@@ -26,6 +26,11 @@ TAU_MIN_CYCLES = 0.5
 # it, so it bounds what the test can see: about three times the slowest tail found in the first version
 # (free fits of 8 to 18 ns, over the thermal node's 5 ns and the bias loops' 9 ns).
 TAU_MAX = 50e-9       # s
+# ... and no longer than SPAN_TAUS times the fitted tail's own span: over a span S an exponential of time constant
+# tau departs from a straight line by about S/(8 tau) of its change, 4 % at 3 S, under the reading noise, so a
+# longer tau cannot be told from a drift and would only extrapolate the drift (a 150-cycle tail, 5.4 ns, fits taus
+# up to 16 ns, over the thermal node's 5 ns and the bias loops' 3 to 6 ns); vswr's test takes the same bound
+SPAN_TAUS = 3.0
 GOLDEN_STEPS = 60
 F_PLAUSIBLE = 4.0     # a time constant is plausible while its residual stays within this F-ratio
 NOISE_FLOOR = 1e-6    # per-cycle reading noise assumed when the data fits exactly
@@ -129,11 +134,12 @@ def step_settling(values, period, limit=SETTLE_DB):
     """Settling test of one step's per-cycle readings (values, one a cycle, period seconds apart).
 
     The later part of the step (TAIL_FRACTION of it, at least MIN_TAIL cycles) is fitted by least
-    squares with c + a exp(-t / tau), tau free from half a cycle to TAU_MAX. rest is the fitted
+    squares with c + a exp(-t / tau), tau free from half a cycle to TAU_MAX or SPAN_TAUS times the tail's
+    span, whichever is shorter. rest is the fitted
     asymptote minus the fit's mean over the last WINDOW cycles, which is what a reading of the
     step still has to move. Every tau whose residual lies within F_PLAUSIBLE of the best is also
     plausible, and bound is the largest rest among them: a tail too slow for its window to show
-    its curvature leaves taus up to TAU_MAX plausible, so its bound is large. The step is settled
+    its curvature leaves the longest taus plausible, so its bound is large. The step is settled
     when |bound| < limit. Returns Settling(settled, rest, bound, tau, drift, reason); rest, bound
     and tau are nan where the tail is too short or the values are not finite.
     """
@@ -157,7 +163,7 @@ def step_settling(values, period, limit=SETTLE_DB):
     def rest_of(tau, c, a):
         return c - (c + a * float(np.mean(np.exp(-last / tau))))
 
-    taus = np.geomspace(TAU_MIN_CYCLES, TAU_MAX / period, TAU_GRID)
+    taus = np.geomspace(TAU_MIN_CYCLES, min(TAU_MAX / period, SPAN_TAUS * len(tail)), TAU_GRID)
     fits = [_tail_fit(u, tail, tau) for tau in taus]
     sums = np.array([f[0] for f in fits])
     best = int(np.argmin(sums))

@@ -21,7 +21,7 @@ xmatch_inter drv_c3 out_b1 vss match_inter
 xchoke_drv vcc drv_c3 coil l=0.2n   ; driver collector feed: resonates the driver's 50 fF output and 19 fF of extracted wiring on its c3 with the series branch's capacitive susceptance, leaving about 250 ohm of load line
 xout out_b1_row out_e1_row out_c3_row out_t2 out_t3 vss stack_output
 xwire_out out_b1 out_e1 out_c3 out_b1_row out_e1_row out_c3_row wiring_stack_output   ; drawn buses' R and L (generated)
-xle_out out_e1 vss coil l=12.16p   ; 20 pH with the e1 bus's 7.84 pH (wiring.sp): input resistance that does not scale with device area, for a steady S21 phase under mismatch
+xle_out out_e1 vss coil l=12.21p   ; 20 pH with the e1 bus's 7.79 pH (wiring.sp): input resistance that does not scale with device area, for a steady S21 phase under mismatch
 xmatch_out out_lser rfout out_stab vss match_out
 * output match's coils. 0.17 nH and the 1 pF block in series with the 50 ohm load give, with the choke's
 * loss, 64 ohm in parallel at c3 (AC at tt), the output load line. The stack then limits on its 20 mA with

@@ -466,24 +466,36 @@ def test_settling_with_reading_noise(rest_db, dwell, settled):
         assert abs(test.bound) >= abs(last) * 0.8
 
 
-@pytest.mark.parametrize("total_db, settled", [(0.01, False), (-0.01, False), (0.002, True)])
+@pytest.mark.parametrize("total_db, settled", [(0.02, False), (-0.02, False), (0.01, True), (0.002, True)])
 def test_straight_drift_runs_on_over_the_longest_tail(total_db, settled):
-    # a steady slope with no curvature: no time constant can be told, so the drift is taken to run
-    # on over TAU_MAX, the longest tail allowed
+    # a steady slope with no curvature: no time constant can be told, so the drift is taken to run on over the
+    # longest tail allowed, SPAN_TAUS times the fitted tail's span (200 cycles here, 21 ns); the first rule took
+    # TAU_MAX, 50 ns, and so refused drifts of 0.01 dB over a step that the run's length cannot tell from a tail
     gain = G_DB - np.linspace(0, total_db, 400)
     test = compress.step_settling(gain, T)
     slope = total_db / (399 * T)
+    longest = min(compress.TAU_MAX, compress.SPAN_TAUS * 200 * T)
     assert test.settled == settled
-    assert test.bound == pytest.approx(-slope * compress.TAU_MAX, rel=0.1)
+    # an exponential of that tau bent through the straight tail reads a little under slope times tau
+    assert test.bound * total_db < 0
+    assert 0.75 * abs(slope) * longest < abs(test.bound) <= abs(slope) * longest
 
 
 def test_ill_conditioned_fit_is_unsettled():
-    # 200 cycles of a 15 ns tail with 0.01 dB to go, under reading noise: the best fit alone would pass,
-    # but longer time constants fit the noisy tail about as well and leave more than the limit to go
-    gain, last = tail_step(200, 0.01, noise_db=1e-4, seed=4)
+    # 300 cycles of a 15 ns tail with 0.019 dB to go, under reading noise: the best fit alone would pass,
+    # but longer time constants within the tail's reach fit about as well and leave more than the limit to go
+    gain, last = tail_step(300, 0.019, noise_db=2e-4, seed=4)
     test = compress.step_settling(gain, T)
     assert abs(test.rest) < compress.SETTLE_DB < abs(test.bound)
     assert not test.settled and "ill-conditioned" in test.reason
+
+
+@pytest.mark.parametrize("rest_db", [0.03, 0.05])
+def test_slow_tail_with_more_than_the_limit_to_go_is_unsettled(rest_db):
+    # a 15 ns tail, within the longest that a 150-cycle fit can tell, with more than 0.02 dB still to go
+    gain, last = tail_step(300, rest_db, noise_db=1e-4, seed=4)
+    test = compress.step_settling(gain, T)
+    assert not test.settled and abs(test.bound) >= abs(last) * 0.8
 
 
 def test_too_short_a_tail_is_never_settled():
