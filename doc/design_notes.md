@@ -405,3 +405,16 @@ What failed on the way, and the fix (each seen in `signoff run signoff/papstack2
 - LVS shorted out_t2 to vcc: the bias block's vcc column rose in the output stack's t2 column. The bias block now moves right until every column it raises is 12 um from those the stacks bring down, and the links find their x 12 um from every column.
 
 Open: the macro's own wiring is in no RF bench. Its extraction (`signoff extract signoff/papstack28_macro.toml papstack28_macro`, capacitance only, Magic) against the leaf cells' own extractions adds 60.5 fF to drv_b1 (the bias feed across to the driver; 88.6 fF with the bias block unmirrored), 62.7 fF to out_b1, 40.9 fF to out_c3, 20.5 fF to drv_c3, 11.4 and 17.3 fF to the two e1 nets, 17.4 fF to rfin and 31.3 fF to rfout, with the tracks' series inductance on top (a 4 um TopMetal1 track 100 um long has about 75 pH of partial inductance, against the output's 12 pH emitter coil; not computed for the macro). At 28 GHz 60 fF is about -j95 ohm across the driver's 37 + j12 ohm base, so the matches will need retuning once a bench sees it. Not run: density and antenna rules, any bench on the macro but its DC power. The two planted faults of the core configuration were applied in copies of the project: `make gds` there drew the macro without a finding.
+
+## Ck chosen again beside the via arrays, and the vswr drive raised
+
+What failed: with the wiring file in every bench, the 1 dB point moved up: fast_hot's input 1 dB point read -10.31 dBm (`signoff sim signoff/papstack28.toml compress --corner fast_hot`, wiring file and drawn matches), above the vswr bench's -10.5 dBm, which the row needs at or past that point. Then the via arrays' wider stitches added base wiring (output b2 and b3 26.7 and 33.4 fF to AC ground, from 21.9 and 27.3 fF), and with Ck at 50.0 and 8.0 fF the top output device peaked at 1.975 V at 90 deg at fast_hot at -9.5 dBm. Fix: the vswr drive at -9.5 dBm, and Ck chosen again at the worst phases (runs/ck_vswr.log, third part): 40.0 and 4.0 fF (5.11 and 1.58 um). Runs, every block drawn and extracted with the wiring file:
+- `signoff sim signoff/papstack28.toml vswr --corner fast_hot` (sixteen phases): 1.893 V at 90 deg, 1.575 to 1.89 V at the others, all settled.
+- `signoff sim signoff/papstack28.toml sparam --corner tt`: S21 20.76 dB, mu 1.212, S11 -11.72 dB, gain sigma 0.214 dB and phase sigma 1.28 deg over 30 seeds.
+- `signoff sim signoff/papstack28.toml compress --corner slow_cold`: OP1dB 7.97 dBm, gain 19.86 dB, vce_peak_spread 9.4 %, psat 11.82 dBm (psat's stretch row is judged at tt). OP1dB at slow_cold is now under the second version's 8.5 dBm aim: about 0.6 dB went to the wiring's resistance and 0.8 dB to the two Ck choices, against 9.32 dBm in the first part's CI (signoff/pending, op1db_aim).
+- `signoff sim signoff/papstack28.toml compress --corner fast_hot`: input 1 dB point -10.38 dBm, OP1dB 10.05 dBm, vce_peak_spread 10.8 %, read with the settling bound of the next entry.
+- `make row-record` at the three corners: row_drive_spread 0.226 to 0.238 dB, row_phase_spread 2.78 to 2.81 deg.
+
+## compress withheld settled steps by extrapolating a drift over 50 ns
+
+What failed: the same compress run at fast_hot printed no OP1dB: the steps at -9.5 and -8.5 dBm had drifted 0.0001 and 0.0002 dB over their last 20 cycles, and the fit of their 150-cycle tails ran to the longest time constant allowed, 50 ns, and read 0.024 and 0.030 dB still to go against 0.02 dB. It is the flaw that withheld vswr's figures (entry above), in compress's own test. Fix: measure/compress.py fits time constants only up to three times the fitted tail's span (16 ns for a 300-cycle step, 24 ns for the 450-cycle top step) or 50 ns, whichever is shorter, the bound vswr's test takes. The same waveform then reads every step settled, with 0.0085 dB the largest bound, and OP1dB 10.05 dBm. tests/test_measure_compress.py: a straight drift is extrapolated over three spans (0.02 dB over a 400-cycle step is unsettled, 0.01 dB is settled, where the 50 ns rule refused it), a 15 ns tail with 0.019 dB to go under noise is still refused as ill-conditioned, and 15 ns tails with 0.03 and 0.05 dB to go are refused. The model bench uses the same test.
