@@ -411,7 +411,7 @@ Open: the macro's own wiring is in no RF bench. Its extraction (`signoff extract
 What failed: with the wiring file in every bench, the 1 dB point moved up: fast_hot's input 1 dB point read -10.31 dBm (`signoff sim signoff/papstack28.toml compress --corner fast_hot`, wiring file and drawn matches), above the vswr bench's -10.5 dBm, which the row needs at or past that point. Then the via arrays' wider stitches added base wiring (output b2 and b3 26.7 and 33.4 fF to AC ground, from 21.9 and 27.3 fF), and with Ck at 50.0 and 8.0 fF the top output device peaked at 1.975 V at 90 deg at fast_hot at -9.5 dBm. Fix: the vswr drive at -9.5 dBm, and Ck chosen again at the worst phases (runs/ck_vswr.log, third part): 40.0 and 4.0 fF (5.11 and 1.58 um). Runs, every block drawn and extracted with the wiring file:
 - `signoff sim signoff/papstack28.toml vswr --corner fast_hot` (sixteen phases): 1.893 V at 90 deg, 1.575 to 1.89 V at the others, all settled.
 - `signoff sim signoff/papstack28.toml sparam --corner tt`: S21 20.76 dB, mu 1.212, S11 -11.72 dB, gain sigma 0.214 dB and phase sigma 1.28 deg over 30 seeds.
-- `signoff sim signoff/papstack28.toml compress --corner slow_cold`: OP1dB 7.97 dBm, gain 19.86 dB, vce_peak_spread 9.4 %, psat 11.82 dBm (psat's stretch row is judged at tt). OP1dB at slow_cold is now under the second version's 8.5 dBm aim: about 0.6 dB went to the wiring's resistance and 0.8 dB to the two Ck choices, against 9.32 dBm in the first part's CI (signoff/pending, op1db_aim).
+- `signoff sim signoff/papstack28.toml compress --corner slow_cold`: OP1dB 7.97 dBm, gain 19.86 dB, vce_peak_spread 9.4 %, psat 11.82 dBm (psat's stretch row is judged at tt). OP1dB at slow_cold is now under the second version's 8.5 dBm aim: from 9.32 dBm in the first part's CI, the two Ck choices took about 1.0 dB (0.54 and 0.46 dB), the wiring file 0.64 dB of which the via arrays took back 0.29 dB, and the drawn matches about 0.2 dB, each from single runs on the design of its day (signoff/pending, op1db_aim).
 - `signoff sim signoff/papstack28.toml compress --corner fast_hot`: input 1 dB point -10.38 dBm, OP1dB 10.05 dBm, vce_peak_spread 10.8 %, read with the settling bound of the next entry.
 - `make row-record` at the three corners: row_drive_spread 0.226 to 0.238 dB, row_phase_spread 2.78 to 2.81 deg.
 
