@@ -125,7 +125,7 @@ The plan was reviewed against the specification before design work started. Each
    * - 23
      - Into a 3:1 load at the 50 ohm input 1 dB drive the output stack's top device peaks at 1.86 V at tt and 2.11 V at fast_hot (30 + j40 ohm), past the model's 2.0 V range.
      - high
-     - The output stack at 20 mA on a 65 ohm line (70 ohm put 2.02 V on the middle device at 45 deg, design notes); a vswr bench drives the stage above the 50 ohm input 1 dB point of every corner into 3:1, now at sixteen phases (finding 45), and the output stack's Ck are chosen at the worst phase so that the three positions peak alike there (1.909 V at 67.5 deg, fast_hot, runs/ck_vswr.log).
+     - The output stack at 20 mA on a 65 ohm line (70 ohm put 2.02 V on the middle device at 45 deg, design notes); a vswr bench drives the stage above the 50 ohm input 1 dB point of every corner into 3:1, now at sixteen phases (finding 45), and the output stack's Ck are chosen at the worst phase so that the three positions peak alike there (40.0 and 4.0 fF: 1.893 V at 90 deg, fast_hot, -9.5 dBm, with the wiring file and the drawn matches; runs/ck_vswr.log).
      - vce_vswr_max row (vswr, fast_hot, sixteen phases, one run a phase); vswr at every corner in `make crossings` (runs/crossings.log).
    * - 24
      - compress took 1,265 to 1,350 s of analysis against signoff's 1,800 s, and a CI run with other simulations beside it timed out at all three corners.
@@ -225,8 +225,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 43
      - The macro cannot be a listed cell of the existing configurations: a listed cell gets LVS and extraction and is then what the benches simulate, and the macro holds inductor PCells that Magic cannot extract.
      - medium
-     - Planned: the macro gets its own analog configuration with the coils' sites as keep-outs with pins.
-     - Planned (signoff/pending, macro).
+     - The macro (layout/macro/macro.py) places the six leaf cells and the eight coils' sites as keep-outs with their terminals as pins, and has its own analog configuration (signoff/papstack28_macro.toml: DRC, LVS, extraction, lef and one DC power row). Its LVS schematic, spice/papstack28_macro.sp, is the top level without its coils and without the wiring file's R and L, which LVS would refuse as ideal elements; the other configurations keep listing leaf cells.
+     - signoff run signoff/papstack28_macro.toml; tests/test_macro_netlist.py (the macro's schematic and the simulated top level connect the same devices). Its own wiring in the RF benches is open (signoff/pending, macro).
    * - 44
      - The new transients would take about 3,300 s a corner, 83 minutes on two idle cores.
      - medium
@@ -235,7 +235,7 @@ The plan was reviewed against the specification before design work started. Each
    * - 45
      - The vswr row's eight phases miss the worst one: at fast_hot the top output device peaked at 2.139 V between 45 and 90 deg (2.113 V at 90); tt reached 2.015 V, so the row's reason was stale.
      - high
-     - Sixteen phases, 22.5 deg apart, at fast_hot in CI, with the reason restated from the extracted figures. The output stack's Ck are chosen at the worst phase (67.5 deg) on the extracted core: 50.0 and 8.0 fF instead of the stacked-cell method's 50 ohm values, so that the three positions peak at 1.893, 1.905 and 1.909 V there. The cost is about 1.2 dB of gain and 0.5 dB of OP1dB (8.78 dBm at slow_cold).
+     - Sixteen phases, 22.5 deg apart, at fast_hot in CI, with the reason restated from the extracted figures. The output stack's Ck are chosen at the worst phase on the extracted core: 40.0 and 4.0 fF instead of the stacked-cell method's 50 ohm values (70.9 and 13.2 fF), so that the three positions peak at 1.878, 1.827 and 1.893 V at 90 deg. The drive is -9.5 dBm, above fast_hot's input 1 dB point with the wiring file (-10.38 dBm). The Ck choices cost about 1.0 dB of OP1dB (7.97 dBm at slow_cold with the wiring file; signoff/pending, op1db_aim).
      - vce_vswr_max row at sixteen phases (vswr, fast_hot); runs/ck_vswr.log; tests/test_netlist_ck.py holds the netlist to the chosen Ck; vswr at every corner in `make crossings`.
    * - 46
      - The settling test withheld settled figures: a 0.2 mV drift over 250 cycles, fitted at the grid's 300 ns, read as 5 to 6 mV still to go, so 7 of 31 vswr runs printed no figure.
@@ -246,7 +246,7 @@ The plan was reviewed against the specification before design work started. Each
      - The row bench put Ck at the middle of its base bus while the layout drew it at the left end, and left out the TopMetal1 joins at the b1 feeds.
      - medium
      - design/wiring.py reads every element's place from the GDS: each Ck's landing and its TopMetal1 path, its Metal5 return to vss, the feeds and the straps with their joins. Ck is now drawn at the middle of its bus (finding 48).
-     - tests/test_wiring.py: a drawn layout with Ck at one end is modelled there, one with Ck at the middle and its return, feed stacks reaching the strap; row bench before (runs/row_v2_ck_end.log: Q2 row 1.67 deg at tt) and after (runs/row_v2_ck_middle.log: 1.83 deg, Q1 row 2.63 deg).
+     - tests/test_wiring.py: a drawn layout with Ck at one end is modelled there, one with Ck at the middle and its return, feed stacks reaching the strap; row bench before (runs/row_v2_ck_end.log: Q2 row 1.67 deg at tt) and after (runs/row_v2_ck_middle.log: Q1 row 2.63 deg at tt; that run's Q2 figure, 1.83 deg, still put Ck behind one stitch, which the reader now joins to the strap through the plate: 0.32 deg).
    * - 48
      - Ck's ground plate was 107 um from the e1 port with no drawn path, and a strap put resistance and inductance in series with Ck2.
      - medium
