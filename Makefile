@@ -7,7 +7,7 @@ CONFIG  := signoff/papstack28.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(filter-out layout/common.py layout/stack_column.py layout/match_block.py,$(wildcard layout/*.py))
 
-.PHONY: setup check gds extract wiring test signoff typical sparam dcop enable loopgain thermal kick trim model_ss model mismatch-tt crossings im3 datasheet cpu-table stacked-cell row-record clean
+.PHONY: setup check cells gds extract wiring test signoff typical sparam dcop enable loopgain thermal kick trim model_ss model mismatch-tt crossings im3 datasheet cpu-table stacked-cell row-record clean
 
 # tests and sign-off, as CI runs them
 check: setup
@@ -24,9 +24,13 @@ build/setup.stamp: requirements.txt
 
 # GDS of each drawn block into build/gds/ and its PNG into doc/, by a python with the klayout module; then the
 # macro, which places the leaf cells from build/gds/ and writes its LEF abstract to build/lef/
-gds:
-	@for script in $(LAYOUTS); do echo "$(PYTHON_EXE) $$script"; $(PYTHON_EXE) $$script || exit 1; done
+gds: cells
 	$(PYTHON_EXE) layout/macro/macro.py
+
+# the leaf cells alone (a planted fault that changes a cell rebuilds only these: the macro's own check would
+# otherwise stop its build on the moved pads, which is not the fault's catch)
+cells:
+	@for script in $(LAYOUTS); do echo "$(PYTHON_EXE) $$script"; $(PYTHON_EXE) $$script || exit 1; done
 
 # extracted netlists of the drawn blocks; the bias block's parallel MOS units merged into m
 extract: gds
