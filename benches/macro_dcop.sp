@@ -11,9 +11,9 @@ xmac rfin rfout vcc 0 iref en trim2 trim1 trim0 in_stab in_lser drv_b1 drv_e1 dr
 + papstack28_macro
 xlstab_in rfin in_stab coil l=1n
 xlseries_in in_lser drv_b1 coil l=0.05n
-xle_drv drv_e1 0 coil l=63.54p
+xle_drv drv_e1 0 coil l=60.39p
 xchoke_drv vcc drv_c3 coil l=0.2n
-xle_out out_e1 0 coil l=14.63p
+xle_out out_e1 0 coil l=12.21p
 xchoke_out vcc out_c3 coil l=0.465n
 xlseries_out out_c3 out_lser coil l=0.17n
 xlstab_out rfout out_stab coil l=1.5n

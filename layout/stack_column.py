@@ -68,7 +68,7 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
 
     # c3 bus, fed from the middle: each half and each of the two tabs carries half the current, on
     # Metal2 alone up to 5 um and on Metal2 and Metal3 stacked above that (the output stack's c3 is
-    # stacked, the driver's is Metal2 alone); e1 is on Metal2 and Metal3 on both stacks, below, for its DC drop
+    # stacked, the driver's is Metal2 alone); e1 is Metal2 alone on both stacks, below
     half_ma = stack_ma / 2
     bus_metals = ("Metal2",) if width_for(half_ma, JMAX_MN, 0.3) <= 5.0 else ("Metal2", "Metal3")
     BUS_W = width_for(half_ma / len(bus_metals), JMAX_MN, 0.3)
@@ -175,17 +175,14 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
         block.rect("Metal2", necks[0] - neck / 2, ys[k] + BAR[0], necks[-1] + neck / 2, ys[k] + BAR[1])
         block.label("Metal2", ("c1", "c2")[k], necks[0], ys[k] + (BAR[0] + BAR[1]) / 2)
 
-    # e1 at the bottom edge on Metal2 and Metal3, joined near the middle of each half to a Metal4 and Metal5
-    # feeder below it that carries the port at the row's middle: no instance is much more than a quarter row
+    # e1 at the bottom edge on Metal2 alone, joined near the middle of each half to a Metal5 feeder
+    # below it that carries the port at the row's middle: no instance is much more than a quarter row
     # from a join, and both halves see the same path
     e1_top = ys[0] + BASE_BUS[0] - 0.55
     for x in necks:
         block.rect("Metal2", x - neck / 2, e1_top, x + neck / 2, ys[0] - 0.5)
     E1_W = width_for(half_ma, JMAX_MN, 0.3)
-    # Metal2 and Metal3 stacked: the bus's DC drop degenerates the stack against its reference (which has none),
-    # and halving it keeps the trim steps within their 1 % at fast_hot with the wiring file in
     block.rect("Metal2", 0.0, e1_top - E1_W, right, e1_top)
-    block.rect("Metal3", 0.0, e1_top - E1_W, right, e1_top)
     quarters = ((0.0 + middle) / 2 + E1_SHIFT, (middle + right) / 2 - E1_SHIFT)
     # each join and feeder half carries half the stack current; a join (its via stack on the bus and its
     # Metal5 leg down to the feeder) is at least JOIN_W along the bus, wider than the current needs where
@@ -197,16 +194,11 @@ def draw(name, script, nx, ck2_side, ck3_side, rfeed_w, rfeed_l, stack_ma, neck)
     join_cuts = vias_fitting("Via2", join_w) * vias_fitting("Via2", E1_W)
     assert join_cuts * IMAX_VIA >= half_ma
     feeder = (e1_top - E1_W - FEEDER_GAP - FEEDER_W, e1_top - E1_W - FEEDER_GAP)
-    # the bus's own Via2 arrays between the joins, whose via stacks hold their own cuts
-    edges = [0.0] + [x for xq in quarters for x in (xq - join_w / 2 - 0.3, xq + join_w / 2 + 0.3)] + [right]
-    for x1, x2 in zip(edges[::2], edges[1::2]):
-        block.vias("Via2", x1, e1_top - E1_W, x2, e1_top)
     for xq in quarters:
         block.stack("Metal2", "Metal5", xq - join_w / 2, e1_top - E1_W, xq + join_w / 2, e1_top)
         block.rect("Metal5", xq - join_w / 2, feeder[0], xq + join_w / 2, e1_top - E1_W)
-    # the feeder on Metal4 and Metal5 stacked, for the same reason
-    block.stack("Metal4", "Metal5", min(quarters[0], middle / 2) - join_w / 2, feeder[0],
-                max(quarters[1], (middle + right) / 2) + join_w / 2, feeder[1])
+    block.rect("Metal5", min(quarters[0], middle / 2) - join_w / 2, feeder[0],
+               max(quarters[1], (middle + right) / 2) + join_w / 2, feeder[1])
     block.label("Metal5", "e1", middle, (feeder[0] + feeder[1]) / 2)
     bottom = feeder[0] - 2.0
 

@@ -117,7 +117,7 @@ Each stack is three positions in series across the rail, a common-emitter positi
 
 The output stack works into a 65 ohm load line at 20 mA. That limits the stack on its current with about 0.43 V of swing a device into 50 ohm, so the peak Vce at the OP1dB drive stays well under the 2.0 V to which the kit's model was measured, and the load line is low enough that a 3:1 load mismatch raises the swing less (vswr bench). The first version ran 16 mA on a 100 ohm line; in current limit P1dB goes as I^2 R and the swing as I R, so more current on a lower line buys output power and margin together. The common-base devices are fed at their emitters by the devices below, so when avalanche turns their base current around near the top of the swing it only lifts each base by its IR drop in the feed; compress prints that shift.
 
-The base capacitors come from the stacked-cell method of the stacked-PA paper (section IV-A, equations (5) to (12), base read for gate). `design/stacked_cell.py` fits the equivalent circuit of one npn13G2 instance (Cbe, Rbe, Cbc, Rbc, Cce, Rce, Lce, gm0 and tau) to ngspice Y-parameters around 28 GHz, scales it to a position, and evaluates each cell's added power and optimum base termination against input power, with Zk as the feed resistor in parallel with Ck and the extracted wiring of the base bus. The driver's Ck2 and Ck3 are read off doc/stacked_cell.png at the power each cell sees at the output stack's 1 dB point, and each netlist comment names its plot point: 29.1 and 7.9 fF, solved beside its unstrapped buses (12 fF); the driver's straps added 5 to 8 fF that the solve cannot take back (`make stacked-cell`, typical models, design notes). For the output stack the method gives 75.8 and 19.4 fF beside 21.9 and 27.3 fF of strapped base-bus wiring, but there the peak Vce into a 3:1 load binds, not the 50 ohm swing: at this drive and supply the stack runs out of voltage into a high-impedance load, and the largest peak is set by how the total swing splits between the positions. A smaller Ck lets its base follow more of the swing and moves swing down the stack, so the output stack's Ck are chosen at the worst phase on the extracted core, 50.0 and 8.0 fF, where its three positions peak at 1.893, 1.905 and 1.909 V at fast_hot (runs/ck_vswr.log). The plot marks them beside the method's points; at 50 ohm the peaks then spread a little more, and the stage gives up about 1.2 dB of gain and 0.5 dB of OP1dB.
+The base capacitors come from the stacked-cell method of the stacked-PA paper (section IV-A, equations (5) to (12), base read for gate). `design/stacked_cell.py` fits the equivalent circuit of one npn13G2 instance (Cbe, Rbe, Cbc, Rbc, Cce, Rce, Lce, gm0 and tau) to ngspice Y-parameters around 28 GHz, scales it to a position, and evaluates each cell's added power and optimum base termination against input power, with Zk as the feed resistor in parallel with Ck and the extracted wiring of the base bus. The driver's Ck2 and Ck3 are read off doc/stacked_cell.png at the power each cell sees at the output stack's 1 dB point, and each netlist comment names its plot point: 29.1 and 7.9 fF, solved beside its unstrapped buses (12 fF); the driver's straps added 5 to 8 fF that the solve cannot take back (`make stacked-cell`, typical models, design notes). For the output stack the method gives 70.9 and 13.2 fF beside 26.7 and 33.4 fF of strapped base-bus wiring, but there the peak Vce into a 3:1 load binds, not the 50 ohm swing: at this drive and supply the stack runs out of voltage into a high-impedance load, and the largest peak is set by how the total swing splits between the positions. A smaller Ck lets its base follow more of the swing and moves swing down the stack, so the output stack's Ck are chosen at the worst phase on the extracted core, 40.0 and 4.0 fF, where its three positions peak at 1.878, 1.827 and 1.893 V at 90 deg at fast_hot with the wiring file in (runs/ck_vswr.log, three rounds as the wiring grew). The plot marks them beside the method's points; at 50 ohm the peaks then spread a little more (vce_peak_spread), and the Ck choices cost about 1.0 dB of OP1dB at slow_cold, which is now under the second version's 8.5 dBm aim (signoff/pending, op1db_aim).
 
 ![Added power and optimum Ck against drive](doc/stacked_cell.png)
 

@@ -421,4 +421,6 @@ What failed: the same compress run at fast_hot printed no OP1dB: the steps at -9
 
 ## Trim steps under their 1 % at fast_hot with the wiring file
 
-What failed: the CI run of 72b53ac in a fresh clone (taskset -c 2-7) read trim_step_min 3.0918 % at fast_hot against 3.094 % (the smallest step within 1 % of the design's 3.125 %), where the first part had 3.124 %. Cause: the wiring file puts the output e1 bus's 0.213 ohm between the stack's emitters and its coil, and the bias reference's emitters have no such drop, so each step of the reference current comes through about 1 % short (and the stack runs 3.8 % under its design current at tt). Fix: the e1 bus on Metal2 and Metal3 stacked, with its own Via2 arrays between the joins, and the feeder on Metal4 and Metal5 stacked (layout/stack_column.py): output e1 0.128 ohm and 5.37 pH, driver e1 0.425 ohm and 6.47 pH (make wiring), the emitter coils 14.63 and 63.54 pH to keep 20 and 70 pH in all. DRC and LVS clean (`signoff run signoff/papstack28_core.toml --only drc,lvs`). Runs on the extracted core with the wiring file: `signoff sim signoff/papstack28.toml trim --corner fast_hot` steps 3.104 to 3.122 %, codes 000 and 111 at 87.57 and 109.36 %; vswr at fast_hot over sixteen phases 1.919 V at 90 deg; compress at slow_cold OP1dB 8.09 dBm and vce_peak_spread 9.7 %. An emitter resistance in each reference, ratioed to the stack's e1 bus (about 1.4 ohm common to the output reference, 5.9 ohm to the driver's), would remove the rest of the current error; it is not built.
+What failed: the CI run of 72b53ac in a fresh clone (taskset -c 2-7) read trim_step_min 3.0918 % at fast_hot against 3.094 % (the smallest step within 1 % of the design's 3.125 %), where the first part had 3.124 %. Cause: the wiring file puts the output e1 bus's 0.213 ohm between the stack's emitters and its coil, and the bias reference's emitters have no such drop, so each step of the reference current comes through about 1 % short (and the stack runs 3.8 % under its design current at tt).
+
+Tried: the e1 bus on Metal2 and Metal3 stacked, with its own Via2 arrays between the joins, and the feeder on Metal4 and Metal5 stacked (layout/stack_column.py): output e1 0.128 ohm and 5.37 pH, driver e1 0.425 ohm and 6.47 pH (make wiring), the emitter coils 14.63 and 63.54 pH. DRC and LVS were clean, and `signoff sim signoff/papstack28.toml trim --corner fast_hot` read steps of 3.104 to 3.122 %, vswr at fast_hot 1.919 V over sixteen phases, compress at slow_cold 8.09 dBm. The CI run of 71eb11b (taskset -c 2-7) then failed the row rows: row_phase_spread 11.4 deg and row_drive_spread 0.65 dB, because design/wiring.py takes the Metal3 sheet as a strap joined at the middle of its one long run of cuts, and the Metal5 feeder as joined to that strap there, so the row bench fed all sixteen emitters through one point (its log: "e1 strap0 on Metal3: joins at 75.41"). The c3 reader already treats a bar of the bus's own outline as a stacked bus; the e1 reader does not, and a stacked feeder breaks its reading of the joins. Not kept: the column is back to e1 on Metal2 and the feeder on Metal5, and trim_step_min stays open at fast_hot (signoff/pending). The next steps are the e1 reader taking a stacked bus and feeder, or an emitter resistance in each reference ratioed to its stack's e1 bus (about 1.4 ohm common to the output reference, 5.9 ohm to the driver's), which would also remove the stacks' 3.8 and 5.5 % current shortfall at tt.
