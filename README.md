@@ -1,6 +1,6 @@
 # papstack28
 
-papstack28 is the power-amplifier driver of one channel of a 28 GHz phased-array transmitter on IHP SG13G2. Two class-A stages of series-stacked npn13G2 share one 3.3 V rail: a driver stack at 6 mA and an output stack at 20 mA, each three devices high so that no device holds more than about 1.1 V of DC collector-emitter bias. Lumped matches with Q-15 coils take a 50 ohm drive in and deliver into a 50 ohm load. A beta-helper bias block multiplies the 100 uA reference current, mirrors it into both stacks at equal density, and has a 3-bit trim and an enable. The active core (both stacks with their base capacitors, and the bias block) and the matches' capacitors and resistors are drawn from the kit's own PCells and simulated from their extraction; the coils are lumped models.
+papstack28 is the power-amplifier driver of one channel of a 28 GHz phased-array transmitter on IHP SG13G2. Two class-A stages of series-stacked npn13G2 share one 3.3 V rail: a driver stack at 6 mA and an output stack at 20 mA, each three devices high so that no device holds more than about 1.1 V of DC collector-emitter bias. Lumped matches with Q-15 coils take a 50 ohm drive in and deliver into a 50 ohm load. A beta-helper bias block multiplies the 100 uA reference current, mirrors it into both stacks at equal density, and has a 3-bit trim and an enable. The active core and the matches' capacitors and resistors (six leaf cells: both stacks with their base capacitors, the bias block and the three matches) are drawn from the kit's own PCells and simulated from their extraction, with the drawn buses' R and L from a generated wiring file; a macro places them with the coils' sites and has a LEF abstract.
 
 ```
                  vcc ─────────┬──────────────────────┬───────────────┐
@@ -16,72 +16,77 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 8e502af (empty HOME, CI=true, 8 cores, 46 minutes, exit 0), whose circuits, layout and benches are the ones committed here (later commits change documents, records, the datasheet generator, one netlist comment, and measure/vswr.py, which now takes its frequency reader from the compression measurement and gave the same figures on the run's waveform). It runs `signoff run` on signoff/papstack28.toml (every row of the specification, and the project's own rows) and on signoff/papstack28_core.toml (the drawn core). All three drawn blocks (bias, stack_driver, stack_output) are simulated from their extraction (Magic, capacitance only), and the matches and coils, which are not drawn, from their SPICE netlists. signoff labels the first configuration's rows "met on the schematic" because those undrawn blocks share the netlist, although every transistor in it is extracted; the tables say "extracted core". Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot, the other rows are the nominal run at each corner.
+Every figure below comes from `.ci/run` in a fresh clone of commit 2b8fbe8 (empty HOME, CI=true, under `taskset -c 2-7`, six cores, with a second CI run on the other two cores, 11 minutes, exit 0), whose circuits, layout and benches are the ones committed here (later commits change documents and records only). It runs `signoff run` on signoff/papstack28.toml (every row of the specification, and the project's own rows), on signoff/papstack28_core.toml (the drawn cells) and on signoff/papstack28_macro.toml (the macro). All six drawn cells (bias, stack_driver, stack_output, match_in, match_inter, match_out) are simulated from their extraction (Magic, capacitance only), with the generated wiring file's R and L of each stack's b1, e1 and c3 in every bench, and the coils, which the specification keeps as lumped models, from their SPICE netlist. signoff labels the first configuration's rows "met on the schematic" because the coils share the netlist, although every device in it is extracted; the tables say "extracted core". Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot, the other rows are the nominal run at each corner.
 
 The verdicts were:
 
 ```
 SIGNOFF OPEN papstack28 (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-SIGNOFF PASS papstack28_core: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF OPEN papstack28_core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
+SIGNOFF PASS papstack28_macro: 6 passed; not applicable: rebuilt, goals, faults
 ```
 
-Every row of the specification was met at every corner, and so was every project row but one: vce_vswr_max, the largest peak Vce into a 3:1 load, reads 2.11 V at fast_hot (90 deg) against 2.0 V and stands in signoff/pending with its attempts (33 of 34 spec items met; the core configuration's 4 of 4). The output stack's OP1dB is 9.32 dBm at slow_cold, above the second version's 8.5 dBm target, and the bias block takes 15.95 mW at tt.
+Every row of the specification was met at every corner. Two of the project's own rows are open in signoff/pending: trim_step_min at fast_hot, 3.092 % against 3.094 % (the smallest trim step within 1 % of the design's 3.125 %; the wiring file's drop on the output stack's e1 bus, which its reference does not see, shortens each step), and match_inter_loss, the drawn intercell match's 1.96 to 2.56 dB against 1 dB, with three recorded attempts. vce_vswr_max, the largest peak Vce into a 3:1 load at sixteen phases, reads 1.893 V at fast_hot against 2.0 V. With the wiring file in every bench, S21 is 19.9 to 21.4 dB and OP1dB 7.97 dBm at slow_cold, under the second version's 8.5 dBm aim (signoff/pending, op1db_aim); the bias block takes 15.94 mW at tt.
 
 The table below is generated by `make datasheet` (doc/datasheet.py) from that run's build folder, as is the one in doc/datasheet.md. The Netlist column says whether a figure comes from the extracted core, one drawn block's extraction (extracted) or the envelope model.
 
 <!-- results: generated by make datasheet -->
 | Row | Limit | tt | slow_cold | fast_hot | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| s21 (dB) | at least 10 | 23.09 | 22.62 | 23.33 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| op1db (dBm) | at least 7 | 9.627 | 9.324 | 10.52 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_peak_spread (%) | at most 20 | 6.12 | 5.188 | 6.233 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| mu | at least 1 | 1.164 | 1.156 | 1.176 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_dc_mismatch (%), worst of 30 | at most 8 |  | 2.546 | 5.108 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain_sigma (dB), sigma of 30 samples | at most 0.3 |  | 0.1403 | 0.1601 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| phase_sigma (deg), sigma of 30 samples | at most 3 |  | 0.9629 | 1.059 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdc (mW) | at most 115 | 102 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain_tt (dB) | at least 10 | 23.07 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain (dB) | at least 10 | 23.07 | 22.58 | 23.33 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_overshoot (%) | at most 10 | 0.2043 | 0.1105 | 0.354 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| model_agreement (dB) | at most 0.5 | 0.01737 | 0.02174 | 0.01381 | met | model against extracted core | signoff run signoff/papstack28.toml, CI |
-| psat (dBm), stretch | at least 12 | 13.62 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
-| s11 (dB), stretch | at most -10 | -12.23 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_peak_max (V) | at most 2 | 1.523 | 1.454 | 1.589 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_overshoot_drv (%) | at most 10 | 0.06432 | 0.1268 | 0.02901 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| loop_pm_out (deg) | at least 60 | 73.94 | 75.97 | 70.09 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| loop_pm_drv (deg) | at least 60 | 73.62 | 75.9 | 67.38 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| s21 (dB) | at least 10 | 20.76 | 19.91 | 21.44 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| op1db (dBm) | at least 7 | 8.678 | 7.97 | 10.04 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_peak_spread (%) | at most 20 | 9.028 | 9.383 | 10.83 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| mu | at least 1 | 1.212 | 1.205 | 1.223 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_dc_mismatch (%), worst of 30 | at most 8 |  | 2.519 | 5.505 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| gain_sigma (dB), sigma of 30 samples | at most 0.3 |  | 0.2038 | 0.2439 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| phase_sigma (deg), sigma of 30 samples | at most 3 |  | 1.094 | 1.376 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| pdc (mW) | at most 115 | 98.14 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| gain_tt (dB) | at least 10 | 20.72 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| gain (dB) | at least 10 | 20.72 | 19.86 | 21.43 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| bias_overshoot (%) | at most 10 | 0.2958 | 0.1637 | 0.4905 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| model_agreement (dB) | at most 0.5 | 0.01574 | 0.02103 | 0.02234 | met | model against extracted core | signoff run signoff/papstack28.toml, CI |
+| psat (dBm), stretch | at least 12 | 12.68 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
+| s11 (dB), stretch | at most -10 | -11.71 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_peak_max (V) | at most 2 | 1.568 | 1.484 | 1.697 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| bias_overshoot_drv (%) | at most 10 | 0.06098 | 0.1039 | 0.00258 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| loop_pm_out (deg) | at least 60 | 77.11 | 78.26 | 71.6 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| loop_pm_drv (deg) | at least 60 | 98.32 | 103.2 | 86.13 | met | extracted core | signoff run signoff/papstack28.toml, CI |
 | vce_disabled (V) | at most 1.45 | 1.16 | 1.084 | 1.24 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_en_rise (V) | at most 1.45 | 1.284 | 1.385 | 1.34 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_en_fall (V) | at most 1.45 | 1.279 | 1.208 | 1.417 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdis (mW) | at most 2 | 0.903 | 0.4182 | 1.87 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| self_heating_out (K) | at most 20 | 8.323 | 7.843 | 8.836 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| self_heating_ref_out (K) | at most 20 | 7.785 | 7.348 | 8.241 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| kick_recovery (mV) | at most 1 | 0.006127 | 0.04836 | 0.001348 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| model_gain (dB) | at least 10 | 23.09 | 22.62 | 23.33 | met | model | signoff run signoff/papstack28.toml, CI |
-| trim_step_min (%) | at least 3.094 | 3.123 | 3.119 | 3.124 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_step_max (%) | at most 3.156 | 3.132 | 3.124 | 3.138 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_low (%) | 86 to 89 | 87.5 | 87.52 | 87.49 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_high (%) | 107.9 to 110.9 | 109.4 | 109.4 | 109.4 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| row_drive_spread (dB) | at most 0.5 | 0.2287 | 0.2113 | 0.2348 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| row_phase_spread (deg) | at most 3 | 2.027 | 1.999 | 2.045 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdc_bias (mW) | at most 17 | 15.95 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| iout_sigma (%), sigma of 30 samples | at most 6 |  | 2.94 | 3.462 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_vbc_max (V) | at most 0 | -0.2581 | -0.2822 | -0.2422 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_vswr_max (V), worst of 8 points | at most 2 |  |  | 2.113 | missed, pending | extracted core | signoff run signoff/papstack28.toml, CI |
-| output_stack_vce_dc (%) | at most 8 | 1.44 | 1.136 | 3.998 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| driver_stack_vce_dc (%) | at most 8 | 0.6522 | 1.722 | 1.815 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| bias_loop_overshoot (%) | at most 10 | 0.2054 | 0.1107 | 0.3542 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
+| vce_en_rise (V) | at most 1.45 | 1.264 | 1.249 | 1.322 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_en_fall (V) | at most 1.45 | 1.284 | 1.242 | 1.417 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| pdis (mW) | at most 2 | 0.9038 | 0.4185 | 1.872 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| self_heating_out (K) | at most 20 | 7.99 | 7.529 | 8.423 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| self_heating_ref_out (K) | at most 20 | 7.776 | 7.337 | 8.236 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| kick_recovery (mV) | at most 1 | 0.006265 | 0.04748 | 0.001333 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| model_gain (dB) | at least 10 | 20.76 | 19.91 | 21.44 | met | model | signoff run signoff/papstack28.toml, CI |
+| trim_step_min (%) | at least 3.094 | 3.111 | 3.116 | 3.092 | missed, pending | extracted core | signoff run signoff/papstack28.toml, CI |
+| trim_step_max (%) | at most 3.156 | 3.129 | 3.128 | 3.113 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| trim_low (%) | 86 to 89 | 87.54 | 87.52 | 87.61 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| trim_high (%) | 107.9 to 110.9 | 109.4 | 109.4 | 109.3 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| row_drive_spread (dB) | at most 0.5 | 0.2371 | 0.2262 | 0.2383 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| row_phase_spread (deg) | at most 3 | 2.806 | 2.797 | 2.777 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| pdc_bias (mW) | at most 17 | 15.94 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| iout_sigma (%), sigma of 30 samples | at most 6 |  | 2.915 | 3.307 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| bias_vbc_max (V) | at most 0 | -0.2578 | -0.2826 | -0.2406 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| vce_vswr_max (V), worst of 16 points | at most 2 |  |  | 1.893 | met | extracted core | signoff run signoff/papstack28.toml, CI |
+| output_stack_vce_dc (%) | at most 8 | 1.71 | 0.8215 | 4.257 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
+| driver_stack_vce_dc (%) | at most 8 | 0.9755 | 1.702 | 2.091 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
+| bias_loop_overshoot (%) | at most 10 | 0.2945 | 0.1625 | 0.4867 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
+| match_in_loss (dB) | at most 1.4 | 0.6848 | 0.7079 | 0.6588 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
+| match_inter_loss (dB) | at most 1 | 2.227 | 1.956 | 2.565 | missed, pending | extracted | signoff run signoff/papstack28_core.toml, CI |
+| match_out_loss (dB) | at most 0.8 | 0.7807 | 0.7976 | 0.7627 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
+| macro_pdc (mW) | at most 115 | 102 |  |  | met | extracted | signoff run signoff/papstack28_macro.toml, CI |
 
-Generated by doc/datasheet.py from build/signoff of the CI run: papstack28 SIGNOFF OPEN, papstack28_core SIGNOFF PASS.
+Generated by doc/datasheet.py from build/signoff of the CI run: papstack28 SIGNOFF OPEN, papstack28_core SIGNOFF OPEN, papstack28_macro SIGNOFF PASS.
 <!-- end of results -->
 
-The 30-seed S-parameter run at typical on the extracted core is kept in runs/sparam_tt_30.log (`make mismatch-tt`): gain sigma 0.178 dB and phase sigma 1.20 deg, S21 from 22.25 to 22.99 dB.
+The 30-seed S-parameter run at typical on the extracted core with the wiring file (`make mismatch-tt` on 2b8fbe8, this version) is kept in runs/sparam_tt_30.log: gain sigma 0.214 dB and phase sigma 1.28 deg, S21 from 20.15 to 21.17 dB.
 
-DRC found no violation in any of the three cells, LVS matched each, and all three planted faults were caught: a stack emitter left off its bus fails LVS, the bottom plate of the output loop's level-shift capacitor on vss instead of the follower's base fails bias_loop_overshoot (`PASS faults 2 of 2 items passed, 612 s`, core configuration), and the intercell series capacitor a decade small fails model_gain (`PASS faults 1 of 1 items passed, 35 s`, models configuration).
+DRC found no violation in any of the six cells or the macro, LVS matched each, and all three planted faults were caught: a stack emitter left off its bus fails LVS, the bottom plate of the output loop's level-shift capacitor on vss instead of the follower's base fails bias_loop_overshoot (`PASS faults 2 of 2 items passed, 54 s`, core configuration), and the intercell series capacitor a decade small, in its netlist and its drawn cell, fails model_gain (`PASS faults 1 of 1 items passed, 22 s`, models configuration). Each fault rebuilds the leaf cells alone (`make cells`).
 
 ### Release
 
-No release run was made of this version, since signoff/pending holds an open row (vce_vswr_max). The first version's `signoff run --release` passed on both configurations in a fresh clone of commit e716867.
+No release run was made of this version, since signoff/pending holds open rows (trim_step_min, match_inter_loss). The first version's `signoff run --release` passed on both configurations in a fresh clone of commit e716867.
 
 ### Crossed corners
 
@@ -97,7 +102,7 @@ make typical    # the whole driver at typical: the compression transient
 make check      # GDS and extraction, the tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). SIGNOFF OPEN passes and SIGNOFF FAIL fails it. `make sparam`, `make dcop`, `make enable`, `make loopgain`, `make thermal`, `make kick`, `make trim`, `make model_ss` and `make model` run one bench at typical. `make row-record ROW_LOG=<file>` runs the row bench at the three corners into a record (runs/row_first_version.log holds the first version's layout). After a whole sign-off run, `make im3 RUN=<its build/signoff folder>` writes the IM3 records into runs/, and `make datasheet RUN=<the same folder> RUN_NAME=<where it ran>` redraws the datasheet's plots and rewrites the results tables of doc/datasheet.md and of this page. `make crossings` runs the short benches at the crossed corners into runs/crossings.log, `make mismatch-tt` the 30-seed S-parameter run at typical into runs/sparam_tt_30.log, and `make stacked-cell` redraws the stacked-cell plot.
+`make check` is the test command that CI runs (`.ci/run`). SIGNOFF OPEN passes and SIGNOFF FAIL fails it. `make sparam`, `make dcop`, `make enable`, `make loopgain`, `make thermal`, `make kick`, `make trim`, `make model_ss` and `make model` run one bench at typical. `make row-record ROW_LOG=<file>` runs the row bench at the three corners into a record (runs/row_first_version.log holds the first version's layout). After a whole sign-off run, `make im3 RUN=<its build/signoff folder>` writes the IM3 records into runs/, and `make datasheet RUN=<the same folder> RUN_NAME=<where it ran>` redraws the datasheet's plots and rewrites the results tables of doc/datasheet.md and of this page. `make cells` draws the leaf cells alone and `make gds` the macro after them, `make wiring` regenerates spice/wiring.sp from the drawn stacks, `make cpu-table RUN=<build/signoff folder> CPU_REF=<seconds> MACHINE=<text>` writes this page's CPU table from a whole run with the machine's reference figure, `make crossings` runs the short benches at the crossed corners into runs/crossings.log, `make mismatch-tt` the 30-seed S-parameter run at typical into runs/sparam_tt_30.log, and `make stacked-cell` redraws the stacked-cell plot.
 
 ## Ports
 
@@ -123,7 +128,7 @@ The base capacitors come from the stacked-cell method of the stacked-PA paper (s
 
 The matches are lumped. The input match is a 1 pF DC block and a 0.05 nH series coil into the driver base, which the emitter coil already brings near 40 ohm (a scratch S-parameter run of the first-cut schematic). The intercell match feeds the driver collector through a 0.2 nH choke and reaches the output base through an 86 fF series capacitor, which presents about 250 ohm to the driver. The output match feeds the output collector through 0.465 nH and reaches 50 ohm through 0.17 nH and a 1 pF block, which gives 64 ohm in parallel at c3. Both chokes resonate the stacks' output capacitance together with the extracted wiring on c3 (46 fF output, 19 fF driver). Each port has a low-frequency stabiliser, a coil in series with about 78 ohm to ground, which keeps mu above 1.15 from 1 to 100 GHz.
 
-Since the CI run that the tables quote, the matches are drawn: each is a leaf cell of its capacitors and resistors, with its coils' terminals as pins, and the coils are lumped models in the top level (spice/papstack28.sp). The two 1 pF blocks are the kit's RF MIM (cap_rfcmim), which carries its plate's and feed's inductance and loss; the 86 fF intercell capacitor stays a plain cap_cmim like each Ck. With the drawn matches S21 at typical is 21.89 dB against 22.20 dB, its phase -201.3 deg against -184.0 deg, mu 1.216 and S11 -11.73 dB (`signoff sim signoff/papstack28.toml sparam --corner tt`), OP1dB at slow_cold 8.55 dBm against 8.78 dBm (`compress --corner slow_cold`), and the largest peak Vce into 3:1 at fast_hot 1.861 and 1.882 V at 67.5 and 90 deg (`vswr --at vswr_phase=...`, two phases only). The core configuration has a row on each match alone with its coils, the loss into its design load at 28 GHz (match bench): 0.66 to 0.71 dB for the input match, 0.76 to 0.80 dB for the output match, and 1.96 to 2.56 dB for the intercell match, whose choke's loss beside the driver's line holds it over the 1 dB that the review asked; three attempts at other lines and sections did not bring it under 1 dB at every corner (signoff/pending, design notes).
+The matches are drawn: each is a leaf cell of its capacitors and resistors, with its coils' terminals as pins, and the coils are lumped models in the top level (spice/papstack28.sp). The two 1 pF blocks are the kit's RF MIM (cap_rfcmim), which carries its plate's and feed's inductance and loss; the 86 fF intercell capacitor stays a plain cap_cmim like each Ck. The core configuration has a row on each match alone with its coils, the loss into its design load at 28 GHz (match bench; CI of 2b8fbe8): 0.66 to 0.71 dB for the input match and 0.76 to 0.80 dB for the output match, within the plan's 1.4 and 0.8 dB, and 1.96 to 2.56 dB for the intercell match, whose choke's parallel loss beside the driver's line holds it over the 1 dB that the review asked; three attempts at other lines and sections did not bring it under 1 dB at every corner, the best a high-pass section at a 74 ohm line at 0.80 to 1.03 dB on the schematic (signoff/pending, design notes).
 
 Coils are `spice/coil.sp`, a lumped model that is not a kit device and stays outside the drawn core. It keeps only the top metal's DC resistance in series (0.8 ohm/nH) and sets Q to 15 at 28 GHz with a parallel resistor, so that a choke drops a few mV of the rail.
 
@@ -144,7 +149,7 @@ and disabled out = G_dis * a. The AM-AM is Saleh's form (am_gamma is held at zer
 
 Two command benches fit it at each corner from the extracted core and write its parameters into their run folders. model_ss takes an AC point at 28 GHz in each trim code and disabled and gives the complex gains. model runs one stepped-drive transient with compress's settling test up to one step past the 1 dB point, reads it cycle by cycle, fits the AM-AM and AM-PM with numpy (measure/envelope.py), runs the SystemVerilog model over the same steps, and prints pout_error_db, the largest difference in output power at every step below the transistors' 1 dB point and at that point itself. The model's gain at code 100 (model_gain) also carries the planted fault that works through the model.
 
-In the CI run that the tables quote, the fit gave am_beta 44.2, 44.5 and 35.6 per V squared and pm_alpha 5.34, 2.95 and 3.62 rad per V squared at tt, slow_cold and fast_hot, with am_gamma and pm_beta at zero. The model's OP1dB was 8.93, 8.27 and 10.49 dBm against the transistors' 8.93, 8.23 and 10.52 dBm on the same transient (compress, with its own dwell history, reads 8.97, 8.26 and 10.55 dBm), and its AM-PM at OP1dB 0.84, 0.46 and 0.71 deg against the transistors' 0.87, 0.48 and 0.73 deg. Across the trim codes the small-signal gain runs from 21.89 dB at code 000 to 22.96 dB at code 111 at tt, 0.13 to 0.18 dB a code, and the phase moves by 0.2 deg in all.
+In the CI run that the tables quote (commit 2b8fbe8, this version), the fit gave am_beta 30.1, 28.1 and 26.3 per V squared, am_gamma 152, 286 and 0 per V to the fourth, and pm_alpha 2.80, 0.33 and 3.53 rad per V squared at tt, slow_cold and fast_hot, with pm_beta at zero. The model's OP1dB was 8.73, 8.07 and 10.10 dBm against the transistors' 8.69, 7.98 and 10.05 dBm on the same transient (compress, with its own dwell history, reads 8.68, 7.97 and 10.04 dBm), and its AM-PM at OP1dB 0.64, 0.08 and 0.94 deg against the transistors' 0.66, 0.03 and 0.95 deg. Across the trim codes the small-signal gain runs from 20.06 dB at code 000 to 21.18 dB at code 111 at tt (model_ss), 0.13 to 0.19 dB a code. The IM3 records in runs/ were made from the first version's CI run, whose folder their headers name, and `make im3` was not rerun on this version.
 
 `make im3` runs two-tone IM3 on the model at each corner with the parameters of that corner's model bench from a whole sign-off run, into runs/im3_model.txt, and two transistor two-tone points at typical, 10 and 3 dB below the input 1 dB point, beside the model's figure at the same drives, into runs/im3_transistor.txt.
 
@@ -152,15 +157,19 @@ In the CI run that the tables quote, the fit gave am_beta 44.2, 44.5 and 35.6 pe
 
 The drawn core is six leaf cells, each drawn by a short KLayout script that places the kit's PCells and joins them with straight metal (`layout/`, run by `make gds`; the GDS stays in build/gds/). Both stacks come from one column script, `layout/stack_column.py`, with each stack's sizes in its own script. Each position's sixteen instances sit in one row, the three rows one above the other, so each link between positions is a short vertical strap. The stacks are drawn as RF cells. The current buses are sized for the highest average current under drive (34.5 mA, the 3:1 load at fast_hot) with 20 % more, to the kit's DC current density (SG13G2 Process Specification, section 2.15): e1 runs on Metal2 alone in both stacks, c3 on stacked Metal2 and Metal3 in the output stack and on Metal2 alone in the driver, and the c1 and c2 ties on Metal2. Every base bus has a TopMetal1 strap stitched to its Metal1 bus between each pair of abutting instances, the e1 bus is fed near the middle of each half from a Metal5 feeder, and b1 is fed from a Metal4 bar joined to its strap at the third stitch from each end, so that the sixteen instances of a row see nearly the same drive (row bench). Ck2 and Ck3 sit at the middle of their base buses, over the feed resistors in the middle gap, where each bus's TopMetal1 strap runs through the capacitor's top plate; their Metal5 bottom plates form one plane the gap's width that runs down over the first row and the e1 bus to a vss pin beside the e1 port. Each row's instances stand in groups of four with a ptap in the slot between groups (its Metal5 line runs to a rail over the top ptap strip), two ptaps under the Ck plane in the middle gap and one at each end; ptap strips run along the top and bottom of each column. The bias block has its references at the edges that face their stacks, the lv multiplier in a common-centroid row and the pmos mirror interdigitated with its two part units inside the array beside its middle, both with dummies, the chains' ratio resistors side by side at one width with dummies, its capacitors over the device rows, and its rails sharing tracks where their spans do not overlap, with Metal5 trunks among their straps. The input and output matches (layout/match_in.py and layout/match_out.py, from layout/match_block.py) are each the RF MIM block with its own ptap ring, which is the cell's vss, its top plate's TopMetal1 feed and its bottom plate's Metal5 feed run on to pins, and the stabiliser's rppd below the ring, joined to it at one end and carried up to a Metal5 pin at the other, 1,890.9 um2; the intercell match is its MIM with a TopMetal1 and a Metal5 pin and a ptap tie, 159 um2 (signoff run signoff/papstack28_core.toml --only drc,lvs, DRC and LVS clean).
 
-Sizes are the GDS's bounding boxes, and the device counts and wiring come from LVS and extraction in the CI run that the tables above quote.
+Sizes are the GDS's bounding boxes, the areas LVS's figures, and the instance counts and wiring the extracted netlists, all from the CI run of 2b8fbe8 that the tables above quote.
 
 | Block | Size (um) | Area (um2, lvs) | Instances in Magic's extraction | Extracted wiring |
 |---|---|---|---|---|
-| stack_output | 157.9 x 60.0 | 9,479 | 52 | 325 fF |
-| stack_driver | 125.0 x 40.2 | 5,028 | 52 | 209 fF |
-| bias | 279.2 x 278.5 | 77,738 | 459 | 3380 fF |
+| stack_output | 157.0 x 60.8 | 9,548 | 52 | 395 fF |
+| stack_driver | 126.7 x 41.0 | 5,194 | 52 | 278 fF |
+| bias | 239.3 x 206.1 | 49,335 | 461 | 3,543 fF |
+| match_in | 43.2 x 43.8 | 1,891 | 2 | 19 fF |
+| match_inter | 14.8 x 10.8 | 159 | 1 | 4 fF |
+| match_out | 43.2 x 43.8 | 1,891 | 2 | 19 fF |
+| papstack28_macro | 828.3 x 595.3 | 493,080 | | |
 
-The bias block has since been redrawn with its capacitors over the device rows: 239.3 x 206.1 um, 49,335 um2, within the plan's 50,000 um2 (signoff run signoff/papstack28_core.toml --only drc,lvs, DRC and LVS clean; 3,543 fF of extracted wiring). The table keeps the CI run's figures.
+The bias block is within the plan's 50,000 um2 with its capacitors over its device rows. Most of the macro's area is the eight coils' keep-out sites (the kit's inductor2 footprints at each coil's value).
 
 ![stack_output](doc/layout_stack_output.png)
 ![stack_driver](doc/layout_stack_driver.png)
@@ -173,7 +182,7 @@ The macro (layout/macro/macro.py, drawn by `make gds` after the leaf cells) plac
 
 ![papstack28_macro](doc/layout_papstack28_macro.png)
 
-Magic's extraction is capacitance only, so the wires' resistance and inductance come from the GDS: design/wiring.py reads each bus segment's R and partial L (Grover's and Ruehli's formulas), the row bench simulates one position's sixteen instances on them, and `make wiring` (design/wiring_spice.py) reduces each stack's b1, e1 and c3 to one series R and L a port, with their mutual coupling, in the generated spice/wiring.sp, which the top level includes, so every bench sees them; each emitter coil is its former value less its e1 bus (60.38 and 12.16 pH). The wiring is not in the results table above, which is the CI run of 8e502af: single runs on the extracted core moved S21 from 22.20 to 20.81 dB at tt (-1.3 to -1.4 dB at every corner, about 8 deg more phase lag, mostly from the b1 feeds' via stacks), OP1dB from 8.78 to 8.14 dBm at slow_cold, vce_vswr_max from 1.909 to 1.818 V at fast_hot (67.5 deg), and the stack currents at tt from 20.00 and 6.09 mA to 19.23 and 5.52 mA (the e1 buses' DC drop, which the bias references do not see); the design notes give each run. Each Ck's feed and plate inductance, from the kit's cap_rfcmim equations, cannot go in series inside the extracted stacks and is recorded in that file. The design notes estimate the heating between neighbouring instances that the kit's model leaves out. For the models configuration the bias block's extraction has its parallel MOS units merged back into m (`extract/merge_parallel.py`), since forty separate PSP instances of one mirror made the compression transient run past signoff's 30 minutes; the wiring capacitance and every npn13G2 stay as extracted.
+Magic's extraction is capacitance only, so the wires' resistance and inductance come from the GDS: design/wiring.py reads each bus segment's R and partial L (Grover's and Ruehli's formulas), the row bench simulates one position's sixteen instances on them, and `make wiring` (design/wiring_spice.py) reduces each stack's b1, e1 and c3 to one series R and L a port, with their mutual coupling, in the generated spice/wiring.sp, which the top level includes, so every bench sees them; each emitter coil is its design value less its e1 bus (60.39 and 12.21 pH). Against the first part's CI (8e502af, no wiring file, matches as schematic, Ck 78.3 and 22.9 fF), the CI of 2b8fbe8 reads S21 20.76 dB at tt against 23.09 dB, OP1dB 7.97 dBm at slow_cold against 9.32 dBm, vce_vswr_max 1.893 V at sixteen phases against 2.113 V at eight, and pdc 98.1 mW against 102 mW, as the stacks' currents fall by the e1 buses' DC drop, which the bias references do not see (design notes give each step: the Ck choices, the drawn matches, the wiring file and the via arrays that took back 0.7 dB of its loss). Each Ck's feed and plate inductance, from the kit's cap_rfcmim equations, cannot go in series inside the extracted stacks and is recorded in that file. The design notes estimate the heating between neighbouring instances that the kit's model leaves out. For the models configuration the bias block's extraction has its parallel MOS units merged back into m (`extract/merge_parallel.py`), since forty separate PSP instances of one mirror made the compression transient run past signoff's 30 minutes; the wiring capacitance and every npn13G2 stay as extracted.
 
 ## Benches
 
@@ -219,13 +228,13 @@ That is about 11,000 s of analysis before the faults (which rerun model_ss, and 
 
 ## Open items
 
-signoff/pending is the list of what is open, and CI prints it. In short: the 3:1 overstress row (vce_vswr_max, 2.11 V against 2.0 V at fast_hot, with its attempts), the driver's margin to its own compression at fast_hot (2.0 dB against the plan's 4 dB), the driver's Ck beside its strapped buses, the CPU budgets and the two-core run, the crossed corners on this version, and the parts of the plan not built yet: the wiring's R and L in every bench, the intercell match's loss (a row of the core configuration), the macro's wiring in the RF benches, the low-power mode, switching times, EVM, the power detector and the datasheet's second edition.
+signoff/pending is the list of what is open, and CI prints it. In short: trim_step_min at fast_hot (3.092 % against 3.094 %, since the wiring file's e1 bus drop degenerates each stack against its reference) and the intercell match's loss (1.96 to 2.56 dB against 1 dB, three attempts recorded), the two rows that CI judges open; OP1dB at slow_cold under the second version's 8.5 dBm aim; the driver's margin to its own compression at fast_hot and its Ck beside its strapped buses; the crossed corners, recorded on an earlier commit with four misses; the two-core CI record, made on an earlier commit; the Ck's and the intercell capacitor's feed inductance, recorded but not simulated; the macro's own wiring, which no RF bench sees yet; the CPU figures of this version; and the parts of the plan not built yet: the low-power mode, switching times, EVM, the power detector and the datasheet's second edition.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| spice/ | one block a file: bias, match_in, stack_driver, match_inter, stack_output, match_out, coil, the top level papstack28.sp, and wiring.sp, generated by design/wiring_spice.py (`make wiring`) from the drawn stacks' GDS |
+| spice/ | one block a file: bias, match_in, stack_driver, match_inter, stack_output, match_out, coil, the top level papstack28.sp, the macro's LVS schematic papstack28_macro.sp, and wiring.sp, generated by design/wiring_spice.py (`make wiring`) from the drawn stacks' GDS |
 | layout/ | the KLayout scripts of the drawn blocks and their shared helpers; layout/macro/ the macro's, which also writes its LEF abstract |
 | extract/ | the merge of the bias block's parallel MOS units |
 | benches/ | the decks and the command benches |
