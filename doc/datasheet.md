@@ -35,20 +35,20 @@ The high logic level follows the corner (1.08 V at slow_cold, 1.2 V at typical, 
 
 ## Device voltages
 
-The kit's npn13G2 model card rates the device at 1.6 V of Vce and 5.1 V of Vbc, and its model was measured and is valid for Vce from 0.4 to 2.0 V. The design keeps every DC Vce under the 1.6 V rating, and every disabled and switching Vce under 1.45 V (the project's rows). Under RF drive into 50 ohm the peak Vce is held under the 2.0 V of the measured range up to the output 1 dB compression point (the project's vce_peak_max row), and in the CI run below it stayed under 2.0 V at every step, even 6 dB past the input 1 dB point. Into a 3:1 load at fast_hot it does not: the top output device reaches 2.11 V at the worst of eight phases, which is open in signoff/pending. At slow_cold the least Vce at the top step, 0.365 V, is under the measured range, so the figures that rest on that step are tagged as extrapolations.
+The kit's npn13G2 model card rates the device at 1.6 V of Vce and 5.1 V of Vbc, and its model was measured and is valid for Vce from 0.4 to 2.0 V. The design keeps every DC Vce under the 1.6 V rating, and every disabled and switching Vce under 1.45 V (the project's rows). Under RF drive into 50 ohm the peak Vce is held under the 2.0 V of the measured range up to the output 1 dB compression point (the project's vce_peak_max row), and in the CI run below it stayed under 2.0 V at every step, even 6 dB past the input 1 dB point. Into a 3:1 load at fast_hot, at -9.5 dBm (above every corner's input 1 dB point), the top output device reaches 1.893 V at the worst of sixteen phases (vce_vswr_max), since the output stack's Ck are chosen at that load. At fast_hot the least Vce at the top step, 0.393 V, is under the measured range, so the figures that rest on that step are tagged as extrapolations.
 
 | Mode | tt | slow_cold | fast_hot | Against |
 |---|---|---|---|---|
 | Enabled, no drive: a third of the rail | 1.100 | 1.045 | 1.155 | 1.6 V rating |
-| Peak Vce at the OP1dB drive | 1.523 | 1.454 | 1.589 | 2.0 V measured range |
-| Peak Vce at the top drive step (-6.5 dBm available) | 1.725 | 1.647 | 1.814 | 2.0 V measured range |
-| Least Vce at the top drive step | 0.429 | 0.365 | 0.410 | 0.4 V measured range |
-| Peak Vce into 3:1 (gamma 0.5), worst of eight phases, -10.5 dBm | | | 2.113 | 2.0 V measured range |
+| Peak Vce at the OP1dB drive | 1.568 | 1.484 | 1.697 | 2.0 V measured range |
+| Peak Vce at the top drive step (-5.5 dBm available) | 1.786 | 1.700 | 1.886 | 2.0 V measured range |
+| Least Vce at the top drive step | 0.406 | 0.424 | 0.393 | 0.4 V measured range |
+| Peak Vce into 3:1 (gamma 0.5), worst of sixteen phases, -9.5 dBm | | | 1.893 | 2.0 V measured range |
 | Disabled | 1.160 | 1.084 | 1.240 | 1.45 V (project row) |
-| From en rising until it falls | 1.284 | 1.385 | 1.340 | 1.45 V (project row) |
-| After en falls | 1.279 | 1.208 | 1.417 | 1.45 V (project row) |
+| From en rising until it falls | 1.264 | 1.249 | 1.322 | 1.45 V (project row) |
+| After en falls | 1.284 | 1.242 | 1.417 | 1.45 V (project row) |
 
-All values are in volts. The DC line is arithmetic, and the others come from the CI run of `signoff run signoff/papstack28.toml` on the extracted core. Each position's DC design value is a third of its stack's DC span, which is a little less than the rail, and the DC Vce rows hold every position within 5.2 % of it over mismatch, so no DC Vce reaches 1.22 V. The peak and least Vce at the top step were read by doc/datasheet.py from the same run's compression transient (the last 10 cycles of the step, every stacked position). The top step is about 6 dB past the input 1 dB point. Note that the peak Vce under drive is above the 1.6 V rating from about 2 dB past the input 1 dB point at fast_hot and 3 dB past it at tt. The common-base positions are fed at their emitters by the position below, so avalanche there only lifts each base by its feed resistor's drop (design notes, peak Vce over the model's measured range).
+All values are in volts. The DC line is arithmetic, and the others come from the CI run of `signoff run signoff/papstack28.toml` on the extracted core. Each position's DC design value is a third of its stack's DC span, which is a little less than the rail, and the DC Vce rows hold every position within 5.6 % of it over mismatch (5.5 % at fast_hot in the CI run), so no DC Vce reaches 1.22 V. The peak and least Vce at the top step were read by doc/datasheet.py from the same run's compression transient (the last 10 cycles of the step, every stacked position). The top step is about 6 dB past the input 1 dB point. Note that the peak Vce under drive is above the 1.6 V rating from about 1 dB below the input 1 dB point at fast_hot and 1.5 dB past it at tt. The common-base positions are fed at their emitters by the position below, so avalanche there only lifts each base by its feed resistor's drop (design notes, peak Vce over the model's measured range).
 
 No bench prints Vbc. A device's reverse Vbc is its Vce less its Vbe, so it stays below the peak Vce above while the emitter junction conducts, far from the 5.1 V rating. This is an estimate, not a simulated figure.
 
@@ -58,8 +58,8 @@ Each row below is a row of the papstack28 specification (binding rows and stretc
 
 | Tag | Meaning |
 |---|---|
-| extracted core | A row of signoff/papstack28.toml, in which the three drawn blocks (bias, stack_driver and stack_output) are simulated from their extraction and the matches and coils, which are not drawn, from their SPICE netlists. signoff words these rows "met on the schematic" because the undrawn blocks share the netlist, so that qualifier is left out of the Status column. |
-| extracted | A row of signoff/papstack28_core.toml, on one drawn block's extraction. |
+| extracted core | A row of signoff/papstack28.toml, in which the six drawn cells (bias, stack_driver, stack_output and the three matches) are simulated from their extraction, with the generated wiring file's R and L of each stack's ports, and the coils, which the specification keeps as lumped models, from their SPICE netlist. signoff words these rows "met on the schematic" because the coils share the netlist, so that qualifier is left out of the Status column. |
+| extracted | A row of signoff/papstack28_core.toml, on one drawn block's extraction, or of signoff/papstack28_macro.toml, on the macro's. |
 | model | A figure printed by the SystemVerilog envelope model, whose parameters were fitted at the same corner from the extracted core. |
 | model against extracted core | A difference between the model and the transistors. |
 | extrapolation | The figure rests on a drive step in which some stacked device's Vce left the model card's measured 0.4 to 2.0 V. |
@@ -134,12 +134,15 @@ The upper panel gives the gain at 28 GHz at each trim code. Points are an S-para
 
 ## Layout
 
-The drawn core is three leaf cells placed from the kit's own PCells. Their sizes and device counts are in the README.
+The drawn core is six leaf cells placed from the kit's own PCells. Their sizes and device counts are in the README.
 
 ![stack_output](layout_stack_output.png)
 ![stack_driver](layout_stack_driver.png)
 ![bias](layout_bias.png)
+![match_in](layout_match_in.png)
+![match_inter](layout_match_inter.png)
+![match_out](layout_match_out.png)
 
-The macro places the six leaf cells with the eight coils' sites (keep-out areas whose terminals are pins; the coils are lumped models), its rails, wiring and pins: 832.5 x 595.3 um, 495,606 um2 (`signoff run signoff/papstack28_macro.toml`, DRC, LVS and LEF clean; the area is the drawn GDS's bounding box).
+The macro places the six leaf cells with the eight coils' sites (keep-out areas whose terminals are pins; the coils are lumped models), its rails, wiring and pins: 828.3 x 595.3 um, 493,080 um2 (CI run of 2b8fbe8, `signoff run signoff/papstack28_macro.toml`: DRC, LVS and lef clean; the area is LVS's figure).
 
 ![papstack28_macro](layout_papstack28_macro.png)
