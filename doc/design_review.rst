@@ -280,8 +280,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 54
      - The CPU figures depend on the machine, and the budget was set on a fast one.
      - medium
-     - Planned: each CPU table names its machine by the frozen reference run (../shared/cpu-reference), and the whole CI stays under 160 times it.
-     - Planned; the README's CPU table names the reference run of the machine it came from.
+     - doc/cpu_table.py (`make cpu-table`) writes the README's CPU table from a whole run's build folder with the machine's reference figure: the two-core CI of 2b8fbe8 took 2,391 s of analysis, 51.5 reference runs of 46.4 s, compress at most 4.9 and the model bench 3.6 reference runs.
+     - The README's CPU table (tests/test_cpu_table.py); compress and the model bench as one transient are planned.
    * - 55
      - The bias mirror's two part units stood 88 to 92 um outside its array; 29 % of the block was empty inside its rows.
      - low
