@@ -131,7 +131,7 @@ The plan was reviewed against the specification before design work started. Each
      - compress took 1,265 to 1,350 s of analysis against signoff's 1,800 s, and a CI run with other simulations beside it timed out at all three corners.
      - high
      - The bias loops lost their Miller capacitors and their 9 ns tail, so every large compress step dwells about 11 ns (300 cycles) and the top step 16 ns, 2,540 cycles in all; the model bench climbs in 2,340 cycles. Each bench's time-out is at least twice its analysis time in CI.
-     - The CPU table in the README, from the CI run; compress_cpu and model_cpu in signoff/pending while they exceed the plan's 600 and 400 s.
+     - The README's CPU table, from the two-core CI of 2b8fbe8: compress at most 228 s (4.9 reference runs, against 12) and the model bench 168 s (3.6, against 8).
    * - 25
      - The Miller capacitors are not what keeps the bias loops stable (70 deg of margin without the output loop's), and they leave a 9 ns closed-loop tail that sets the long transients' dwell.
      - medium
@@ -231,7 +231,7 @@ The plan was reviewed against the specification before design work started. Each
      - The new transients would take about 3,300 s a corner, 83 minutes on two idle cores.
      - medium
      - vswr runs at fast_hot only in CI, one run a phase, and at every corner in `make crossings`; switching times and the detector's spread are make targets; every bench has a CPU line and the whole CI stays under 8,000 s of analysis.
-     - The CPU table in the README, from the CI run; the two-core run is in signoff/pending until it is made.
+     - The README's CPU table: the two-core CI of 2b8fbe8 took 24.8 minutes and 2,391 s of analysis (51.5 reference runs against 160).
    * - 45
      - The vswr row's eight phases miss the worst one: at fast_hot the top output device peaked at 2.139 V between 45 and 90 deg (2.113 V at 90); tt reached 2.015 V, so the row's reason was stale.
      - high
