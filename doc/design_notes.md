@@ -435,3 +435,7 @@ Fix: an rsil emitter resistor under each reference instance, one an instance so 
 Not run on this change: the RF benches (sparam, compress, vswr and the rest), whose figures move with the stacks' currents now at 20 and 6 mA, and the models configuration's full run.
 
 Open after the fix: `signoff sim signoff/papstack28.toml dcop --corner fast_hot` (extracted core, coil as schematic) read iout 20.289 mA (101.44 %), pdc 110.8 mW, bias_vbc_max -0.2494 V and pbias 19.02 mW (pdc_bias is judged at tt only), but mismatch sample 25 of 30 (seed 25) found no operating point ("Transient op failed, timestep too small", singular-matrix warnings at rhigh and rppd units of the driver loop's level shift and divider chain), so vce_dc_mismatch and iout_sigma read "not measured" at fast_hot, where the CI of 2b8fbe8 read 5.505 % over all 30. Cause not found yet: the seven new emitter nodes change the matrix the operating point is solved on, and the failing nodes are not the new resistors. This row fails until that sample converges.
+
+## Operating points lost at some mismatch samples with the reference resistors
+
+What failed: with an rsil in each reference emitter, `signoff sim signoff/papstack28.toml dcop --corner fast_hot --samples 30` lost mismatch sample 25 ("Transient op failed, timestep too small" after gmin and source stepping, singular-matrix warnings at rhigh and rppd units of the driver loop's level shift), and the same run of sparam lost sample 19, so vce_dc_mismatch, iout_sigma and phase_sigma would print no value at fast_hot. Cause: not traced beyond the simulator's stepping; each sample's netlist differs only in its mismatch draws. Fix: every deck sets `.options rshunt=1e12`, 1 Tohm from every node to ground (3.5 pA at most a node). Both samples then find their operating point (scratch runs of the benches' own run.sp), and the nominal fast_hot dcop's figures move in their sixth digit (DC Vce error 4.148724 against 4.148729 %).
