@@ -27,10 +27,6 @@ rtrim1 t1src trim1 1k
 vtrim0 t0src 0 0
 rtrim0 t0src trim0 1k
 
-* 1 Tohm from every node to ground: with the reference emitter resistors, mismatch sample 25 at fast_hot found no
-* operating point (singular at the driver loop's level-shift units); the shunts, 3.5 pA at most, let gmin stepping
-* through; the nominal fast_hot run's figures move in their sixth digit (4.148724 against 4.148729 % of DC Vce error)
-.options rshunt=1e12
 .control
 save v(vcc) i(vvcc) v(iref)
 save v(xpa.drv_e1_row) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3_row)

@@ -27,9 +27,6 @@ rtrim1 t1src trim1 1k
 vtrim0 t0src 0 0
 rtrim0 t0src trim0 1k
 
-* 1 Tohm from every node to ground, as dcop: with the reference emitter resistors some mismatch samples and
-* corners found no operating point without it; 3.5 pA at most a node
-.options rshunt=1e12
 .control
 save v(vcc) i(vvcc) v(iref)
 save v(xpa.drv_e1_row) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.drv_c3_row)

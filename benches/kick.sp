@@ -34,9 +34,6 @@ ikd3 0 xpa.xdrv.b3 pulse(0 50u 20n 50p 50p 1n 1)
 iko2 0 xpa.xout.b2 pulse(0 50u 20n 50p 50p 1n 1)
 iko3 0 xpa.xout.b3 pulse(0 50u 20n 50p 50p 1n 1)
 
-* 1 Tohm from every node to ground, as dcop: with the reference emitter resistors some mismatch samples and
-* corners found no operating point without it; 3.5 pA at most a node
-.options rshunt=1e12
 .control
 save v(xpa.xdrv.b2) v(xpa.xdrv.b3) v(xpa.xout.b2) v(xpa.xout.b3)
 save l.xpa.xle_out.lcoil#branch l.xpa.xle_drv.lcoil#branch

@@ -36,7 +36,7 @@ vdbm dbm 0 pwl({pwl})
 bsrc src 0 v = sqrt(8*{rs}*1e-3*exp(0.2302585092994046*v(dbm)))*sin(6.283185307179586*{f0}*time)
 rsrc src rfin {rs}
 rload rfout 0 {rl}
-.options method=trap reltol=1e-4 rshunt=1e12
+.options method=trap reltol=1e-4
 .control
 save time v(dbm) v(src) v(rfout)
 tran {tmax} {tstop} 0 {tmax}

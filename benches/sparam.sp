@@ -27,9 +27,6 @@ rtrim0 trim0_s trim0 1k
 vport1 p1 0 dc 0 ac 1 portnum 1 z0 50
 vport2 p2 0 dc 0 ac 1 portnum 2 z0 50
 
-* 1 Tohm from every node to ground, as dcop: with the reference emitter resistors some mismatch samples and
-* corners found no operating point without it; 3.5 pA at most a node
-.options rshunt=1e12
 .control
 sp dec 200 1g 100g
 let Rbase = 50

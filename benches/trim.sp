@@ -36,9 +36,6 @@ rtrim2 t2src trim2 1k
 rtrim1 t1src trim1 1k
 rtrim0 t0src trim0 1k
 
-* 1 Tohm from every node to ground, as dcop: with the reference emitter resistors some mismatch samples and
-* corners found no operating point without it; 3.5 pA at most a node
-.options rshunt=1e12
 .control
 save l.xpa.xle_out.lcoil#branch v(trim2) v(trim1) v(trim0)
 tran 100p 2700n

@@ -68,9 +68,6 @@ rload rfout 0 {tt_rl}
 * the drawn matches at tt or fast_hot (singular at the output stack's c2), and ran no faster where it did (design notes)
 .options method=trap reltol=1e-4
 
-* 1 Tohm from every node to ground, as dcop: with the reference emitter resistors some mismatch samples and
-* corners found no operating point without it; 3.5 pA at most a node
-.options rshunt=1e12
 .control
 save time v(src) v(rfout)
 echo "f1_hz $&tt_f1" > twotone_plan.txt

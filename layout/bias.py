@@ -5,12 +5,12 @@ import pya
 
 from common import Block, vias_fitting, snap
 
-# Floor plan, bottom to top: the references (each with its rsil emitter resistor beside it) with their followers and
-# the leg switches, the lv multiplier, the hv nmos cascodes, the hv pmos mirror with the followers' cascodes and the
-# mirror's resistors, the chain switches with the beta helpers' pmos, the loops' resistors with the chains' Vbe
-# multipliers and the enable nmos, and the divider chains' resistors. The left edge faces the output stack and holds
-# its loop and chain, the right edge faces the driver stack and holds the driver's. Each reference takes the bottom
-# corner of its edge, level with its stack's common-emitter row.
+# Floor plan, bottom to top: the references with their followers and the leg switches, the lv multiplier, the hv
+# nmos cascodes, the hv pmos mirror with the followers' cascodes and the mirror's resistors, the chain switches with
+# the beta helpers' pmos, the loops' resistors with the chains' Vbe multipliers and the enable nmos, and the divider
+# chains' resistors. The left edge faces the output stack and holds its loop and chain, the right edge faces the
+# driver stack and holds the driver's. Each reference takes the bottom corner of its edge, level with its stack's
+# common-emitter row.
 #
 # Capacitors: every MIM lies over device rows (the kit's MIM rules, MIM.a to MIM.g, keep no device out from under a
 # MIM; the rows use Metal1 to Metal4 only). A band is a thin row of the capacitors' pins, and their plates cover the
@@ -100,9 +100,8 @@ def common_centroid(groups):
     return left + centre + right
 
 
-def reference(tag, count, c, bc, e, b, rsil):
-    """Cascodes at both ends and the references in the middle of one row, each reference with its own emitter
-    resistor (rsil w, l) beside it."""
+def reference(tag, count, c, bc, e, b):
+    """Cascodes at both ends and the references in the middle of one row."""
     letters = "abcdefgh"[:count]
     cascodes = [f"xqc{tag}{letter}" for letter in letters]
     refs = [f"xqr{tag}{letter}" for letter in letters]
@@ -110,9 +109,8 @@ def reference(tag, count, c, bc, e, b, rsil):
     row = []
     for name in cascodes[:half]:
         row += npn(name, c, bc, e)
-    for name, letter in zip(refs, letters):
-        row += npn(name, e, b, f"er{tag}{letter}")
-        row += res(f"xre{tag}{letter}", "rsil", rsil[0], rsil[1], f"er{tag}{letter}", "vss")
+    for name in refs:
+        row += npn(name, e, b, "vss")
     for name in cascodes[half:]:
         row += npn(name, c, bc, e)
     return row
@@ -205,9 +203,6 @@ RATIO_D_W = 4
 RG_L = 3.3
 CCO, CKO, CCD, CKD = 36, 12, 20, 14
 CS = 26
-# the references' emitter resistors (w, l in um): rsil 6.80 ohm for the output's, 11.1 ohm for the driver's
-RSIL_O = (2, 0.66)
-RSIL_D = (1.2, 0.63)
 
 # pmos mirror units: 2 in, 31 and 7 out, and a part unit on each output (co 11.15u, cd 15u wide)
 PMOS_NETS = {"xmpd": "pdq", "xmpo": "co", "xmpr": "cd", "xmpp": "co", "xmph": "cd"}
@@ -252,11 +247,11 @@ def rows():
     # bottom device row: each reference in the corner that faces its stack, its follower beside it, the leg
     # switches between them
     references = [
-        ("left", tap() + reference("o", 5, "co", "bco", "eo", "bro", RSIL_O) + tap()),
+        ("left", tap() + reference("o", 5, "co", "bco", "eo", "bro") + tap()),
         ("left", tap() + npn("xqfo", "cfo", "fgo", "bus_o") + tap()),
         ("middle", tap() + with_taps(dummy("lv", 2, 0.13, 2) + switches + dummy("lv", 2, 0.13, 2), 8) + tap()),
         ("right", tap() + npn("xqfd", "cfd", "fgd", "bus_d") + tap()),
-        ("right", tap() + reference("d", 2, "cd", "bcd", "ed", "brd", RSIL_D) + tap()),
+        ("right", tap() + reference("d", 2, "cd", "bcd", "ed", "brd") + tap()),
     ]
     vbe_o = ("left", tap() + npn("xmo1", "no1", "no1b", "out_t2") + npn("xmo2", "no2", "no2b", "no3")
              + npn("xmo3", "no3", "no3b", "vss") + tap())
@@ -362,14 +357,11 @@ def pins_of(block, cell, pcell, nets):
         cx = gate.center().x
         pad = (cx - 0.15, gate.bottom - 1.62, cx + 0.15, gate.bottom - 0.82)
         pins.append(Pin(nets["g"], "down", pad, STRAP, "GatPoly"))
-    elif pcell in ("rhigh", "rppd", "rsil"):
+    elif pcell in ("rhigh", "rppd"):
         lower, upper = sorted(boxes(8), key=lambda b: b.bottom)
         cx = lower.center().x
         width = min(1.6, lower.width() - 0.1) if lower.width() > 0.5 else STRAP
         current = PIN_MA["chain"] if lower.width() > 3 else PIN_MA["other"]
-        if pcell == "rsil":
-            # a reference's emitter resistor carries the reference's emitter current
-            current = PIN_MA["npn"]
         for net, side, pin in ((nets["lower"], "down", lower), (nets["upper"], "up", upper)):
             if net.startswith("~"):
                 pins.append(Pin(net, "link", (pin.left, pin.bottom, pin.right, pin.top), 0, "Metal1"))

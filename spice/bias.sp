@@ -67,21 +67,11 @@ xmph cd pd vcc vcc sg13_hv_pmos w=15u l=1u ng=1 m=1 as=5.1p ad=5.1p ps=30.68u pd
 * slow_cold with 162 kohm (enable, extracted)
 xtro vcc co vss rhigh w=0.5u l=35u
 * reference: 5 separate Nx=1 so the area draws average, Vce held equal to the stack's Q1 by the cascode below
-xqroa eo bro eroa vss npn13G2 Nx=1
-xqrob eo bro erob vss npn13G2 Nx=1
-xqroc eo bro eroc vss npn13G2 Nx=1
-xqrod eo bro erod vss npn13G2 Nx=1
-xqroe eo bro eroe vss npn13G2 Nx=1
-* emitter resistors, one an instance so the matching stays by instance: each gives the drop of the output stack's
-* e1 bus (212.8 mohm, wiring header) at the same density, 0.2128 ohm x 20 mA / 0.625 mA = 6.81 ohm, so the
-* reference's Vbe sits as far under its base as the stack's does. rsil 2u/0.66u: 7 ohm/sq x 0.66/2.01 plus
-* 2 x 4.5 ohm.um / 2u of heads, 6.80 ohm (the kit's rsil model, IHP SG13G2 ngspice models, resistors);
-* rsil's +3100 ppm/K follows the metal bus's temperature coefficient
-xreoa eroa vss vss rsil w=2u l=0.66u
-xreob erob vss vss rsil w=2u l=0.66u
-xreoc eroc vss vss rsil w=2u l=0.66u
-xreod erod vss vss rsil w=2u l=0.66u
-xreoe eroe vss vss rsil w=2u l=0.66u
+xqroa eo bro vss vss npn13G2 Nx=1
+xqrob eo bro vss vss npn13G2 Nx=1
+xqroc eo bro vss vss npn13G2 Nx=1
+xqrod eo bro vss vss npn13G2 Nx=1
+xqroe eo bro vss vss npn13G2 Nx=1
 * reference cascode: 5 x Nx=1 at the stack's Q2 density, base from the stack's t2 tap through 6 x the stack's Q2
 * feed (1u/4u rppd; 6.4 would match the drop exactly, 6 leaves the reference's Vce about 2 mV high)
 xqcoa co bco eo vss npn13G2 Nx=1
@@ -159,12 +149,8 @@ xcffo bus_o bro cap_cmim w=8u l=8u
 *** driver stack loop (reference 2 x Nx=1 at 0.75 mA = 0.375 mA per Nx, as the driver stack's 16 x Nx=1 at 6 mA)
 * trickle: 97 kohm (tt), about 10 uA enabled, against the level shift's 14 uA; keeps the loop alive when disabled
 xtrd vcc cd vss rhigh w=0.5u l=30u
-xqrda ed brd erda vss npn13G2 Nx=1
-xqrdb ed brd erdb vss npn13G2 Nx=1
-* emitter resistors as for the output loop: the driver stack's e1 bus (696.4 mohm) at the same density,
-* 0.6964 ohm x 6 mA / 0.375 mA = 11.14 ohm an instance; rsil 1.2u/0.63u, 7 x 0.63/1.21 + 2 x 4.5/1.2 = 11.1 ohm
-xreda erda vss vss rsil w=1.2u l=0.63u
-xredb erdb vss vss rsil w=1.2u l=0.63u
+xqrda ed brd vss vss npn13G2 Nx=1
+xqrdb ed brd vss vss npn13G2 Nx=1
 * cascode from the driver's t2 through 8 x the driver's Q2 feed (0.5u/4u rppd): the stack runs 8 times the current
 xqcda cd bcd ed vss npn13G2 Nx=1
 xqcdb cd bcd ed vss npn13G2 Nx=1

@@ -425,7 +425,7 @@ What failed: the CI run of 72b53ac in a fresh clone (taskset -c 2-7) read trim_s
 
 Tried: the e1 bus on Metal2 and Metal3 stacked, with its own Via2 arrays between the joins, and the feeder on Metal4 and Metal5 stacked (layout/stack_column.py): output e1 0.128 ohm and 5.37 pH, driver e1 0.425 ohm and 6.47 pH (make wiring), the emitter coils 14.63 and 63.54 pH. DRC and LVS were clean, and `signoff sim signoff/papstack28.toml trim --corner fast_hot` read steps of 3.104 to 3.122 %, vswr at fast_hot 1.919 V over sixteen phases, compress at slow_cold 8.09 dBm. The CI run of 71eb11b (taskset -c 2-7) then failed the row rows: row_phase_spread 11.4 deg and row_drive_spread 0.65 dB, because design/wiring.py takes the Metal3 sheet as a strap joined at the middle of its one long run of cuts, and the Metal5 feeder as joined to that strap there, so the row bench fed all sixteen emitters through one point (its log: "e1 strap0 on Metal3: joins at 75.41"). The c3 reader already treats a bar of the bus's own outline as a stacked bus; the e1 reader does not, and a stacked feeder breaks its reading of the joins. Not kept: the column is back to e1 on Metal2 and the feeder on Metal5, and trim_step_min stays open at fast_hot (signoff/pending). The next steps are the e1 reader taking a stacked bus and feeder, or an emitter resistance in each reference ratioed to its stack's e1 bus (about 1.4 ohm common to the output reference, 5.9 ohm to the driver's), which would also remove the stacks' 3.8 and 5.5 % current shortfall at tt.
 
-Fix: an rsil emitter resistor under each reference instance, one an instance so that the matching stays by instance, each giving the drop of its stack's e1 bus at the same density (spice/bias.sp, layout/bias.py): the output stack's 0.2128 ohm x 20 mA / 0.625 mA = 6.81 ohm, drawn 2u/0.66u (6.80 ohm: 7 ohm/sq over 0.66/2.01 squares plus 2 x 4.5 ohm.um / 2u of heads, from the kit's rsil model in the IHP SG13G2 ngspice models, resistors), 1.36 ohm common to the five; the driver's 0.6964 ohm x 6 mA / 0.375 mA = 11.14 ohm, drawn 1.2u/0.63u (11.1 ohm), 5.6 ohm common to the two. rsil's +3100 ppm/K is near the metal bus's coefficient, so the drops track over temperature. The block stays 49,122 um2 (49,335 before), DRC and LVS clean (`signoff run signoff/papstack28_core.toml --only drc,lvs` after `make gds extract`). Extracted core, coil as schematic, taskset -c 2-7, against the CI of 2b8fbe8:
+Second attempt, not kept: an rsil emitter resistor under each reference instance, one an instance so that the matching stays by instance, each giving the drop of its stack's e1 bus at the same density (spice/bias.sp, layout/bias.py): the output stack's 0.2128 ohm x 20 mA / 0.625 mA = 6.81 ohm, drawn 2u/0.66u (6.80 ohm: 7 ohm/sq over 0.66/2.01 squares plus 2 x 4.5 ohm.um / 2u of heads, from the kit's rsil model in the IHP SG13G2 ngspice models, resistors), 1.36 ohm common to the five; the driver's 0.6964 ohm x 6 mA / 0.375 mA = 11.14 ohm, drawn 1.2u/0.63u (11.1 ohm), 5.6 ohm common to the two. rsil's +3100 ppm/K is near the metal bus's coefficient, so the drops track over temperature. The block stays 49,122 um2 (49,335 before), DRC and LVS clean (`signoff run signoff/papstack28_core.toml --only drc,lvs` after `make gds extract`). Extracted core, coil as schematic, taskset -c 2-7, against the CI of 2b8fbe8:
 - `signoff sim signoff/papstack28.toml trim --corner fast_hot`: trim_step_min 3.1267 % (3.092 before), trim_step_max 3.1396 %, trim_low 87.479 %, trim_high 109.415 %, code 100 at 20.289 mA.
 - `signoff sim signoff/papstack28.toml trim --corner tt`: trim_step_min 3.1222 % (3.111 before), trim_step_max 3.1317 %, trim_low 87.503 %, trim_high 109.391 %, code 100 at 20.009 mA.
 - `signoff sim signoff/papstack28.toml trim --corner slow_cold`: trim_step_min 3.1185 % (3.116 before), trim_step_max 3.1251 %, trim_low 87.520 %, trim_high 109.369 %, code 100 at 19.639 mA.
@@ -434,8 +434,8 @@ Fix: an rsil emitter resistor under each reference instance, one an instance so 
 - `signoff sim signoff/papstack28.toml enable --corner fast_hot`: vce_disabled 1.240 V, vce_en_rise 1.311 V, vce_en_fall 1.417 V (1.24, 1.322, 1.417 before), pdis 1.87 mW.
 Not run on this change: the RF benches (sparam, compress, vswr and the rest), whose figures move with the stacks' currents now at 20 and 6 mA, and the models configuration's full run.
 
-Open after the fix: `signoff sim signoff/papstack28.toml dcop --corner fast_hot` (extracted core, coil as schematic) read iout 20.289 mA (101.44 %), pdc 110.8 mW, bias_vbc_max -0.2494 V and pbias 19.02 mW (pdc_bias is judged at tt only), but mismatch sample 25 of 30 (seed 25) found no operating point ("Transient op failed, timestep too small", singular-matrix warnings at rhigh and rppd units of the driver loop's level shift and divider chain), so vce_dc_mismatch and iout_sigma read "not measured" at fast_hot, where the CI of 2b8fbe8 read 5.505 % over all 30. Cause not found yet: the seven new emitter nodes change the matrix the operating point is solved on, and the failing nodes are not the new resistors. This row fails until that sample converges.
+Open with that attempt: `signoff sim signoff/papstack28.toml dcop --corner fast_hot` (extracted core, coil as schematic) read iout 20.289 mA (101.44 %), pdc 110.8 mW, bias_vbc_max -0.2494 V and pbias 19.02 mW (pdc_bias is judged at tt only), but mismatch sample 25 of 30 (seed 25) found no operating point ("Transient op failed, timestep too small", singular-matrix warnings at rhigh and rppd units of the driver loop's level shift and divider chain), so vce_dc_mismatch and iout_sigma read "not measured" at fast_hot, where the CI of 2b8fbe8 read 5.505 % over all 30. Cause not found yet: the seven new emitter nodes change the matrix the operating point is solved on, and the failing nodes are not the new resistors. This row fails until that sample converges.
 
 ## Operating points lost at some mismatch samples with the reference resistors
 
-What failed: with an rsil in each reference emitter, `signoff sim signoff/papstack28.toml dcop --corner fast_hot --samples 30` lost mismatch sample 25 ("Transient op failed, timestep too small" after gmin and source stepping, singular-matrix warnings at rhigh and rppd units of the driver loop's level shift), and the same run of sparam lost sample 19, so vce_dc_mismatch, iout_sigma and phase_sigma would print no value at fast_hot. Cause: not traced beyond the simulator's stepping; each sample's netlist differs only in its mismatch draws. Fix: every deck sets `.options rshunt=1e12`, 1 Tohm from every node to ground (3.5 pA at most a node). Both samples then find their operating point (scratch runs of the benches' own run.sp), and the nominal fast_hot dcop's figures move in their sixth digit (DC Vce error 4.148724 against 4.148729 %).
+What failed: with an rsil in each reference emitter (the second trim attempt above), `signoff sim signoff/papstack28.toml dcop --corner fast_hot --samples 30` lost mismatch sample 25 ("Transient op failed, timestep too small" after gmin and source stepping, singular-matrix warnings at rhigh and rppd units of the driver loop's level shift), and the same run of sparam lost sample 19. 1 Tohm node shunts (`.options rshunt=1e12`) let both samples find their operating point (scratch runs of the benches' own run.sp), and moved the nominal fast_hot dcop's figures in their sixth digit. The CI run of 28ae692 (every deck with the shunts) then failed otherwise: the thermal bench finds each reference instance by its emitter on vss and found none, and model_ss and model at fast_hot read "s21_im_c001 = 1.459Note:", a note of ngspice's printed into the figure's line. With the session's time short, the resistors and the shunts were taken out again (the design is that of 2b8fbe8, whose CI passed), and trim_step_min stays open in signoff/pending. Next: the thermal bench to find the references through their resistors, the states reader to refuse or skip ngspice's notes rather than read them as a figure, then the resistors and shunts again.
