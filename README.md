@@ -18,7 +18,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 Every figure below comes from `.ci/run` in a fresh clone of commit 2b8fbe8 (empty HOME, CI=true, under `taskset -c 2-7`, six cores, with a second CI run on the other two cores, 11 minutes, exit 0), whose circuits, layout, benches and measurement code are the ones committed here (later commits change documents, records and the crossings configuration; an attempt at the trim row between them was taken out again, design notes). It runs `signoff run` on signoff/papstack28.toml (every row of the specification, and the project's own rows), on signoff/papstack28_core.toml (the drawn cells) and on signoff/papstack28_macro.toml (the macro). All six drawn cells (bias, stack_driver, stack_output, match_in, match_inter, match_out) are simulated from their extraction (Magic, capacitance only), with the generated wiring file's R and L of each stack's b1, e1 and c3 in every bench, and the coils, which the specification keeps as lumped models, from their SPICE netlist. signoff labels the first configuration's rows "met on the schematic" because the coils share the netlist, although every device in it is extracted; the tables say "extracted core". Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot, the other rows are the nominal run at each corner.
 
-The verdicts were:
+A last `.ci/run` in a fresh clone of 42b97af (the same design files, empty HOME, CI=true, 8 cores) exited 0 in 7.8 minutes with the same verdicts, and every value in its three values.csv files equals the two-core run's of 2b8fbe8. The verdicts were:
 
 ```
 SIGNOFF OPEN papstack28 (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
