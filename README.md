@@ -90,7 +90,7 @@ No release run was made of this version, since signoff/pending holds open rows (
 
 ### Crossed corners
 
-runs/crossings.log is the first version's record: `make crossings` ran sparam, dcop, enable, loopgain, thermal, trim and model_ss at the four crossings and at the two corners with passives against transistors, and all 90 rows were met. It has not been rerun on this version (signoff/pending, crossings_v2); single runs of dcop, enable and loopgain at the four crossings on the new bias are in the design notes, with a worst DC Vce error of 3.79 % (slow_cold at 85 C) and a worst loop phase margin of 64.3 deg (fast_hot at -40 C).
+`make crossings` ran on this version's design (runs/crossings.log, drawn dff67dd, whose design files are those of 2b8fbe8): sparam, dcop, enable, loopgain, thermal, trim, model_ss, vswr at sixteen phases and row at the four crossings (slow_cold at 85 C and at 3.465 V, fast_hot at -40 C and at 3.135 V) and at the two corners with passives against transistors. 137 of 142 verdicts were met. The misses: vce_vswr_max 2.194 V at fast_hot at -40 C (five of sixteen phases over 2.0 V; the colder crossing has more gain at the same drive), row_phase_spread 3.57 deg there, trim_step_min 3.051 and 3.089 % at fast_hot at -40 C and at 3.135 V (the e1 drop that opens the same row at fast_hot), and trim_step_max 3.167 % at hbt_fast_passives_slow. hbt_fast_passives_slow reaches 1.998 V into 3:1. They stand in signoff/pending (crossings_v2); CI does not run these corners.
 
 ## Getting started
 

@@ -439,3 +439,7 @@ Open with that attempt: `signoff sim signoff/papstack28.toml dcop --corner fast_
 ## Operating points lost at some mismatch samples with the reference resistors
 
 What failed: with an rsil in each reference emitter (the second trim attempt above), `signoff sim signoff/papstack28.toml dcop --corner fast_hot --samples 30` lost mismatch sample 25 ("Transient op failed, timestep too small" after gmin and source stepping, singular-matrix warnings at rhigh and rppd units of the driver loop's level shift), and the same run of sparam lost sample 19. 1 Tohm node shunts (`.options rshunt=1e12`) let both samples find their operating point (scratch runs of the benches' own run.sp), and moved the nominal fast_hot dcop's figures in their sixth digit. The CI run of 28ae692 (every deck with the shunts) then failed otherwise: the thermal bench finds each reference instance by its emitter on vss and found none, and model_ss and model at fast_hot read "s21_im_c001 = 1.459Note:", a note of ngspice's printed into the figure's line. With the session's time short, the resistors and the shunts were taken out again (the design is that of 2b8fbe8, whose CI passed), and trim_step_min stays open in signoff/pending. Next: the thermal bench to find the references through their resistors, the states reader to refuse or skip ngspice's notes rather than read them as a figure, then the resistors and shunts again.
+
+## Crossed corners on this version's design
+
+`make crossings` on dff67dd (the design files of 2b8fbe8, with the crossings configuration's matches drawn) met 137 of 142 verdicts (runs/crossings.log). Misses: vce_vswr_max 2.194 V at fast_hot at -40 C, 90 deg, five of sixteen phases over 2.0 V: at -40 C the stage has more gain at the same -9.5 dBm, so the output stack is driven further into voltage limit at the highest supply; row_phase_spread 3.57 deg at the same crossing, from the Q1 row; trim_step_min 3.051 and 3.089 % at fast_hot at -40 C and at 3.135 V, the e1 drop that opens the row at fast_hot (entry above); trim_step_max 3.167 % at hbt_fast_passives_slow, where the steps grow with the code (the first part's crossings showed the same, from the pmos diode's drain resistor, not isolated). Causes beyond these readings were not traced in this session.
