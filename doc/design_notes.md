@@ -442,4 +442,4 @@ What failed: with an rsil in each reference emitter (the second trim attempt abo
 
 ## Crossed corners on this version's design
 
-`make crossings` on dff67dd (the design files of 2b8fbe8, with the crossings configuration's matches drawn) met 137 of 142 verdicts (runs/crossings.log). Misses: vce_vswr_max 2.194 V at fast_hot at -40 C, 90 deg, five of sixteen phases over 2.0 V: at -40 C the stage has more gain at the same -9.5 dBm, so the output stack is driven further into voltage limit at the highest supply; row_phase_spread 3.57 deg at the same crossing, from the Q1 row; trim_step_min 3.051 and 3.089 % at fast_hot at -40 C and at 3.135 V, the e1 drop that opens the row at fast_hot (entry above); trim_step_max 3.167 % at hbt_fast_passives_slow, where the steps grow with the code (the first part's crossings showed the same, from the pmos diode's drain resistor, not isolated). Causes beyond these readings were not traced in this session.
+`make crossings` on dff67dd (the design files of 2b8fbe8, with the crossings configuration's matches drawn) met 137 of 142 verdicts (runs/crossings.log). Misses: vce_vswr_max 2.194 V at fast_hot at -40 C, 90 deg, five of sixteen phases over 2.0 V: at -40 C the stage has more gain at the same -9.5 dBm, so the output stack is driven further into voltage limit at the highest supply; row_phase_spread 3.57 deg at the same crossing, from the Q1 row; trim_step_min 3.051 and 3.089 % at fast_hot at -40 C and at 3.135 V, the e1 drop that opens the row at fast_hot (entry above); trim_step_max 3.167 % at hbt_fast_passives_slow, where the steps grow with the code (likely the pmos diode's drain resistor, as in the record of 4e94077; not isolated). Causes beyond these readings were not traced in this session.
