@@ -1,8 +1,8 @@
-* input match: its capacitor and resistor, as drawn (layout/match_in.py)
-* The two coils are lumped models in the top level (spice/papstack28.sp): the stabiliser coil from rfin to
-* stab (1 nH) and the series coil from lser to the driver's base (0.05 nH). rfin, lser and stab are their
-* terminals.
+* input match
 .subckt match_in rfin lser stab vss
+
+* coils
+* Lumped models in the top level (spice/papstack28.sp), since the specification keeps coils out of the drawn core.
 
 * low-frequency stabiliser resistor
 * About 78 ohm behind the 1 nH coil: loads the source below about 5 GHz, where the stacks still have

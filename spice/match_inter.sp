@@ -1,7 +1,8 @@
-* intercell match: its series capacitor, as drawn (layout/match_inter.py)
-* The driver collector's feed choke (0.2 nH from vcc to in) is a lumped coil in the top level
-* (spice/papstack28.sp); in is its terminal.
+* intercell match
 .subckt match_inter in out vss
+
+* coils
+* The feed choke is a lumped model in the top level (spice/papstack28.sp), since the specification keeps coils out of the drawn core.
 
 * series capacitor, also the dc block
 * 86 fF takes the output stack's base (about 14.5 - j4.8 ohm at 20 mA, AC at tt) to within 4 % of the 250 ohm line.

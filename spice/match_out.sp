@@ -1,8 +1,8 @@
-* output match: its capacitor and resistor, as drawn (layout/match_out.py)
-* The three coils are lumped models in the top level (spice/papstack28.sp): the collector feed choke from
-* vcc to c3 (0.465 nH), the series coil from c3 to lser (0.17 nH) and the stabiliser coil from rfout to
-* stab (1.5 nH). lser, rfout and stab are their terminals.
+* output match
 .subckt match_out lser rfout stab vss
+
+* coils
+* Lumped models in the top level (spice/papstack28.sp), since the specification keeps coils out of the drawn core.
 
 * dc block
 * 1 pF (26 um a side) as the kit's RF MIM, with its plate's and feed's inductance and loss. The bottom

@@ -1,4 +1,4 @@
-* papstack28_macro: the drawn macro's LVS schematic (signoff/papstack28_macro.toml is to judge it)
+* papstack28 macro, LVS schematic
 * The simulated top level (papstack28.sp) without its eight coils, whose terminals are macro pins, and without
 * the generated wiring file's R and L. Those model the stacks' drawn buses, which inside the macro are metal
 * of one net from each stack's port labels to its row; LVS refuses ideal elements, so a macro subcircuit

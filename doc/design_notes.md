@@ -443,3 +443,9 @@ What failed: with an rsil in each reference emitter (the second trim attempt abo
 ## Crossed corners on this version's design
 
 `make crossings` on dff67dd (the design files of 2b8fbe8, with the crossings configuration's matches drawn) met 137 of 142 verdicts (runs/crossings.log). Misses: vce_vswr_max 2.194 V at fast_hot at -40 C, 90 deg, five of sixteen phases over 2.0 V: at -40 C the stage has more gain at the same -9.5 dBm, so the output stack is driven further into voltage limit at the highest supply; row_phase_spread 3.57 deg at the same crossing, from the Q1 row; trim_step_min 3.051 and 3.089 % at fast_hot at -40 C and at 3.135 V, the e1 drop that opens the row at fast_hot (entry above); trim_step_max 3.167 % at hbt_fast_passives_slow, where the steps grow with the code (likely the pmos diode's drain resistor, as in the record of 4e94077; not isolated). Causes beyond these readings were not traced in this session.
+
+## Three failures of the CI runs on the way
+
+- The two-core CI of eea6ac0 printed no model_agreement at fast_hot: the model bench's plan (IP1 -12.5 dBm, top step 2 dB above) had no step past fast_hot's input 1 dB point once the output stack's Ck moved it up. Fix: the plan's IP1 at -11.0 dBm with the wiring file (benches/model.py), which leaves a step past it at every corner in the later CI runs.
+- The CI of 72b53ac failed the intercell fault with "the fault's build failed": the fault's `make gds` also drew the macro, whose own check stops on the shrunk capacitor's moved pads. Fix: each fault rebuilds the leaf cells alone (`make cells`); caught again in the CI of 2b8fbe8.
+- make crossings on b00926d's predecessor lost loopgain, thermal, model_ss and row at the two crossings-configuration corners ("ngspice failed"): crossings/papstack28.toml lacked the drawn matches, which the command benches' netlists no longer include. Fix: the matches as cells and in the command benches' lists, as in signoff/papstack28.toml; the record of dff67dd lost none.
