@@ -314,3 +314,20 @@ Two cases came from a second reading of the plan for the drawn core, which the d
      - high
      - Already in the design: sixteen instances a position, which average the area draw, and small emitter coils (20 pH output, 70 pH driver); the driver stays far from its own compression at the output stack's 1 dB point.
      - s21 and gain rows, phase_sigma row, drv_comp_db printed by compress.
+
+Cases found in the built second version follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B2
+     - Inductance in series with vcc or vss takes mu below 1, and a fast vcc ramp from 0 V puts over 1.6 V on the reference cascodes.
+     - medium
+     - None in the circuit: the datasheet and README require vcc decoupled at the pin and a rise over tens of microseconds.
+     - Not simulated by any bench; operating conditions in the datasheet.

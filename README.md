@@ -116,6 +116,12 @@ make check      # GDS and extraction, the tests, then signoff run on every confi
 | en | digital input | high (1.08 to 1.32 V) enables, low disables |
 | trim2, trim1, trim0 | digital input | binary bias trim, same levels, 100 is nominal, about 3% a step |
 
+### Supply
+
+Every figure here, mu above 1 among them, holds with vcc and vss ideal at the block's pins. The block holds no decoupling of its own, and both collector chokes and the bias block return to the one vcc pin, so any inductance in series with vcc or vss couples the output stack's current into the driver and can take mu below 1. vcc must be decoupled to vss right at the pin.
+
+A fast vcc ramp from 0 V fails the npn13G2's 1.6 V rating. The reference cascodes' collectors follow the rail through the pmos mirror while their bases lag behind the beta-helper followers and the divider bypasses, so for tens of nanoseconds more than 1.6 V stands across the bias block's reference cascodes, and for the fastest ramps across the stacks' top devices too. vcc must rise over tens of microseconds, and a faster ramp is outside the datasheet's conditions. Start-up is shown only by switching en with the rail already up (enable bench).
+
 ## Design
 
 Each stack is three positions in series across the rail, a common-emitter position at the bottom and two common-base positions above it. Every position is sixteen separate npn13G2 instances (Nx=2 at 1 mA in the output stack, Nx=1 at 0.375 mA in the driver), so that the kit's 10% area draw of each instance averages out. The base of each common-base position is fed from a bypassed divider tap through an rppd feed resistor and terminated by a cap_cmim Ck to ground. A small emitter coil under each common-emitter position (70 pH driver, 20 pH output) adds an input resistance that does not scale with device area, which keeps the S21 phase steady under mismatch, and it sets the driver's input near 50 ohm.

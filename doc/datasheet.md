@@ -33,6 +33,10 @@ Every figure on this page was simulated under these conditions. The three corner
 
 The high logic level follows the corner (1.08 V at slow_cold, 1.2 V at typical, 1.32 V at fast_hot), and the benches drive en and the trim pins through 1 kohm. The reference current comes from an ideal current source with 100 Mohm in parallel. Unless a figure says otherwise, the trim code is 100 and en is high.
 
+vcc and vss are ideal at the block's pins in every bench, and mu above 1, like every figure, holds only so. The block holds no decoupling of its own and its two chokes share the vcc pin with the bias block, so any inductance in series with vcc or vss can take mu below 1. vcc must be decoupled to vss right at the pin.
+
+vcc must rise from 0 V over tens of microseconds, and a faster ramp is outside these conditions (next section). Every bench starts with the rail already up, and start-up is shown by switching en.
+
 ## Device voltages
 
 The kit's npn13G2 model card rates the device at 1.6 V of Vce and 5.1 V of Vbc, and its model was measured and is valid for Vce from 0.4 to 2.0 V. The design keeps every DC Vce under the 1.6 V rating, and every disabled and switching Vce under 1.45 V (the project's rows). Under RF drive into 50 ohm the peak Vce is held under the 2.0 V of the measured range up to the output 1 dB compression point (the project's vce_peak_max row), and in the CI run below it stayed under 2.0 V at every step, even 6 dB past the input 1 dB point. Into a 3:1 load at fast_hot, at -9.5 dBm (above every corner's input 1 dB point), the top output device reaches 1.893 V at the worst of sixteen phases (vce_vswr_max), since the output stack's Ck are chosen at that load. At fast_hot the least Vce at the top step, 0.393 V, is under the measured range, so the figures that rest on that step are tagged as extrapolations.
@@ -49,6 +53,8 @@ The kit's npn13G2 model card rates the device at 1.6 V of Vce and 5.1 V of Vbc, 
 | After en falls | 1.284 | 1.242 | 1.417 | 1.45 V (project row) |
 
 All values are in volts. The DC line is arithmetic, and the others come from the CI run of `signoff run signoff/papstack28.toml` on the extracted core. Each position's DC design value is a third of its stack's DC span, which is a little less than the rail, and the DC Vce rows hold every position within 5.6 % of it over mismatch (5.5 % at fast_hot in the CI run), so no DC Vce reaches 1.22 V. The peak and least Vce at the top step were read by doc/datasheet.py from the same run's compression transient (the last 10 cycles of the step, every stacked position). The top step is about 6 dB past the input 1 dB point. Note that the peak Vce under drive is above the 1.6 V rating from about 1 dB below the input 1 dB point at fast_hot and 1.5 dB past it at tt. The common-base positions are fed at their emitters by the position below, so avalanche there only lifts each base by its feed resistor's drop (design notes, peak Vce over the model's measured range).
+
+At power-up the rail is outside this table. With en high and iref present, a vcc ramp from 0 V lifts the reference cascodes' collectors through the pmos mirror faster than their bases follow behind the beta-helper followers and the 3 pF divider bypasses, so a fast ramp puts more than the 1.6 V rating across those cascodes, and the fastest ramps across the stacks' top devices too, for tens of nanoseconds. No bench ramps the rail.
 
 No bench prints Vbc. A device's reverse Vbc is its Vce less its Vbe, so it stays below the peak Vce above while the emitter junction conducts, far from the 5.1 V rating. This is an estimate, not a simulated figure.
 
