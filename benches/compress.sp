@@ -79,7 +79,10 @@ bsrc src 0 v = sqrt(8*{cx_rs}*1e-3*exp(0.2302585092994046*v(dbm)))*sin(6.2831853
 rsrc src rfin {cx_rs}
 rload rfout 0 {cx_rl}
 
-* trapezoidal, because gear damps the 28 GHz matches; T/45 reads the gain within 0.04 dB of T/200
+* trapezoidal at T/45, which reads the small-signal gain within 0.04 dB of T/200 but not the compression. At ss, 85 C
+* and 3.135 V OP1dB read 5.53 dBm at T/45 and 5.52 dBm at T/90 (trapezoidal and gear), then 6.07 and 6.97 dBm with gear
+* at T/180 and T/360. This step thus reads OP1dB about 1.4 dB low there, the figure still moved 0.9 dB from T/180 to
+* T/360, and a step that settles it is past CI's time (design notes)
 * ngspice's default sparse solver: KLU found no operating point of the extracted core with the wiring file and
 * the drawn matches at tt or fast_hot (singular at the output stack's c2), and ran no faster where it did (design notes)
 .options method=trap reltol=1e-4
