@@ -450,7 +450,11 @@ def row_label(spec):
         points = 1
         for values in spec["at"].values():
             points *= len(values) if isinstance(values, list) else 1
-        label += f", worst of {points} points"
+        if points > 1:
+            label += f", worst of {points} points"
+        else:
+            label += ", at " + ", ".join(f"{name}={values[0] if isinstance(values, list) else values:g}"
+                                         for name, values in spec["at"].items())
     if spec.get("stretch"):
         label += ", stretch"
     return label

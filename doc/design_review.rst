@@ -326,8 +326,13 @@ Cases found in the built second version follow.
      - Severity
      - Fix
      - Covered by
-   * - B2
-     - Inductance in series with vcc or vss takes mu below 1, and a fast vcc ramp from 0 V puts over 1.6 V on the reference cascodes.
+   * - B1
+     - OP1dB reads 5.53 dBm at slow transistors, 85 C, 3.135 V: the base feed holds the output current.
      - medium
-     - None in the circuit: the datasheet and README require vcc decoupled at the pin and a rise over tens of microseconds.
-     - Not simulated by any bench; operating conditions in the datasheet.
+     - None kept: lower feeds broke vce_vswr_max or the driver's margin.
+     - op1db_slow_hot (open); make compress-crossings.
+   * - B2
+     - Inductance at vcc or vss takes mu below 1; a fast vcc ramp puts over 1.6 V on the reference cascodes.
+     - medium
+     - None in the circuit: pin decoupling and a slow rise are operating conditions.
+     - Datasheet; no bench.

@@ -413,6 +413,10 @@ def test_sweep_points_give_the_worst_in_both_orders():
     rows = [{"where": "fast_hot vswr_phase=0", "value": 1.5}, {"where": "fast_hot vswr_phase=45", "value": 1.2}]
     assert datasheet.corner_values(spec_min, rows, corners) == {"fast_hot": datasheet.format_value(1.2)}
     assert datasheet.row_label(spec).endswith("worst of 2 points")
+    single = {"name": "op1db_slow_hot", "unit": "dBm", "min": 7, "at": {"temp": [85]}}
+    assert datasheet.row_label(single) == "op1db_slow_hot (dBm), at temp=85"
+    rows = [{"where": "slow_cold temp=85.0", "value": 5.53}]
+    assert datasheet.corner_values(single, rows, ["tt", "slow_cold"]) == {"slow_cold": datasheet.format_value(5.53)}
 
 
 def test_sweep_at_an_unknown_corner_fails():

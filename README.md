@@ -16,9 +16,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 2b8fbe8 (empty HOME, CI=true, under `taskset -c 2-7`, six cores, with a second CI run on the other two cores, 11 minutes, exit 0), whose circuits, layout, benches and measurement code are the ones committed here (later commits change documents, records and the crossings configuration; an attempt at the trim row between them was taken out again, design notes). It runs `signoff run` on signoff/papstack28.toml (every row of the specification, and the project's own rows), on signoff/papstack28_core.toml (the drawn cells) and on signoff/papstack28_macro.toml (the macro). All six drawn cells (bias, stack_driver, stack_output, match_in, match_inter, match_out) are simulated from their extraction (Magic, capacitance only), with the generated wiring file's R and L of each stack's b1, e1 and c3 in every bench, and the coils, which the specification keeps as lumped models, from their SPICE netlist. signoff labels the first configuration's rows "met on the schematic" because the coils share the netlist, although every device in it is extracted; the tables say "extracted core". Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot, the other rows are the nominal run at each corner.
+Every figure below comes from `make signoff` in the work tree at commit c5c1e51 (8 cores, beside a `make compress-crossings` run, 26 minutes, exit 0), whose circuits, layout and measurement code are those of commit 2b8fbe8, the last whole CI run before it; c5c1e51 adds the row op1db_slow_hot. Every other figure of the results table came out as in that CI run's table. It runs `signoff run` on signoff/papstack28.toml (every row of the specification, and the project's own rows), on signoff/papstack28_core.toml (the drawn cells) and on signoff/papstack28_macro.toml (the macro). All six drawn cells (bias, stack_driver, stack_output, match_in, match_inter, match_out) are simulated from their extraction (Magic, capacitance only), with the generated wiring file's R and L of each stack's b1, e1 and c3 in every bench, and the coils, which the specification keeps as lumped models, from their SPICE netlist. signoff labels the first configuration's rows "met on the schematic" because the coils share the netlist, although every device in it is extracted; the tables say "extracted core". Mismatch rows are over 30 fixed seeds at slow_cold and fast_hot, the other rows are the nominal run at each corner.
 
-A last `.ci/run` in a fresh clone of 42b97af (the same design files, empty HOME, CI=true, 8 cores) exited 0 in 7.8 minutes with the same verdicts, and every value in its three values.csv files equals the two-core run's of 2b8fbe8. The verdicts were:
+The verdicts were:
 
 ```
 SIGNOFF OPEN papstack28 (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -26,58 +26,59 @@ SIGNOFF OPEN papstack28_core (not signed off): 5 passed; open: spec; not applica
 SIGNOFF PASS papstack28_macro: 6 passed; not applicable: rebuilt, goals, faults
 ```
 
-Every row of the specification was met at every corner. Two of the project's own rows are open in signoff/pending: trim_step_min at fast_hot, 3.092 % against 3.094 % (the smallest trim step within 1 % of the design's 3.125 %; the wiring file's drop on the output stack's e1 bus, which its reference does not see, shortens each step), and match_inter_loss, the drawn intercell match's 1.96 to 2.56 dB against 1 dB, with three recorded attempts. vce_vswr_max, the largest peak Vce into a 3:1 load at sixteen phases, reads 1.893 V at fast_hot against 2.0 V. With the wiring file in every bench, S21 is 19.9 to 21.4 dB and OP1dB 7.97 dBm at slow_cold, under the second version's 8.5 dBm aim (signoff/pending, op1db_aim); the bias block takes 15.94 mW at tt.
+Every row of the specification was met at the three sign-off corners, tt, slow_cold and fast_hot, but OP1dB fails at slow transistors, 85 C and 3.135 V: the compress bench reads 5.53 dBm there against 7 dBm (op1db_slow_hot, open in signoff/pending), and 5.84 dBm at 3.465 V (runs/compress_crossings.log). There the output stack's current, held near 20 mA by its 1.7 kohm base feed where beta is lowest, falls to zero once a cycle. Three attempts with a lower feed reached 7.37 dBm but broke the 3:1 row at fast_hot or the driver's margin, and are recorded in the design notes. compress integrates at T/45, which reads the small-signal gain but reads OP1dB low: at that corner gear at T/360 read 6.97 dBm, still rising with a finer step (compress_step, design notes). Two of the project's own rows are open in signoff/pending too: trim_step_min at fast_hot, 3.092 % against 3.094 % (the smallest trim step within 1 % of the design's 3.125 %; the wiring file's drop on the output stack's e1 bus, which its reference does not see, shortens each step), and match_inter_loss, the drawn intercell match's 1.96 to 2.56 dB against 1 dB, with three recorded attempts. vce_vswr_max, the largest peak Vce into a 3:1 load at sixteen phases, reads 1.893 V at fast_hot against 2.0 V. With the wiring file in every bench, S21 is 19.9 to 21.4 dB and OP1dB 7.97 dBm at slow_cold, under the second version's 8.5 dBm aim (signoff/pending, op1db_aim); the bias block takes 15.94 mW at tt.
 
 The table below is generated by `make datasheet` (doc/datasheet.py) from that run's build folder, as is the one in doc/datasheet.md. The Netlist column says whether a figure comes from the extracted core, one drawn block's extraction (extracted) or the envelope model.
 
 <!-- results: generated by make datasheet -->
 | Row | Limit | tt | slow_cold | fast_hot | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| s21 (dB) | at least 10 | 20.76 | 19.91 | 21.44 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| op1db (dBm) | at least 7 | 8.678 | 7.97 | 10.04 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_peak_spread (%) | at most 20 | 9.028 | 9.383 | 10.83 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| mu | at least 1 | 1.212 | 1.205 | 1.223 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_dc_mismatch (%), worst of 30 | at most 8 |  | 2.519 | 5.505 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain_sigma (dB), sigma of 30 samples | at most 0.3 |  | 0.2038 | 0.2439 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| phase_sigma (deg), sigma of 30 samples | at most 3 |  | 1.094 | 1.376 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdc (mW) | at most 115 | 98.14 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain_tt (dB) | at least 10 | 20.72 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain (dB) | at least 10 | 20.72 | 19.86 | 21.43 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_overshoot (%) | at most 10 | 0.2958 | 0.1637 | 0.4905 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| model_agreement (dB) | at most 0.5 | 0.01574 | 0.02103 | 0.02234 | met | model against extracted core | signoff run signoff/papstack28.toml, CI |
-| psat (dBm), stretch | at least 12 | 12.68 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
-| s11 (dB), stretch | at most -10 | -11.71 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_peak_max (V) | at most 2 | 1.568 | 1.484 | 1.697 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_overshoot_drv (%) | at most 10 | 0.06098 | 0.1039 | 0.00258 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| loop_pm_out (deg) | at least 60 | 77.11 | 78.26 | 71.6 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| loop_pm_drv (deg) | at least 60 | 98.32 | 103.2 | 86.13 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_disabled (V) | at most 1.45 | 1.16 | 1.084 | 1.24 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_en_rise (V) | at most 1.45 | 1.264 | 1.249 | 1.322 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_en_fall (V) | at most 1.45 | 1.284 | 1.242 | 1.417 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdis (mW) | at most 2 | 0.9038 | 0.4185 | 1.872 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| self_heating_out (K) | at most 20 | 7.99 | 7.529 | 8.423 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| self_heating_ref_out (K) | at most 20 | 7.776 | 7.337 | 8.236 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| kick_recovery (mV) | at most 1 | 0.006265 | 0.04748 | 0.001333 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| model_gain (dB) | at least 10 | 20.76 | 19.91 | 21.44 | met | model | signoff run signoff/papstack28.toml, CI |
-| trim_step_min (%) | at least 3.094 | 3.111 | 3.116 | 3.092 | missed, pending | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_step_max (%) | at most 3.156 | 3.129 | 3.128 | 3.113 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_low (%) | 86 to 89 | 87.54 | 87.52 | 87.61 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_high (%) | 107.9 to 110.9 | 109.4 | 109.4 | 109.3 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| row_drive_spread (dB) | at most 0.5 | 0.2371 | 0.2262 | 0.2383 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| row_phase_spread (deg) | at most 3 | 2.806 | 2.797 | 2.777 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdc_bias (mW) | at most 17 | 15.94 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| iout_sigma (%), sigma of 30 samples | at most 6 |  | 2.915 | 3.307 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_vbc_max (V) | at most 0 | -0.2578 | -0.2826 | -0.2406 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_vswr_max (V), worst of 16 points | at most 2 |  |  | 1.893 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| output_stack_vce_dc (%) | at most 8 | 1.71 | 0.8215 | 4.257 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| driver_stack_vce_dc (%) | at most 8 | 0.9755 | 1.702 | 2.091 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| bias_loop_overshoot (%) | at most 10 | 0.2945 | 0.1625 | 0.4867 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| match_in_loss (dB) | at most 1.4 | 0.6848 | 0.7079 | 0.6588 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| match_inter_loss (dB) | at most 1 | 2.227 | 1.956 | 2.565 | missed, pending | extracted | signoff run signoff/papstack28_core.toml, CI |
-| match_out_loss (dB) | at most 0.8 | 0.7807 | 0.7976 | 0.7627 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| macro_pdc (mW) | at most 115 | 102 |  |  | met | extracted | signoff run signoff/papstack28_macro.toml, CI |
+| s21 (dB) | at least 10 | 20.76 | 19.91 | 21.44 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| op1db (dBm) | at least 7 | 8.678 | 7.97 | 10.04 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_peak_spread (%) | at most 20 | 9.028 | 9.383 | 10.83 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| mu | at least 1 | 1.212 | 1.205 | 1.223 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_dc_mismatch (%), worst of 30 | at most 8 |  | 2.519 | 5.505 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| gain_sigma (dB), sigma of 30 samples | at most 0.3 |  | 0.2038 | 0.2439 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| phase_sigma (deg), sigma of 30 samples | at most 3 |  | 1.094 | 1.376 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| pdc (mW) | at most 115 | 98.14 |  |  | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| gain_tt (dB) | at least 10 | 20.72 |  |  | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| gain (dB) | at least 10 | 20.72 | 19.86 | 21.43 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| bias_overshoot (%) | at most 10 | 0.2958 | 0.1637 | 0.4905 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| model_agreement (dB) | at most 0.5 | 0.01574 | 0.02103 | 0.02234 | met | model against extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| psat (dBm), stretch | at least 12 | 12.68 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| s11 (dB), stretch | at most -10 | -11.71 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| op1db_slow_hot (dBm), at temp=85 | at least 7 |  | 5.528 |  | missed, pending | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_peak_max (V) | at most 2 | 1.568 | 1.484 | 1.697 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| bias_overshoot_drv (%) | at most 10 | 0.06098 | 0.1039 | 0.00258 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| loop_pm_out (deg) | at least 60 | 77.11 | 78.26 | 71.6 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| loop_pm_drv (deg) | at least 60 | 98.32 | 103.2 | 86.13 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_disabled (V) | at most 1.45 | 1.16 | 1.084 | 1.24 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_en_rise (V) | at most 1.45 | 1.264 | 1.249 | 1.322 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_en_fall (V) | at most 1.45 | 1.284 | 1.242 | 1.417 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| pdis (mW) | at most 2 | 0.9038 | 0.4185 | 1.872 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| self_heating_out (K) | at most 20 | 7.99 | 7.529 | 8.423 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| self_heating_ref_out (K) | at most 20 | 7.776 | 7.337 | 8.236 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| kick_recovery (mV) | at most 1 | 0.006265 | 0.04748 | 0.001333 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| model_gain (dB) | at least 10 | 20.76 | 19.91 | 21.44 | met | model | signoff run signoff/papstack28.toml, local c5c1e51 |
+| trim_step_min (%) | at least 3.094 | 3.111 | 3.116 | 3.092 | missed, pending | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| trim_step_max (%) | at most 3.156 | 3.129 | 3.128 | 3.113 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| trim_low (%) | 86 to 89 | 87.54 | 87.52 | 87.61 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| trim_high (%) | 107.9 to 110.9 | 109.4 | 109.4 | 109.3 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| row_drive_spread (dB) | at most 0.5 | 0.2371 | 0.2262 | 0.2383 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| row_phase_spread (deg) | at most 3 | 2.806 | 2.797 | 2.777 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| pdc_bias (mW) | at most 17 | 15.94 |  |  | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| iout_sigma (%), sigma of 30 samples | at most 6 |  | 2.915 | 3.307 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| bias_vbc_max (V) | at most 0 | -0.2578 | -0.2826 | -0.2406 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_vswr_max (V), worst of 16 points | at most 2 |  |  | 1.893 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| output_stack_vce_dc (%) | at most 8 | 1.71 | 0.8215 | 4.257 | met | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| driver_stack_vce_dc (%) | at most 8 | 0.9755 | 1.702 | 2.091 | met | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| bias_loop_overshoot (%) | at most 10 | 0.2945 | 0.1625 | 0.4867 | met | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| match_in_loss (dB) | at most 1.4 | 0.6848 | 0.7079 | 0.6588 | met | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| match_inter_loss (dB) | at most 1 | 2.227 | 1.956 | 2.565 | missed, pending | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| match_out_loss (dB) | at most 0.8 | 0.7807 | 0.7976 | 0.7627 | met | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| macro_pdc (mW) | at most 115 | 102 |  |  | met | extracted | signoff run signoff/papstack28_macro.toml, local c5c1e51 |
 
-Generated by doc/datasheet.py from build/signoff of the CI run: papstack28 SIGNOFF OPEN, papstack28_core SIGNOFF OPEN, papstack28_macro SIGNOFF PASS.
+Generated by doc/datasheet.py from build/signoff of the local c5c1e51 run: papstack28 SIGNOFF OPEN, papstack28_core SIGNOFF OPEN, papstack28_macro SIGNOFF PASS.
 <!-- end of results -->
 
 The 30-seed S-parameter run at typical on the extracted core with the wiring file (`make mismatch-tt` on 2b8fbe8, this version) is kept in runs/sparam_tt_30.log: gain sigma 0.214 dB and phase sigma 1.28 deg, S21 from 20.15 to 21.17 dB.
@@ -86,11 +87,13 @@ DRC found no violation in any of the six cells or the macro, LVS matched each, a
 
 ### Release
 
-No release run was made of this version, since signoff/pending holds open rows (trim_step_min, match_inter_loss). The first version's `signoff run --release` passed on both configurations in a fresh clone of commit e716867.
+No release run was made of this version, since signoff/pending holds open rows (op1db_slow_hot, trim_step_min, match_inter_loss). The first version's `signoff run --release` passed on both configurations in a fresh clone of commit e716867.
 
 ### Crossed corners
 
 `make crossings` ran on this version's design (runs/crossings.log, drawn dff67dd, whose design files are those of 2b8fbe8): sparam, dcop, enable, loopgain, thermal, trim, model_ss, vswr at sixteen phases and row at the four crossings (slow_cold at 85 C and at 3.465 V, fast_hot at -40 C and at 3.135 V) and at the two corners with passives against transistors. 137 of 142 verdicts were met. The misses: vce_vswr_max 2.194 V at fast_hot at -40 C (five of sixteen phases over 2.0 V; the colder crossing has more gain at the same drive), row_phase_spread 3.57 deg there, trim_step_min 3.051 and 3.089 % at fast_hot at -40 C and at 3.135 V (the e1 drop that opens the same row at fast_hot), and trim_step_max 3.167 % at hbt_fast_passives_slow. hbt_fast_passives_slow reaches 1.998 V into 3:1. They stand in signoff/pending (crossings_v2); CI does not run these corners.
+
+`make compress-crossings` ran the compression transient at -40 and 85 C and at 3.135 and 3.465 V with typical, slow and fast transistors (runs/compress_crossings.log, design files of 2b8fbe8), since the OP1dB row binds at each. 10 of 12 points met 7 dBm. OP1dB runs from 9.93 to 10.17 dBm at -40 C and 7.57 to 7.92 dBm at 85 C with typical transistors, 7.97 to 8.19 dBm at -40 C and 5.53 and 5.84 dBm (the two misses) at 85 C with slow ones, and 11.59 to 11.89 dBm at -40 C and 9.57 to 10.04 dBm at 85 C with fast ones. The misses stand in signoff/pending (op1db_slow_hot, compress_crossings).
 
 ## Getting started
 
@@ -102,7 +105,7 @@ make typical    # the whole driver at typical: the compression transient
 make check      # GDS and extraction, the tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). SIGNOFF OPEN passes and SIGNOFF FAIL fails it. `make sparam`, `make dcop`, `make enable`, `make loopgain`, `make thermal`, `make kick`, `make trim`, `make model_ss` and `make model` run one bench at typical. `make row-record ROW_LOG=<file>` runs the row bench at the three corners into a record (runs/row_first_version.log holds the first version's layout). After a whole sign-off run, `make im3 RUN=<its build/signoff folder>` writes the IM3 records into runs/, and `make datasheet RUN=<the same folder> RUN_NAME=<where it ran>` redraws the datasheet's plots and rewrites the results tables of doc/datasheet.md and of this page. `make cells` draws the leaf cells alone and `make gds` the macro after them, `make wiring` regenerates spice/wiring.sp from the drawn stacks, `make cpu-table RUN=<build/signoff folder> CPU_REF=<seconds> MACHINE=<text>` writes this page's CPU table from a whole run with the machine's reference figure, `make crossings` runs the short benches at the crossed corners into runs/crossings.log, `make mismatch-tt` the 30-seed S-parameter run at typical into runs/sparam_tt_30.log, and `make stacked-cell` redraws the stacked-cell plot.
+`make check` is the test command that CI runs (`.ci/run`). SIGNOFF OPEN passes and SIGNOFF FAIL fails it. `make sparam`, `make dcop`, `make enable`, `make loopgain`, `make thermal`, `make kick`, `make trim`, `make model_ss` and `make model` run one bench at typical. `make row-record ROW_LOG=<file>` runs the row bench at the three corners into a record (runs/row_first_version.log holds the first version's layout). After a whole sign-off run, `make im3 RUN=<its build/signoff folder>` writes the IM3 records into runs/, and `make datasheet RUN=<the same folder> RUN_NAME=<where it ran>` redraws the datasheet's plots and rewrites the results tables of doc/datasheet.md and of this page. `make cells` draws the leaf cells alone and `make gds` the macro after them, `make wiring` regenerates spice/wiring.sp from the drawn stacks, `make cpu-table RUN=<build/signoff folder> CPU_REF=<seconds> MACHINE=<text>` writes this page's CPU table from a whole run with the machine's reference figure, `make crossings` runs the short benches at the crossed corners into runs/crossings.log, `make compress-crossings` the compression transient at the twelve crossings of process, temperature and supply into runs/compress_crossings.log, `make mismatch-tt` the 30-seed S-parameter run at typical into runs/sparam_tt_30.log, and `make stacked-cell` redraws the stacked-cell plot.
 
 ## Ports
 
@@ -234,11 +237,11 @@ Seconds of ngspice analysis by bench, from the logs of the run's build folder; m
 | all | | | 173 | | 2,391 | 51.5 | |
 <!-- end of cpu -->
 
-The whole CI is 2,391 s of analysis, 51.5 times the machine's reference run, within the plan's 160 times; the longest runs are compress (228 s, 4.9 reference runs, against 12) and the model bench (168 s, 3.6, against 8), so both are inside their lines. The two-core run took 24.8 minutes from clone to exit and the six-core run beside it 10.8 minutes, both exit 0 with the same verdicts (SIGNOFF OPEN papstack28 with trim_step_min open, SIGNOFF OPEN papstack28_core with match_inter_loss open, SIGNOFF PASS papstack28_macro). The transient benches use ngspice's default solver since KLU found no operating point of this netlist (design notes). The first part's CI of 8e502af took about 11,000 s of analysis before its faults, on a machine whose reference run was not recorded.
+The whole CI is 2,391 s of analysis, 51.5 times the machine's reference run, within the plan's 160 times; the longest runs are compress (228 s, 4.9 reference runs, against 12) and the model bench (168 s, 3.6, against 8), so both are inside their lines. The two-core run took 24.8 minutes from clone to exit and the six-core run beside it 10.8 minutes, both exit 0 with the same verdicts (SIGNOFF OPEN papstack28 with trim_step_min open, SIGNOFF OPEN papstack28_core with match_inter_loss open, SIGNOFF PASS papstack28_macro). The transient benches use ngspice's default solver since KLU found no operating point of this netlist (design notes). This version adds a fourth compress run (op1db_slow_hot) that the table above does not hold. In the local run of c5c1e51 (8 cores, beside make compress-crossings; the reference run took 69.0 s alone on the same machine afterwards) it took 713 s of analysis against 573 to 736 s for the other three, so it adds about a third of compress's line, some 5 reference runs by that table, and the whole stays near 57 of the 160. The first part's CI of 8e502af took about 11,000 s of analysis before its faults, on a machine whose reference run was not recorded.
 
 ## Open items
 
-signoff/pending is the list of what is open, and CI prints it. In short: trim_step_min at fast_hot (3.092 % against 3.094 %, since the wiring file's e1 bus drop degenerates each stack against its reference) and the intercell match's loss (1.96 to 2.56 dB against 1 dB, three attempts recorded), the two rows that CI judges open; OP1dB at slow_cold under the second version's 8.5 dBm aim; the driver's margin to its own compression at fast_hot and its Ck beside its strapped buses; the crossed corners, recorded on an earlier commit with four misses; the Ck's and the intercell capacitor's feed inductance, recorded but not simulated; the macro's own wiring, which no RF bench sees yet; and the parts of the plan not built yet: the low-power mode, switching times, EVM, the power detector and the datasheet's second edition.
+signoff/pending is the list of what is open, and CI prints it. In short: OP1dB at slow transistors and 85 C (5.53 and 5.84 dBm against 7 dBm, three attempts recorded) and compress's time step, which does not settle that figure within CI's time; trim_step_min at fast_hot (3.092 % against 3.094 %, since the wiring file's e1 bus drop degenerates each stack against its reference) and the intercell match's loss (1.96 to 2.56 dB against 1 dB, three attempts recorded), the rows that CI judges open with op1db_slow_hot; OP1dB at slow_cold under the second version's 8.5 dBm aim; the driver's margin to its own compression at fast_hot and its Ck beside its strapped buses; the crossed corners, recorded on an earlier commit with four misses; the Ck's and the intercell capacitor's feed inductance, recorded but not simulated; the macro's own wiring, which no RF bench sees yet; and the parts of the plan not built yet: the low-power mode, switching times, EVM, the power detector and the datasheet's second edition.
 
 ## Repository
 

@@ -39,7 +39,7 @@ vcc must rise from 0 V over tens of microseconds, and a faster ramp is outside t
 
 ## Device voltages
 
-The kit's npn13G2 model card rates the device at 1.6 V of Vce and 5.1 V of Vbc, and its model was measured and is valid for Vce from 0.4 to 2.0 V. The design keeps every DC Vce under the 1.6 V rating, and every disabled and switching Vce under 1.45 V (the project's rows). Under RF drive into 50 ohm the peak Vce is held under the 2.0 V of the measured range up to the output 1 dB compression point (the project's vce_peak_max row), and in the CI run below it stayed under 2.0 V at every step, even 6 dB past the input 1 dB point. Into a 3:1 load at fast_hot, at -9.5 dBm (above every corner's input 1 dB point), the top output device reaches 1.893 V at the worst of sixteen phases (vce_vswr_max), since the output stack's Ck are chosen at that load. At fast_hot the least Vce at the top step, 0.393 V, is under the measured range, so the figures that rest on that step are tagged as extrapolations.
+The kit's npn13G2 model card rates the device at 1.6 V of Vce and 5.1 V of Vbc, and its model was measured and is valid for Vce from 0.4 to 2.0 V. The design keeps every DC Vce under the 1.6 V rating, and every disabled and switching Vce under 1.45 V (the project's rows). Under RF drive into 50 ohm the peak Vce is held under the 2.0 V of the measured range up to the output 1 dB compression point (the project's vce_peak_max row), and in the run below it stayed under 2.0 V at every step, even 6 dB past the input 1 dB point. Into a 3:1 load at fast_hot, at -9.5 dBm (above every corner's input 1 dB point), the top output device reaches 1.893 V at the worst of sixteen phases (vce_vswr_max), since the output stack's Ck are chosen at that load. At fast_hot the least Vce at the top step, 0.393 V, is under the measured range, so the figures that rest on that step are tagged as extrapolations.
 
 | Mode | tt | slow_cold | fast_hot | Against |
 |---|---|---|---|---|
@@ -52,13 +52,15 @@ The kit's npn13G2 model card rates the device at 1.6 V of Vce and 5.1 V of Vbc, 
 | From en rising until it falls | 1.264 | 1.249 | 1.322 | 1.45 V (project row) |
 | After en falls | 1.284 | 1.242 | 1.417 | 1.45 V (project row) |
 
-All values are in volts. The DC line is arithmetic, and the others come from the CI run of `signoff run signoff/papstack28.toml` on the extracted core. Each position's DC design value is a third of its stack's DC span, which is a little less than the rail, and the DC Vce rows hold every position within 5.6 % of it over mismatch (5.5 % at fast_hot in the CI run), so no DC Vce reaches 1.22 V. The peak and least Vce at the top step were read by doc/datasheet.py from the same run's compression transient (the last 10 cycles of the step, every stacked position). The top step is about 6 dB past the input 1 dB point. Note that the peak Vce under drive is above the 1.6 V rating from about 1 dB below the input 1 dB point at fast_hot and 1.5 dB past it at tt. The common-base positions are fed at their emitters by the position below, so avalanche there only lifts each base by its feed resistor's drop (design notes, peak Vce over the model's measured range).
+All values are in volts. The DC line is arithmetic, and the others come from the run below of `signoff run signoff/papstack28.toml` on the extracted core. Each position's DC design value is a third of its stack's DC span, which is a little less than the rail, and the DC Vce rows hold every position within 5.6 % of it over mismatch (5.5 % at fast_hot in the CI run), so no DC Vce reaches 1.22 V. The peak and least Vce at the top step were read by doc/datasheet.py from the same run's compression transient (the last 10 cycles of the step, every stacked position). The top step is about 6 dB past the input 1 dB point. Note that the peak Vce under drive is above the 1.6 V rating from about 1 dB below the input 1 dB point at fast_hot and 1.5 dB past it at tt. The common-base positions are fed at their emitters by the position below, so avalanche there only lifts each base by its feed resistor's drop (design notes, peak Vce over the model's measured range).
 
 At power-up the rail is outside this table. With en high and iref present, a vcc ramp from 0 V lifts the reference cascodes' collectors through the pmos mirror faster than their bases follow behind the beta-helper followers and the 3 pF divider bypasses, so a fast ramp puts more than the 1.6 V rating across those cascodes, and the fastest ramps across the stacks' top devices too, for tens of nanoseconds. No bench ramps the rail.
 
 No bench prints Vbc. A device's reverse Vbc is its Vce less its Vbe, so it stays below the peak Vce above while the emitter junction conducts, far from the 5.1 V rating. This is an estimate, not a simulated figure.
 
 ## Results
+
+The binding OP1dB row fails at slow transistors, 85 C and 3.135 V. There the compress bench reads 5.53 dBm against 7 dBm (op1db_slow_hot), and 5.84 dBm at 3.465 V, while the three sign-off corners and the other crossings of supply and temperature meet it (make compress-crossings). At that corner the output stack's base feed holds its current, which falls to zero once a cycle. The bench's time step also reads OP1dB low there, and a finer step read up to 6.97 dBm without settling (README, open items).
 
 Each row below is a row of the papstack28 specification (binding rows and stretch rows) or one of the project's own rows, with its limit, its value at each corner and signoff's status. Rows over 30 mismatch samples show the worst sample, or the statistic, at each corner. A blank cell is a corner at which the row is not run. A row that the configuration gained after the run shows "not in this run". The Netlist column tags each figure.
 
@@ -73,51 +75,52 @@ Each row below is a row of the papstack28 specification (binding rows and stretc
 <!-- results: generated by make datasheet -->
 | Row | Limit | tt | slow_cold | fast_hot | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| s21 (dB) | at least 10 | 20.76 | 19.91 | 21.44 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| op1db (dBm) | at least 7 | 8.678 | 7.97 | 10.04 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_peak_spread (%) | at most 20 | 9.028 | 9.383 | 10.83 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| mu | at least 1 | 1.212 | 1.205 | 1.223 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_dc_mismatch (%), worst of 30 | at most 8 |  | 2.519 | 5.505 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain_sigma (dB), sigma of 30 samples | at most 0.3 |  | 0.2038 | 0.2439 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| phase_sigma (deg), sigma of 30 samples | at most 3 |  | 1.094 | 1.376 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdc (mW) | at most 115 | 98.14 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain_tt (dB) | at least 10 | 20.72 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| gain (dB) | at least 10 | 20.72 | 19.86 | 21.43 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_overshoot (%) | at most 10 | 0.2958 | 0.1637 | 0.4905 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| model_agreement (dB) | at most 0.5 | 0.01574 | 0.02103 | 0.02234 | met | model against extracted core | signoff run signoff/papstack28.toml, CI |
-| psat (dBm), stretch | at least 12 | 12.68 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
-| s11 (dB), stretch | at most -10 | -11.71 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_peak_max (V) | at most 2 | 1.568 | 1.484 | 1.697 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_overshoot_drv (%) | at most 10 | 0.06098 | 0.1039 | 0.00258 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| loop_pm_out (deg) | at least 60 | 77.11 | 78.26 | 71.6 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| loop_pm_drv (deg) | at least 60 | 98.32 | 103.2 | 86.13 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_disabled (V) | at most 1.45 | 1.16 | 1.084 | 1.24 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_en_rise (V) | at most 1.45 | 1.264 | 1.249 | 1.322 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_en_fall (V) | at most 1.45 | 1.284 | 1.242 | 1.417 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdis (mW) | at most 2 | 0.9038 | 0.4185 | 1.872 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| self_heating_out (K) | at most 20 | 7.99 | 7.529 | 8.423 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| self_heating_ref_out (K) | at most 20 | 7.776 | 7.337 | 8.236 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| kick_recovery (mV) | at most 1 | 0.006265 | 0.04748 | 0.001333 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| model_gain (dB) | at least 10 | 20.76 | 19.91 | 21.44 | met | model | signoff run signoff/papstack28.toml, CI |
-| trim_step_min (%) | at least 3.094 | 3.111 | 3.116 | 3.092 | missed, pending | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_step_max (%) | at most 3.156 | 3.129 | 3.128 | 3.113 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_low (%) | 86 to 89 | 87.54 | 87.52 | 87.61 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| trim_high (%) | 107.9 to 110.9 | 109.4 | 109.4 | 109.3 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| row_drive_spread (dB) | at most 0.5 | 0.2371 | 0.2262 | 0.2383 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| row_phase_spread (deg) | at most 3 | 2.806 | 2.797 | 2.777 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| pdc_bias (mW) | at most 17 | 15.94 |  |  | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| iout_sigma (%), sigma of 30 samples | at most 6 |  | 2.915 | 3.307 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| bias_vbc_max (V) | at most 0 | -0.2578 | -0.2826 | -0.2406 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| vce_vswr_max (V), worst of 16 points | at most 2 |  |  | 1.893 | met | extracted core | signoff run signoff/papstack28.toml, CI |
-| output_stack_vce_dc (%) | at most 8 | 1.71 | 0.8215 | 4.257 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| driver_stack_vce_dc (%) | at most 8 | 0.9755 | 1.702 | 2.091 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| bias_loop_overshoot (%) | at most 10 | 0.2945 | 0.1625 | 0.4867 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| match_in_loss (dB) | at most 1.4 | 0.6848 | 0.7079 | 0.6588 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| match_inter_loss (dB) | at most 1 | 2.227 | 1.956 | 2.565 | missed, pending | extracted | signoff run signoff/papstack28_core.toml, CI |
-| match_out_loss (dB) | at most 0.8 | 0.7807 | 0.7976 | 0.7627 | met | extracted | signoff run signoff/papstack28_core.toml, CI |
-| macro_pdc (mW) | at most 115 | 102 |  |  | met | extracted | signoff run signoff/papstack28_macro.toml, CI |
+| s21 (dB) | at least 10 | 20.76 | 19.91 | 21.44 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| op1db (dBm) | at least 7 | 8.678 | 7.97 | 10.04 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_peak_spread (%) | at most 20 | 9.028 | 9.383 | 10.83 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| mu | at least 1 | 1.212 | 1.205 | 1.223 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_dc_mismatch (%), worst of 30 | at most 8 |  | 2.519 | 5.505 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| gain_sigma (dB), sigma of 30 samples | at most 0.3 |  | 0.2038 | 0.2439 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| phase_sigma (deg), sigma of 30 samples | at most 3 |  | 1.094 | 1.376 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| pdc (mW) | at most 115 | 98.14 |  |  | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| gain_tt (dB) | at least 10 | 20.72 |  |  | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| gain (dB) | at least 10 | 20.72 | 19.86 | 21.43 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| bias_overshoot (%) | at most 10 | 0.2958 | 0.1637 | 0.4905 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| model_agreement (dB) | at most 0.5 | 0.01574 | 0.02103 | 0.02234 | met | model against extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| psat (dBm), stretch | at least 12 | 12.68 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| s11 (dB), stretch | at most -10 | -11.71 |  |  | met, stretch | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| op1db_slow_hot (dBm), at temp=85 | at least 7 |  | 5.528 |  | missed, pending | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_peak_max (V) | at most 2 | 1.568 | 1.484 | 1.697 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| bias_overshoot_drv (%) | at most 10 | 0.06098 | 0.1039 | 0.00258 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| loop_pm_out (deg) | at least 60 | 77.11 | 78.26 | 71.6 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| loop_pm_drv (deg) | at least 60 | 98.32 | 103.2 | 86.13 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_disabled (V) | at most 1.45 | 1.16 | 1.084 | 1.24 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_en_rise (V) | at most 1.45 | 1.264 | 1.249 | 1.322 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_en_fall (V) | at most 1.45 | 1.284 | 1.242 | 1.417 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| pdis (mW) | at most 2 | 0.9038 | 0.4185 | 1.872 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| self_heating_out (K) | at most 20 | 7.99 | 7.529 | 8.423 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| self_heating_ref_out (K) | at most 20 | 7.776 | 7.337 | 8.236 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| kick_recovery (mV) | at most 1 | 0.006265 | 0.04748 | 0.001333 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| model_gain (dB) | at least 10 | 20.76 | 19.91 | 21.44 | met | model | signoff run signoff/papstack28.toml, local c5c1e51 |
+| trim_step_min (%) | at least 3.094 | 3.111 | 3.116 | 3.092 | missed, pending | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| trim_step_max (%) | at most 3.156 | 3.129 | 3.128 | 3.113 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| trim_low (%) | 86 to 89 | 87.54 | 87.52 | 87.61 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| trim_high (%) | 107.9 to 110.9 | 109.4 | 109.4 | 109.3 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| row_drive_spread (dB) | at most 0.5 | 0.2371 | 0.2262 | 0.2383 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| row_phase_spread (deg) | at most 3 | 2.806 | 2.797 | 2.777 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| pdc_bias (mW) | at most 17 | 15.94 |  |  | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| iout_sigma (%), sigma of 30 samples | at most 6 |  | 2.915 | 3.307 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| bias_vbc_max (V) | at most 0 | -0.2578 | -0.2826 | -0.2406 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| vce_vswr_max (V), worst of 16 points | at most 2 |  |  | 1.893 | met | extracted core | signoff run signoff/papstack28.toml, local c5c1e51 |
+| output_stack_vce_dc (%) | at most 8 | 1.71 | 0.8215 | 4.257 | met | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| driver_stack_vce_dc (%) | at most 8 | 0.9755 | 1.702 | 2.091 | met | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| bias_loop_overshoot (%) | at most 10 | 0.2945 | 0.1625 | 0.4867 | met | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| match_in_loss (dB) | at most 1.4 | 0.6848 | 0.7079 | 0.6588 | met | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| match_inter_loss (dB) | at most 1 | 2.227 | 1.956 | 2.565 | missed, pending | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| match_out_loss (dB) | at most 0.8 | 0.7807 | 0.7976 | 0.7627 | met | extracted | signoff run signoff/papstack28_core.toml, local c5c1e51 |
+| macro_pdc (mW) | at most 115 | 102 |  |  | met | extracted | signoff run signoff/papstack28_macro.toml, local c5c1e51 |
 
-Generated by doc/datasheet.py from build/signoff of the CI run: papstack28 SIGNOFF OPEN, papstack28_core SIGNOFF OPEN, papstack28_macro SIGNOFF PASS.
+Generated by doc/datasheet.py from build/signoff of the local c5c1e51 run: papstack28 SIGNOFF OPEN, papstack28_core SIGNOFF OPEN, papstack28_macro SIGNOFF PASS.
 <!-- end of results -->
 
 ## Curves
