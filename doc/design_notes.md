@@ -457,7 +457,7 @@ What failed: the specification's OP1dB row binds at every corner, and the sign-o
 Cause: the output stack runs out of current, not voltage. Read from the same run's waveform over the last 10 cycles of each step, at -9.5 dBm available the output stack's emitter current (its emitter coil) swings from 0.18 to 43.2 mA about a mean of 19.9 mA, which stays at 19.5 to 19.9 mA from small signal up, while the least Vce of the three positions is 0.70, 0.77 and 0.90 V. The stack's base is fed from the beta helper through 1.7 kohm of rppd, so the base current that rises with drive drops the base, and the DC current is held at its quiescent value. The hold is the feed over beta: a single Nx=2 npn13G2 at 1.05 V with 3 uA of base current carries 0.87 mA at hbt_wcs and 85 C, against 1.96 mA at slow_cold, 1.88 mA at typical and 2.30 mA at fast_hot (ngspice operating points, beta about 290, 650, 630 and 770), so at slow-hot the feed holds the current hardest.
 
 Attempts, each with the feed's value lowered and the reference's feed with it (6.4 times the stack's, so that both Ib*R drops stay equal):
-1. Drawn and extracted: the stack's feed one rppd unit 1.28u/0.5u (156 ohm, 1/11.5 of before) and the reference's five 1u/0.5u units (996 ohm); DRC and LVS clean, the bias block 47,997 um2. With the compress plan centred at -9.0 dBm: OP1dB 7.37 dBm at slow-hot (input 1 dB point -7.64 dBm, gain 16.01 dB, 23.5 mA at the 1 dB point, the driver 0.51 dB compressed there), 11.35 dBm at tt and 12.49 dBm at fast_hot (input 1 dB point -7.40 dBm, vce_peak_max 1.82 V). vswr at fast_hot, 90 deg, at -7.0 dBm, above that new 1 dB point: 2.051 V, with all three output positions at 1.96 to 2.05 V. Once its current can rise, the stage swings into the 3:1 load's high-impedance phases up to its voltage limit, about twice its DC Vce less the knee, which is over 2.0 V at 3.465 V. dcop at tt read the output stack at 18.53 mA (92.6 %), since the old feeds' unequal drops had lifted it. Not kept (vce_vswr_max).
+1. Drawn and extracted: the stack's feed one rppd unit 1.28u/0.5u (156 ohm, 1/11.5 of before) and the reference's five 1u/0.5u units (996 ohm); DRC and LVS clean, the bias block 47,997 um2. With the compress plan centred at -9.0 dBm: OP1dB 7.37 dBm at slow-hot (input 1 dB point -7.64 dBm, gain 16.01 dB, 23.5 mA at the 1 dB point, the driver 0.51 dB compressed there), 11.35 dBm at tt and 12.49 dBm at fast_hot (input 1 dB point -7.40 dBm, vce_peak_max 1.82 V). vswr at fast_hot, 90 deg, at -7.0 dBm, above that new 1 dB point: 2.051 V, with all three output positions at 1.96 to 2.05 V and their least Vce at 0.25 to 0.39 V over the last 10 cycles. Once its current can rise, the stage swings into the 3:1 load's high-impedance phases up to its voltage limit, about twice its DC Vce less the knee, which is over 2.0 V at 3.465 V. dcop at tt read the output stack at 18.53 mA (92.6 %), since the old feeds' unequal drops had lifted it. Not kept (vce_vswr_max).
 2. The feeds at 1/4, as ideal resistors across the extracted feeds in copies of the run decks: OP1dB 6.79 dBm at slow-hot; fast_hot's input 1 dB point -7.97 dBm (OP1dB 12.26 dBm); vswr at fast_hot at -7.5 dBm 2.042 V at 90 deg and 2.029 V at 112.5 deg. Not kept.
 3. The feeds at 1/2, as in 2: OP1dB 6.14 dBm at slow-hot; fast_hot's input 1 dB point -9.10 dBm (OP1dB 11.25 dBm); vswr at fast_hot at -8.6 dBm 1.964 V at 90 deg and 1.947 V at 112.5 deg. It misses the row, and it moves the output stage's 1 dB point at fast_hot up by 1.3 dB while the driver's stays, which takes the listed driver_compression margin (2.0 dB at fast_hot) to about 0.7 dB. Not kept.
 
