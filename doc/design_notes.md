@@ -457,12 +457,12 @@ What failed: the specification's OP1dB row binds at every corner, and the sign-o
 Cause: the output stack runs out of current, not voltage. Read from the same run's waveform over the last 10 cycles of each step, at -9.5 dBm available the output stack's emitter current (its emitter coil) swings from 0.18 to 43.2 mA about a mean of 19.9 mA, which stays at 19.5 to 19.9 mA from small signal up, while the least Vce of the three positions is 0.70, 0.77 and 0.90 V. The stack's base is fed from the beta helper through 1.7 kohm of rppd, so the base current that rises with drive drops the base, and the DC current is held at its quiescent value. The hold is the feed over beta: a single Nx=2 npn13G2 at 1.05 V with 3 uA of base current carries 0.87 mA at hbt_wcs and 85 C, against 1.96 mA at slow_cold, 1.88 mA at typical and 2.30 mA at fast_hot (ngspice operating points, beta about 290, 650, 630 and 770), so at slow-hot the feed holds the current hardest.
 
 Attempts, each with the feed's value lowered and the reference's feed with it (6.4 times the stack's, so that both Ib*R drops stay equal):
-1. Drawn and extracted: the stack's feed one rppd unit 1.28u/0.5u (156 ohm, 1/11.5 of before) and the reference's five 1u/0.5u units (996 ohm); DRC and LVS clean, the bias block 47,997 um2. With the compress plan centred at -9.0 dBm: OP1dB 7.37 dBm at slow-hot (input 1 dB point -7.64 dBm, gain 16.01 dB, 23.5 mA at the 1 dB point, the driver 0.51 dB compressed there), 11.35 dBm at tt and 12.49 dBm at fast_hot (input 1 dB point -7.40 dBm, vce_peak_max 1.82 V). vswr at fast_hot, 90 deg, at -7.0 dBm, above that new 1 dB point: 2.051 V, with all three output positions at 1.96 to 2.05 V and their least Vce at 0.25 to 0.39 V over the last 10 cycles. Once its current can rise, the stage swings into the 3:1 load's high-impedance phases up to its voltage limit, about twice its DC Vce less the knee, which is over 2.0 V at 3.465 V. dcop at tt read the output stack at 18.53 mA (92.6 %), since the old feeds' unequal drops had lifted it. Not kept (vce_vswr_max).
+1. Drawn and extracted (`signoff sim signoff/papstack28.toml compress` and `vswr` with `--out` on a scratch folder, every block extracted): the stack's feed one rppd unit 1.28u/0.5u (156 ohm, 1/11.5 of before) and the reference's five 1u/0.5u units (996 ohm); DRC and LVS clean, the bias block 47,997 um2. With the compress plan centred at -9.0 dBm: OP1dB 7.37 dBm at slow-hot (input 1 dB point -7.64 dBm, gain 16.01 dB, 23.5 mA at the 1 dB point, the driver 0.51 dB compressed there), 11.35 dBm at tt and 12.49 dBm at fast_hot (input 1 dB point -7.40 dBm, vce_peak_max 1.82 V). vswr at fast_hot, 90 deg, at -7.0 dBm, above that new 1 dB point: 2.051 V, with all three output positions at 1.96 to 2.05 V and their least Vce at 0.25 to 0.39 V over the last 10 cycles. Once its current can rise, the stage swings into the 3:1 load's high-impedance phases up to its voltage limit, about twice its DC Vce less the knee, which is over 2.0 V at 3.465 V. dcop at tt read the output stack at 18.53 mA (92.6 %), since the old feeds' unequal drops had lifted it. Not kept (vce_vswr_max).
 2. The feeds at 1/4, as ideal resistors across the extracted feeds in copies of the run decks: OP1dB 6.79 dBm at slow-hot; fast_hot's input 1 dB point -7.97 dBm (OP1dB 12.26 dBm); vswr at fast_hot at -7.5 dBm 2.042 V at 90 deg and 2.029 V at 112.5 deg. Not kept.
 3. The feeds at 1/2, as in 2: OP1dB 6.14 dBm at slow-hot; fast_hot's input 1 dB point -9.10 dBm (OP1dB 11.25 dBm); vswr at fast_hot at -8.6 dBm 1.964 V at 90 deg and 1.947 V at 112.5 deg. It misses the row, and it moves the output stage's 1 dB point at fast_hot up by 1.3 dB while the driver's stays, which takes the listed driver_compression margin (2.0 dB at fast_hot) to about 0.7 dB. Not kept.
 
 The feeds at 1/5 and 1/20 read 6.99 dBm and, with the 1 dB point past the plan, a gain of 15.74 dB at slow-hot, 0.8 dB under the design's (the lower feed loads the output base at 28 GHz). In this topology OP1dB at slow-hot needs the output stack's current free to rise, and the 3:1 row at fast_hot needs it held, while a resistive feed holds it by the feed over beta, about 2.6 times harder at slow-hot than at fast_hot. The design stands as it was, and op1db_slow_hot stays open with 5.53 dBm.
 
-The time step: copies of the slow-hot run deck with only the step or the method changed, one ngspice each, read OP1dB 5.528 dBm at T/45 (119,909 points), 5.521 at T/90 with the trapezoidal rule and 5.508 with gear, 5.598 at T/45 with trtol=1, 6.070 with gear at T/180 and 6.967 with gear at T/360 (2,506 s). The trapezoidal rule at T/180 left the -8.5 dBm step unsettled (0.023 dB to go) and at T/360 compressed only 0.88 dB at the plan's last 1 dB step. The small-signal gain moved by 0.05 dB over all of them. So T/45 reads the small-signal gain but not the compression: halving it once moves OP1dB by 0.02 dB at most, but the figure then rises by 0.56 and 0.90 dB with each further halving and had not settled at T/360, which costs eight times the deck's time at every corner. compress keeps T/45, which reads OP1dB low here, and the step stays open in signoff/pending (compress_step). The first attempt read 7.88 dBm with gear at T/180 against 7.37 dBm at T/45. The vswr deck moves the other way: at fast_hot and 90 deg, 1.893 V at T/45, 1.924 V at T/180 with the trapezoidal rule and 1.909 V with gear.
+The time step: copies of the slow-hot run deck (extracted core, wiring file) with only the step or the method changed, one ngspice each, read OP1dB 5.528 dBm at T/45 (119,909 points), 5.521 at T/90 with the trapezoidal rule and 5.508 with gear, 5.598 at T/45 with trtol=1, 6.070 with gear at T/180 and 6.967 with gear at T/360 (2,506 s). The trapezoidal rule at T/180 left the -8.5 dBm step unsettled (0.023 dB to go) and at T/360 compressed only 0.88 dB at the plan's last 1 dB step. The small-signal gain moved by 0.05 dB over all of them. So T/45 reads the small-signal gain but not the compression: halving it once moves OP1dB by 0.02 dB at most, but the figure then rises by 0.56 and 0.90 dB with each further halving and had not settled at T/360, which costs eight times the deck's time at every corner. compress keeps T/45, which reads OP1dB low here, and the step stays open in signoff/pending (compress_step). The first attempt read 7.88 dBm with gear at T/180 against 7.37 dBm at T/45. The vswr deck moves the other way: at fast_hot and 90 deg, 1.893 V at T/45, 1.924 V at T/180 with the trapezoidal rule and 1.909 V with gear.
 
-`make compress-crossings` then ran compress at -40 and 85 C and 3.135 and 3.465 V with typical, slow and fast transistors (runs/compress_crossings.log, this design). OP1dB met 7 dBm at 10 of the 12 points: 9.93 to 10.17 dBm at -40 C and 7.57 to 7.92 dBm at 85 C with typical transistors, 7.97 and 8.19 dBm at -40 C with slow ones, 11.59 to 11.89 dBm at -40 C and 9.57 to 10.04 dBm at 85 C with fast ones. Both misses are slow transistors at 85 C, 5.53 dBm at 3.135 V and 5.84 dBm at 3.465 V, so the supply is not what sets it.
+`make compress-crossings` then ran compress on the extracted core at -40 and 85 C and 3.135 and 3.465 V with typical, slow and fast transistors (runs/compress_crossings.log, this design). OP1dB met 7 dBm at 10 of the 12 points: 9.93 to 10.17 dBm at -40 C and 7.57 to 7.92 dBm at 85 C with typical transistors, 7.97 and 8.19 dBm at -40 C with slow ones, 11.59 to 11.89 dBm at -40 C and 9.57 to 10.04 dBm at 85 C with fast ones. Both misses are slow transistors at 85 C, 5.53 dBm at 3.135 V and 5.84 dBm at 3.465 V, so the supply is not what sets it.
