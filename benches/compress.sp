@@ -79,10 +79,11 @@ bsrc src 0 v = sqrt(8*{cx_rs}*1e-3*exp(0.2302585092994046*v(dbm)))*sin(6.2831853
 rsrc src rfin {cx_rs}
 rload rfout 0 {cx_rl}
 
-* trapezoidal at T/45, which reads the small-signal gain within 0.04 dB of T/200 but not the compression. At ss, 85 C
-* and 3.135 V OP1dB read 5.53 dBm at T/45 and 5.52 dBm at T/90 (trapezoidal and gear), then 6.07 and 6.97 dBm with gear
-* at T/180 and T/360. This step thus reads OP1dB about 1.4 dB low there, the figure still moved 0.9 dB from T/180 to
-* T/360, and a step that settles it is past CI's time (design notes)
+* trapezoidal at T/45 with reltol 1e-4. At ss, 85 C and 3.135 V (extracted core) OP1dB read 5.528 dBm here, 5.521
+* dBm at T/90, and 5.566 and 5.565 dBm at T/45 and T/90 with reltol 1e-6, where the truncation error sets the step
+* (210 points a cycle); at tt 8.678 against 8.681 dBm. Finer fixed steps at reltol 1e-4 read up to 1.4 dB higher:
+* each time point's Newton iteration stops within the looser tolerance, and the errors lift the output stack's DC
+* current (design notes)
 * ngspice's default sparse solver: KLU found no operating point of the extracted core with the wiring file and
 * the drawn matches at tt or fast_hot (singular at the output stack's c2), and ran no faster where it did (design notes)
 .options method=trap reltol=1e-4

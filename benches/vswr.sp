@@ -70,6 +70,8 @@ bsrc src 0 v = v(ramp)*sqrt(8*{vs_rs}*1e-3*exp(0.2302585092994046*{vs_pin}))*sin
 rsrc src rfin {vs_rs}
 
 * trapezoidal, because gear damps the 28 GHz matches
+* reltol 1e-4: with reltol 1e-6 vce_vswr_max read 1.8917 V at fast_hot and 90 deg, against 1.8930 V here
+* (extracted core, design notes)
 * ngspice's default sparse solver: KLU found no operating point of the extracted core with the wiring file and
 * the drawn matches at tt or fast_hot (singular at the output stack's c2), and ran no faster where it did (design notes)
 .options method=trap reltol=1e-4

@@ -463,6 +463,25 @@ Attempts, each with the feed's value lowered and the reference's feed with it (6
 
 The feeds at 1/5 and 1/20 read 6.99 dBm and, with the 1 dB point past the plan, a gain of 15.74 dB at slow-hot, 0.8 dB under the design's (the lower feed loads the output base at 28 GHz). In this topology OP1dB at slow-hot needs the output stack's current free to rise, and the 3:1 row at fast_hot needs it held, while a resistive feed holds it by the feed over beta, about 2.6 times harder at slow-hot than at fast_hot. The design stands as it was, and op1db_slow_hot stays open with 5.53 dBm.
 
-The time step: copies of the slow-hot run deck (extracted core, wiring file) with only the step or the method changed, one ngspice each, read OP1dB 5.528 dBm at T/45 (119,909 points), 5.521 at T/90 with the trapezoidal rule and 5.508 with gear, 5.598 at T/45 with trtol=1, 6.070 with gear at T/180 and 6.967 with gear at T/360 (2,506 s). The trapezoidal rule at T/180 left the -8.5 dBm step unsettled (0.023 dB to go) and at T/360 compressed only 0.88 dB at the plan's last 1 dB step. The small-signal gain moved by 0.05 dB over all of them. So T/45 reads the small-signal gain but not the compression: halving it once moves OP1dB by 0.02 dB at most, but the figure then rises by 0.56 and 0.90 dB with each further halving and had not settled at T/360, which costs eight times the deck's time at every corner. compress keeps T/45, which reads OP1dB low here, and the step stays open in signoff/pending (compress_step). The first attempt read 7.88 dBm with gear at T/180 against 7.37 dBm at T/45. The vswr deck moves the other way: at fast_hot and 90 deg, 1.893 V at T/45, 1.924 V at T/180 with the trapezoidal rule and 1.909 V with gear.
+The time step: copies of the slow-hot run deck (extracted core, wiring file) with only the step or the method changed, one ngspice each, read OP1dB 5.528 dBm at T/45 (119,909 points), 5.521 at T/90 with the trapezoidal rule and 5.508 with gear, 5.598 at T/45 with trtol=1, 6.070 with gear at T/180 and 6.967 with gear at T/360 (2,506 s). The trapezoidal rule at T/180 left the -8.5 dBm step unsettled (0.023 dB to go) and at T/360 compressed only 0.88 dB at the plan's last 1 dB step. The first attempt read 7.88 dBm with gear at T/180 against 7.37 dBm at T/45. The figure thus rose with each halving past T/90, all at the deck's reltol 1e-4.
+
+Cause: the Newton tolerance, not the step. Copies of the same deck with the drive held at -9.5 dBm for 112 cycles from the operating point read the gain over the last 10 cycles, with the trapezoidal rule:
+
+| step | reltol | time points | iterations a point | gain, dB | output stack DC current, mA |
+|---|---|---|---|---|---|
+| T/45 | 1e-4 (the deck) | 5,375 | 2.98 | 15.406 | 19.66 |
+| T/90 | 1e-4 | 10,095 | 3.00 | 15.430 | 19.65 |
+| T/180 | 1e-4 | 20,168 | 2.74 | 15.629 | 20.19 |
+| T/360 | 1e-4 | 40,328 | 2.14 | 15.884 | 21.42 |
+| T/720 | 1e-4 | 80,648 | 2.05 | 15.682 | 20.59 |
+| T/1440 | 1e-4 | 161,288 | 2.01 | 15.557 | 20.10 |
+| T/45 | 1e-5 | 11,830 | 3.00 | 15.424 | 19.65 |
+| T/45 | 1e-6 | 24,031 | 3.04 | 15.436 | 19.64 |
+| T/360 | 1e-6 | 40,394 | 3.01 | 15.439 | 19.64 |
+| T/45 | 1e-7 | 45,671 | 3.14 | 15.439 | 19.64 |
+
+Time points and iterations are ngspice's counts; the rows at 1e-6 and 1e-7 had vntol and abstol tightened with reltol (1e-9 V and 1e-15 A, 1e-10 V and 1e-16 A), and gear at T/45 and reltol 1e-4 read 15.250 dB. At reltol 1e-4 and fine steps each point's iteration stops after about two iterations within the looser tolerance, and the errors lift the output stack's DC current by up to 1.8 mA, and the gain with it, by amounts that do not fall with the step. At reltol 1e-6 and 1e-7 the figure holds within 0.003 dB from T/45 to T/360, and the deck's own setting reads 0.03 dB under it. vntol 1e-9 and abstol 1e-15 at reltol 1e-4 left the T/360 run at 15.73 to 15.81 dB, and the same steps without the stacks' self-heating (selft=0) moved the same way (16.03 against 15.54 dB), so neither is the cause. No oscillation: the output's largest component off the harmonics was under -92 dBc in every run.
+
+Over the whole plan at that corner OP1dB read 5.566 dBm at T/45 and 5.565 dBm at T/90 with reltol 1e-6 (530,600 and 531,406 points, the truncation error setting about 210 points a cycle; 1,684 s of analysis at T/45 beside six other runs), and 5.583 and 5.531 dBm with reltol 1e-5; at tt 8.681 dBm at T/45 with reltol 1e-6 against the deck's 8.678 dBm. So the deck's step and tolerance read OP1dB within 0.04 dB of the settled figure at under a third of its cost (501 s of analysis beside five other runs), and halving the step at the tight tolerance moves it by 0.001 dB, against the row's 1.4 dB shortfall. compress keeps T/45 and reltol 1e-4, and its comment says what these runs showed; the readings above T/90 with reltol 1e-4, the first attempt's 7.88 dBm among them, are errors of the tolerance. The vswr deck at fast_hot and 90 deg read vce_vswr_max 1.8917 V with reltol 1e-6 against 1.8930 V at its own reltol 1e-4.
 
 `make compress-crossings` then ran compress on the extracted core at -40 and 85 C and 3.135 and 3.465 V with typical, slow and fast transistors (runs/compress_crossings.log, this design). OP1dB met 7 dBm at 10 of the 12 points: 9.93 to 10.17 dBm at -40 C and 7.57 to 7.92 dBm at 85 C with typical transistors, 7.97 and 8.19 dBm at -40 C with slow ones, 11.59 to 11.89 dBm at -40 C and 9.57 to 10.04 dBm at 85 C with fast ones. Both misses are slow transistors at 85 C, 5.53 dBm at 3.135 V and 5.84 dBm at 3.465 V, so the supply is not what sets it.
