@@ -80,10 +80,10 @@ rsrc src rfin {cx_rs}
 rload rfout 0 {cx_rl}
 
 * trapezoidal at T/45 with reltol 1e-4. At ss, 85 C and 3.135 V (extracted core) OP1dB read 5.528 dBm here, 5.521
-* dBm at T/90, and 5.566 and 5.565 dBm at T/45 and T/90 with reltol 1e-6, where the truncation error sets the step
-* (210 points a cycle); at tt 8.678 against 8.681 dBm. Finer fixed steps at reltol 1e-4 read up to 1.4 dB higher:
-* each time point's Newton iteration stops within the looser tolerance, and the errors lift the output stack's DC
-* current (design notes)
+* dBm at T/90, and 5.566, 5.565 and 5.560 dBm at T/45, T/90 and T/360 with reltol 1e-6 (the truncation error setting
+* 210 points a cycle at the first two); at tt 8.678 against 8.681 dBm. Finer fixed steps at reltol 1e-4 read up to
+* 1.4 dB higher: each time point's Newton iteration stops within the looser tolerance, and the errors lift the output
+* stack's DC current (design notes)
 * ngspice's default sparse solver: KLU found no operating point of the extracted core with the wiring file and
 * the drawn matches at tt or fast_hot (singular at the output stack's c2), and ran no faster where it did (design notes)
 .options method=trap reltol=1e-4

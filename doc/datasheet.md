@@ -60,7 +60,7 @@ No bench prints Vbc. A device's reverse Vbc is its Vce less its Vbe, so it stays
 
 ## Results
 
-The binding OP1dB row fails at slow transistors, 85 C and 3.135 V. There the compress bench reads 5.53 dBm against 7 dBm (op1db_slow_hot in the table below, extracted core), and 5.84 dBm at 3.465 V, while the three sign-off corners and the other crossings of supply and temperature meet it (make compress-crossings, runs/compress_crossings.log, extracted core). At that corner the output stack's base feed holds its current, which falls to zero once a cycle. The bench's step and Newton tolerance read that figure within 0.04 dB of runs with a hundred times tighter tolerance, 5.57 dBm (reltol 1e-6 at T/45 and T/90 on copies of the bench's run deck, extracted core; design notes).
+The binding OP1dB row fails at slow transistors, 85 C and 3.135 V. There the compress bench reads 5.53 dBm against 7 dBm (op1db_slow_hot in the table below, extracted core), and 5.84 dBm at 3.465 V, while the three sign-off corners and the other crossings of supply and temperature meet it (make compress-crossings, runs/compress_crossings.log, extracted core). At that corner the output stack's base feed holds its current, which falls to zero once a cycle. The bench's step and Newton tolerance read that figure within 0.04 dB of runs with a hundred times tighter tolerance, 5.56 to 5.57 dBm (reltol 1e-6 at T/45, T/90 and T/360 on copies of the bench's run deck, extracted core; design notes).
 
 Each row below is a row of the papstack28 specification (binding rows and stretch rows) or one of the project's own rows, with its limit, its value at each corner and signoff's status. Rows over 30 mismatch samples show the worst sample, or the statistic, at each corner. A blank cell is a corner at which the row is not run. A row that the configuration gained after the run shows "not in this run". The Netlist column tags each figure.
 
