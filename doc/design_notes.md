@@ -482,6 +482,6 @@ Cause: the Newton tolerance, not the step. Copies of the same deck with the driv
 
 Time points and iterations are ngspice's counts; the rows at 1e-6 and 1e-7 had vntol and abstol tightened with reltol (1e-9 V and 1e-15 A, 1e-10 V and 1e-16 A), and gear at T/45 and reltol 1e-4 read 15.250 dB. At reltol 1e-4 and fine steps each point's iteration stops after about two iterations within the looser tolerance, and the errors lift the output stack's DC current by up to 1.8 mA, and the gain with it, by amounts that do not fall with the step. At reltol 1e-6 and 1e-7 the figure holds within 0.003 dB from T/45 to T/360, and the deck's own setting reads 0.03 dB under it. vntol 1e-9 and abstol 1e-15 at reltol 1e-4 left the T/360 run at 15.73 to 15.81 dB, and the same steps without the stacks' self-heating (selft=0) moved the same way (16.03 against 15.54 dB), so neither is the cause. No oscillation: the output's largest component off the harmonics was under -92 dBc in every run.
 
-Over the whole plan at that corner OP1dB read 5.566 dBm at T/45 and 5.565 dBm at T/90 with reltol 1e-6 (530,600 and 531,406 points, the truncation error setting about 210 points a cycle; 1,684 s of analysis at T/45 beside six other runs), 5.560 dBm at T/360 with reltol 1e-6 (916,063 points, 2,841 s), 5.582 dBm with gear at T/90 and reltol 1e-6, and 5.583 and 5.531 dBm at T/45 and T/90 with reltol 1e-5; at tt 8.681 dBm at T/45 with reltol 1e-6 against the deck's 8.678 dBm. So the deck's step and tolerance read OP1dB within 0.04 dB of the settled figure at under a third of its cost (501 s of analysis beside five other runs), and halving the step at the tight tolerance moves it by 0.001 dB, and two more halvings by 0.005 dB, against the row's 1.4 dB shortfall. compress keeps T/45 and reltol 1e-4, and its comment says what these runs showed; the readings above T/90 with reltol 1e-4, the first attempt's 7.88 dBm among them, are errors of the tolerance. The vswr deck at fast_hot and 90 deg read vce_vswr_max 1.8917 V with reltol 1e-6 against 1.8930 V at its own reltol 1e-4.
+Over the whole plan at that corner OP1dB read 5.566 dBm at T/45 and 5.565 dBm at T/90 with reltol 1e-6 (530,600 and 531,406 points, the truncation error setting about 210 points a cycle; 1,684 s of analysis at T/45 beside six other runs), 5.560 dBm at T/360 with reltol 1e-6 (916,063 points, 2,841 s), 5.582 dBm with gear at T/90 and reltol 1e-6, and 5.583 and 5.531 dBm at T/45 and T/90 with reltol 1e-5; at tt (the same copy with tt's models, 3.3 V and 27 C) 8.681 dBm at T/45 with reltol 1e-6 against the 8.678 dBm of the README's results table (compress in CI, extracted core). So the deck's step and tolerance read OP1dB within 0.04 dB of the settled figure at under a third of its cost (501 s of analysis beside five other runs), and halving the step at the tight tolerance moves it by 0.001 dB, and two more halvings by 0.005 dB, against the row's 1.4 dB shortfall. compress keeps T/45 and reltol 1e-4, and its comment says what these runs showed; the readings above T/90 with reltol 1e-4, the first attempt's 7.88 dBm among them, are errors of the tolerance. A copy of the vswr run deck at fast_hot and 90 deg (extracted core, wiring file) read vce_vswr_max 1.8917 V with reltol 1e-6 against 1.8930 V at the deck's reltol 1e-4, as in CI.
 
 `make compress-crossings` then ran compress on the extracted core at -40 and 85 C and 3.135 and 3.465 V with typical, slow and fast transistors (runs/compress_crossings.log, this design). OP1dB met 7 dBm at 10 of the 12 points: 9.93 to 10.17 dBm at -40 C and 7.57 to 7.92 dBm at 85 C with typical transistors, 7.97 and 8.19 dBm at -40 C with slow ones, 11.59 to 11.89 dBm at -40 C and 9.57 to 10.04 dBm at 85 C with fast ones. Both misses are slow transistors at 85 C, 5.53 dBm at 3.135 V and 5.84 dBm at 3.465 V, so the supply is not what sets it.
